@@ -1,0 +1,51 @@
+Gauvra hd3: third harmonic of a 0.8 Vpp differential 500 kHz tone
+.include circuits/biquad.spice
+.include benches/trim_search.inc
+
+* SUPPLY, COMMON MODE AND TRIM PINS
+Vdd vdd 0 DC {vdd} PWL(0 0 2u {vdd})
+Vcm vcmsrc 0 DC 1.1 PWL(0 0 2u 1.1)
+Rcm vcmsrc vcm 1k
+Et2 t2src 0 vdd 0 0
+Et1 t1src 0 vdd 0 0
+Et0 t0src 0 vdd 0 0
+Rt2 t2src trim2 1k
+Rt1 t1src trim1 1k
+Rt0 t0src trim0 1k
+
+* FULL-SCALE TONE, 100 OHM SOURCE
+Vinp inp_src vcmsrc DC 0 AC 0.5 SIN(0 0.2 500k)
+Vinn inn_src vcmsrc DC 0 AC 0.5 180 SIN(0 -0.2 500k)
+Rsp inp_src inp 100
+Rsn inn_src inn 100
+
+* NEXT STAGE
+Rlp outp vcm 10k
+Rln outn vcm 10k
+Clp outp 0 2p
+Cln outn 0 2p
+
+* OPERATING POINT GUIDE
+* Without these the operating point search fails and ngspice falls back on a
+* transient operating point taken at the ramp's zero supply.
+.nodeset v(outp)=1.1 v(outn)=1.1 v(xdut.out1p)=1.1 v(xdut.out1n)=1.1
++ v(xdut.vg1p)=1.1 v(xdut.vg1n)=1.1 v(xdut.vg2p)=1.1 v(xdut.vg2n)=1.1
++ v(xdut.xcore.ibn1)=0.63 v(xdut.xcore.ibp1)=0.62 v(xdut.xcore.ibn2)=0.63 v(xdut.xcore.ibp2)=0.62
++ v(xdut.xcore.xbias.ngate)=0.63 v(xdut.xcore.xbias.pgate)=0.67
++ v(xdut.xcore.xota1.foldp)=1.24 v(xdut.xcore.xota1.foldn)=1.24
++ v(xdut.xcore.xota1.firstn)=0.74 v(xdut.xcore.xota1.firstp)=0.74
++ v(xdut.xcore.xota2.foldp)=1.24 v(xdut.xcore.xota2.foldn)=1.24
++ v(xdut.xcore.xota2.firstn)=0.74 v(xdut.xcore.xota2.firstp)=0.74
+
+XDUT vdd 0 inp inn outp outn vcm trim2 trim1 trim0 gauvra_biquad
+
+.control
+save v(outp) v(outn)
+tran 2n 30u 21u 2n
+let vout = v(outp) - v(outn)
+let vcmout = (v(outp) + v(outn)) / 2
+set wr_singlescale
+set wr_vecnames
+wrdata hd3.dat vout vcmout
+.endc
+.end

@@ -1,0 +1,53 @@
+* The bandwidth trim code of the corner's process, chosen at 27 C and 1.8 V over
+* all eight codes. Every filter bench includes this block ahead of its own, so
+* each row is judged at the code that the product would use at that corner. It
+* needs the supply source Vdd, trim sources Et2 Et1 Et0 (gain 0 or 1 on vdd), an
+* AC differential input and the filter outputs outp and outn.
+.control
+set num_threads=1
+option temp=27
+alter vdd dc=1.8
+op
+let cm_error = abs((v(outp) + v(outn)) / 2 - 1.1)
+if cm_error > 10m
+  echo "trim search: output common mode is more than 10 mV from vcm at 27 C and 1.8 V"
+  quit 1
+end
+set trim_error = 1e12
+set trim_code = -1
+foreach b2 0 1
+  foreach b1 0 1
+    foreach b0 0 1
+      alter et2 gain=$b2
+      alter et1 gain=$b1
+      alter et0 gain=$b0
+      ac dec 100 100k 10meg
+      let gain = db(v(outp)-v(outn))
+      let level = gain[0] - 3
+      let f3 = -1
+      meas ac f3 when gain=$&level fall=1
+      if f3 > 0
+        let error = abs(f3 - 2e6)
+        if error < $trim_error
+          set trim_error = "$&error"
+          let code = 4*$b2 + 2*$b1 + $b0
+          set trim_code = "$&code"
+          set trim_b2 = $b2
+          set trim_b1 = $b1
+          set trim_b0 = $b0
+        end
+      end
+      destroy
+    end
+  end
+end
+if $trim_code < 0
+  echo "trim search found no -3 dB point at any code"
+  quit 1
+end
+reset
+alter et2 gain=$trim_b2
+alter et1 gain=$trim_b1
+alter et0 gain=$trim_b0
+echo "trim_code = $trim_code"
+.endc

@@ -1,0 +1,1 @@
+"""Gauvra channel-select filter: OTA sizer and measurement code."""

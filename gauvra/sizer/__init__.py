@@ -1,0 +1,2 @@
+class SizerError(Exception):
+    """A sizing step whose input or result cannot be trusted."""

@@ -1,0 +1,106 @@
+import math
+from dataclasses import dataclass, fields, replace
+
+from gauvra.sizer import SizerError
+
+THERMAL_VOLTAGE = 0.025852  # V at 27 C
+OPERATING = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "vgs", "vds", "cgg", "cgs", "cgd", "cdb", "csb")
+GM_ID_MAX = 1 / THERMAL_VOLTAGE  # 1/V, weak inversion with a slope factor of 1
+GM_ID_MIN = 1.0  # 1/V, well past any overdrive used here
+LAMBDA_MAX = 1.0  # 1/V, gds/id of a device still in saturation
+RHO_MAX = 10.0
+CAP_FLOOR = 1e-18  # F, keeps a vanishing overlap capacitance a positive monomial
+
+
+@dataclass(frozen=True)
+class Fit:
+    """Fitting parameters of one device at one operating point (Yu, Section III.3)."""
+    kind: str
+    width: float  # um, total
+    length: float  # um
+    current: float  # A
+    gm: float
+    alpha: float  # 1 + gmbs/gm
+    rho: float  # velocity saturation
+    kp: float  # A/V2
+    kv: float
+    lam: float  # gds/id at the fitted length
+    vt: float  # extrapolated threshold, vgs - Vov
+    kgs: float  # cgs = kgs * W * (L + L_ov)
+    kgg: float
+    kgd: float  # cgd = kgd * W
+    kdb: float
+    ksb: float
+    vds: float
+    vdsat: float
+
+    def scaled(self):
+        return {field.name: getattr(self, field.name) for field in fields(self)
+                if field.name not in ("kind", "width", "length")}
+
+
+def _positive(name, label, value):
+    if not value > 0:
+        raise SizerError(f"{name}: {label} = {value:.4g} is not positive")
+
+
+def fit_device(name, kind, width, length, op, overlap=0.0):
+    """Fit k_p, k_v, lambda_d, alpha, rho, V_t and the capacitance factors (Yu, eqs. 5 to 13).
+
+    op holds the ngspice operating point of the device with PMOS values taken
+    positive. A point outside the range of a saturated device is refused.
+    """
+    missing = [key for key in OPERATING if key not in op]
+    if missing:
+        raise SizerError(f"{name}: operating point lacks {', '.join(missing)}")
+    for key in OPERATING:
+        if not math.isfinite(op[key]):
+            raise SizerError(f"{name}: {key} is not finite")
+    _positive(name, "W", width)
+    _positive(name, "L", length)
+    current, gm, gds = op["id"], op["gm"], op["gds"]
+    for label in ("id", "gm", "gds", "vdsat", "vgs", "vds", "cgg"):
+        _positive(name, label, op[label])
+    if op["gmbs"] < 0:
+        raise SizerError(f"{name}: gmbs = {op['gmbs']:.4g} is negative")
+
+    # PHYSICAL RANGE
+    gm_id = gm / current
+    if gm_id > GM_ID_MAX:
+        raise SizerError(f"{name}: gm/id = {gm_id:.3g} /V is above the weak-inversion limit "
+                         f"{GM_ID_MAX:.3g} /V (gm and gds swapped?)")
+    if gm_id < GM_ID_MIN:
+        raise SizerError(f"{name}: gm/id = {gm_id:.3g} /V is below {GM_ID_MIN:g} /V "
+                         "(gm and gds swapped?)")
+    lam = gds / current
+    if lam > LAMBDA_MAX:
+        raise SizerError(f"{name}: gds/id = {lam:.3g} /V is above {LAMBDA_MAX:g} /V, "
+                         "out of saturation or gm and gds swapped")
+
+    # CORE PARAMETERS
+    alpha = 1 + op["gmbs"] / gm
+    overdrive = op["vdsat"] + 2 * THERMAL_VOLTAGE
+    # rho from the ratio of eqs. 5 and 6, zero where gm/id exceeds the square law
+    ratio = gm * overdrive / (2 * current)
+    rho = RHO_MAX if ratio <= 0.5 else min(max(2 * (1 - ratio) / (2 * ratio - 1), 0.0), RHO_MAX)
+    aspect = width / length
+    kp = gm ** 2 * alpha * (1 + rho) ** 3 / (2 * current * aspect * (1 + rho / 2) ** 2)
+    kv = overdrive / math.sqrt(2 * alpha * current * (1 + rho) / (kp * aspect))
+
+    # CAPACITANCE FACTORS
+    gate = width * (length + overlap)
+    cap = lambda key: max(abs(op[key]), CAP_FLOOR)
+    return Fit(kind=kind, width=width, length=length, current=current, gm=gm, alpha=alpha, rho=rho,
+               kp=kp, kv=kv, lam=lam, vt=op["vgs"] - overdrive, kgs=cap("cgs") / gate,
+               kgg=cap("cgg") / gate, kgd=cap("cgd") / width, kdb=cap("cdb") / width,
+               ksb=cap("csb") / width, vds=op["vds"], vdsat=op["vdsat"])
+
+
+def damp(old, new, step):
+    """Damped update of every fitted parameter (Yu, eq. 24), 0 < step <= 1."""
+    if not 0 < step <= 1:
+        raise SizerError(f"update step {step} is not in (0, 1]")
+    if old is None:
+        return new
+    moved = {key: value + step * (getattr(new, key) - value) for key, value in old.scaled().items()}
+    return replace(new, **moved)
