@@ -1,6 +1,7 @@
 Gauvra function: passband gain at 200 kHz beside an 8 MHz tone, from power-up
 .include circuits/biquad.spice
 .include benches/trim_search.inc
+.include benches/nodeset.inc
 
 * SUPPLY, COMMON MODE AND TRIM PINS
 Vdd vdd 0 DC {vdd} PWL(0 0 2u {vdd})
@@ -27,17 +28,6 @@ Rln outn vcm 10k
 Clp outp 0 2p
 Cln outn 0 2p
 
-* OPERATING POINT GUIDE
-* Without these the operating point search fails and ngspice falls back on a
-* transient operating point taken at the ramp's zero supply.
-.nodeset v(outp)=1.1 v(outn)=1.1 v(xdut.out1p)=1.1 v(xdut.out1n)=1.1
-+ v(xdut.vg1p)=1.1 v(xdut.vg1n)=1.1 v(xdut.vg2p)=1.1 v(xdut.vg2n)=1.1
-+ v(xdut.xcore.ibn1)=0.63 v(xdut.xcore.ibp1)=0.62 v(xdut.xcore.ibn2)=0.63 v(xdut.xcore.ibp2)=0.62
-+ v(xdut.xcore.xbias.ngate)=0.63 v(xdut.xcore.xbias.pgate)=0.67
-+ v(xdut.xcore.xota1.foldp)=1.24 v(xdut.xcore.xota1.foldn)=1.24
-+ v(xdut.xcore.xota1.firstn)=0.74 v(xdut.xcore.xota1.firstp)=0.74
-+ v(xdut.xcore.xota2.foldp)=1.24 v(xdut.xcore.xota2.foldn)=1.24
-+ v(xdut.xcore.xota2.firstn)=0.74 v(xdut.xcore.xota2.firstp)=0.74
 
 XDUT vdd 0 inp inn outp outn vcm trim2 trim1 trim0 gauvra_biquad
 

@@ -1,6 +1,7 @@
 Gauvra stability: loop gain of each OTA, differential and common mode, inside the loaded biquad
 .include circuits/biquad.spice
 .include benches/trim_search.inc
+.include benches/nodeset_open.inc
 
 * SUPPLY, COMMON MODE AND TRIM PINS
 Vdd vdd 0 DC {vdd}
@@ -25,17 +26,6 @@ Rln outn vcm 10k
 Clp outp 0 2p
 Cln outn 0 2p
 
-* OPERATING POINT GUIDE
-* Without these the operating point search fails and ngspice falls back on a
-* transient operating point taken at the ramp's zero supply.
-.nodeset v(outp)=1.1 v(outn)=1.1 v(out1p)=1.1 v(out1n)=1.1
-+ v(vg1p)=1.1 v(vg1n)=1.1 v(vg2p)=1.1 v(vg2n)=1.1
-+ v(xdut.ibn1)=0.63 v(xdut.ibp1)=0.62 v(xdut.ibn2)=0.63 v(xdut.ibp2)=0.62
-+ v(xdut.xbias.ngate)=0.63 v(xdut.xbias.pgate)=0.67
-+ v(xdut.xota1.foldp)=1.24 v(xdut.xota1.foldn)=1.24
-+ v(xdut.xota1.firstn)=0.74 v(xdut.xota1.firstp)=0.74
-+ v(xdut.xota2.foldp)=1.24 v(xdut.xota2.foldn)=1.24
-+ v(xdut.xota2.firstn)=0.74 v(xdut.xota2.firstp)=0.74
 
 XDUT vdd 0 inp inn outp outn vcm trim2 trim1 trim0
 + vg1p vg1n pin1p pin1n out1p out1n sense1p sense1n vg2p vg2n pin2p pin2n sense2p sense2n gauvra_biquad_open

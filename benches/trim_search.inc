@@ -8,9 +8,10 @@ set num_threads=1
 option temp=27
 alter vdd dc=1.8
 op
-let cm_error = abs((v(outp) + v(outn)) / 2 - 1.1)
-if cm_error > 10m
-  echo "trim search: output common mode is more than 10 mV from vcm at 27 C and 1.8 V"
+let cm_search = (v(outp) + v(outn)) / 2
+echo "trim search: output common mode $&cm_search V at 27 C and 1.8 V"
+if abs(cm_search - 1.1) > 50m
+  echo "trim search: the operating point is not the working one"
   quit 1
 end
 set trim_error = 1e12

@@ -85,7 +85,12 @@ def stability(folder):
         pm, unity = _margin(freq, tc, f"ota{ota} common-mode loop")
         figures[f"cm_pm_ota{ota}_deg"] = pm
         figures[f"cm_fu_ota{ota}_mhz"] = unity / 1e6
-        figures[f"pm_ota{ota}_single_deg"], _ = _margin(freq, tv, f"ota{ota} voltage injection")
+        # The voltage injection alone is kept for comparison only. Its return ratio
+        # can stay above 1 to the top of the sweep, and then no figure is printed.
+        try:
+            figures[f"pm_ota{ota}_single_deg"], _ = phase_margin(freq, tv)
+        except MeasureError as error:
+            print(f"post: ota{ota} voltage injection alone: {error}", file=sys.stderr)
     return figures
 
 

@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, fields, replace
+from dataclasses import dataclass, replace
 
 from gauvra.sizer import SizerError
 
@@ -9,6 +9,8 @@ GM_ID_MAX = 1 / THERMAL_VOLTAGE  # 1/V, weak inversion with a slope factor of 1
 GM_ID_MIN = 1.0  # 1/V, well past any overdrive used here
 LAMBDA_MAX = 1.0  # 1/V, gds/id of a device still in saturation
 RHO_MAX = 10.0
+FITTED = ("alpha", "rho", "kp", "kv", "lam", "vt", "kgs", "kgg", "kgd", "kdb", "ksb", "exponent")
+EXPONENT_MIN = 0.05
 CAP_FLOOR = 1e-18  # F, keeps a vanishing overlap capacitance a positive monomial
 
 
@@ -33,10 +35,7 @@ class Fit:
     ksb: float
     vds: float
     vdsat: float
-
-    def scaled(self):
-        return {field.name: getattr(self, field.name) for field in fields(self)
-                if field.name not in ("kind", "width", "length")}
+    exponent: float  # d log gm / d log(W/L) at fixed current, 0.5 in strong inversion
 
 
 def _positive(name, label, value):
@@ -87,13 +86,24 @@ def fit_device(name, kind, width, length, op, overlap=0.0):
     kp = gm ** 2 * alpha * (1 + rho) ** 3 / (2 * current * aspect * (1 + rho / 2) ** 2)
     kv = overdrive / math.sqrt(2 * alpha * current * (1 + rho) / (kp * aspect))
 
+    # INVERSION LEVEL
+    # Eq. 5 holds gm to sqrt(W/L), which a device in moderate or weak inversion
+    # does not follow. The inversion coefficient from gm/id, with alpha as the
+    # slope factor, gives the local exponent, so a wide device is not overrated.
+    spread = 2 / (gm_id * alpha * THERMAL_VOLTAGE) - 1
+    if spread <= 1:
+        exponent = EXPONENT_MIN
+    else:
+        inversion = (spread ** 2 - 1) / 4
+        exponent = min(max(2 * inversion / (spread * (1 + spread)), EXPONENT_MIN), 0.5)
+
     # CAPACITANCE FACTORS
     gate = width * (length + overlap)
     cap = lambda key: max(abs(op[key]), CAP_FLOOR)
     return Fit(kind=kind, width=width, length=length, current=current, gm=gm, alpha=alpha, rho=rho,
                kp=kp, kv=kv, lam=lam, vt=op["vgs"] - overdrive, kgs=cap("cgs") / gate,
                kgg=cap("cgg") / gate, kgd=cap("cgd") / width, kdb=cap("cdb") / width,
-               ksb=cap("csb") / width, vds=op["vds"], vdsat=op["vdsat"])
+               ksb=cap("csb") / width, vds=op["vds"], vdsat=op["vdsat"], exponent=exponent)
 
 
 def damp(old, new, step):
@@ -102,5 +112,5 @@ def damp(old, new, step):
         raise SizerError(f"update step {step} is not in (0, 1]")
     if old is None:
         return new
-    moved = {key: value + step * (getattr(new, key) - value) for key, value in old.scaled().items()}
+    moved = {key: getattr(old, key) + step * (getattr(new, key) - getattr(old, key)) for key in FITTED}
     return replace(new, **moved)

@@ -22,6 +22,8 @@ GATE_WIDTH = 20.0
 RESISTOR_LENGTHS = (5.0, 20.0)
 RESISTOR_WIDTH = 2.0
 MIM_SIDES = (20.0, 40.0)
+SWITCH = (100.0, 0.15)  # um, an off PMOS trim switch, n-well on its virtual-ground side
+SWITCH_FREQUENCY = 1e6
 
 
 def _mos(name, drain, gate, source, bulk, model, width, length, fingers):
@@ -70,6 +72,10 @@ def kit_deck():
     for index, side in enumerate(MIM_SIDES):
         lines += [f"XC{index} c{index} 0 sky130_fd_pr__cap_mim_m3_1 W={side:g} L={side:g}",
                   f"Rc{index} c{index} 0 1k"]
+
+    # OFF TRIM SWITCH
+    lines += ["Vsw sw 0 dc 1.1 ac 1",
+              _mos("XSW", "0", "vdd", "sw", "sw", "sky130_fd_pr__pfet_01v8", SWITCH[0], SWITCH[1], 1)]
     return "\n".join(lines + [".end"]) + "\n"
 
 
@@ -179,6 +185,11 @@ def characterize(session, folder):
     first, second = (math.sqrt(cold[f"@c.xc{index}.c1[capacitance]"]) for index in range(2))
     root_area = (second - first) / (MIM_SIDES[1] - MIM_SIDES[0])
     figures["mim"] = {"farad_per_um2": root_area ** 2, "side_offset": first / root_area - MIM_SIDES[0]}
+
+    # OFF SWITCH CAPACITANCE ON THE VIRTUAL GROUND
+    session._checked(f"ac lin 1 {SWITCH_FREQUENCY:g} {SWITCH_FREQUENCY:g}")
+    current = session.values(["imag(i(vsw))"], "kit_switch")["imag(i(vsw))"]
+    figures["switch_off_farad_per_um"] = abs(current) / (2 * math.pi * SWITCH_FREQUENCY) / SWITCH[0]
     for kind in "np":
         if not 0 < figures[kind]["gamma"] < 20 or not 0.5 < figures[kind]["gm_hot_ratio"] < 1.2:
             raise SizerError(f"kit noise run: {kind}-type fit out of range ({figures[kind]})")
