@@ -68,7 +68,7 @@ foreach temp_c -40 85
       quit 1
     end
     let f3_mhz = f3 / 1e6
-    echo "f3db_$temp_c""c_$supply""v_mhz = $&f3_mhz"
+    echo "band edge at $temp_c C and $supply V: $&f3_mhz MHz"
     let error = abs(f3 - 2e6)
     if error > $worst_error
       set worst_error = "$&error"

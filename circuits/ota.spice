@@ -10,7 +10,7 @@ XMPFC pfold vss pfx vdd sky130_fd_pr__pfet_01v8 W=10 L=0.6 ad=2.9 as=2.9 pd=20.5
 XMPB pbias ibias_p vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPBC ibias_p vss pbias vdd sky130_fd_pr__pfet_01v8 W=10 L=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPC vbnc ibias_p vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNC vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=2.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMNC vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=1.2 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * INPUT PAIR
 XM1 foldp inp tail vss sky130_fd_pr__nfet_01v8 W=333 L=3 ad=96.57 as=96.57 pd=666.58 ps=666.58
@@ -20,8 +20,8 @@ XM2H foldn vcm tail vss sky130_fd_pr__nfet_01v8 W=60 L=3 ad=17.4 as=17.4 pd=120.
 XMT tail ibias_n vss vss sky130_fd_pr__nfet_01v8 W=816 L=3 nf=204 ad=236.64 as=236.64 pd=1632.58 ps=1632.58
 
 * FOLDED CASCODE
-XMP3 foldp pfold vdd vdd sky130_fd_pr__pfet_01v8 W=232 L=1.8 nf=58 ad=67.28 as=67.28 pd=464.58 ps=464.58
-XMP4 foldn pfold vdd vdd sky130_fd_pr__pfet_01v8 W=232 L=1.8 nf=58 ad=67.28 as=67.28 pd=464.58 ps=464.58
+XMP3 foldp pfold vdd vdd sky130_fd_pr__pfet_01v8 W=236 L=1.8 nf=59 ad=68.44 as=68.44 pd=472.58 ps=472.58
+XMP4 foldn pfold vdd vdd sky130_fd_pr__pfet_01v8 W=236 L=1.8 nf=59 ad=68.44 as=68.44 pd=472.58 ps=472.58
 XMP5 firstn vss foldp vdd sky130_fd_pr__pfet_01v8 W=60 L=0.6 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMP6 firstp vss foldn vdd sky130_fd_pr__pfet_01v8 W=60 L=0.6 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMN7 firstn vbnc sinkp vss sky130_fd_pr__nfet_01v8 W=24 L=0.6 ad=6.96 as=6.96 pd=48.58 ps=48.58

@@ -4,14 +4,17 @@ from dataclasses import dataclass, replace
 from gauvra.sizer import SizerError
 
 THERMAL_VOLTAGE = 0.025852  # V at 27 C
-OPERATING = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "vgs", "vds", "cgg", "cgs", "cgd", "cdb", "csb")
+# Intrinsic terms are the signed derivatives dQi/dVj of BSIM4, which scale with
+# gate area. Overlap and junction terms come separately and scale with width.
+INTRINSIC = ("cgg", "cgs", "cgd", "cdg", "cdd", "cds", "csg", "csd", "css", "cdb", "csb")
+EXTRINSIC = ("cgso", "cgdo", "cgbo", "capbd", "capbs")
+OPERATING = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "vgs", "vds") + INTRINSIC + EXTRINSIC
 GM_ID_MAX = 1 / THERMAL_VOLTAGE  # 1/V, weak inversion with a slope factor of 1
 GM_ID_MIN = 1.0  # 1/V, well past any overdrive used here
 LAMBDA_MAX = 1.0  # 1/V, gds/id of a device still in saturation
 RHO_MAX = 10.0
-FITTED = ("alpha", "rho", "kp", "kv", "lam", "vt", "kgs", "kgg", "kgd", "kdb", "ksb", "exponent")
+FITTED = ("alpha", "rho", "kp", "kv", "lam", "vt", "exponent")
 EXPONENT_MIN = 0.05
-CAP_FLOOR = 1e-18  # F, keeps a vanishing overlap capacitance a positive monomial
 
 
 @dataclass(frozen=True)
@@ -28,11 +31,7 @@ class Fit:
     kv: float
     lam: float  # gds/id at the fitted length
     vt: float  # extrapolated threshold, vgs - Vov
-    kgs: float  # cgs = kgs * W * (L + L_ov)
-    kgg: float
-    kgd: float  # cgd = kgd * W
-    kdb: float
-    ksb: float
+    caps: dict  # capacitance factors, per um2 of gate or per um of width
     vds: float
     vdsat: float
     exponent: float  # d log gm / d log(W/L) at fixed current, 0.5 in strong inversion
@@ -43,7 +42,7 @@ def _positive(name, label, value):
         raise SizerError(f"{name}: {label} = {value:.4g} is not positive")
 
 
-def fit_device(name, kind, width, length, op, overlap=0.0):
+def fit_device(name, kind, width, length, op):
     """Fit k_p, k_v, lambda_d, alpha, rho, V_t and the capacitance factors (Yu, eqs. 5 to 13).
 
     op holds the ngspice operating point of the device with PMOS values taken
@@ -58,7 +57,7 @@ def fit_device(name, kind, width, length, op, overlap=0.0):
     _positive(name, "W", width)
     _positive(name, "L", length)
     current, gm, gds = op["id"], op["gm"], op["gds"]
-    for label in ("id", "gm", "gds", "vdsat", "vgs", "vds", "cgg"):
+    for label in ("id", "gm", "gds", "vdsat", "vgs", "vds", "cgg", "cgso", "cgdo"):
         _positive(name, label, op[label])
     if op["gmbs"] < 0:
         raise SizerError(f"{name}: gmbs = {op['gmbs']:.4g} is negative")
@@ -97,13 +96,12 @@ def fit_device(name, kind, width, length, op, overlap=0.0):
         inversion = (spread ** 2 - 1) / 4
         exponent = min(max(2 * inversion / (spread * (1 + spread)), EXPONENT_MIN), 0.5)
 
-    # CAPACITANCE FACTORS
-    gate = width * (length + overlap)
-    cap = lambda key: max(abs(op[key]), CAP_FLOOR)
+    # CAPACITANCE FACTORS (eqs. 11 to 13)
+    caps = {key: op[key] / (width * length) for key in INTRINSIC}
+    caps.update({key: op[key] / width for key in EXTRINSIC})
     return Fit(kind=kind, width=width, length=length, current=current, gm=gm, alpha=alpha, rho=rho,
-               kp=kp, kv=kv, lam=lam, vt=op["vgs"] - overdrive, kgs=cap("cgs") / gate,
-               kgg=cap("cgg") / gate, kgd=cap("cgd") / width, kdb=cap("cdb") / width,
-               ksb=cap("csb") / width, vds=op["vds"], vdsat=op["vdsat"], exponent=exponent)
+               kp=kp, kv=kv, lam=lam, vt=op["vgs"] - overdrive, caps=caps, vds=op["vds"],
+               vdsat=op["vdsat"], exponent=exponent)
 
 
 def damp(old, new, step):
@@ -113,4 +111,5 @@ def damp(old, new, step):
     if old is None:
         return new
     moved = {key: getattr(old, key) + step * (getattr(new, key) - getattr(old, key)) for key in FITTED}
+    moved["caps"] = {key: old.caps[key] + step * (value - old.caps[key]) for key, value in new.caps.items()}
     return replace(new, **moved)

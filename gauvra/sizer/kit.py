@@ -17,8 +17,6 @@ NOISE_DEVICES = {
     "n": {"name": "XKN", "model": "sky130_fd_pr__nfet_01v8", "w": 400.0, "l": 2.5, "nf": 8, "id": 112e-6},
     "p": {"name": "XKP", "model": "sky130_fd_pr__pfet_01v8", "w": 200.0, "l": 1.5, "nf": 8, "id": 100e-6},
 }
-GATE_LENGTHS = (0.6, 3.0)  # um, two lengths inside their bins for the overlap fit
-GATE_WIDTH = 20.0
 RESISTOR_LENGTHS = (5.0, 20.0)
 RESISTOR_WIDTH = 2.0
 MIM_SIDES = (20.0, 40.0)
@@ -30,11 +28,6 @@ def _mos(name, drain, gate, source, bulk, model, width, length, fingers):
     area, perimeter = diffusion(width)
     return (f"{name} {drain} {gate} {source} {bulk} {model} W={width:g} L={length:g} nf={fingers} "
             f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
-
-
-def _vector(name, parameter):
-    model = NOISE_DEVICES["n" if "kn" in name.lower() or "gn" in name.lower() else "p"]["model"]
-    return f"@m.{name.lower()}.m{model}[{parameter}]"
 
 
 def kit_deck():
@@ -52,19 +45,6 @@ def kit_deck():
                   f"R{kind}f {drain} {node} 1G noisy=0", f"C{kind}f {node} {rail} 1",
                   f"V{kind}g {gate} {node} dc 0 ac 1", ""]
 
-    # GATE CAPACITANCE AGAINST LENGTH
-    for kind, model in (("n", "sky130_fd_pr__nfet_01v8"), ("p", "sky130_fd_pr__pfet_01v8")):
-        for index, length in enumerate(GATE_LENGTHS):
-            drain = f"c{kind}{index}"
-            current = 1e-6 * GATE_WIDTH / length
-            if kind == "n":
-                lines += [f"Ic{kind}{index} vdd {drain} {current:.6g}",
-                          _mos(f"XG{kind.upper()}{index}", drain, drain, "0", "0", model, GATE_WIDTH, length, 1)]
-            else:
-                lines += [f"Ic{kind}{index} {drain} 0 {current:.6g}",
-                          _mos(f"XG{kind.upper()}{index}", drain, drain, "vdd", "vdd", model, GATE_WIDTH, length, 1)]
-    lines.append("")
-
     # POLY RESISTOR AND MIM CAPACITOR
     for index, length in enumerate(RESISTOR_LENGTHS):
         lines += [f"Ir{index} 0 r{index} 10u",
@@ -77,11 +57,6 @@ def kit_deck():
     lines += ["Vsw sw 0 dc 1.1 ac 1",
               _mos("XSW", "0", "vdd", "sw", "sw", "sky130_fd_pr__pfet_01v8", SWITCH[0], SWITCH[1], 1)]
     return "\n".join(lines + [".end"]) + "\n"
-
-
-def _gate_vector(kind, index, parameter):
-    model = "sky130_fd_pr__nfet_01v8" if kind == "n" else "sky130_fd_pr__pfet_01v8"
-    return f"@m.xg{kind}{index}.m{model}[{parameter}]"
 
 
 def _noise_vector(kind, parameter):
@@ -161,19 +136,12 @@ def characterize(session, folder):
     session._checked("setplot op1")
     session._checked("option temp=27")
     session.op()
-    cold_names = names + [_gate_vector(kind, index, "cgg") for kind in "np" for index in range(len(GATE_LENGTHS))]
-    cold_names += [f"v(r{index})" for index in range(len(RESISTOR_LENGTHS))]
+    cold_names = names + [f"v(r{index})" for index in range(len(RESISTOR_LENGTHS))]
     cold_names += [f"@c.xc{index}.c1[capacitance]" for index in range(len(MIM_SIDES))]
     cold = session.values(cold_names, "kit_cold")
     for kind in NOISE_DEVICES:
         figures[kind]["gm_hot_ratio"] = figures[kind]["gm_hot"] / cold[_noise_vector(kind, "gm")]
 
-        # cgg / W = c_area (L + L_ov), from two lengths
-        small, large = (cold[_gate_vector(kind, index, "cgg")] / GATE_WIDTH for index in range(2))
-        slope = (large - small) / (GATE_LENGTHS[1] - GATE_LENGTHS[0])
-        if slope <= 0:
-            raise SizerError(f"kit gate run: {kind}-type gate capacitance does not grow with L")
-        figures[kind]["overlap_length"] = small / slope - GATE_LENGTHS[0]
 
     # RESISTOR, R = R0 + R_per_um * L at W = 2
     short, long_ = (cold[f"v(r{index})"] / 10e-6 for index in range(2))

@@ -6,8 +6,8 @@ import cvxpy as cp
 from gauvra.sizer import SizerError
 from gauvra.sizer.devices import (BIN_MARGIN, GROUPS, MIN_MIRROR_WIDTH, REFERENCE_CURRENT, REFERENCE_TRIM,
                                   geometry)
+from gauvra.sizer.fit import INTRINSIC
 from gauvra.sizer.kit import BOLTZMANN, HOT, NOISE_BAND
-from gauvra.sizer.stability import FIRST_STAGE_WIRE
 
 # BUDGETS OF THE OTA IN PLACE
 GAIN_MIN = 10 ** (70 / 20)
@@ -93,12 +93,11 @@ def supply_current(current):
 class Devices:
     """Monomial parameters of every group at sizes x, from the fits (Yu, eqs. 5 to 13)."""
 
-    def __init__(self, fits, ratios, x, overlap):
+    def __init__(self, fits, ratios, x):
         self.fits = fits
         self.x = x
         self.size = geometry(x)
         self.current = currents(ratios, x)
-        self.overlap = overlap
 
     def gm(self, group):
         """Eq. 5 at the fitted point, carried to x with the local inversion exponent.
@@ -135,33 +134,33 @@ class Devices:
     def alpha(self, group):
         return self.fits[group].alpha
 
-    def cap_terms(self, group, which):
-        """Capacitance as a list of monomials (Yu, eqs. 11 and 13)."""
-        fit = self.fits[group]
+    def component(self, group, key):
+        """One capacitance term of the device at x, signed as BSIM4 gives it."""
         width, length, _ = self.size[group]
-        if which in ("cgs", "cgg"):
-            factor = fit.kgs if which == "cgs" else fit.kgg
-            overlap = self.overlap[fit.kind]
-            return [factor * width * length] + ([factor * width * overlap] if overlap > 0 else [])
-        return [{"cgd": fit.kgd, "cdb": fit.kdb, "csb": fit.ksb}[which] * width]
+        factor = self.fits[group].caps[key]
+        return factor * width * length if key in INTRINSIC else factor * width
 
-    def cap(self, group, which):
-        return sum(self.cap_terms(group, which))
+    def gate(self, group):
+        """Gate capacitance to every other terminal, a posynomial."""
+        return self._positive(group, ("cgg", "cgso", "cgdo", "cgbo"))
 
+    def drain(self, group):
+        return self._positive(group, ("cdd", "cgdo", "capbd"))
 
-def nodes(dev, helper, cc):
-    """Node capacitances of the half circuit, each a posynomial."""
-    cx = (dev.cap("xm1", "cdb") + dev.cap("xm1", "cgd") + dev.cap("xmp3", "cdb") + dev.cap("xmp3", "cgd")
-          + dev.cap("xmp5", "csb") + dev.cap("xmp5", "cgs") + 2 * (dev.cap("xma2", "cdb") + dev.cap("xma2", "cgd"))
-          + helper["cx"])
-    cy = (dev.cap("xmp5", "cdb") + dev.cap("xmp5", "cgd") + dev.cap("xmn7", "cdb") + dev.cap("xmn7", "cgd")
-          + dev.cap("xmn11", "cgs") + dev.cap("xmn11", "cgd") + FIRST_STAGE_WIRE)
-    co = dev.cap("xmn11", "cdb") + dev.cap("xmp13", "cdb") + dev.cap("xmp13", "cgd") + dev.cap("xma1", "cgg")
-    return {"cx": cx, "cy": cy, "co": co, "cin": dev.cap("xm1", "cgg")}
+    def _positive(self, group, keys):
+        """Sum of the positive terms among keys; BSIM4 can give an intrinsic term near zero of either sign."""
+        width, length, _ = self.size[group]
+        terms = []
+        for key in keys:
+            factor = self.fits[group].caps[key]
+            if factor > 0:
+                terms.append(factor * width * length if key in INTRINSIC else factor * width)
+        return sum(terms)
 
 
 def first_stage_conductance(dev, helper):
-    up = (dev.gds("xm1") + dev.gds("xmp3") + helper["gds"]) * dev.gds("xmp5") / (dev.gm("xmp5") * dev.alpha("xmp5"))
+    fold = dev.gds("xm1") + dev.gds("xmp3") + helper["gds"] + 2 * dev.gds("xma2")
+    up = fold * dev.gds("xmp5") / (dev.gm("xmp5") * dev.alpha("xmp5"))
     down = dev.gds("xmn7") * dev.gds("xmn9") / (dev.gm("xmn7") * dev.alpha("xmn7"))
     return up + down
 
@@ -229,9 +228,8 @@ class Program:
         fixed = {name: value for name, value in x0.items() if name not in self.variables}
         x = {**fixed, **self.variables}
         point = dict(x0)
-        overlap = {kind: max(kit[kind]["overlap_length"], 0.0) for kind in "np"}
-        dev = Devices(fits, ratios, x, overlap)
-        dev0 = Devices(fits, ratios, point, overlap)
+        dev = Devices(fits, ratios, x)
+        dev0 = Devices(fits, ratios, point)
         self.rows = []
         cc, rz = x["cc"], x["rz"]
 
@@ -278,8 +276,9 @@ class Program:
         add("slew rate, sink", "design", ("xmn9", "cc"), SLEW_MIN * cc / dev.current["xmn9"] <= 1)
         add("slew rate, tail", "design", ("xmt", "cc"), 2 * SLEW_MIN * cc / dev.current["xmt"] <= 1)
         load = max(network["cl"] + network["cf"] for network in cases.values())
-        add("slew rate, output", "design", ("xmp13", "cc"),
-            SLEW_MIN * (nodes(dev, helper, cc)["co"] + load + cc) / dev.current["xmp13"] <= 1)
+        output = dev.drain("xmn11") + dev.drain("xmp13") + dev.gate("xma1")
+        add("slew rate, output", "design", ("xmp13", "xmn11", "xma1", "cc"),
+            SLEW_MIN * (output + load + cc) / dev.current["xmp13"] <= 1)
 
         # NOISE
         add("noise", "design", ("xm1", "xmp3", "xmn9", "xma2"),

@@ -87,7 +87,6 @@ def write(outcome, path, command):
             "fit_rms_log_error": _rounded(figures["fit_rms_log_error"], 3),
             "density_1khz_v_rthz": _rounded(figures["density_1khz"], 4),
             "density_2mhz_v_rthz": _rounded(figures["density_2mhz"], 4),
-            "overlap_length_um": _rounded(figures["overlap_length"], 4),
         }))
     sections.append(_table("kit.passives", {
         "deck": str(Path(kit["deck"]).relative_to(ROOT)) if Path(kit["deck"]).is_relative_to(ROOT) else kit["deck"],

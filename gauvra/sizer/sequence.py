@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from gauvra.sizer import SizerError, stability
 from gauvra.sizer.devices import (FINGER_GRID, FIXED_FINGERS, GROUPS, HELPERS, MIRROR_FINGERS, REFERENCE_CURRENT,
                                   REFERENCE_TRIM, START, TRIM_GRID, geometry, start_bins)
-from gauvra.sizer.fit import OPERATING, damp, fit_device
+from gauvra.sizer.fit import EXTRINSIC, INTRINSIC, OPERATING, damp, fit_device
 from gauvra.sizer.kit import BOLTZMANN, HOT, characterize
 from gauvra.sizer.netlist import CMFB, OTA, ROOT, cards, size_of, write_bench
 from gauvra.sizer.ngspice import Ngspice
@@ -88,8 +88,7 @@ def fit_all(op, x, kit):
     fits = {}
     for name, group in GROUPS.items():
         width, length, _ = size[name]
-        overlap = max(kit[group.kind]["overlap_length"], 0.0)
-        fits[name] = fit_device(group.instances[0], group.kind, width, length, op[group.instances[0]], overlap)
+        fits[name] = fit_device(group.instances[0], group.kind, width, length, op[group.instances[0]])
     return fits
 
 
@@ -113,6 +112,12 @@ def fit_ratios(op, x):
     }
 
 
+ROLES = {"m1": ("XM1", "xm1"), "m3": ("XMP3", "xmp3"), "m5": ("XMP5", "xmp5"), "m7": ("XMN7", "xmn7"),
+         "m9": ("XMN9", "xmn9"), "m11": ("XMN11", "xmn11"), "m13": ("XMP13", "xmp13"), "a2": ("XMA2P", "xma2"),
+         "a1": ("XMA1", "xma1")}
+SIGNAL = ("gm", "gmbs", "gds") + INTRINSIC + EXTRINSIC
+
+
 def helper_terms(op, helper_size, kit):
     """The start-up helper at one folding node, as constants."""
     device = op["XM1H"]
@@ -121,32 +126,15 @@ def helper_terms(op, helper_size, kit):
     gm = device["gm"] * figures["gm_hot_ratio"]
     density = (4 * BOLTZMANN * (HOT + 273.15) * figures["gamma"] / gm * 2e6
                + figures["kf"] / (width * length) * flicker_band(figures["af"]))
-    return {"cx": abs(device["cdb"]) + abs(device["cgd"]), "gds": device["gds"], "noise_gm2": gm ** 2 * density}
+    return {"gds": device["gds"], "noise_gm2": gm ** 2 * density,
+            "signal": {key: device[key] for key in SIGNAL}}
 
 
-def small_signal(op, x):
-    """Half-circuit values of the loop from the simulated operating point."""
-    get = lambda instance, parameter: abs(op[instance][parameter])
-    return {
-        "gm1": get("XM1", "gm"),
-        "cgd1": get("XM1", "cgd"),
-        "cgate": get("XM1", "cgg") - get("XM1", "cgd"),
-        "gx": get("XM1", "gds") + get("XMP3", "gds") + get("XM1H", "gds"),
-        "cx": (get("XM1", "cdb") + get("XMP3", "cdb") + get("XMP3", "cgd") + get("XMP5", "csb") + get("XMP5", "cgs")
-               + get("XM1H", "cdb") + get("XM1H", "cgd") + get("XMA2P", "cdb") + get("XMA2P", "cgd")
-               + get("XMB2P", "cdb") + get("XMB2P", "cgd")),
-        "gm5": get("XMP5", "gm") + get("XMP5", "gmbs"),
-        "gds5": get("XMP5", "gds"),
-        "gsink": get("XMN7", "gds") * get("XMN9", "gds") / (get("XMN7", "gm") + get("XMN7", "gmbs")),
-        "cy": (get("XMP5", "cdb") + get("XMP5", "cgd") + get("XMN7", "cdb") + get("XMN7", "cgd")
-               + get("XMN11", "cgs") + stability.FIRST_STAGE_WIRE),
-        "cgd11": get("XMN11", "cgd"),
-        "gm11": get("XMN11", "gm"),
-        "go": get("XMN11", "gds") + get("XMP13", "gds"),
-        "co": get("XMN11", "cdb") + get("XMP13", "cdb") + get("XMP13", "cgd") + get("XMA1", "cgg"),
-        "cc": x["cc"],
-        "rz": x["rz"],
-    }
+def small_signal(op, x, helper):
+    """Device values of the loop from the simulated operating point."""
+    signal = {role: {key: op[instance][key] for key in SIGNAL} for role, (instance, _) in ROLES.items()}
+    signal.update({"mh": helper["signal"], "cc": x["cc"], "rz": x["rz"]})
+    return signal
 
 
 def loop_figures(signal, cases):
@@ -160,34 +148,22 @@ def loop_figures(signal, cases):
 
 
 def model_signal(dev, helper, x):
-    """Half-circuit values of the loop from the fitted device models at sizes x."""
-    cap = dev.cap
-    return {
-        "gm1": dev.gm("xm1"),
-        "cgd1": cap("xm1", "cgd"),
-        "cgate": cap("xm1", "cgg") - cap("xm1", "cgd"),
-        "gx": dev.gds("xm1") + dev.gds("xmp3") + helper["gds"],
-        "cx": (cap("xm1", "cdb") + cap("xmp3", "cdb") + cap("xmp3", "cgd") + cap("xmp5", "csb") + cap("xmp5", "cgs")
-               + helper["cx"] + 2 * (cap("xma2", "cdb") + cap("xma2", "cgd"))),
-        "gm5": dev.gm("xmp5") * dev.alpha("xmp5"),
-        "gds5": dev.gds("xmp5"),
-        "gsink": dev.gds("xmn7") * dev.gds("xmn9") / (dev.gm("xmn7") * dev.alpha("xmn7")),
-        "cy": (cap("xmp5", "cdb") + cap("xmp5", "cgd") + cap("xmn7", "cdb") + cap("xmn7", "cgd")
-               + cap("xmn11", "cgs") + stability.FIRST_STAGE_WIRE),
-        "cgd11": cap("xmn11", "cgd"),
-        "gm11": dev.gm("xmn11"),
-        "go": dev.gds("xmn11") + dev.gds("xmp13"),
-        "co": cap("xmn11", "cdb") + cap("xmp13", "cdb") + cap("xmp13", "cgd") + cap("xma1", "cgg"),
-        "cc": x["cc"],
-        "rz": x["rz"],
-    }
+    """Device values of the loop from the fitted models at sizes x."""
+    signal = {}
+    for role, (_, group) in ROLES.items():
+        gm = dev.gm(group)
+        values = {"gm": gm, "gmbs": gm * (dev.alpha(group) - 1), "gds": dev.gds(group)}
+        values.update({key: dev.component(group, key) for key in INTRINSIC + EXTRINSIC})
+        signal[role] = values
+    signal.update({"mh": helper["signal"], "cc": x["cc"], "rz": x["rz"]})
+    return signal
 
 
-def loop_slopes(figures, fits, ratios, x, helper, cases, free, overlap, step=0.01):
+def loop_slopes(figures, fits, ratios, x, helper, cases, free, step=0.01):
     """Simulated phase margin and unity-gain frequency of every case, with their
     slopes against the log of every free variable, taken on the device models."""
     def model_figures(point):
-        return loop_figures(model_signal(Devices(fits, ratios, point, overlap), helper, point), cases)
+        return loop_figures(model_signal(Devices(fits, ratios, point), helper, point), cases)
 
     slopes = {case: {"pm": {}, "ugf": {}} for case in cases}
     for name in free:
@@ -266,7 +242,6 @@ def size(iterations=40, folder=WORK, log=print):
         f"p gamma {kit['p']['gamma']:.3g} kf {kit['p']['kf']:.3g} af {kit['p']['af']:.3g}")
     cases = stability.in_place(kit)
     bins = start_bins()
-    overlap = {kind: max(kit[kind]["overlap_length"], 0.0) for kind in "np"}
     cmfb = _cmfb_instances()
     helper_card = cards(OTA.read_text())
     for helper in HELPERS:
@@ -290,7 +265,7 @@ def size(iterations=40, folder=WORK, log=print):
         op, voltages = read_op(session, instances, cmfb, "op")
         log("    " + " ".join(f"{name} {value:.4g}" for name, value in voltages.items())
             + f" imbalance {imbalance(op) * 1e6:.3f} uA")
-        figures = loop_figures(small_signal(op, state.x), cases)
+        figures = loop_figures(small_signal(op, state.x, helper_terms(op, helper_size, kit)), cases)
         # The simulated point is the answer once the objective has settled and
         # the point holds the loop budgets, so it is kept as the GP gave it
         if phase == 2 and change is not None and change < TOLERANCE and meets_loop_budgets(figures):
@@ -302,7 +277,7 @@ def size(iterations=40, folder=WORK, log=print):
                       for name, fit in fit_all(op, state.x, kit).items()}
         state.ratios = damp_dict(state.ratios, fit_ratios(op, state.x), step)
         helper = helper_terms(op, helper_size, kit)
-        loops = loop_slopes(figures, state.fits, state.ratios, state.x, helper, cases, free, overlap)
+        loops = loop_slopes(figures, state.fits, state.ratios, state.x, helper, cases, free)
         log("    " + " ".join(f"{name} {state.x[name]:.4g}" for name in
                               ("cc", "rz", "nt", "n9", "n13", "w1", "l1", "w11", "l11", "wa", "la", "ln", "wn")))
         program = Program(state.fits, state.ratios, state.x, free, kit, cases, loops, bins, helper,
@@ -357,7 +332,7 @@ def size(iterations=40, folder=WORK, log=print):
 
     # FINAL POINT ON THE GRID
     final = round_sizes(state.x, kit)
-    predicted = Devices(state.fits, state.ratios, final, overlap)
+    predicted = Devices(state.fits, state.ratios, final)
     session.alter(parameters(final, kit))
     session.op()
     op, voltages = read_op(session, instances, cmfb, "op_final")
@@ -380,14 +355,14 @@ def size(iterations=40, folder=WORK, log=print):
             op, voltages = read_op(session, instances, cmfb, "op_final")
             break
         final, op, voltages = trial, trial_op, trial_voltages
-    predicted = Devices(state.fits, state.ratios, final, overlap)
+    predicted = Devices(state.fits, state.ratios, final)
     log(f"final: imbalance {imbalance(op) * 1e6:.3f} uA after {trims} trim steps of XMPF length")
     helper = helper_terms(op, helper_size, kit)
-    fitted = Devices(fit_all(op, final, kit), fit_ratios(op, final), final, overlap)
+    fitted = Devices(fit_all(op, final, kit), fit_ratios(op, final), final)
     names = list(GROUPS) + ["cc", "rz"]
     return {
         "x": final, "size": geometry(final), "op": op, "voltages": voltages, "predicted": predicted,
-        "kit": kit, "figures": loop_figures(small_signal(op, final), cases), "history": state.history,
+        "kit": kit, "figures": loop_figures(small_signal(op, final, helper), cases), "history": state.history,
         "iterations": len(state.history), "phase_one": phase_one, "change": change, "tolerance": TOLERANCE,
         "elapsed": time.monotonic() - started, "cases": cases, "imbalance": imbalance(op),
         "noise": math.sqrt(noise_power(fitted, helper, kit)),

@@ -79,43 +79,81 @@ def in_place(kit):
 
 
 def loop_gain(s, network, frequency=FREQUENCY):
-    """Differential return ratio at one OTA input, half circuit, positive at DC.
+    """Differential return ratio of the input pair's transconductance, half circuit, positive at DC.
 
-    s holds the small-signal values of the OTA. Nodes are the virtual ground,
-    the folding node, the first-stage output, the lead node and the output.
+    s holds, for each device role, gm, gmbs, gds and the BSIM4 capacitances
+    (intrinsic dQi/dVj, overlap and junction terms), plus Cc and Rz. The
+    channel of XM1 follows the test drive, every passive term of its gate the
+    virtual ground, so the intrinsic transcapacitance gives the right-half-plane
+    zero of the input pair.
     """
-    v, x, y, z, o = range(5)
+    v, x, y, z, o, k = range(6)  # virtual ground, fold, first stage, lead, output, sink
+    ground = None
     omega = 2j * np.pi * np.asarray(frequency, dtype=float)
-    matrix = np.zeros((omega.size, 5, 5), dtype=complex)
+    matrix = np.zeros((omega.size, 6, 6), dtype=complex)
+    drive = np.zeros((omega.size, 6), dtype=complex)
 
-    def between(a, b, admittance):
-        matrix[:, a, a] += admittance
-        matrix[:, b, b] += admittance
-        matrix[:, a, b] -= admittance
-        matrix[:, b, a] -= admittance
+    def add(row, column, admittance):
+        if row is not None and column is not None:
+            matrix[:, row, column] += admittance
 
-    def ground(a, admittance):
-        matrix[:, a, a] += admittance
+    def element(a, b, admittance):
+        add(a, a, admittance)
+        add(b, b, admittance)
+        add(a, b, -admittance)
+        add(b, a, -admittance)
 
-    def transconductance(source, sink, control, gm):
-        matrix[:, source, control] += gm
-        matrix[:, sink, control] -= gm
+    def capacitor(a, b, value):
+        element(a, b, omega * value)
 
-    ground(v, network["gin"] + omega * (s["cgate"] + network["cvg"]))
-    between(v, x, omega * s["cgd1"])
-    between(v, o, network["gf"] + omega * network["cf"])
-    ground(x, s["gx"] + omega * s["cx"])
-    between(x, y, s["gds5"])
-    matrix[:, x, x] += s["gm5"]
-    matrix[:, y, x] -= s["gm5"]
-    ground(y, s["gsink"] + omega * s["cy"])
-    between(y, o, omega * s["cgd11"])
-    between(y, z, 1 / s["rz"])
-    between(z, o, omega * s["cc"])
-    matrix[:, o, y] += s["gm11"]
-    ground(o, s["go"] + network["gl"] + omega * (s["co"] + network["cl"]))
-    drive = np.zeros((omega.size, 5), dtype=complex)
-    drive[:, x] = -s["gm1"]
+    def mos(role, drain, gate, source, count=1):
+        """Channel, intrinsic charges and extrinsic capacitors of one device, bulk at AC ground."""
+        d = s[role]
+        terminals = {"d": drain, "g": gate, "s": source}
+        # channel current from drain to source
+        for node, sign in ((drain, 1), (source, -1)):
+            add(node, drain, sign * count * d["gds"])
+            add(node, source, -sign * count * (d["gds"] + d["gm"] + d["gmbs"]))
+            add(node, gate, sign * count * d["gm"])
+        for row in "dgs":
+            for column in "dgs":
+                add(terminals[row], terminals[column], count * omega * d[f"c{row}{column}"])
+        capacitor(gate, source, count * d["cgso"])
+        capacitor(gate, drain, count * d["cgdo"])
+        capacitor(gate, ground, count * d["cgbo"])
+        capacitor(drain, ground, count * d["capbd"])
+        capacitor(source, ground, count * d["capbs"])
+
+    # INPUT PAIR, DRIVEN BY THE TEST SOURCE
+    d = s["m1"]
+    add(v, v, omega * d["cgg"])
+    add(v, x, omega * d["cgd"])
+    add(x, x, d["gds"] + omega * d["cdd"])
+    drive[:, x] -= d["gm"] + omega * d["cdg"]
+    capacitor(v, ground, d["cgso"] + d["cgbo"])
+    capacitor(v, x, d["cgdo"])
+    capacitor(x, ground, d["capbd"])
+
+    # FOLDED CASCODE
+    mos("m3", x, ground, ground)
+    mos("mh", x, ground, ground)
+    mos("a2", x, ground, ground, count=2)
+    mos("m5", y, ground, x)
+    mos("m7", y, ground, k)
+    mos("m9", k, ground, ground)
+    capacitor(y, ground, FIRST_STAGE_WIRE)
+
+    # SECOND STAGE AND COMPENSATION
+    mos("m11", o, y, ground)
+    mos("m13", o, ground, ground)
+    capacitor(o, ground, s["a1"]["cgg"] + s["a1"]["cgso"] + s["a1"]["cgdo"] + s["a1"]["cgbo"])
+    element(y, z, 1 / s["rz"])
+    capacitor(z, o, s["cc"])
+
+    # NETWORK IN PLACE
+    add(v, v, network["gin"] + omega * network["cvg"])
+    element(v, o, network["gf"] + omega * network["cf"])
+    add(o, o, network["gl"] + omega * network["cl"])
     return np.linalg.solve(matrix, drive[..., None])[:, v, 0]
 
 
@@ -146,5 +184,10 @@ def margin(frequency, gain, ugf_ratio=1.0, pole_ratio=1.0):
 
 
 def dc_gain(s, network):
-    gy = s["gx"] * s["gds5"] / (s["gm5"] + s["gds5"]) + s["gsink"]
-    return s["gm1"] / gy * s["gm11"] / (s["go"] + network["gl"])
+    """Open-loop DC gain of the OTA with its resistive load in place."""
+    gm5 = s["m5"]["gm"] + s["m5"]["gmbs"]
+    sink = s["m7"]["gds"] * s["m9"]["gds"] / (s["m7"]["gm"] + s["m7"]["gmbs"])
+    fold = s["m1"]["gds"] + s["m3"]["gds"] + s["mh"]["gds"] + 2 * s["a2"]["gds"]
+    first = fold * s["m5"]["gds"] / gm5 + sink
+    second = s["m11"]["gds"] + s["m13"]["gds"] + network["gl"]
+    return s["m1"]["gm"] / first * s["m11"]["gm"] / second
