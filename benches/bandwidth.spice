@@ -56,8 +56,12 @@ set worst_error = "$&error"
 set worst_f3 = "$&f3_mhz"
 foreach temp_c -40 85
   foreach supply 1.62 1.98
+    alterparam vdd=$supply
+    reset
     option temp=$temp_c
-    alter vdd dc=$supply
+    alter et2 gain=$trim_b2
+    alter et1 gain=$trim_b1
+    alter et0 gain=$trim_b0
     ac dec 200 100k 10meg
     let gain = db(v(outp) - v(outn))
     let level = gain[0] - 3

@@ -50,10 +50,15 @@ let ta1 = v(xdut.sa1) - @m.xdut.xmta1.msky130_fd_pr__nfet_01v8[vdsat]
 let ta2 = v(xdut.sa2) - @m.xdut.xmta2.msky130_fd_pr__nfet_01v8[vdsat]
 let tb1 = v(xdut.sb1) - @m.xdut.xmtb1.msky130_fd_pr__nfet_01v8[vdsat]
 let tb2 = v(xdut.sb2) - @m.xdut.xmtb2.msky130_fd_pr__nfet_01v8[vdsat]
+set smallest = 1e6
 foreach device ma1 ma2 mb1 mb2 ta1 ta2 tb1 tb2
   let margin = vecmin($device) * 1e3
   echo "headroom_mv_$device = $&margin"
+  if margin < $smallest
+    set smallest = "$&margin"
+  end
 end
+echo "min_headroom_mv = $smallest"
 let fold_v = v(ctrlp)[25]
 echo "fold_v = $&fold_v"
 .endc

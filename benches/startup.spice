@@ -24,11 +24,11 @@ XDUT vdd 0 inp inn outp outn vcm trim2 trim1 trim0 gauvra_biquad
 
 * The ramp time reaches the control block through this source.
 Vramp ramp_value 0 DC {ramp}
+Rramp ramp_value 0 1meg
 
 * A 20 ns maximum step keeps the 1 ms ramp to minutes.
 .control
-op
-let ramp_end = 1u + v(ramp_value)
+let ramp_end = 1u + @vramp[dc]
 let stop = ramp_end + 25u
 let window = ramp_end + 20u
 set stop_time = "$&stop"

@@ -1,12 +1,16 @@
 * The bandwidth trim code of the corner's process, chosen at 27 C and 1.8 V over
 * all eight codes. Every filter bench includes this block ahead of its own, so
 * each row is judged at the code that the product would use at that corner. It
-* needs the supply source Vdd, trim sources Et2 Et1 Et0 (gain 0 or 1 on vdd), an
+* needs the supply source Vdd on the parameter vdd, trim sources Et2 Et1 Et0
+* (gain 0 or 1 on vdd), an
 * AC differential input and the filter outputs outp and outn.
 .control
 set num_threads=1
+let vdd_corner = @vdd[dc]
+set vdd_corner = "$&vdd_corner"
+alterparam vdd=1.8
+reset
 option temp=27
-alter vdd dc=1.8
 op
 let cm_search = (v(outp) + v(outn)) / 2
 echo "trim search: output common mode $&cm_search V at 27 C and 1.8 V"
@@ -46,6 +50,7 @@ if $trim_code < 0
   echo "trim search found no -3 dB point at any code"
   quit 1
 end
+alterparam vdd=$vdd_corner
 reset
 alter et2 gain=$trim_b2
 alter et1 gain=$trim_b1

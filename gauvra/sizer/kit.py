@@ -20,6 +20,7 @@ NOISE_DEVICES = {
 RESISTOR_LENGTHS = (5.0, 20.0)
 RESISTOR_WIDTH = 2.0
 MIM_SIDES = (20.0, 40.0)
+GAMMA_SCALES = (0.25, 1.0, 4.0, 12.0)  # drain currents against the noise device's own
 SWITCH = (100.0, 0.15)  # um, an off PMOS trim switch, n-well on its virtual-ground side
 SWITCH_FREQUENCY = 1e6
 
@@ -64,6 +65,11 @@ def _noise_vector(kind, parameter):
     return f"@m.{device['name'].lower()}.m{device['model']}[{parameter}]"
 
 
+def gamma_at(figures, vdsat):
+    """Thermal noise factor of a device of one type, interpolated in its vdsat at 27 C."""
+    return float(np.interp(vdsat, figures["gamma_vdsat"], figures["gamma_table"]))
+
+
 def fit_flicker(frequency, density, band=FIT_BAND):
     """Thermal floor A (V2/Hz) and flicker B, AF of S(f) = A + B / f^AF, least squares in log."""
     frequency = np.asarray(frequency, dtype=float)
@@ -90,22 +96,32 @@ def fit_flicker(frequency, density, band=FIT_BAND):
     return best
 
 
+def _spectrum_plot(session, count):
+    # Each noise run adds a spectrum plot and a total plot, in that order
+    session._checked(f"setplot noise{2 * count - 1}")
+
+
 def characterize(session, folder):
-    """Noise, gate capacitance, resistor and MIM figures of the kit, from one deck."""
+    """Noise, resistor, MIM and switch figures of the kit, from one deck."""
     deck = folder / "kit.sp"
     deck.write_text(kit_deck())
     session.load(deck)
-    session.op()
-    names = [_noise_vector(kind, parameter) for kind in NOISE_DEVICES for parameter in ("gm", "id")]
-    hot = session.values(names, "kit_hot")
-
+    temperature = HOT + 273.15
     figures = {"deck": str(deck), "temperature": HOT, "band_hz": list(NOISE_BAND), "fit_band_hz": list(FIT_BAND)}
-    for index, (kind, device) in enumerate(NOISE_DEVICES.items()):
+    runs = 0
+
+    # FLICKER AND THERMAL NOISE AT 85 C
+    for kind, device in NOISE_DEVICES.items():
+        session.op()
+        hot = session.values([_noise_vector(kind, "gm"), _noise_vector(kind, "id")], f"kit_hot_{kind}")
+        current = hot[_noise_vector(kind, "id")]
+        if abs(current - device["id"]) > 1e-3 * device["id"]:
+            raise SizerError(f"kit noise run: {device['name']} carries {current:.4g} A, not {device['id']:g} A")
         spectrum = folder / f"kit_noise_{kind}.dat"
         spectrum.unlink(missing_ok=True)
         session._checked(f"noise v(d{kind}) v{kind}g dec 20 1k 100meg")
-        # Each noise run adds a spectrum plot and a total plot, in that order
-        session._checked(f"setplot noise{2 * index + 1}")
+        runs += 1
+        _spectrum_plot(session, runs)
         session._checked("set wr_singlescale")
         session._checked("set wr_vecnames")
         session._checked(f"wrdata {spectrum} inoise_spectrum")
@@ -115,10 +131,6 @@ def characterize(session, folder):
             raise SizerError(f"kit noise run: {error}") from None
         floor, flicker, exponent, residual = fit_flicker(data["frequency"], data["inoise_spectrum"])
         gm_hot = hot[_noise_vector(kind, "gm")]
-        current = hot[_noise_vector(kind, "id")]
-        if abs(current - device["id"]) > 1e-3 * device["id"]:
-            raise SizerError(f"kit noise run: {device['name']} carries {current:.4g} A, not {device['id']:g} A")
-        temperature = HOT + 273.15
         at = lambda f: math.sqrt(float(np.interp(f, data["frequency"], data["inoise_spectrum"] ** 2)))
         figures[kind] = {
             "device": f"{device['model']} W={device['w']:g} L={device['l']:g} nf={device['nf']}",
@@ -132,16 +144,49 @@ def characterize(session, folder):
             "density_2mhz": at(2e6),
         }
 
-    # COLD RUN FOR THE TEMPERATURE RATIO OF GM
+        # The thermal factor grows with inversion, so the same fit is made at more currents
+        gammas = []
+        for scale in GAMMA_SCALES:
+            session._checked(f"alter i{kind} dc={device['id'] * scale:.6g}")
+            session.op()
+            gm = session.values([_noise_vector(kind, "gm")], f"kit_gamma_{kind}")[_noise_vector(kind, "gm")]
+            spectrum = folder / f"kit_noise_{kind}_{scale:g}.dat"
+            spectrum.unlink(missing_ok=True)
+            session._checked(f"noise v(d{kind}) v{kind}g dec 20 1k 100meg")
+            runs += 1
+            _spectrum_plot(session, runs)
+            session._checked(f"wrdata {spectrum} inoise_spectrum")
+            try:
+                data = read_wrdata(spectrum, ("frequency", "inoise_spectrum"), 40)
+            except MeasureError as error:
+                raise SizerError(f"kit noise run: {error}") from None
+            thermal = fit_flicker(data["frequency"], data["inoise_spectrum"])[0]
+            gammas.append(thermal * gm / (4 * BOLTZMANN * temperature))
+        session._checked(f"alter i{kind} dc={device['id']:.6g}")
+        figures[kind]["gamma_scales"] = list(GAMMA_SCALES)
+        figures[kind]["gamma_table"] = gammas
+
+    # COLD RUN FOR THE TEMPERATURE RATIO OF GM AND THE GAMMA COORDINATE
     session._checked("setplot op1")
     session._checked("option temp=27")
+    for kind, device in NOISE_DEVICES.items():
+        saturation = []
+        for scale in GAMMA_SCALES:
+            session._checked(f"alter i{kind} dc={device['id'] * scale:.6g}")
+            session.op()
+            names = [_noise_vector(kind, "gm"), _noise_vector(kind, "vdsat")]
+            cold = session.values(names, f"kit_cold_{kind}")
+            saturation.append(cold[names[1]])
+            if scale == 1:
+                figures[kind]["gm_hot_ratio"] = figures[kind]["gm_hot"] / cold[names[0]]
+        session._checked(f"alter i{kind} dc={device['id']:.6g}")
+        figures[kind]["gamma_vdsat"] = saturation
+        if any(later <= earlier for earlier, later in zip(saturation, saturation[1:])):
+            raise SizerError(f"kit noise run: {kind}-type vdsat does not rise with current ({saturation})")
     session.op()
-    cold_names = names + [f"v(r{index})" for index in range(len(RESISTOR_LENGTHS))]
+    cold_names = [f"v(r{index})" for index in range(len(RESISTOR_LENGTHS))]
     cold_names += [f"@c.xc{index}.c1[capacitance]" for index in range(len(MIM_SIDES))]
     cold = session.values(cold_names, "kit_cold")
-    for kind in NOISE_DEVICES:
-        figures[kind]["gm_hot_ratio"] = figures[kind]["gm_hot"] / cold[_noise_vector(kind, "gm")]
-
 
     # RESISTOR, R = R0 + R_per_um * L at W = 2
     short, long_ = (cold[f"v(r{index})"] / 10e-6 for index in range(2))
@@ -159,6 +204,7 @@ def characterize(session, folder):
     current = session.values(["imag(i(vsw))"], "kit_switch")["imag(i(vsw))"]
     figures["switch_off_farad_per_um"] = abs(current) / (2 * math.pi * SWITCH_FREQUENCY) / SWITCH[0]
     for kind in "np":
-        if not 0 < figures[kind]["gamma"] < 20 or not 0.5 < figures[kind]["gm_hot_ratio"] < 1.2:
+        if (not all(0 < gamma < 20 for gamma in figures[kind]["gamma_table"])
+                or not 0.5 < figures[kind]["gm_hot_ratio"] < 1.2):
             raise SizerError(f"kit noise run: {kind}-type fit out of range ({figures[kind]})")
     return figures

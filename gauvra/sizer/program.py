@@ -7,7 +7,7 @@ from gauvra.sizer import SizerError
 from gauvra.sizer.devices import (BIN_MARGIN, GROUPS, MIN_MIRROR_WIDTH, REFERENCE_CURRENT, REFERENCE_TRIM,
                                   geometry)
 from gauvra.sizer.fit import INTRINSIC
-from gauvra.sizer.kit import BOLTZMANN, HOT, NOISE_BAND
+from gauvra.sizer.kit import BOLTZMANN, HOT, NOISE_BAND, gamma_at
 
 # BUDGETS OF THE OTA IN PLACE
 GAIN_MIN = 10 ** (70 / 20)
@@ -172,11 +172,13 @@ def noise_power(dev, helper, kit):
     reference = dev.gm("xm1") * kit["n"]["gm_hot_ratio"]
     total = 0
     for group, count in (("xm1", 1), ("xmp3", 1), ("xmn9", 1), ("xma2", 2)):
-        figures = kit[dev.fits[group].kind]
+        fit = dev.fits[group]
+        figures = kit[fit.kind]
+        gamma = gamma_at(figures, fit.vdsat)
         gm = dev.gm(group) * figures["gm_hot_ratio"]
         width, length, _ = dev.size[group]
         band = flicker_band(figures["af"])
-        thermal = 4 * BOLTZMANN * temperature * figures["gamma"] * gm / reference ** 2 * (high - low)
+        thermal = 4 * BOLTZMANN * temperature * gamma * gm / reference ** 2 * (high - low)
         flicker = figures["kf"] / (width * length) * band * gm ** 2 / reference ** 2
         total = total + count * (thermal + flicker)
     total = total + helper["noise_gm2"] / reference ** 2

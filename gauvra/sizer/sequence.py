@@ -6,18 +6,19 @@ from gauvra.sizer import SizerError, stability
 from gauvra.sizer.devices import (FINGER_GRID, FIXED_FINGERS, GROUPS, HELPERS, MIRROR_FINGERS, REFERENCE_CURRENT,
                                   REFERENCE_TRIM, START, TRIM_GRID, geometry, start_bins)
 from gauvra.sizer.fit import EXTRINSIC, INTRINSIC, OPERATING, damp, fit_device
-from gauvra.sizer.kit import BOLTZMANN, HOT, characterize
+from gauvra.sizer.kit import BOLTZMANN, HOT, characterize, gamma_at
 from gauvra.sizer.netlist import CMFB, OTA, ROOT, cards, size_of, write_bench
 from gauvra.sizer.ngspice import Ngspice
-from gauvra.sizer.program import (PM_MIN, POLE_RATIO, TRUST, UGF_MIN, UGF_RATIO, Devices, Program, flicker_band,
-                                  noise_power)
+from gauvra.sizer.program import (PM_MIN, POLE_RATIO, TRUST, UGF_MIN, UGF_RATIO, VCM, Devices, Program,
+                                  flicker_band, noise_power)
 from gauvra.sizer.result import binding
 
-STEP = 0.8  # damped update of every fitted parameter (Yu, eq. 24)
+STEP = 1.0  # damped update of every fitted parameter (Yu, eq. 24)
 TOLERANCE = 1e-3  # relative change of the objective that ends a phase
 FINISH = 8  # iterations kept for the whole-finger phase
 BALANCE_TARGET = 0.5e-6  # A, half the folding-node budget of 1 uA
 BALANCE_STEPS = 4
+STATE_TOLERANCE = 0.05  # V of output common mode
 TRUST_SHRINK = 0.5
 TRUST_GROW = 1.25
 TRUST_FLOOR = 1.02
@@ -76,6 +77,13 @@ def read_op(session, instances, cmfb, stem):
     return op, {node: values[node] for node in NODES}
 
 
+def check_state(voltages, where):
+    """The bench must sit at its working point, not at one of the dead ones."""
+    common = (voltages["v(outp)"] + voltages["v(outn)"]) / 2
+    if abs(common - VCM) > STATE_TOLERANCE:
+        raise SizerError(f"{where}: output common mode is {common:.3f} V, not the working point at {VCM} V")
+
+
 def imbalance(op):
     """Folding-node current left over for the CMFB to steer, at the vcm-side nominal split."""
     current = lambda instance: op[instance]["id"]
@@ -123,8 +131,10 @@ def helper_terms(op, helper_size, kit):
     device = op["XM1H"]
     figures = kit["n"]
     width, length, _ = helper_size
+    fit = fit_device("XM1H", "n", width, length, device)
+    gamma = gamma_at(figures, fit.vdsat)
     gm = device["gm"] * figures["gm_hot_ratio"]
-    density = (4 * BOLTZMANN * (HOT + 273.15) * figures["gamma"] / gm * 2e6
+    density = (4 * BOLTZMANN * (HOT + 273.15) * gamma / gm * 2e6
                + figures["kf"] / (width * length) * flicker_band(figures["af"]))
     return {"gds": device["gds"], "noise_gm2": gm ** 2 * density,
             "signal": {key: device[key] for key in SIGNAL}}
@@ -195,10 +205,11 @@ def damp_dict(old, new, step):
 
 def round_fingers(x, ratios):
     """Whole fingers that keep the folding-node balance in whole units."""
+    # Rounding up keeps every current-driven constraint (slew, gain, noise) met
     rounded = dict(x)
-    rounded["nt"] = max(2.0, 2 * round(x["nt"] / 2))
-    rounded["n9"] = max(2.0, float(round(x["n9"])))
-    rounded["n13"] = max(2.0, float(round(x["n13"])))
+    rounded["nt"] = max(2.0, 2 * math.ceil(x["nt"] / 2 - 1e-6))
+    rounded["n9"] = max(2.0, float(math.ceil(x["n9"] - 1e-6)))
+    rounded["n13"] = max(2.0, float(math.ceil(x["n13"] - 1e-6)))
     # n3 carries half the tail, the sink and one CMFB tail, each weighted by its mirror factor
     needed = ratios["xmt"] * rounded["nt"] / 2 + ratios["xmn9"] * rounded["n9"] + ratios["xmtcm"] * x["ncm"]
     rounded["n3"] = float(round(needed * x["pr"] / (ratios["xmp3"] * ratios["xmnf"] * x["nr"])))
@@ -263,6 +274,7 @@ def size(iterations=40, folder=WORK, log=print):
         session.alter(parameters(state.x, kit))
         session.op()
         op, voltages = read_op(session, instances, cmfb, "op")
+        check_state(voltages, f"iteration {iteration}")
         log("    " + " ".join(f"{name} {value:.4g}" for name, value in voltages.items())
             + f" imbalance {imbalance(op) * 1e6:.3f} uA")
         figures = loop_figures(small_signal(op, state.x, helper_terms(op, helper_size, kit)), cases)
@@ -336,6 +348,7 @@ def size(iterations=40, folder=WORK, log=print):
     session.alter(parameters(final, kit))
     session.op()
     op, voltages = read_op(session, instances, cmfb, "op_final")
+    check_state(voltages, "final point")
 
     # BALANCE TRIM
     # Rounding the lengths moves the folding-node balance by up to a grid step

@@ -1,0 +1,126 @@
+Design failures
+===============
+
+Each failure met while the first circuit was brought up, with its cause and
+the fix. The figures were read from single-bench runs (``signoff sim``) at the
+corner named.
+
+Output common mode off by tens of millivolts between corners
+------------------------------------------------------------
+
+The first OTA put its outputs at 1.145 V at tt and moved by 50 mV between
+ss_cold and ff_hot, with ideal 10 uA bias currents. The kit's threshold shift
+at a corner scales with a device's total width, so a 4 um diode and a 352 um
+mirror moved apart at ss and ff. We build every mirror from fingers of the
+reference's width and keep total widths at 16 um or more, and the mirror
+devices on the NMOS reference now all have L = 3 um. The spread dropped to a
+few millivolts.
+
+Fold sources drifted against the NMOS currents
+----------------------------------------------
+
+With the PMOS fold sources on ibias_p and the pair and sinks on ibias_n, the
+bias block's own output ratio (4 % at ss, -40 C) reached the folding nodes,
+and the common mode sat 18 mV high at ss_cold and 24 mV low at ff_hot. The
+fold sources now take their gate from a PMOS diode fed by an NMOS copy of
+ibias_n inside the OTA (XMNF, XMPF), with a replica cascode on each diode so
+that both see the drain voltages of the devices they copy. ibias_p now feeds
+only the second-stage loads and the cascode bias.
+
+The operating point latched with the outputs at ground
+-------------------------------------------------------
+
+Newton's method found a solution with both OTAs' outputs near 0 V, the input
+pairs off and the first-stage outputs at the rail. The first start-up helpers
+(W/L 4) carried 40 uA each, short of the 90 uA that each folding node needs
+once the DDA is at full range. With W/L 8 the same state reappeared at ff_hot
+after the tail current was raised for noise. The helpers are now W/L 20 (W =
+60 um, L = 3 um); they take 15 % of the tail at rest, which the larger tail
+current pays for.
+
+The operating point fell back on a transient at zero supply
+-----------------------------------------------------------
+
+Gmin and source stepping failed on the whole biquad, and ngspice took its
+transient operating point, once with the supply still at the ramp's 0 V and
+once short of settling (common mode 1.25 V). Every AC bench now includes a
+node guide (``benches/nodeset.inc``) from a working tt operating point, and
+every filter bench stops when the operating point's common mode is off by
+more than 50 mV, or 10 mV for the stability bench.
+
+The AC phase of an injection source cannot be altered
+------------------------------------------------------
+
+``alter vb1n acphase=180`` was ignored, so the differential injection was in
+fact common mode and the voltage return ratio read -1. The negative sources
+carry their 180 deg in the netlist, and the control block alters only the
+magnitude.
+
+The return ratio of the first OTA starts at 180 deg
+---------------------------------------------------
+
+With the loop broken at one OTA's inputs, the other OTA, R3 and RQ still form
+a loop of their own, which is positive at low frequency. The return ratio
+therefore starts near 180 deg and crosses unity near 60 MHz at about
+-100 deg. The margin is read from the phase at each falling unity crossing,
+wrapped into (-360, 0] deg, and the smallest is kept. A flipped sign still
+reads 180 deg low and fails the row.
+
+Noise 61 % over the row
+-----------------------
+
+The first noise run gave 113 uVrms at ss_cold, 85 C. Per device, the DDA
+halves (18 um2 each) and the sinks (96 um2) dominated with their flicker, and
+the sinks, fold sources and input pair with their thermal noise. The DDA
+halves and sense devices went to L = 2.5 um, the NMOS mirrors to L = 3 um at
+half the W/L, the fold sources to L = 1.8 um, and the tail from 224 to
+340 uA. That gave 80 uVrms; the row is still open.
+
+Phase margin fell to 45 deg at ff_hot
+-------------------------------------
+
+After the tail current was raised, the unity loop-gain frequency at ff_hot
+was 100 MHz against 64 MHz at tt, and the margins were 47 and 45 deg. A
+larger lead resistor made it worse (2 kOhm and 3 kOhm gave 27 deg at ss_cold,
+the zero pulled the crossing up). The Miller capacitors went from 2.9 to
+5.0 pF, which gives 63 and 60 deg at ff_hot and about 33 MHz at ss_cold.
+
+Cascode bias too low at ff_hot
+------------------------------
+
+The OTA listing showed the NMOS cascodes with 35 mV above vdsat and the bias
+replica cascode in triode at ff_hot. The cascode bias diode went from
+W/L 0.6/2.5 to 0.8/1.2, which leaves every device at least 73 mV above vdsat
+at all three corners. The fold sources were then widened by one finger to
+bring the common mode back within 7.4 mV.
+
+Bandwidth over temperature with three trim bits
+-----------------------------------------------
+
+The code chosen at 27 C lands up to 4 % from 2 MHz, and the resistors then
+add 2.9 % at -40 C and take 3.2 % at 85 C. Three scalings of the capacitor
+banks were run (``bandwidth`` at all three corners, worst of the corner and
+-40 and 85 C at both supply limits):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitance against the first drawing
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1.000
+     - 2.119 MHz
+     - 1.905 MHz
+     - 1.937 MHz
+   * - 1.028
+     - 1.934 MHz
+     - 1.851 MHz
+     - 1.883 MHz
+   * - 1.012 (kept)
+     - 2.093 MHz
+     - 1.881 MHz
+     - 1.913 MHz
+
+No scaling holds all three within 5 %, as the plan's quantisation analysis
+expected, so the row stays open with its best figure.
