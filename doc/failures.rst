@@ -109,7 +109,7 @@ banks were run (``bandwidth`` at all three corners, worst of the corner and
      - tt
      - ss_cold
      - ff_hot
-   * - 1.000
+   * - 1.000 (kept)
      - 2.119 MHz
      - 1.905 MHz
      - 1.937 MHz
@@ -117,10 +117,11 @@ banks were run (``bandwidth`` at all three corners, worst of the corner and
      - 1.934 MHz
      - 1.851 MHz
      - 1.883 MHz
-   * - 1.012 (kept)
+   * - 1.012
      - 2.093 MHz
      - 1.881 MHz
      - 1.913 MHz
 
 No scaling holds all three within 5 %, as the plan's quantisation analysis
-expected, so the row stays open with its best figure.
+expected. We keep the plan's 19.9 pF at code 4, and the row stays open with
+its best figure.

@@ -1,6 +1,6 @@
+import json
 import math
 import time
-from dataclasses import dataclass, field
 
 from gauvra.sizer import SizerError, stability
 from gauvra.sizer.devices import (FINGER_GRID, FIXED_FINGERS, GROUPS, HELPERS, MIRROR_FINGERS, REFERENCE_CURRENT,
@@ -232,152 +232,154 @@ def round_sizes(x, kit):
     return rounded
 
 
-@dataclass
-class State:
-    x: dict
-    fits: dict = None
-    ratios: dict = None
-    program: object = None
-    history: list = field(default_factory=list)
+def trim_balance(session, final, op, voltages, kit, instances, cmfb):
+    """Step the length of XMPF on its grid while the simulated imbalance shrinks.
 
-
-def size(iterations=40, folder=WORK, log=print):
-    """Size the OTA from the fixed start point; returns everything the result file holds."""
-    if iterations < 2:
-        raise SizerError("at least two iterations are needed")
-    started = time.monotonic()
-    folder.mkdir(parents=True, exist_ok=True)
-    session = Ngspice(folder)
-    kit = characterize(session, folder)
-    log(f"kit: n gamma {kit['n']['gamma']:.3g} kf {kit['n']['kf']:.3g} af {kit['n']['af']:.3g}, "
-        f"p gamma {kit['p']['gamma']:.3g} kf {kit['p']['kf']:.3g} af {kit['p']['af']:.3g}")
-    cases = stability.in_place(kit)
-    bins = start_bins()
-    cmfb = _cmfb_instances()
-    helper_card = cards(OTA.read_text())
-    for helper in HELPERS:
-        if helper not in helper_card:
-            raise SizerError(f"{OTA.name}: no start-up helper {helper}")
-    helper_size = size_of(helper_card[HELPERS[0]], HELPERS[0])
-    instances = [instance for group in GROUPS.values() for instance in group.instances] + list(HELPERS)
-
-    state = State(x={**START, **FIXED_FINGERS})
-    free = [name for name in START]
-    deck = write_bench(folder, instance_groups(), parameters(state.x, kit), NODESET)
-    session.load(deck)
-
-    previous = None
-    change = None
-    phase = 1
-    trust = TRUST
-    for iteration in range(1, iterations + 1):
-        session.alter(parameters(state.x, kit))
-        session.op()
-        op, voltages = read_op(session, instances, cmfb, "op")
-        check_state(voltages, f"iteration {iteration}")
-        log("    " + " ".join(f"{name} {value:.4g}" for name, value in voltages.items())
-            + f" imbalance {imbalance(op) * 1e6:.3f} uA")
-        figures = loop_figures(small_signal(op, state.x, helper_terms(op, helper_size, kit)), cases)
-        # The simulated point is the answer once the objective has settled and
-        # the point holds the loop budgets, so it is kept as the GP gave it
-        if phase == 2 and change is not None and change < TOLERANCE and meets_loop_budgets(figures):
-            break
-
-        # The whole-finger phase starts near the answer, so it takes the full update
-        step = STEP if phase == 1 else 1.0
-        state.fits = {name: damp(None if state.fits is None else state.fits[name], fit, step)
-                      for name, fit in fit_all(op, state.x, kit).items()}
-        state.ratios = damp_dict(state.ratios, fit_ratios(op, state.x), step)
-        helper = helper_terms(op, helper_size, kit)
-        loops = loop_slopes(figures, state.fits, state.ratios, state.x, helper, cases, free)
-        log("    " + " ".join(f"{name} {state.x[name]:.4g}" for name in
-                              ("cc", "rz", "nt", "n9", "n13", "w1", "l1", "w11", "l11", "wa", "la", "ln", "wn")))
-        program = Program(state.fits, state.ratios, state.x, free, kit, cases, loops, bins, helper,
-                          trust=trust, rounding=phase == 1)
-        solution, status = program.solve()
-        objective = float(program.objective.value)
-        change = None if previous is None or status == "relaxed" else abs(objective - previous) / previous
-        state.history.append({"iteration": iteration, "phase": phase, "objective": objective,
-                              "relaxed": dict(program.relaxed), "supply_simulated": -voltages["i(vdd)"],
-                              "status": status, "pm_ota2_tt": figures[("ota2", "tt")]["pm"]})
-        log(f"{iteration:3d} phase {phase} trust {trust:.3f} {status} objective {objective * 1e3:.5f} mA, simulated "
-            f"{-voltages['i(vdd)'] * 1e3:.4f} mA, pm ota2 tt {figures[('ota2', 'tt')]['pm']:.1f} deg"
-            + (f", change {change:.2e}" if change is not None else "")
-            + "".join(f", {name} x{factor:.3g}" for name, factor in program.relaxed.items()))
-        if status != "relaxed":
-            top = sorted((row for row in program.rows if row.kind != "trust"), key=lambda row: -row.dual)[:8]
-            log("    binding: " + ", ".join(f"{row.name} {row.dual:.3g}" for row in top))
-            limited = [row.name for row in program.rows if row.kind == "trust" and row.dual > 1e-4]
-            if limited:
-                log("    trust: " + ", ".join(limited))
-        state.program = program
-        state.x = {**state.x, **solution}
-        # A relaxed step or a reversal of the objective means the first-order
-        # loop figures are out of their range, so the next step is shorter
-        reversed_ = len(state.history) > 2 and (
-            (state.history[-1]["objective"] - state.history[-2]["objective"])
-            * (state.history[-2]["objective"] - state.history[-3]["objective"]) < 0)
-        was_feasible = any(entry["status"] != "relaxed" for entry in state.history[:-1])
-        if phase == 2:
-            # With whole fingers the steps only shrink, so the last GP step is
-            # short and its device predictions hold at the final point
-            trust = 1 + (trust - 1) * TRUST_SHRINK
-        elif (status == "relaxed" and was_feasible) or reversed_:
-            trust = 1 + (trust - 1) * TRUST_SHRINK
-        else:
-            trust = min(TRUST, 1 + (trust - 1) * TRUST_GROW)
-        trust = max(trust, TRUST_FLOOR)
-        previous = objective
-
-        if phase == 1:
-            attribution_program = program
-        if phase == 1 and ((change is not None and change < TOLERANCE) or iteration >= iterations - FINISH):
-            state.x = round_fingers(state.x, state.ratios)
-            free = [name for name in free if name not in MIRROR_FINGERS]
-            phase = 2
-            previous = change = None
-            phase_one = iteration
-            trust = min(trust, WHOLE_FINGER_TRUST)
-    else:
-        if phase == 1:
-            phase_one = iterations
-
-    # FINAL POINT ON THE GRID
-    final = round_sizes(state.x, kit)
-    predicted = Devices(state.fits, state.ratios, final)
-    session.alter(parameters(final, kit))
-    session.op()
-    op, voltages = read_op(session, instances, cmfb, "op_final")
-    check_state(voltages, "final point")
-
-    # BALANCE TRIM
-    # Rounding the lengths moves the folding-node balance by up to a grid step
-    # of XMPF, so the step that leaves the smallest imbalance in simulation wins
-    trims = 0
-    while abs(imbalance(op)) > BALANCE_TARGET and trims < BALANCE_STEPS:
+    Rounding the lengths moves the folding-node balance by up to one grid step
+    of XMPF, about 1 uA, so the step is taken in simulation, not in the model.
+    """
+    steps = 0
+    while abs(imbalance(op)) > BALANCE_TARGET and steps < BALANCE_STEPS:
         trial = {**final, "lf": final["lf"] - math.copysign(TRIM_GRID, imbalance(op))}
         if abs(trial["lf"] / trial["lr"] - 1) > REFERENCE_TRIM:
             break
         session.alter(parameters(trial, kit))
         session.op()
         trial_op, trial_voltages = read_op(session, instances, cmfb, "op_final")
-        trims += 1
         if abs(imbalance(trial_op)) >= abs(imbalance(op)):
             session.alter(parameters(final, kit))
             session.op()
             op, voltages = read_op(session, instances, cmfb, "op_final")
             break
         final, op, voltages = trial, trial_op, trial_voltages
-    predicted = Devices(state.fits, state.ratios, final)
-    log(f"final: imbalance {imbalance(op) * 1e6:.3f} uA after {trims} trim steps of XMPF length")
+        steps += 1
+    return final, op, voltages, steps
+
+
+def next_trust(trust, phase, history):
+    """Shorter steps in the whole-finger phase, after a reversal of the objective,
+    or on an infeasible step that follows a feasible one; longer otherwise."""
+    reversal = len(history) > 2 and (
+        (history[-1]["objective"] - history[-2]["objective"])
+        * (history[-2]["objective"] - history[-3]["objective"]) < 0)
+    lost = history[-1]["status"] == "relaxed" and any(entry["status"] != "relaxed" for entry in history[:-1])
+    if phase == 2 or reversal or lost:
+        trust = 1 + (trust - 1) * TRUST_SHRINK
+    else:
+        trust = min(TRUST, 1 + (trust - 1) * TRUST_GROW)
+    return max(trust, TRUST_FLOOR)
+
+
+def size(iterations=40, folder=WORK, log=print):
+    """Size the OTA from the fixed start point and return what the result file holds.
+
+    Phase 1 has every size free. Phase 2 holds whole finger counts and runs
+    until the objective changes by less than TOLERANCE at a simulated point
+    that meets the loop budgets, or until the iteration count.
+    """
+    if iterations < 2:
+        raise SizerError("at least two iterations are needed")
+    started = time.monotonic()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # KIT AND BENCH
+    session = Ngspice(folder)
+    kit = characterize(session, folder)
+    log(f"kit at {HOT:g} C: n gamma {kit['n']['gamma']:.3g} kf {kit['n']['kf']:.3g} af {kit['n']['af']:.3g}, "
+        f"p gamma {kit['p']['gamma']:.3g} kf {kit['p']['kf']:.3g} af {kit['p']['af']:.3g}")
+    cases = stability.in_place(kit)
+    bins = start_bins()
+    cmfb = _cmfb_instances()
+    ota_cards = cards(OTA.read_text())
+    for helper in HELPERS:
+        if helper not in ota_cards:
+            raise SizerError(f"{OTA.name}: no start-up helper {helper}")
+    helper_size = size_of(ota_cards[HELPERS[0]], HELPERS[0])
+    instances = [instance for group in GROUPS.values() for instance in group.instances] + list(HELPERS)
+    x = {**START, **FIXED_FINGERS}
+    session.load(write_bench(folder, instance_groups(), parameters(x, kit), NODESET))
+
+    # ITERATION
+    fits = ratios = attribution = None
+    free = list(START)
+    history = []
+    previous = change = None
+    phase, phase_one, trust = 1, None, TRUST
+    for iteration in range(1, iterations + 1):
+        session.alter(parameters(x, kit))
+        session.op()
+        op, voltages = read_op(session, instances, cmfb, "op")
+        check_state(voltages, f"iteration {iteration}")
+        helper = helper_terms(op, helper_size, kit)
+        figures = loop_figures(small_signal(op, x, helper), cases)
+        # The simulated point is the answer once the objective has settled and
+        # it holds the loop budgets, so it is kept rather than moved again
+        if phase == 2 and change is not None and change < TOLERANCE and meets_loop_budgets(figures):
+            break
+
+        # Whole fingers start near the answer, so that phase takes the full update
+        step = STEP if phase == 1 else 1.0
+        fresh = fit_all(op, x, kit)
+        fits = {name: damp(None if fits is None else fits[name], fit, step) for name, fit in fresh.items()}
+        ratios = damp_dict(ratios, fit_ratios(op, x), step)
+        loops = loop_slopes(figures, fits, ratios, x, helper, cases, free)
+        program = Program(fits, ratios, x, free, kit, cases, loops, bins, helper, trust=trust, rounding=phase == 1)
+        solution, status = program.solve()
+        objective = float(program.objective.value)
+        change = None if previous is None or status == "relaxed" else abs(objective - previous) / previous
+        history.append({"iteration": iteration, "phase": phase, "objective": objective, "status": status,
+                        "supply_simulated": -voltages["i(vdd)"], "pm_ota2_tt": figures[("ota2", "tt")]["pm"]})
+        log(f"{iteration:3d} phase {phase} {status:9s} objective {objective * 1e3:.4f} mA, simulated "
+            f"{-voltages['i(vdd)'] * 1e3:.4f} mA, pm ota2 tt {figures[('ota2', 'tt')]['pm']:.1f} deg, "
+            f"imbalance {imbalance(op) * 1e6:.2f} uA"
+            + (f", change {change:.1e}" if change is not None else "")
+            + "".join(f", {name} x{factor:.3g}" for name, factor in program.relaxed.items()))
+        x = {**x, **solution}
+        trust = next_trust(trust, phase, history)
+        previous = objective
+
+        if phase == 1:
+            attribution = program
+            if (change is not None and change < TOLERANCE) or iteration >= iterations - FINISH:
+                x = round_fingers(x, ratios)
+                free = [name for name in free if name not in MIRROR_FINGERS]
+                phase, phase_one = 2, iteration
+                previous = change = None
+                trust = min(trust, WHOLE_FINGER_TRUST)
+
+    # FINAL POINT ON THE GRID
+    final = round_sizes(x, kit)
+    session.alter(parameters(final, kit))
+    session.op()
+    op, voltages = read_op(session, instances, cmfb, "op_final")
+    check_state(voltages, "final point")
+    final, op, voltages, steps = trim_balance(session, final, op, voltages, kit, instances, cmfb)
+    log(f"final: imbalance {imbalance(op) * 1e6:.3f} uA after {steps} trim steps of XMPF length")
     helper = helper_terms(op, helper_size, kit)
-    fitted = Devices(fit_all(op, final, kit), fit_ratios(op, final), final)
-    names = list(GROUPS) + ["cc", "rz"]
+    measured = Devices(fit_all(op, final, kit), fit_ratios(op, final), final)
     return {
-        "x": final, "size": geometry(final), "op": op, "voltages": voltages, "predicted": predicted,
-        "kit": kit, "figures": loop_figures(small_signal(op, final, helper), cases), "history": state.history,
-        "iterations": len(state.history), "phase_one": phase_one, "change": change, "tolerance": TOLERANCE,
-        "elapsed": time.monotonic() - started, "cases": cases, "imbalance": imbalance(op),
-        "noise": math.sqrt(noise_power(fitted, helper, kit)),
-        "attribution": {name: binding(attribution_program, name) for name in names},
+        "x": final, "size": geometry(final), "op": op, "voltages": voltages,
+        "predicted": Devices(fits, ratios, final), "kit": kit, "cases": cases,
+        "figures": loop_figures(small_signal(op, final, helper), cases), "history": history,
+        "iterations": len(history), "phase_one": phase_one, "change": change, "tolerance": TOLERANCE,
+        "elapsed": time.monotonic() - started, "imbalance": imbalance(op),
+        "noise": math.sqrt(noise_power(measured, helper, kit)),
+        "attribution": {name: binding(attribution, name) for name in list(GROUPS) + ["cc", "rz"]},
+        "helper_size": helper_size,
     }
+
+
+def write_case(outcome, path):
+    """The final point as a test case: sizes, operating point, kit figures and networks."""
+    case = {
+        "x": outcome["x"], "op": outcome["op"], "kit": outcome["kit"], "helper_size": list(outcome["helper_size"]),
+        "cases": {f"{ota}/{corner}": network for (ota, corner), network in outcome["cases"].items()},
+    }
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(case, indent=1, sort_keys=True) + "\n")
+
+
+def read_case(path):
+    case = json.loads(path.read_text())
+    case["cases"] = {tuple(key.split("/")): network for key, network in case["cases"].items()}
+    return case

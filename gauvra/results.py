@@ -1,0 +1,107 @@
+"""Results table of a signoff run, one line a row and one column a corner."""
+
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+from gauvra.errors import MeasureError
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def limits(config):
+    """Rows of a configuration and of the files it includes, keyed by name."""
+    path = Path(config)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    rows = limits(data["include"]) if "include" in data else {}
+    for row in data.get("spec", []):
+        rows[row["name"]] = row
+    return rows
+
+
+def worst(values, low, high):
+    """The value furthest outside, or nearest to leaving, the band [low, high]."""
+    if not values:
+        raise MeasureError("no value to judge")
+    if low is None and high is None:
+        raise MeasureError("a row needs a lower or an upper limit")
+    if low is None:
+        return max(values)
+    if high is None:
+        return min(values)
+    middle = (low + high) / 2
+    return max(values, key=lambda value: abs(value - middle))
+
+
+def read_values(path):
+    """Figures of values.csv, grouped by row and corner."""
+    try:
+        with open(path, newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if not records or set(records[0]) < {"row", "where", "value", "netlist"}:
+        raise MeasureError(f"{path} has no row, where, value and netlist columns")
+    table = {}
+    for record in records:
+        corner = record["where"].split()[0]
+        try:
+            value = float(record["value"])
+        except (TypeError, ValueError):
+            raise MeasureError(f"{path}: '{record['value']}' is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}: {record['row']} at {record['where']} is not finite")
+        entry = table.setdefault(record["row"], {}).setdefault(corner, [])
+        entry.append((value, record["netlist"]))
+    return table
+
+
+def markdown(config, values_path):
+    rows = limits(config)
+    table = read_values(values_path)
+    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | From |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for name, row in rows.items():
+        low, high = row.get("min"), row.get("max")
+        limit = " to ".join(f"{bound:g}" for bound in (low, high) if bound is not None)
+        if low is None:
+            limit = f"at most {high:g}"
+        elif high is None:
+            limit = f"at least {low:g}"
+        cells, sources = [], set()
+        for corner in CORNERS:
+            if corner not in row.get("corners", CORNERS):
+                cells.append("-")
+                continue
+            found = table.get(name, {}).get(corner)
+            if not found:
+                cells.append("not run")
+                continue
+            cells.append(f"{worst([value for value, _ in found], low, high):.4g}")
+            sources.update(netlist for _, netlist in found)
+        kind = " stretch" if row.get("stretch") else ""
+        lines.append(f"| {name}{kind} | {limit} | {row.get('unit', '')} | " + " | ".join(cells)
+                     + f" | {', '.join(sorted(sources)) or 'not measured'} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python3 -m gauvra.results CONFIG VALUES_CSV", file=sys.stderr)
+        return 2
+    try:
+        sys.stdout.write(markdown(*argv))
+    except MeasureError as error:
+        print(f"results: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
