@@ -9,6 +9,11 @@ L_EDGES = (0.15, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0, 20.0)
 W_EDGES = (0.42, 0.55, 1.0, 3.0, 5.0, 7.0, 1010.0)
 FINGER_GRID = 0.01  # um, per-finger width and length grid
 HELPERS = ("XM1H", "XM2H")  # start-up helpers, left as drawn
+# The fold sources carry this share less than the pair, the sink and the DDA
+# draw from them. With no deficit the whole biquad put its outputs 5 mV low at
+# tt, 14 mV low at ff_hot and 2 mV high at ss_cold, and less source current
+# raises them, so about 2 uA of deficit centres the three corners.
+FOLD_SHARE = 0.006
 
 
 @dataclass(frozen=True)

@@ -10,7 +10,7 @@ from gauvra.wrdata import read_wrdata
 BOLTZMANN = 1.380649e-23
 HOT = 85.0  # C, where the noise budget holds
 NOISE_BAND = (1e3, 2e6)
-FIT_BAND = (1e3, 20e6)  # Hz, the flicker and thermal fit; above it gate resistance shows
+FIT_BAND = (1e3, 20e6)  # Hz, above it the density no longer follows A + B / f^AF
 
 # One device a type, near the bias of the parts that dominate the noise
 NOISE_DEVICES = {
@@ -98,7 +98,7 @@ def fit_flicker(frequency, density, band=FIT_BAND):
 
 def _spectrum_plot(session, count):
     # Each noise run adds a spectrum plot and a total plot, in that order
-    session._checked(f"setplot noise{2 * count - 1}")
+    session.run(f"setplot noise{2 * count - 1}")
 
 
 def characterize(session, folder):
@@ -119,12 +119,12 @@ def characterize(session, folder):
             raise SizerError(f"kit noise run: {device['name']} carries {current:.4g} A, not {device['id']:g} A")
         spectrum = folder / f"kit_noise_{kind}.dat"
         spectrum.unlink(missing_ok=True)
-        session._checked(f"noise v(d{kind}) v{kind}g dec 20 1k 100meg")
+        session.run(f"noise v(d{kind}) v{kind}g dec 20 1k 100meg")
         runs += 1
         _spectrum_plot(session, runs)
-        session._checked("set wr_singlescale")
-        session._checked("set wr_vecnames")
-        session._checked(f"wrdata {spectrum} inoise_spectrum")
+        session.run("set wr_singlescale")
+        session.run("set wr_vecnames")
+        session.run(f"wrdata {spectrum} inoise_spectrum")
         try:
             data = read_wrdata(spectrum, ("frequency", "inoise_spectrum"), 40)
         except MeasureError as error:
@@ -147,39 +147,39 @@ def characterize(session, folder):
         # The thermal factor grows with inversion, so the same fit is made at more currents
         gammas = []
         for scale in GAMMA_SCALES:
-            session._checked(f"alter i{kind} dc={device['id'] * scale:.6g}")
+            session.run(f"alter i{kind} dc={device['id'] * scale:.6g}")
             session.op()
             gm = session.values([_noise_vector(kind, "gm")], f"kit_gamma_{kind}")[_noise_vector(kind, "gm")]
             spectrum = folder / f"kit_noise_{kind}_{scale:g}.dat"
             spectrum.unlink(missing_ok=True)
-            session._checked(f"noise v(d{kind}) v{kind}g dec 20 1k 100meg")
+            session.run(f"noise v(d{kind}) v{kind}g dec 20 1k 100meg")
             runs += 1
             _spectrum_plot(session, runs)
-            session._checked(f"wrdata {spectrum} inoise_spectrum")
+            session.run(f"wrdata {spectrum} inoise_spectrum")
             try:
                 data = read_wrdata(spectrum, ("frequency", "inoise_spectrum"), 40)
             except MeasureError as error:
                 raise SizerError(f"kit noise run: {error}") from None
             thermal = fit_flicker(data["frequency"], data["inoise_spectrum"])[0]
             gammas.append(thermal * gm / (4 * BOLTZMANN * temperature))
-        session._checked(f"alter i{kind} dc={device['id']:.6g}")
+        session.run(f"alter i{kind} dc={device['id']:.6g}")
         figures[kind]["gamma_scales"] = list(GAMMA_SCALES)
         figures[kind]["gamma_table"] = gammas
 
     # COLD RUN FOR THE TEMPERATURE RATIO OF GM AND THE GAMMA COORDINATE
-    session._checked("setplot op1")
-    session._checked("option temp=27")
+    session.run("setplot op1")
+    session.run("option temp=27")
     for kind, device in NOISE_DEVICES.items():
         saturation = []
         for scale in GAMMA_SCALES:
-            session._checked(f"alter i{kind} dc={device['id'] * scale:.6g}")
+            session.run(f"alter i{kind} dc={device['id'] * scale:.6g}")
             session.op()
             names = [_noise_vector(kind, "gm"), _noise_vector(kind, "vdsat")]
             cold = session.values(names, f"kit_cold_{kind}")
             saturation.append(cold[names[1]])
             if scale == 1:
                 figures[kind]["gm_hot_ratio"] = figures[kind]["gm_hot"] / cold[names[0]]
-        session._checked(f"alter i{kind} dc={device['id']:.6g}")
+        session.run(f"alter i{kind} dc={device['id']:.6g}")
         figures[kind]["gamma_vdsat"] = saturation
         if any(later <= earlier for earlier, later in zip(saturation, saturation[1:])):
             raise SizerError(f"kit noise run: {kind}-type vdsat does not rise with current ({saturation})")
@@ -200,7 +200,7 @@ def characterize(session, folder):
     figures["mim"] = {"farad_per_um2": root_area ** 2, "side_offset": first / root_area - MIM_SIDES[0]}
 
     # OFF SWITCH CAPACITANCE ON THE VIRTUAL GROUND
-    session._checked(f"ac lin 1 {SWITCH_FREQUENCY:g} {SWITCH_FREQUENCY:g}")
+    session.run(f"ac lin 1 {SWITCH_FREQUENCY:g} {SWITCH_FREQUENCY:g}")
     current = session.values(["imag(i(vsw))"], "kit_switch")["imag(i(vsw))"]
     figures["switch_off_farad_per_um"] = abs(current) / (2 * math.pi * SWITCH_FREQUENCY) / SWITCH[0]
     for kind in "np":

@@ -116,7 +116,8 @@ class Ngspice:
             raise SizerError(f"ngspice refused '{text[:60]}': {output[-300:]}")
         return output
 
-    def _checked(self, text):
+    def run(self, text):
+        """Run one command and fail on any sign that its result is worthless."""
         output = self.command(text)
         failure = FAILURE.search(output)
         if failure:
@@ -125,15 +126,15 @@ class Ngspice:
         return output
 
     def load(self, deck):
-        self._checked(f"source {deck}")
+        self.run(f"source {deck}")
 
     def alter(self, parameters):
         for name, value in parameters.items():
-            self._checked(f"alterparam {name}={value:.9g}")
-        self._checked("reset")
+            self.run(f"alterparam {name}={value:.9g}")
+        self.run("reset")
 
     def op(self):
-        output = self._checked("op")
+        output = self.run("op")
         if "No. of Data Rows : 1" not in output:
             raise SizerError(f"ngspice op gave no solution: {output[-300:]}")
         return output
@@ -145,7 +146,7 @@ class Ngspice:
         names = list(names)
         for start in range(0, len(names), PRINT_CHUNK):
             redirect = ">" if start == 0 else ">>"
-            self._checked(f"print {' '.join(names[start:start + PRINT_CHUNK])} {redirect} {path}")
+            self.run(f"print {' '.join(names[start:start + PRINT_CHUNK])} {redirect} {path}")
         try:
             text = path.read_text(encoding="ascii")
         except OSError as error:

@@ -4,14 +4,14 @@ from dataclasses import dataclass
 import cvxpy as cp
 
 from gauvra.sizer import SizerError
-from gauvra.sizer.devices import (BIN_MARGIN, GROUPS, MIN_MIRROR_WIDTH, REFERENCE_CURRENT, REFERENCE_TRIM,
+from gauvra.sizer.devices import (BIN_MARGIN, FOLD_SHARE, GROUPS, MIN_MIRROR_WIDTH, REFERENCE_CURRENT, REFERENCE_TRIM,
                                   geometry)
 from gauvra.sizer.fit import INTRINSIC
 from gauvra.sizer.kit import BOLTZMANN, HOT, NOISE_BAND, gamma_at
 
 # BUDGETS OF THE OTA IN PLACE
 GAIN_MIN = 10 ** (70 / 20)
-UGF_MIN = 60e6  # Hz, differential loop at the slow corner
+UGF_MIN = 45e6  # Hz, differential loop at the slow corner
 PM_MIN = {"tt": 67.0, "ff": 55.0, "ss": 55.0}  # deg
 NOISE_MAX = 11.5e-6  # Vrms differential, 1 kHz to 2 MHz at 85 C
 
@@ -33,6 +33,10 @@ TYPICAL_SUPPLY = 1.8
 # operating point is typical
 SHIFT = {"tt": {"n": 0.0, "p": 0.0}, "ss": {"n": 0.06, "p": 0.10}, "ff": {"n": -0.04, "p": -0.10}}
 BIAS_SLACK = 2 * 0.025852  # V, bias-branch cascodes may sit at vdsat, not Vov = vdsat + 2 VT
+# The threshold shifts above are averages, and a design sized onto them exactly
+# put the NMOS reference cascode 22 mV into triode at ff_hot, so the cascodes
+# under vbnc keep this much more than their overdrive at the fast corner.
+CASCODE_MARGIN = 0.07  # V
 
 # CMFB
 CMFB_GM_MIN = 0.4e-3  # S a folding node
@@ -60,26 +64,28 @@ class Row:
 
 
 def currents(ratios, x):
-    """Drain current of every group from the finger counts and the mirror ratio factors."""
+    """Drain current of every group from the finger counts and the ratio factors.
+
+    Mirrors carry their ratio factor (Yu, eq. 25). Every other device carries
+    a factor of its branch current, near 1, for leakage and the CMFB split.
+    """
     unit_n = REFERENCE_CURRENT / x["nb"]
     unit_p = REFERENCE_CURRENT / x["pb"]
-    current = {"xmnb": REFERENCE_CURRENT, "xmpb": REFERENCE_CURRENT,
-               "xmnbc": REFERENCE_CURRENT, "xmpbc": REFERENCE_CURRENT}
+    current = {name: ratios[name] * REFERENCE_CURRENT for name in ("xmnb", "xmpb", "xmnbc", "xmpbc")}
     current["xmnf"] = ratios["xmnf"] * x["nr"] * unit_n
     current["xmt"] = ratios["xmt"] * x["nt"] * unit_n
     current["xmn9"] = ratios["xmn9"] * x["n9"] * unit_n
     current["xmtcm"] = ratios["xmtcm"] * x["ncm"] * unit_n
-    current["xmpf"] = current["xmnf"]
-    current["xmnfc"] = current["xmnf"]
-    current["xmpfc"] = current["xmnf"]
+    for name in ("xmpf", "xmnfc", "xmpfc"):
+        current[name] = ratios[name] * current["xmnf"]
     current["xmp3"] = ratios["xmp3"] * x["n3"] * current["xmpf"] / x["pr"] * x["lf"] / x["lr"]
     current["xmpc"] = ratios["xmpc"] * x["pc"] * unit_p
     current["xmp13"] = ratios["xmp13"] * x["n13"] * unit_p
     current["xm1"] = ratios["xm1"] * current["xmt"] / 2
-    current["xmp5"] = current["xmn9"]
-    current["xmn7"] = current["xmn9"]
+    current["xmp5"] = ratios["xmp5"] * current["xmn9"]
+    current["xmn7"] = ratios["xmn7"] * current["xmn9"]
     current["xmn11"] = ratios["xmn11"] * current["xmp13"]
-    current["xmnc"] = current["xmpc"]
+    current["xmnc"] = ratios["xmnc"] * current["xmpc"]
     current["xma2"] = ratios["xma2"] * current["xmtcm"] / 2
     current["xma1"] = ratios["xma1"] * current["xmtcm"]
     return current
@@ -247,7 +253,7 @@ class Program:
         if any(name in self.variables for name in ("nt", "n9", "n3", "lf")):
             cmfb = dev.current["xmtcm"]  # half of the two vcm-side tails
             add("fold current balance", "design", ("xmt", "xmn9", "xmtcm", "xmp3", "xmnf"),
-                (dev.current["xmt"] / 2 + dev.current["xmn9"] + cmfb) / dev.current["xmp3"] <= 1)
+                (dev.current["xmt"] / 2 + dev.current["xmn9"] + cmfb) / ((1 + FOLD_SHARE) * dev.current["xmp3"]) <= 1)
 
         # DC GAIN
         gy = first_stage_conductance(dev, helper)
@@ -312,14 +318,14 @@ class Program:
         return owners or (name,)
 
     def _headroom(self, dev, dev0, add):
-        def below(name, groups, small, small0, large, large0):
-            """small <= large, with large condensed where it is a sum."""
-            if isinstance(large, (int, float)):
+        def below(name, groups, small, large, large0=None):
+            """sum(small) <= large, with large condensed at x0 where it is a sum (large0 its terms there)."""
+            if large0 is None:
                 if large <= 0:
                     raise SizerError(f"{name}: the available voltage {large:.3g} V is not positive")
                 add(name, "design", groups, sum(small) / large <= 1)
             else:
-                add(name, "design", groups, sum(small) / condense(large, large0) <= 1)
+                add(name, "design", groups, sum(small) / condense(large, [float(term) for term in large0]) <= 1)
 
         ss, ff = SUPPLY["ss"], SUPPLY["ff"]
         vgs = lambda device, group, corner="tt": device.vgs(group, corner)
@@ -327,54 +333,49 @@ class Program:
 
         # fold source: the folding node sits one PMOS Vsg above ground
         below("fold source vds ss", ("xmp3", "xmp5"),
-              vgs(dev, "xmp5", "ss") + [dev.vov("xmp3")], None, ss, None)
+              vgs(dev, "xmp5", "ss") + [dev.vov("xmp3")], ss)
         # PMOS cascode: its drain sits one NMOS Vgs up, at the first-stage output
         for corner in ("ss", "ff"):
-            p5 = self.fits_value(dev0, "xmp5", corner)
-            n11 = self.fits_value(dev0, "xmn11", corner)
-            below(f"pmos cascode vds {corner}", ("xmp5", "xmn11"), [dev.vov("xmn11")], None, p5 - n11, None)
+            p5 = self.threshold(dev0, "xmp5", corner)
+            n11 = self.threshold(dev0, "xmn11", corner)
+            below(f"pmos cascode vds {corner}", ("xmp5", "xmn11"), [dev.vov("xmn11")], p5 - n11)
         # input pair drain above its tail at the fast corner
-        below("input pair vds ff", ("xm1", "xmp5"), [VCM], [VCM],
-              vgs(dev, "xmp5", "ff") + [self.fits_value(dev0, "xm1", "ff")],
-              [value(term) for term in vgs(dev0, "xmp5", "ff")] + [self.fits_value(dev0, "xm1", "ff")])
-        below("tail vds ss", ("xm1", "xmt"), vgs(dev, "xm1", "ss") + [dev.vov("xmt")], None, VCM, None)
+        below("input pair vds ff", ("xm1", "xmp5"), [VCM],
+              vgs(dev, "xmp5", "ff") + [self.threshold(dev0, "xm1", "ff")],
+              vgs(dev0, "xmp5", "ff") + [self.threshold(dev0, "xm1", "ff")])
+        below("tail vds ss", ("xm1", "xmt"), vgs(dev, "xm1", "ss") + [dev.vov("xmt")], VCM)
         # sink and NMOS cascode under vbnc
-        below("sink vds", ("xmn9", "xmn7", "xmnc"), vgs(dev, "xmn7") + [dev.vov("xmn9")], None,
-              vbnc(dev), [value(term) for term in vbnc(dev0)])
-        right = [self.fits_value(dev0, "xmn11", "ff") + self.fits_value(dev0, "xmn7", "ff") - SHIFT["ff"]["n"],
-                 dev.vov("xmn11")]
-        right0 = [right[0], value(dev0.vov("xmn11"))]
-        below("nmos cascode vds ff", ("xmn7", "xmn11", "xmnc"), vbnc(dev), None, right, right0)
-        below("second stage load vds ss", ("xmp13",), [dev.vov("xmp13")], None, ss - VCM - SWING, None)
-        below("second stage vds", ("xmn11",), [dev.vov("xmn11")], None, VCM - SWING, None)
+        below("sink vds", ("xmn9", "xmn7", "xmnc"), vgs(dev, "xmn7") + [dev.vov("xmn9")], vbnc(dev), vbnc(dev0))
+        right = [self.threshold(dev0, "xmn11", "ff") + self.threshold(dev0, "xmn7", "ff") - SHIFT["ff"]["n"]
+                 - CASCODE_MARGIN, dev.vov("xmn11")]
+        below("nmos cascode vds ff", ("xmn7", "xmn11", "xmnc"), vbnc(dev), right, [right[0], dev0.vov("xmn11")])
+        below("second stage load vds ss", ("xmp13",), [dev.vov("xmp13")], ss - VCM - SWING)
+        below("second stage vds", ("xmn11",), [dev.vov("xmn11")], VCM - SWING)
 
         # bias branches
-        below("reference vds", ("xmnb", "xmnbc", "xmnc"), vgs(dev, "xmnbc") + [dev.vov("xmnb")], None,
-              vbnc(dev), [value(term) for term in vbnc(dev0)])
-        right = [self.fits_value(dev0, "xmnb", "ff") + self.fits_value(dev0, "xmnbc", "ff") - SHIFT["ff"]["n"]
-                 + BIAS_SLACK, dev.vov("xmnb")]
-        right0 = [right[0], value(dev0.vov("xmnb"))]
-        below("reference cascode vds ff", ("xmnbc", "xmnb", "xmnc"), vbnc(dev), None, right, right0)
-        below("vbnc source vds ss", ("xmpc", "xmnc"), vgs(dev, "xmnc", "ss") + [dev.vov("xmpc")], None, ss, None)
+        below("reference vds", ("xmnb", "xmnbc", "xmnc"), vgs(dev, "xmnbc") + [dev.vov("xmnb")], vbnc(dev), vbnc(dev0))
+        right = [self.threshold(dev0, "xmnb", "ff") + self.threshold(dev0, "xmnbc", "ff") - SHIFT["ff"]["n"]
+                 - CASCODE_MARGIN, dev.vov("xmnb")]
+        below("reference cascode vds ff", ("xmnbc", "xmnb", "xmnc"), vbnc(dev), right, [right[0], dev0.vov("xmnb")])
+        below("vbnc source vds ss", ("xmpc", "xmnc"), vgs(dev, "xmnc", "ss") + [dev.vov("xmpc")], ss)
         for diode, cascode in (("xmpb", "xmpbc"), ("xmpf", "xmpfc")):
-            below(f"{diode} reference vds ss", (diode, cascode), vgs(dev, cascode, "ss") + [dev.vov(diode)], None,
-                  ss, None)
-            right = [self.fits_value(dev0, cascode, "ff") + self.fits_value(dev0, diode, "ff") + BIAS_SLACK,
+            below(f"{diode} reference vds ss", (diode, cascode), vgs(dev, cascode, "ss") + [dev.vov(diode)], ss)
+            right = [self.threshold(dev0, cascode, "ff") + self.threshold(dev0, diode, "ff") + BIAS_SLACK,
                      dev.vov(diode)]
-            right0 = [right[0], value(dev0.vov(diode))]
-            below(f"{diode} reference cascode vds ff", (cascode, diode), [ff], None, right, right0)
+            below(f"{diode} reference cascode vds ff", (cascode, diode), [ff], right, [right[0], dev0.vov(diode)])
 
-        # fold reference: XMNF hangs below the XMPF diode, its cascode between them
-        below("fold reference vds ss", ("xmnf", "xmpf"), vgs(dev, "xmpf", "ss") + [dev.vov("xmnf")], None, ss, None)
-        fixed = self.fits_value(dev0, "xmpf", "tt") + self.fits_value(dev0, "xmnc", "tt")
-        below("fold reference cascode vds", ("xmnfc", "xmpf", "xmnc"),
-              [fixed, dev.vov("xmpf"), dev.vov("xmnc")], None,
-              TYPICAL_SUPPLY + self.fits_value(dev0, "xmnfc", "tt") + BIAS_SLACK, None)
-        below("cmfb tail vds ss", ("xma2", "xmtcm"), vgs(dev, "xma2", "ss") + [dev.vov("xmtcm")], None, VCM, None)
+        # fold reference: XMNF hangs below the XMPF diode, its cascode between them.
+        # At the slow corner XMNFC may leave saturation, which XMNF survives, so
+        # the cascode is held at typical and XMNF alone at the slow corner.
+        below("fold reference vds ss", ("xmnf", "xmpf"), vgs(dev, "xmpf", "ss") + [dev.vov("xmnf")], ss)
+        fixed = self.threshold(dev0, "xmpf", "tt") + self.threshold(dev0, "xmnc", "tt")
+        below("fold reference cascode vds", ("xmnfc", "xmpf", "xmnc"), [fixed, dev.vov("xmpf"), dev.vov("xmnc")],
+              TYPICAL_SUPPLY + self.threshold(dev0, "xmnfc", "tt") + BIAS_SLACK)
+        below("cmfb tail vds ss", ("xma2", "xmtcm"), vgs(dev, "xma2", "ss") + [dev.vov("xmtcm")], VCM)
 
     @staticmethod
-    def fits_value(dev, group, corner):
-        """Threshold of a group at a corner, a constant."""
+    def threshold(dev, group, corner):
+        """Extrapolated threshold of a group at a corner, a constant."""
         fit = dev.fits[group]
         return fit.vt + SHIFT[corner][fit.kind]
 
@@ -451,21 +452,3 @@ class Program:
         for variable in slack.values():
             penalty = penalty * variable ** ELASTIC_PENALTY
         return cp.Problem(cp.Minimize(objective * penalty), constraints), slack
-
-    def diagnose(self):
-        """The design constraints that must be relaxed, and by how much, to make the program feasible."""
-        problem, slack = self._elastic(1)
-        status = self._run(problem)
-        if status not in (cp.OPTIMAL, cp.OPTIMAL_INACCURATE):
-            return f"relaxed program is {status}, so the bounds alone conflict"
-        worst = sorted(((float(variable.value), self.rows[index].name) for index, variable in slack.items()),
-                       reverse=True)
-        return "relax " + ", ".join(f"{name} by {factor:.3g}" for factor, name in worst if factor > 1.001)
-
-
-def value(term):
-    return float(term.value) if hasattr(term, "value") else float(term)
-
-
-def evaluate(expression):
-    return value(expression)

@@ -73,7 +73,7 @@ def write(outcome, path, command):
         "last_status": history[-1]["status"],
         "simulator": "ngspice shared library, ngbehavior=hsa, sky130A tt, 27 C, 1.8 V, ideal 10 uA bias",
         "bench": "OTA in an inverting unity-gain stage, 4 kOhm and 19.9 pF, 2 pF loads",
-        "bindings_from": "last iteration with free finger counts",
+        "bindings_from": "the last geometric program; finger counts from the last one that had them free",
     }))
 
     # KIT
@@ -84,6 +84,9 @@ def write(outcome, path, command):
             "temperature_c": kit["temperature"], "fit_band_hz": kit["fit_band_hz"],
             "kf_v2um2": _rounded(figures["kf"]), "af": _rounded(figures["af"], 4),
             "gamma": _rounded(figures["gamma"], 4), "gm_hot_over_27c": _rounded(figures["gm_hot_ratio"], 4),
+            "gamma_current_scales": figures["gamma_scales"],
+            "gamma_vdsat_27c_v": [_rounded(value, 4) for value in figures["gamma_vdsat"]],
+            "gamma_table": [_rounded(value, 4) for value in figures["gamma_table"]],
             "fit_rms_log_error": _rounded(figures["fit_rms_log_error"], 3),
             "density_1khz_v_rthz": _rounded(figures["density_1khz"], 4),
             "density_2mhz_v_rthz": _rounded(figures["density_2mhz"], 4),
@@ -118,6 +121,8 @@ def write(outcome, path, command):
     for ota in ("ota1", "ota2"):
         loop[f"dc_gain_{ota}_db"] = round(20 * math.log10(outcome["figures"][(ota, "tt")]["dc_gain"]), 2)
     loop["noise_vrms"] = _rounded(outcome["noise"], 4)
+    errors = [abs(predicted.gm(name) / op[group.instances[0]]["gm"] - 1) for name, group in GROUPS.items()]
+    loop["largest_gm_error_pct"] = round(100 * max(errors), 3)
     loop["fold_imbalance_a"] = _rounded(outcome["imbalance"], 4)
     loop["output_common_mode_v"] = _rounded((outcome["voltages"]["v(outp)"] + outcome["voltages"]["v(outn)"]) / 2)
     sections.append(_table("prediction", loop))
@@ -139,6 +144,8 @@ def write(outcome, path, command):
                 "gm_error_pct": round(100 * (gm_model - simulated) / simulated, 3),
                 "vds_minus_vdsat_v": round(op[instance]["vds"] - op[instance]["vdsat"], 4),
                 "binding": reason, "dual": _rounded(dual, 3),
+                **({"fingers_binding": outcome["finger_attribution"][name][0]}
+                   if name in outcome["finger_attribution"] else {}),
             }, array=True))
     for helper in HELPERS:
         sections.append(_table("device", {

@@ -3,7 +3,7 @@ import math
 import time
 
 from gauvra.sizer import SizerError, stability
-from gauvra.sizer.devices import (FINGER_GRID, FIXED_FINGERS, GROUPS, HELPERS, MIRROR_FINGERS, REFERENCE_CURRENT,
+from gauvra.sizer.devices import (FINGER_GRID, FIXED_FINGERS, FOLD_SHARE, GROUPS, HELPERS, MIRROR_FINGERS, REFERENCE_CURRENT,
                                   REFERENCE_TRIM, START, TRIM_GRID, geometry, start_bins)
 from gauvra.sizer.fit import EXTRINSIC, INTRINSIC, OPERATING, damp, fit_device
 from gauvra.sizer.kit import BOLTZMANN, HOT, characterize, gamma_at
@@ -13,7 +13,7 @@ from gauvra.sizer.program import (PM_MIN, POLE_RATIO, TRUST, UGF_MIN, UGF_RATIO,
                                   flicker_band, noise_power)
 from gauvra.sizer.result import binding
 
-STEP = 1.0  # damped update of every fitted parameter (Yu, eq. 24)
+STEP = 1.0  # update step of eq. 24 (Yu); 0.8 was tried and settled slower on a higher current
 TOLERANCE = 1e-3  # relative change of the objective that ends a phase
 FINISH = 8  # iterations kept for the whole-finger phase
 BALANCE_TARGET = 0.5e-6  # A, half the folding-node budget of 1 uA
@@ -87,7 +87,7 @@ def check_state(voltages, where):
 def imbalance(op):
     """Folding-node current left over for the CMFB to steer, at the vcm-side nominal split."""
     current = lambda instance: op[instance]["id"]
-    return (current("XMP3") - current("XM1") - current("XM1H") - current("XMN9")
+    return ((1 + FOLD_SHARE) * current("XMP3") - current("XM1") - current("XM1H") - current("XMN9")
             - (current("XMTA2") + current("XMTB2")) / 2)
 
 
@@ -101,20 +101,31 @@ def fit_all(op, x, kit):
 
 
 def fit_ratios(op, x):
-    """Mirror ratio factors, actual current over the finger ratio (Yu, eq. 25), and the branch splits."""
+    """Ratio factors: actual current over the finger ratio for mirrors (Yu, eq. 25),
+    and over the branch current for every other device."""
     unit_n = REFERENCE_CURRENT / x["nb"]
     unit_p = REFERENCE_CURRENT / x["pb"]
     current = lambda instance: op[instance]["id"]
     return {
+        "xmnb": current("XMNB") / REFERENCE_CURRENT,
+        "xmpb": current("XMPB") / REFERENCE_CURRENT,
+        "xmnbc": current("XMNBC") / REFERENCE_CURRENT,
+        "xmpbc": current("XMPBC") / REFERENCE_CURRENT,
         "xmnf": current("XMNF") / (x["nr"] * unit_n),
         "xmt": current("XMT") / (x["nt"] * unit_n),
         "xmn9": current("XMN9") / (x["n9"] * unit_n),
         "xmtcm": current("XMTA2") / (x["ncm"] * unit_n),
-        "xmpc": current("XMPC") / (x["pc"] * unit_p),
+        "xmpf": current("XMPF") / current("XMNF"),
+        "xmnfc": current("XMNFC") / current("XMNF"),
+        "xmpfc": current("XMPFC") / current("XMNF"),
         "xmp3": current("XMP3") / (x["n3"] * current("XMPF") / x["pr"] * x["lf"] / x["lr"]),
+        "xmpc": current("XMPC") / (x["pc"] * unit_p),
         "xmp13": current("XMP13") / (x["n13"] * unit_p),
         "xm1": current("XM1") / (current("XMT") / 2),
+        "xmp5": current("XMP5") / current("XMN9"),
+        "xmn7": current("XMN7") / current("XMN9"),
         "xmn11": current("XMN11") / current("XMP13"),
+        "xmnc": current("XMNC") / current("XMPC"),
         "xma2": current("XMA2P") / (current("XMTA2") / 2),
         "xma1": current("XMA1") / current("XMTA1"),
     }
@@ -300,7 +311,7 @@ def size(iterations=40, folder=WORK, log=print):
     session.load(write_bench(folder, instance_groups(), parameters(x, kit), NODESET))
 
     # ITERATION
-    fits = ratios = attribution = None
+    fits = ratios = whole = last = None
     free = list(START)
     history = []
     previous = change = None
@@ -335,11 +346,12 @@ def size(iterations=40, folder=WORK, log=print):
             + (f", change {change:.1e}" if change is not None else "")
             + "".join(f", {name} x{factor:.3g}" for name, factor in program.relaxed.items()))
         x = {**x, **solution}
+        last = program
         trust = next_trust(trust, phase, history)
         previous = objective
 
         if phase == 1:
-            attribution = program
+            whole = program
             if (change is not None and change < TOLERANCE) or iteration >= iterations - FINISH:
                 x = round_fingers(x, ratios)
                 free = [name for name in free if name not in MIRROR_FINGERS]
@@ -364,7 +376,9 @@ def size(iterations=40, folder=WORK, log=print):
         "iterations": len(history), "phase_one": phase_one, "change": change, "tolerance": TOLERANCE,
         "elapsed": time.monotonic() - started, "imbalance": imbalance(op),
         "noise": math.sqrt(noise_power(measured, helper, kit)),
-        "attribution": {name: binding(attribution, name) for name in list(GROUPS) + ["cc", "rz"]},
+        "attribution": {name: binding(last, name) for name in list(GROUPS) + ["cc", "rz"]},
+        "finger_attribution": {name: binding(whole, name) for name, group in GROUPS.items()
+                               if group.fingers in MIRROR_FINGERS},
         "helper_size": helper_size,
     }
 

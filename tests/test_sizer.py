@@ -1,0 +1,268 @@
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gauvra.sizer import SizerError, program, stability
+from gauvra.sizer.devices import GROUPS, L_EDGES, START, bin_of, start_bins
+from gauvra.sizer.fit import EXTRINSIC, INTRINSIC, damp, fit_device
+from gauvra.sizer.kit import fit_flicker
+from gauvra.sizer.netlist import cards, parametrize, size_of
+from gauvra.sizer.ngspice import parse_print
+from gauvra.sizer.program import Devices, Program, condense
+from gauvra.sizer.sequence import (fit_all, fit_ratios, helper_terms, loop_figures, loop_slopes, read_case,
+                                   small_signal)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+RESULT = ROOT / "sizing" / "ota_result.toml"
+
+
+# HELPERS
+def square_law(kp=280e-6, width=20.0, length=2.0, overdrive=0.2, lam=0.05):
+    """Operating point of an ideal square-law device: alpha = 1, rho = 0."""
+    current = kp / 2 * width / length * overdrive ** 2
+    op = {"id": current, "gm": 2 * current / overdrive, "gds": lam * current, "gmbs": 0.0,
+          "vth": 0.5, "vdsat": overdrive, "vgs": 0.5 + overdrive, "vds": 0.9}
+    op.update({key: 1e-15 for key in INTRINSIC + EXTRINSIC})
+    op["cgg"] = 2e-14
+    return op
+
+
+@pytest.fixture(scope="module")
+def point():
+    """The committed final point of a sizing run, with fits and loop figures rebuilt from it."""
+    case = read_case(CASES / "sizer_point.json")
+    x, op, kit, cases = case["x"], case["op"], case["kit"], case["cases"]
+    fits = fit_all(op, x, kit)
+    ratios = fit_ratios(op, x)
+    helper = helper_terms(op, case["helper_size"], kit)
+    return {"x": x, "op": op, "kit": kit, "cases": cases, "fits": fits, "ratios": ratios, "helper": helper}
+
+
+def solve_at(point, free):
+    figures = loop_figures(small_signal(point["op"], point["x"], point["helper"]), point["cases"])
+    loops = loop_slopes(figures, point["fits"], point["ratios"], point["x"], point["helper"], point["cases"], free)
+    gp = Program(point["fits"], point["ratios"], point["x"], free, point["kit"], point["cases"], loops,
+                 start_bins(), point["helper"])
+    solution, status = gp.solve()
+    return figures, gp, solution, status
+
+
+# FIT
+def test_square_law_returns_its_kp():
+    fit = fit_device("XSQ", "n", 20.0, 2.0, square_law(kp=280e-6))
+    assert fit.rho == 0.0
+    assert fit.alpha == 1.0
+    assert abs(fit.kp / 280e-6 - 1) < 1e-9
+
+
+def test_square_law_kp_at_another_size():
+    fit = fit_device("XSQ", "n", 333.0, 0.6, square_law(kp=95e-6, width=333.0, length=0.6, overdrive=0.35))
+    assert abs(fit.kp / 95e-6 - 1) < 1e-9
+
+
+def test_models_return_the_simulated_gm_at_the_fitted_point(point):
+    """Eqs. 5 and 8 are inverse at the fitted point, with rho > 0 as well (XMNC)."""
+    dev = Devices(point["fits"], point["ratios"], point["x"])
+    assert point["fits"]["xmnc"].rho > 0.1
+    for name, group in GROUPS.items():
+        simulated = point["op"][group.instances[0]]["gm"]
+        assert dev.gm(name) == pytest.approx(simulated, rel=1e-5), name
+
+
+@pytest.mark.parametrize("swap", ["both", "gm only", "gds only"])
+def test_swapped_gm_and_gds_are_refused(swap):
+    op = square_law()
+    gm, gds = op["gm"], op["gds"]
+    fit_device("XSQ", "n", 20.0, 2.0, op)
+    if swap in ("both", "gm only"):
+        op["gm"] = gds
+    if swap in ("both", "gds only"):
+        op["gds"] = gm
+    with pytest.raises(SizerError, match=r"gm/id|gds/id"):
+        fit_device("XSQ", "n", 20.0, 2.0, op)
+
+
+def test_missing_and_negative_values_are_refused():
+    op = square_law()
+    del op["cgd"]
+    with pytest.raises(SizerError, match="lacks cgd"):
+        fit_device("XSQ", "n", 20.0, 2.0, op)
+    op = square_law()
+    op["id"] = -op["id"]
+    with pytest.raises(SizerError, match="id"):
+        fit_device("XSQ", "n", 20.0, 2.0, op)
+
+
+def test_damped_update_moves_part_way():
+    old = fit_device("XSQ", "n", 20.0, 2.0, square_law(kp=200e-6))
+    new = fit_device("XSQ", "n", 20.0, 2.0, square_law(kp=300e-6))
+    assert math.isclose(damp(old, new, 0.5).kp, 250e-6, rel_tol=1e-9)
+    assert damp(old, new, 1.0).kp == new.kp
+    with pytest.raises(SizerError):
+        damp(old, new, 0.0)
+
+
+# NGSPICE OUTPUT
+def test_print_file_reads_back():
+    text = (CASES / "sizer_op_print.txt").read_text()
+    names = [line.split(" = ")[0] for line in text.splitlines()]
+    values = parse_print(text, names)
+    assert values[names[0]] == pytest.approx(9.9999985072e-06)
+    assert len(values) == 24
+
+
+def test_print_file_cut_mid_line_fails():
+    text = (CASES / "sizer_op_print.txt").read_text()
+    names = [line.split(" = ")[0] for line in text.splitlines()]
+    with pytest.raises(SizerError, match="truncated"):
+        parse_print(text[: len(text) // 2], names)
+
+
+def test_print_file_cut_at_a_line_fails():
+    text = (CASES / "sizer_op_print.txt").read_text()
+    names = [line.split(" = ")[0] for line in text.splitlines()]
+    lines = text.splitlines(keepends=True)
+    with pytest.raises(SizerError, match="12 of 24 values missing"):
+        parse_print("".join(lines[:12]), names)
+
+
+def test_empty_print_file_fails():
+    with pytest.raises(SizerError, match="empty"):
+        parse_print("", ["@m.x1.xm1.msky130_fd_pr__nfet_01v8[gm]"])
+    with pytest.raises(SizerError, match="empty"):
+        parse_print("\n\n", ["@m.x1.xm1.msky130_fd_pr__nfet_01v8[gm]"])
+
+
+def test_garbled_print_file_fails():
+    name = "@m.x1.xm1.msky130_fd_pr__nfet_01v8[gm]"
+    with pytest.raises(SizerError, match="not a number"):
+        parse_print(f"{name} = 1.2e-0x3\n", [name])
+    with pytest.raises(SizerError, match="not a 'name = value' line"):
+        parse_print(f"{name} 1.2e-3\n", [name])
+    with pytest.raises(SizerError, match="printed twice"):
+        parse_print(f"{name} = 1e-3\n{name} = 2e-3\n", [name])
+
+
+# NOISE FIT
+def test_flicker_fit_recovers_a_known_spectrum():
+    frequency = np.logspace(3, 8, 101)
+    power = 2.3e-17 + 4.1e-13 / frequency ** 0.87
+    floor, flicker, exponent, error = fit_flicker(frequency, np.sqrt(power))
+    assert floor == pytest.approx(2.3e-17, rel=1e-2)
+    assert exponent == pytest.approx(0.87, abs=0.005)
+    assert error < 1e-3
+
+
+# LOOP
+def test_margin_of_a_two_pole_loop():
+    frequency = np.logspace(3, 10, 4000)
+    gain = 1e4 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 50e6))
+    unity = 1e4 * 1e3  # gain-bandwidth of the dominant pole, below the second pole
+    pm, ugf = stability.margin(frequency, gain)
+    exact = 180 - math.degrees(math.atan(ugf / 1e3) + math.atan(ugf / 50e6))
+    assert pm == pytest.approx(exact, abs=0.05)
+    assert ugf == pytest.approx(unity, rel=0.05)
+
+
+def test_corner_ratios_scale_the_crossing():
+    frequency = np.logspace(3, 10, 4000)
+    gain = 1e4 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 50e6))
+    pm, ugf = stability.margin(frequency, gain)
+    pm_fast, ugf_fast = stability.margin(frequency, gain, ugf_ratio=1.31, pole_ratio=1.16)
+    assert pm_fast < pm - 1
+    assert ugf_fast > 1.2 * ugf
+    pm_same, ugf_same = stability.margin(frequency, gain, ugf_ratio=0.79, pole_ratio=0.79)
+    assert pm_same == pytest.approx(pm, abs=0.1)
+    assert ugf_same == pytest.approx(0.79 * ugf, rel=1e-3)
+
+
+def test_margin_refuses_a_loop_that_never_crosses():
+    frequency = np.logspace(3, 6, 100)
+    with pytest.raises(SizerError, match="stays above"):
+        stability.margin(frequency, 1e4 / (1 + 1j * frequency / 1e3))
+
+
+def test_faster_ff_unity_gain_lowers_the_ff_margin(point, monkeypatch):
+    before = loop_figures(small_signal(point["op"], point["x"], point["helper"]), point["cases"])
+    monkeypatch.setitem(program.UGF_RATIO, "ff", 1.5)
+    after = loop_figures(small_signal(point["op"], point["x"], point["helper"]), point["cases"])
+    for ota in ("ota1", "ota2"):
+        assert after[(ota, "ff")]["pm"] < before[(ota, "ff")]["pm"] - 1
+        assert after[(ota, "tt")]["pm"] == before[(ota, "tt")]["pm"]
+
+
+def test_faster_ff_unity_gain_costs_current(point, monkeypatch):
+    free = list(START)
+    _, base, _, _ = solve_at(point, free)
+    monkeypatch.setitem(program.UGF_RATIO, "ff", 1.5)
+    figures, harder, _, _ = solve_at(point, free)
+    assert figures[("ota2", "ff")]["pm"] < program.PM_MIN["ff"]
+    # the cheapest design that keeps 55 deg at ff needs more current than before
+    assert harder.supply.value > base.supply.value * (1 + 1e-4)
+
+
+# GEOMETRIC PROGRAM HELPERS
+def test_condensed_monomial_touches_and_stays_below():
+    terms = [2.0, 0.5, 3.0]
+    low = condense(terms, terms)
+    assert low == pytest.approx(sum(terms))
+    with pytest.raises(SizerError):
+        condense([1.0, -1.0], [1.0, -1.0])
+
+
+def test_bins_keep_their_margin():
+    assert bin_of(1.5, L_EDGES, "L") == (1.0, 2.0)
+    with pytest.raises(SizerError, match="BSIM4 bin"):
+        bin_of(1.0, L_EDGES, "L")
+    with pytest.raises(SizerError, match="BSIM4 bin"):
+        bin_of(1.96, L_EDGES, "L")
+    start_bins()
+
+
+# NETLIST
+def test_every_sized_instance_is_in_the_netlists():
+    ota = cards((ROOT / "circuits" / "ota.spice").read_text())
+    cmfb = cards((ROOT / "circuits" / "cmfb.spice").read_text())
+    for group in GROUPS.values():
+        for instance in group.instances:
+            assert instance in ota or instance in cmfb, instance
+
+
+def test_parametrize_replaces_sizes_and_areas():
+    text = "XMT tail ibias_n vss vss sky130_fd_pr__nfet_01v8 W=816 L=3 nf=204 ad=236.64 as=236.64 pd=1632.58 ps=1632.58"
+    out = parametrize(text, {"XMT": "xmt"}, "test")
+    assert "W={w_xmt}" in out and "nf={nf_xmt}" in out and "ad={0.29*w_xmt}" in out
+    single = parametrize("XM1 a b c d sky130_fd_pr__nfet_01v8 W=3 L=1 ad=1 as=1 pd=1 ps=1", {"XM1": "xm1"}, "test")
+    assert "nf={nf_xm1}" in single
+    with pytest.raises(SizerError, match="no instance XMQ"):
+        parametrize(text, {"XMQ": "xmq"}, "test")
+
+
+# RESULT AGAINST THE NETLISTS
+def test_result_sizes_are_in_the_netlists():
+    """Fails until the sizes of sizing/ota_result.toml are copied into the two netlists."""
+    result = tomllib.loads(RESULT.read_text())
+    netlist = {**cards((ROOT / "circuits" / "ota.spice").read_text()),
+               **cards((ROOT / "circuits" / "cmfb.spice").read_text())}
+    mismatches = []
+    for device in result["device"]:
+        if "w" not in device:
+            continue
+        width, length, fingers = size_of(netlist[device["name"]], device["name"])
+        if (abs(width - device["w"]) > 1e-6 or abs(length - device["l"]) > 1e-6 or fingers != device["nf"]):
+            mismatches.append(f"{device['name']}: netlist W={width:g} L={length:g} nf={fingers}, "
+                              f"result W={device['w']:g} L={device['l']:g} nf={device['nf']}")
+    compensation = result["compensation"]
+    for name in compensation["cc_instances"]:
+        width, length, _ = size_of(netlist[name], name)
+        if abs(width - compensation["cc_w"]) > 1e-6 or abs(length - compensation["cc_w"]) > 1e-6:
+            mismatches.append(f"{name}: netlist W={width:g} L={length:g}, result {compensation['cc_w']:g}")
+    for name in compensation["rz_instances"]:
+        width, length, _ = size_of(netlist[name], name)
+        if abs(width - compensation["rz_w"]) > 1e-6 or abs(length - compensation["rz_l"]) > 1e-6:
+            mismatches.append(f"{name}: netlist W={width:g} L={length:g}, result L={compensation['rz_l']:g}")
+    assert not mismatches, "\n".join(mismatches)
