@@ -37,6 +37,7 @@ BIAS_SLACK = 2 * 0.025852  # V, bias-branch cascodes may sit at vdsat, not Vov =
 # put the NMOS reference cascode 22 mV into triode at ff_hot, so the cascodes
 # under vbnc keep this much more than their overdrive at the fast corner.
 CASCODE_MARGIN = 0.07  # V
+REFERENCE_CASCODE_MARGIN = 0.12  # V, XMNBC also sees the 39 % higher bias current at ff_hot
 
 # CMFB
 CMFB_GM_MIN = 0.4e-3  # S a folding node
@@ -355,7 +356,7 @@ class Program:
         # bias branches
         below("reference vds", ("xmnb", "xmnbc", "xmnc"), vgs(dev, "xmnbc") + [dev.vov("xmnb")], vbnc(dev), vbnc(dev0))
         right = [self.threshold(dev0, "xmnb", "ff") + self.threshold(dev0, "xmnbc", "ff") - SHIFT["ff"]["n"]
-                 - CASCODE_MARGIN, dev.vov("xmnb")]
+                 - REFERENCE_CASCODE_MARGIN, dev.vov("xmnb")]
         below("reference cascode vds ff", ("xmnbc", "xmnb", "xmnc"), vbnc(dev), right, [right[0], dev0.vov("xmnb")])
         below("vbnc source vds ss", ("xmpc", "xmnc"), vgs(dev, "xmnc", "ss") + [dev.vov("xmpc")], ss)
         for diode, cascode in (("xmpb", "xmpbc"), ("xmpf", "xmpfc")):
