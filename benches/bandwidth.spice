@@ -62,6 +62,12 @@ foreach temp_c -40 85
     alter et2 gain=$trim_b2
     alter et1 gain=$trim_b1
     alter et0 gain=$trim_b0
+    op
+    let cm_point = (v(outp) + v(outn)) / 2
+    if abs(cm_point - 1.1) > 50m
+      echo "no working operating point at $temp_c C and $supply V"
+      quit 1
+    end
     ac dec 200 100k 10meg
     let gain = db(v(outp) - v(outn))
     let level = gain[0] - 3

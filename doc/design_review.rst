@@ -37,8 +37,8 @@ First review
      - major
      - Middlebrook's double injection, differential, at the OTA inputs.
      - ``stability`` prints the single-injection margin beside the double
-       one at every corner (for example 81.7 deg double against 101 deg
-       single for the first OTA at tt).
+       one at every corner (95.9 deg double against 120.9 deg single for the
+       first OTA at tt, in the run named in the README).
    * - R3
      - Opening the sense pins at DC leaves the common mode uncontrolled, so
        its margin is taken at a dead point.
@@ -65,18 +65,22 @@ First review
      - The noise budget ignored the kit's NMOS flicker and the res-high
        corner.
      - major
-     - Input pair of 1,000 um2 per device, sinks, fold sources and DDA
-       devices lengthened, budget restated at 85 C with res high. The sizer
-       carries a flicker coefficient per device type.
-     - ``noise`` at every corner at 85 C. The row is not met yet and stands
-       in the pending list with its figure.
+     - The sizer fits a flicker coefficient per device type at 85 C and holds
+       the OTA's integrated input noise to 11.5 uVrms. It chose a wide, short
+       input pair (950/0.54 um, 4 fingers) over the plan's 1,000 um2 device,
+       because the longer device's transcapacitance cost phase margin.
+     - ``noise`` at every corner at 85 C (64.8 uVrms at ss_cold), and
+       ``ota_noise``, the OTA alone against the sizer's prediction (1.9 %
+       apart, project row ``ota_noise_model``).
    * - R7
      - The phase-margin budget was set at typical alone, while at ff the
        unity-gain frequency rises faster than the output pole.
      - major
-     - Miller capacitors sized so that ff_hot keeps its margin (the ratio
-       measured between ff_hot and tt was 1.56, not 1.31, because the bias
-       current rises by 39 % there). The sizer applies the corner ratios.
+     - The sizer applies the corner ratios and sizes for 67 deg in its own
+       bench. In the biquad the unity loop-gain frequency rises from 87 MHz
+       at tt to 166 MHz at ff_hot, a ratio of 1.9 rather than 1.31, because
+       the bias current rises by 39 % there, and the margin falls from 96 to
+       74 deg.
      - ``stability`` at ff_hot, and a sizer test that moves the ff ratio.
    * - R8
      - CPU time depends on the start-up step and on extraction.
@@ -107,7 +111,8 @@ Second review
      - major
      - A small NMOS beside each input device, gate at vcm, drain on its
        folding node, carries the tail current when the inputs are low.
-       W/L 20 leaves margin at all three corners.
+       W/L 50 (90/1.8 um) leaves margin at all three corners with the
+       sized OTA's 400 uA tail.
      - ``startup`` brings vcm and the inputs up 2 us after the supply, and
        the project row ``startup_vcm_last`` holds the output common mode
        between 1.05 and 1.15 V at every ramp.
@@ -120,7 +125,7 @@ Second review
        vcm-side device split into halves, one drain to each folding node,
        and the ports ctrlp and ctrln.
      - ``stability`` common-mode margins and errors; ``cmfb_headroom``
-       transconductance (1.0 to 1.3 mS).
+       transconductance and sensed error.
    * - C3
      - The bandwidth was judged only at each corner's own temperature, while
        the code must hold over the whole range. ss landing low at 27 C ends

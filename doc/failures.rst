@@ -125,3 +125,24 @@ banks were run (``bandwidth`` at all three corners, worst of the corner and
 No scaling holds all three within 5 %, as the plan's quantisation analysis
 expected. We keep the plan's 19.9 pF at code 4, and the row stays open with
 its best figure.
+
+The first sized OTA latched, missed its power and its headroom
+---------------------------------------------------------------
+
+The sizer's first result (1.55 mA an OTA, 60 MHz loop at ss in its budget)
+met the noise row, but in the biquad it latched at ff_hot with vcm arriving
+last, drew 5.65 mW, and left the NMOS reference cascode 22 mV and the NMOS
+cascodes 5 mV into triode at ff_hot. The output common mode sat 17 mV low at
+ff_hot, which stopped the stability bench there. The causes and fixes:
+
+- Its 450 uA tail needed about 170 uA per start-up helper, and W/L 20 gives
+  less. The helpers went to W/L 50.
+- The sizer's corner margins use fixed threshold shifts at 1 uA per square,
+  while in the biquad the bias current itself rises by 39 % at ff_hot. The
+  cascodes under vbnc now keep 70 mV (120 mV for the reference cascode) over
+  their overdrive at the fast corner.
+- With those margins the 60 MHz loop at ss cost 6.01 mW. The loop target went
+  to 45 MHz, which the bandwidth rows absorb at the chosen code (the biquad
+  shows 44 MHz at ss_cold), and the current fell to 1.30 mA an OTA.
+- The fold balance is now set 0.6 % short of the draw, which puts the output
+  common mode within 6.5 mV of vcm at all three corners.

@@ -31,8 +31,30 @@ and ff_hot (85 C, 1.98 V, res and cap low); noise is taken at 85 C at each
 corner, and each cell holds the worst figure over the mismatch samples and
 supply ramps of that corner.
 
-RESULTS TABLE
+| Row | Limit | Unit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|---|
+| function_typical | -0.5 to 0.5 | dB | 0.009594 | - | - | schematic |
+| function | -0.5 to 0.5 | dB | 0.009594 | 0.03373 | -0.0211 | schematic |
+| bandwidth | 1.9 to 2.1 | MHz | 2.098 | 1.882 | 1.922 | schematic |
+| pm_ota1 | at least 55 | deg | 95.89 | 99.2 | 74 | schematic |
+| pm_ota2 | at least 55 | deg | 89.2 | 93.09 | 70.42 | schematic |
+| cm_ota1 | at least 45 | deg | 83.72 | 81.71 | 85.79 | schematic |
+| cm_ota2 | at least 45 | deg | 72.54 | 71.14 | 73.85 | schematic |
+| hd3 | at most -60 | dBc | -102.3 | -86.96 | -99.6 | schematic |
+| noise | at most 70 | uVrms | 61.15 | 64.76 | 57.58 | schematic |
+| offset | at most 15 | mV | 3.035 | 3.203 | 2.876 | schematic |
+| startup | at most 10 | us | 0.1652 | 0.5219 | 0 | schematic |
+| power | at most 6 | mW | 4.711 | - | - | schematic |
+| model_hd3 | at most 4 | dB | not run | not run | not run | not measured |
+| dynamic_range stretch | at least 74 | dB | not run | not run | not run | not measured |
+| gm_match stretch | at most 0.5 | % | 0.8977 | - | - | schematic |
+| startup_vcm_last | 1.05 to 1.15 | V | 1.101 | 1.106 | 1.094 | schematic |
+| dda_headroom | at least 0 | mV | 222 | 202.7 | 239.5 | schematic |
+| dda_cm_error | at most 10 | mV | 2.001 | 1.248 | 2.612 | schematic |
+| ota_headroom | at least 0 | mV | 95.03 | 18.72 | 57.76 | schematic |
+| ota_noise_model | -10 to 10 | % | 1.945 | - | - | schematic |
 
+Run: `signoff run signoff/gauvra.toml` on 2026-12-25 06:53 UTC, circuits of commit 99365f0, verdict SIGNOFF OPEN.
 The table is written by `python3 -m gauvra.results signoff/gauvra.toml
 build/signoff/gauvra/spec/values.csv` from that run. Rows that are not met stand
 in `signoff/pending` with their figures.
