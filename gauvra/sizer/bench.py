@@ -5,7 +5,7 @@ import tomllib
 from pathlib import Path
 
 from gauvra.sizer import SizerError
-from gauvra.sizer.netlist import CMFB, ROOT, cards
+from gauvra.sizer.netlist import CMFB, IN_PLACE, ROOT, cards
 from gauvra.sizer.ngspice import FAILURE, PRINT_CHUNK, parse_print
 from gauvra.sizer.sequence import NODESET, vector
 
@@ -22,18 +22,7 @@ def deck(header, netlist, names, output):
         f".include {header}",
         f".include {netlist}",
         "Vdd vdd 0 {vdd}",
-        "Vcm vcm 0 1.1",
-        "Ibn vdd ibn 10u",
-        "Ibp ibp 0 10u",
-        "Rip vcm inn_x 4k",
-        "Rin vcm inp_x 4k",
-        "Rfp inn_x outp 4k",
-        "Rfn inp_x outn 4k",
-        "Cfp inn_x outp 19.9p",
-        "Cfn inp_x outn 19.9p",
-        "Clp outp 0 2p",
-        "Cln outn 0 2p",
-        "X1 vdd 0 inp_x inn_x outp outn outp outn vcm ibn ibp gauvra_ota",
+        *IN_PLACE,
         ".nodeset " + " ".join(f"v({node})={value}" for node, value in NODESET.items()),
         ".control",
         "set num_threads=1",

@@ -16,6 +16,26 @@ ASSIGNMENT = re.compile(r"(\w+)=(\S+)")
 DIFFUSION = 0.29  # um, source and drain length beside the gate, as in the hand netlists
 
 
+
+# The OTA at its in-place bias: an inverting unity-gain stage with the filter's
+# resistor and capacitor, the next stage's load and ideal 10 uA bias currents.
+IN_PLACE = [
+    "Vcm vcm 0 1.1",
+    "Ibn vdd ibn 10u",
+    "Ibp ibp 0 10u",
+    "",
+    "* INVERTING UNITY-GAIN STAGE",
+    "Rip vcm inn_x 4k",
+    "Rin vcm inp_x 4k",
+    "Rfp inn_x outp 4k",
+    "Rfn inp_x outn 4k",
+    "Cfp inn_x outp 19.9p",
+    "Cfn inp_x outn 19.9p",
+    "Clp outp 0 2p",
+    "Cln outn 0 2p",
+    "X1 vdd 0 inp_x inn_x outp outn outp outn vcm ibn ibp gauvra_ota",
+]
+
 def cards(text):
     """Instance cards of a netlist, with continuation lines joined, keyed by upper-case name."""
     joined = []
@@ -116,20 +136,7 @@ def write_bench(folder, groups, parameters, nodeset):
         "",
         "* SUPPLY AND BIAS",
         "Vdd vdd 0 1.8",
-        "Vcm vcm 0 1.1",
-        "Ibn vdd ibn 10u",
-        "Ibp ibp 0 10u",
-        "",
-        "* INVERTING UNITY-GAIN STAGE",
-        "Rip vcm inn_x 4k",
-        "Rin vcm inp_x 4k",
-        "Rfp inn_x outp 4k",
-        "Rfn inp_x outn 4k",
-        "Cfp inn_x outp 19.9p",
-        "Cfn inp_x outn 19.9p",
-        "Clp outp 0 2p",
-        "Cln outn 0 2p",
-        "X1 vdd 0 inp_x inn_x outp outn outp outn vcm ibn ibp gauvra_ota",
+        *IN_PLACE,
         "",
         ".nodeset " + " ".join(f"v({node})={value}" for node, value in nodeset.items()),
         ".end",
