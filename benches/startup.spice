@@ -26,7 +26,8 @@ XDUT vdd 0 inp inn outp outn vcm trim2 trim1 trim0 gauvra_biquad
 Vramp ramp_value 0 DC {ramp}
 Rramp ramp_value 0 1meg
 
-* A 20 ns maximum step keeps the 1 ms ramp to minutes.
+* The trim code does not move the bias, so the pins hold code 4. A 20 ns
+* maximum step keeps the 1 ms ramp to seconds.
 .control
 let ramp_end = 1u + @vramp[dc]
 let stop = ramp_end + 25u

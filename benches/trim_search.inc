@@ -1,11 +1,11 @@
-* The bandwidth trim code of the corner's process, chosen at 27 C and 1.8 V over
-* all eight codes. Every filter bench includes this block ahead of its own, so
-* each row is judged at the code that the product would use at that corner. It
-* needs the supply source Vdd on the parameter vdd, trim sources Et2 Et1 Et0
-* (gain 0 or 1 on vdd), an
-* AC differential input and the filter outputs outp and outn.
+* Every filter bench includes this ahead of its own control block, so each row
+* is judged at the code that the product would use on the corner's process. It
+* needs Vdd on the parameter vdd, the trim sources Et2 Et1 Et0 (gain 0 or 1 on
+* vdd), an AC differential input and the outputs outp and outn.
 .control
 set num_threads=1
+
+* SEARCH AT 27 C AND 1.8 V
 let vdd_corner = @vdd[dc]
 set vdd_corner = "$&vdd_corner"
 alterparam vdd=1.8
@@ -50,6 +50,8 @@ if $trim_code < 0
   echo "trim search found no -3 dB point at any code"
   quit 1
 end
+
+* BACK TO THE CORNER WITH THE CHOSEN CODE
 alterparam vdd=$vdd_corner
 reset
 alter et2 gain=$trim_b2

@@ -1,1 +1,0 @@
-"""Gauvra channel-select filter: OTA sizer and measurement code."""

@@ -1,5 +1,3 @@
-"""OTA-alone input-referred noise at 85 C against the sizer's prediction."""
-
 import os
 import re
 import subprocess

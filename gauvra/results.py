@@ -1,5 +1,3 @@
-"""Results table of a signoff run, one line a row and one column a corner."""
-
 import csv
 import math
 import sys
