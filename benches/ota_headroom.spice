@@ -6,18 +6,13 @@ Gauvra ota_headroom: vds minus vdsat of every device of both OTAs in the biquad
 Vdd vdd 0 DC {vdd}
 Vcm vcmsrc 0 DC 1.1
 Rcm vcmsrc vcm 1k
-Et2 t2src 0 vdd 0 0
-Et1 t1src 0 vdd 0 0
-Et0 t0src 0 vdd 0 0
-Rt2 t2src trim2 1k
-Rt1 t1src trim1 1k
-Rt0 t0src trim0 1k
+Rt2 vdd trim2 1k
+Rt1 0 trim1 1k
+Rt0 0 trim0 1k
 
-* DIFFERENTIAL INPUT, 100 OHM SOURCE
-Vinp inp_src vcmsrc DC 0 AC 0.5
-Vinn inn_src vcmsrc DC 0 AC 0.5 180
-Rsp inp_src inp 100
-Rsn inn_src inn 100
+* INPUTS AT VCM, 100 OHM SOURCE
+Rsp vcmsrc inp 100
+Rsn vcmsrc inn 100
 
 * NEXT STAGE
 Rlp outp vcm 10k
@@ -25,9 +20,9 @@ Rln outn vcm 10k
 Clp outp 0 2p
 Cln outn 0 2p
 
-
 XDUT vdd 0 inp inn outp outn vcm trim2 trim1 trim0 gauvra_biquad
 
+* The trim code does not move the operating point, so the pins hold code 4.
 * Every device should keep vds above vdsat at rest. The listing prints the
 * margin of each device of both OTAs and the smallest of them.
 .control
