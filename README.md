@@ -54,7 +54,7 @@ supply ramps of that corner.
 | ota_headroom | at least 0 | mV | 95.03 | 18.72 | 57.76 | schematic |
 | ota_noise_model | -10 to 10 | % | 1.945 | - | - | schematic |
 
-Run: `signoff run signoff/gauvra.toml` on 2026-12-25 06:53 UTC, circuits of commit 99365f0, verdict SIGNOFF OPEN.
+Run: `signoff run signoff/gauvra.toml` through `.ci/run` in a fresh clone, 2026-12-25 07:08 UTC, circuits and benches of commit f93bec1, verdict SIGNOFF OPEN.
 The table is written by `python3 -m gauvra.results signoff/gauvra.toml
 build/signoff/gauvra/spec/values.csv` from that run. Rows that are not met stand
 in `signoff/pending` with their figures.
