@@ -64,17 +64,22 @@ def _margin(freq, T, loop):
         raise MeasureError(f"{loop}: {error}") from None
 
 
-def stability(folder):
+def _return_ratios(folder, bench, names):
     # ngspice keeps each AC run in a plot of its own, so every return ratio has a file
     ratio, freq = {}, None
-    for name in ("tv1", "ti1", "tv2", "ti2", "tc1", "tc2"):
-        data = read_wrdata(folder / f"stability_{name}.dat",
+    for name in names:
+        data = read_wrdata(folder / f"{bench}_{name}.dat",
                            ("frequency", f"{name}_re", f"{name}_im"), MIN_AC_ROWS)
         if freq is None:
             freq = data["frequency"]
         elif len(data["frequency"]) != len(freq) or not np.allclose(data["frequency"], freq):
-            raise MeasureError(f"stability_{name}.dat has another frequency grid")
+            raise MeasureError(f"{bench}_{name}.dat has another frequency grid")
         ratio[name] = data[f"{name}_re"] + 1j * data[f"{name}_im"]
+    return freq, ratio
+
+
+def stability(folder):
+    freq, ratio = _return_ratios(folder, "stability", ("tv1", "ti1", "tv2", "ti2", "tc1", "tc2"))
 
     figures = {}
     for ota in ("1", "2"):
@@ -103,7 +108,13 @@ def startup(folder):
     return {"settle_us": settle * 1e6}
 
 
-KINDS = {"function": function, "hd3": hd3, "stability": stability, "startup": startup}
+def ota(folder):
+    freq, ratio = _return_ratios(folder, "ota", ("tv", "ti"))
+    pm, unity = _margin(freq, middlebrook(ratio["tv"], ratio["ti"]), "differential loop")
+    return {"pm_deg": pm, "fu_mhz": unity / 1e6}
+
+
+KINDS = {"function": function, "hd3": hd3, "ota": ota, "stability": stability, "startup": startup}
 
 
 # COMMAND LINE

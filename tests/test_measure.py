@@ -545,3 +545,23 @@ def test_post_failures(tmp_path):
     (folder / "stability_tc1.dat").write_text(wrdata_text(
         {"frequency": shifted["frequency"], "tc1_re": columns["tc1_re"], "tc1_im": columns["tc1_im"]}))
     assert_failed(run_post("stability", "--dir", str(folder)))
+
+
+@pytest.mark.parametrize("pm", [58.0, 72.0])
+def test_post_ota(tmp_path, pm):
+    load = 1 / (1 / 10e3 + 2j * np.pi * FREQ * 2e-12)
+    T, unity = two_pole(FREQ, pm)
+    tv, ti = split_double_injection(T, 3e3, load)
+    for name, ratio in (("tv", tv), ("ti", ti)):
+        write_wrdata(tmp_path / f"ota_{name}.dat",
+                     {"frequency": FREQ, f"{name}_re": ratio.real, f"{name}_im": ratio.imag})
+    values = figures(run_post("ota", "--dir", str(tmp_path)))
+    assert values["pm_deg"] == pytest.approx(pm, abs=0.5)
+    assert values["fu_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
+    single, _ = phase_margin(FREQ, tv)
+    assert abs(single - pm) > 1.0
+
+    (tmp_path / "ota_ti.dat").unlink()
+    assert_failed(run_post("ota", "--dir", str(tmp_path)))
+    write_wrdata(tmp_path / "ota_ti.dat", {"frequency": FREQ * 1.01, "ti_re": ti.real, "ti_im": ti.imag})
+    assert_failed(run_post("ota", "--dir", str(tmp_path)))

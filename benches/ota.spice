@@ -1,0 +1,88 @@
+Gauvra ota: differential loop of the OTA alone in the second integrator's network
+.include circuits/bias.spice
+.include circuits/rc.spice
+
+* SUPPLY AND COMMON MODE
+Vdd vdd 0 DC {vdd}
+Vcm vcmsrc 0 DC 1.1
+Rcm vcmsrc vcm 1k
+
+* TRIM PINS AT THE SS CODE
+* The slow corner's search picks code 7 (bandwidth bench at ss_cold), the
+* smallest C2, which gives the integrator its largest feedback factor.
+Rt2 vdd trim2 1k
+Rt1 vdd trim1 1k
+Rt0 vdd trim0 1k
+
+* BIAS
+* The second pair of bias outputs sinks into resistors that hold them near the
+* voltage of an OTA's bias diodes.
+XBIAS vdd 0 ibn ibp ibn_spare ibp_spare gauvra_bias
+Rspare_n ibn_spare 0 64k
+Rspare_p vdd ibp_spare 119k
+
+* SECOND INTEGRATOR NETWORK
+* The first OTA's outputs and virtual grounds, and the filter input, are held at
+* vcm, so the OTA sees R2, the C2 bank, R3 and the next stage as in the biquad.
+XRC vdd 0 vcmsrc vcmsrc vcmsrc vcmsrc vcmsrc vcmsrc vg2p vg2n outp outn trim2 trim1 trim0 gauvra_rc
+CW2P vg2p 0 50f
+CW2N vg2n 0 50f
+CWOP outp 0 100f
+CWON outn 0 100f
+
+* NEXT STAGE
+Rlp outp vcm 10k
+Rln outn vcm 10k
+Clp outp 0 2p
+Cln outn 0 2p
+
+XDUT vdd 0 pinp pinn outp outn outp outn vcm ibn ibp gauvra_ota
+
+* DC SERVO
+* With the first OTA held at vcm the integrator has no DC feedback, so the
+* offset of a drawn OTA would rail its outputs. An inductor of 1 GH closes the
+* loop at DC alone and is an open above 1 kHz.
+Lservo_p outp vg2n 1g
+Lservo_n outn vg2p 1g
+
+* DIFFERENTIAL BREAK AT THE INPUTS, DOUBLE INJECTION
+Vbp pinp vg2p DC 0 AC 0
+Vbn pinn vg2n DC 0 AC 0 180
+Ibp 0 vg2p DC 0 AC 0
+Ibn 0 vg2n DC 0 AC 0 180
+
+* The sweep starts at 100 kHz, above the OTA's dominant pole and the servo,
+* where the integrator's loop gain is already flat.
+.control
+set num_threads=1
+op
+let cm = (v(outp) + v(outn)) / 2 - 1.1
+let cm_mv = cm * 1e3
+echo "cm_error_mv = $&cm_mv"
+if abs(cm) > 10m
+  echo "output common mode is more than 10 mV from vcm"
+  quit 1
+end
+set wr_singlescale
+set wr_vecnames
+
+* VOLTAGE, THEN CURRENT
+alter vbp acmag=0.5
+alter vbn acmag=0.5
+ac dec 40 100k 2g
+let tv = -(v(vg2p) - v(vg2n)) / (v(pinp) - v(pinn))
+let tv_re = real(tv)
+let tv_im = imag(tv)
+wrdata ota_tv.dat tv_re tv_im
+alter vbp acmag=0
+alter vbn acmag=0
+alter ibp acmag=0.5
+alter ibn acmag=0.5
+ac dec 40 100k 2g
+let iy = i(vbn) - i(vbp)
+let ti = (1 - iy) / iy
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata ota_ti.dat ti_re ti_im
+.endc
+.end
