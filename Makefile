@@ -1,16 +1,22 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 CONFIG := signoff/gauvra.toml
+CONFIGS := signoff/gauvra.toml signoff/gauvra_ota.toml
 CORNER ?= tt
 TYPICAL_BENCHES := function bandwidth stability hd3 noise offset startup power
 
-.PHONY: all size typical sim test pytest signoff clean
+.PHONY: all size layout picture typical sim test pytest signoff clean
 
 all: size typical
 
 # SIZING
 size:
 	$(PYTHON) -m gauvra.sizer
+
+# LAYOUT
+layout:
+	$(LAYOUT_PYTHON) layout/gauvra_ota.py
 
 # BENCHES AT THE TYPICAL CORNER
 typical:
@@ -23,14 +29,14 @@ sim:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # TESTS AND SIGN-OFF
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	$(SIGNOFF) run $(CONFIG)
-	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

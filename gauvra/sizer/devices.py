@@ -42,17 +42,17 @@ GROUPS = {
     "xmpb": Group(("XMPB",), "p", "wp", "lp", "pb", "p"),
     "xmpc": Group(("XMPC",), "p", "wp", "lp", "pc", "p"),
     "xmp13": Group(("XMP13", "XMP14"), "p", "wp", "lp", "n13", "p"),
-    "xm1": Group(("XM1", "XM2"), "n", "w1", "l1", 4),
-    "xmp5": Group(("XMP5", "XMP6"), "p", "w5", "l5", 1),
+    "xm1": Group(("XM1", "XM2"), "n", "w1", "l1", 40),
+    "xmp5": Group(("XMP5", "XMP6"), "p", "w5", "l5", 6),
     "xmn7": Group(("XMN7", "XMN8"), "n", "w7", "l7", 1),
-    "xmn11": Group(("XMN11", "XMN12"), "n", "w11", "l11", 1),
+    "xmn11": Group(("XMN11", "XMN12"), "n", "w11", "l11", 5),
     "xmnbc": Group(("XMNBC",), "n", "wnbc", "lnbc", 1),
     "xmnfc": Group(("XMNFC",), "n", "wnfc", "lnfc", 1),
     "xmpbc": Group(("XMPBC",), "p", "wpbc", "lpbc", 1),
     "xmpfc": Group(("XMPFC",), "p", "wpfc", "lpfc", 1),
     "xmnc": Group(("XMNC",), "n", "wc", "lc", 1),
-    "xma2": Group(("XMA2P", "XMA2N", "XMB2P", "XMB2N"), "n", "wa", "la", 1),
-    "xma1": Group(("XMA1", "XMB1"), "n", "wa", "la", 1, scale=2.0),  # DDA sense side, twice the vcm side
+    "xma2": Group(("XMA2P", "XMA2N", "XMB2P", "XMB2N"), "n", "wa", "la", 2),
+    "xma1": Group(("XMA1", "XMB1"), "n", "wa", "la", 4),  # DDA sense side, twice the vcm side
 }
 
 # Fixed finger counts: the references, the fold reference branch and the CMFB tails
@@ -66,17 +66,18 @@ TRIM_GRID = 0.005  # um, the manufacturing grid
 
 # START POINT
 # The hand-sized OTA moved inside the BSIM4 bins (no length on an edge) and
-# onto two-finger references, so that every mirror reaches 16 um. The bin of
+# onto two-finger references, so that every mirror reaches 16 um. Widths are
+# per finger, and the folded devices start at their hand-sized totals. The bin of
 # each length is kept for the whole run. The input pair sits in the 0.5 to
 # 1 um bin because its transcapacitance zero, near its own f_T, costs more
 # phase margin at 2 um than the flicker noise that the shorter device adds.
 START = {
     "wn": 8.0, "ln": 3.0, "wr": 8.0, "lr": 1.8, "lf": 1.8, "wp": 8.0, "lp": 0.8,
     "nt": 60.0, "n9": 12.0, "n3": 54.0, "n13": 50.0,
-    "w1": 100.0, "l1": 0.8, "w5": 60.0, "l5": 0.35, "w7": 24.0, "l7": 0.6,
-    "w11": 40.0, "l11": 0.35, "wnbc": 8.0, "lnbc": 1.2, "wnfc": 8.0, "lnfc": 1.2,
+    "w1": 10.0, "l1": 0.8, "w5": 10.0, "l5": 0.35, "w7": 24.0, "l7": 0.6,
+    "w11": 8.0, "l11": 0.35, "wnbc": 8.0, "lnbc": 1.2, "wnfc": 8.0, "lnfc": 1.2,
     "wpbc": 10.0, "lpbc": 0.6, "wpfc": 10.0, "lpfc": 0.6, "wc": 0.6, "lc": 2.5,
-    "wa": 125.0, "la": 2.5, "cc": 2.9e-12, "rz": 800.0,
+    "wa": 62.5, "la": 2.5, "cc": 2.9e-12, "rz": 800.0,
 }
 
 
