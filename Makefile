@@ -6,7 +6,7 @@ CONFIGS := signoff/gauvra.toml signoff/gauvra_ota.toml
 CORNER ?= tt
 TYPICAL_BENCHES := function bandwidth stability hd3 noise offset startup power
 
-.PHONY: all size layout picture typical sim test pytest signoff clean
+.PHONY: all size layout picture extracted typical sim test pytest signoff clean
 
 all: size typical
 
@@ -17,6 +17,15 @@ size:
 # LAYOUT
 layout:
 	$(LAYOUT_PYTHON) layout/gauvra_ota.py
+
+picture: layout
+	$(LAYOUT_PYTHON) layout/picture.py
+
+# The filter benches simulate Magic's extraction with its parallel fingers
+# merged, which runs about seven times faster than one device a finger.
+extracted: layout
+	$(SIGNOFF) extract signoff/gauvra_ota.toml gauvra_ota
+	$(PYTHON) layout/merge_fingers.py
 
 # BENCHES AT THE TYPICAL CORNER
 typical:
@@ -29,7 +38,7 @@ sim:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # TESTS AND SIGN-OFF
-test: pytest layout signoff
+test: pytest extracted signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -146,3 +146,22 @@ ff_hot, which stopped the stability bench there. The causes and fixes:
   shows 44 MHz at ss_cold), and the current fell to 1.30 mA an OTA.
 - The fold balance is now set 0.6 % short of the draw, which puts the output
   common mode within 6.5 mV of vcm at all three corners.
+
+The DDA tail resistors could not be drawn at 0.5 um
+---------------------------------------------------
+
+XRA and XRB (W = 20 um, L = 0.5 um) failed Magic's full rules when drawn as
+the kit's generator draws a res_high_po: Magic takes 0.08 um off each end of
+the body for the contact heads, and reads the 0.34 um that is left as a
+resistor narrower than its 0.35 um minimum (P+ poly.1a). KLayout's deck passed
+it. LVS compares the body within 1%, so the layout could not simply differ.
+Both resistors now have L = 0.51 um in the netlist, the shortest body that
+Magic takes, which raises them by about 0.2 Ohm of their 28 Ohm.
+
+Row-end dummies stayed in LVS
+-----------------------------
+
+The first layout gated each row-end dummy from the row's bulk, with both of its
+strips on the neighbouring strip's net (tail, outn, ibias_p). netgen kept these
+as extra devices, since only a device with every terminal on one net is
+dropped as shorted. Each dummy's gate now sits on the net of its own strips.

@@ -1,0 +1,132 @@
+Layout of the OTA
+=================
+
+The OTA with its CMFB is drawn as one flat cell, ``gauvra_ota``, by
+``layout/gauvra_ota.py`` (``make layout``, written to
+``build/layout/gauvra_ota.gds``). The script reads every size and finger count
+from ``circuits/ota.spice`` and ``circuits/cmfb.spice``, so a resized OTA is
+redrawn by the same command. It draws with klayout.db alone, with no PCell
+library and no router. ``doc/layout.png`` is drawn from the GDS by
+``layout/picture.py`` (``make picture``).
+
+.. image:: layout.png
+   :width: 45%
+
+Floorplan
+---------
+
+The cell is a stack of device rows with one channel of vertical met3 trunks
+along its left side, one trunk per net. Each row is a run of fingers of one
+kind, with its gate contacts below the diffusion and a met1 riser on every
+source and drain strip. The risers end on met2 tracks above the row, and the
+gate contacts on met2 tracks below it, one track per net, and every track runs
+left to its trunk. From the bottom up the rows are:
+
+* four NMOS rows of the mirror family on ibias_n (XMT, XMN9 and XMN10, the
+  four DDA tails, XMNB and XMNF), all fingers 8 um wide;
+* the input pair in two rows;
+* the second-stage NMOS devices with the NMOS cascodes and XMNC;
+* the two DDA halves and the start-up helpers;
+* the four res_high_po resistors;
+* the PMOS cascodes (XMP5, XMP6, XMPFC, XMPBC), the second-stage loads with
+  XMPB and XMPC, and two rows of the fold sources with XMPF, under one n-well;
+* the two Miller capacitors side by side, each plate strapped in met4 to the
+  top of its trunk.
+
+Matching
+--------
+
+* The input pair is folded into 40 fingers of 23.8 um each. Each row holds
+  20 fingers of each device in two-finger units ordered ABBA, and the second
+  row takes the opposite order, so the pair has a common centroid in both
+  directions.
+* XMP3 and XMP4, XMN9 and XMN10, XMP13 and XMP14, XMN11 and XMN12, and XMP5
+  and XMP6 are interdigitated in the same way. The four DDA tails repeat
+  ABCDDCBA and run the other way in the next row.
+* Each DDA half is drawn as XMA1, XMB1, XMA2P, XMB2N, XMB2P, XMA2N, XMB1,
+  XMA1, which puts every sense device and every vcm device on the same
+  centroid.
+* Every row ends in one dummy finger on each side. A dummy has its gate and
+  both strips on the net of the strip it shares, so that LVS drops it as
+  shorted.
+
+A finger is at most 23.8 um wide, so no diffusion lies more than 15 um from a
+tap contact (the latch-up rule in Magic's deck).
+
+Guard rings and taps
+--------------------
+
+Every row sits in its own ring of tap, 0.41 um wide, with contacts all round:
+p+ taps on vss around the NMOS and resistor rows, and n+ taps on vdd inside
+the n-well around the PMOS rows. Each ring joins its supply trunk through one
+met2 stub on its left side. vss is the only net that taps the substrate.
+
+Ports
+-----
+
+Every port is a met3 trunk in the channel, labelled in the top cell with a
+met3 label and pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Use
+   * - vdd, vss
+     - supply and ground, 2 um trunks
+   * - inp, inn
+     - input pair gates
+   * - outp, outn
+     - outputs, bottom plates of XCCP and XCCN
+   * - sensep, sensen
+     - DDA sense gates
+   * - vcm
+     - DDA reference gates and the start-up helpers
+   * - ibias_n
+     - gate of the NMOS mirror family, drain of XMNBC
+   * - ibias_p
+     - gate of the PMOS loads and references, drain of XMPBC
+
+Junction areas
+--------------
+
+``ad``, ``as``, ``pd`` and ``ps`` of every MOS device in the netlists are the
+drawn ones: each strip is 0.29 um long, a strip between two devices is split
+between them, a dummy takes none, and the perimeter includes the gate edges,
+as BSIM4 counts it in the kit's models (perMod = 1).
+``python layout/gauvra_ota.py --junctions`` prints them.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Figure
+   * - Cell
+     - 196.8 um by 407.3 um, 80,140 um2
+   * - DRC, KLayout (one thread) and Magic (full rules)
+     - no violation
+   * - LVS (Magic and netgen)
+     - match
+   * - Extracted devices
+     - 545 MOS fingers, 4 res_high_po, 2 cap_mim_m3_1
+   * - Extracted wiring capacitance
+     - 4,885 fF in 317 capacitors, no resistance
+
+These come from ``signoff run signoff/gauvra_ota.toml`` on the layout of the
+commit that added this note.
+
+Extracted netlist in the filter
+-------------------------------
+
+``signoff/gauvra.toml`` runs every filter row on the extracted OTA in both
+positions. Magic gives one device a finger, and that netlist made the filter
+benches 10 to 17 times slower than the schematic. ``make extracted`` therefore
+runs ``signoff extract`` and ``layout/merge_fingers.py``, which joins the
+parallel fingers of each device (same nets, length and finger width) into one
+device with nf fingers and the sum of their junctions, and keeps every
+capacitor. signoff checks that this netlist matches the schematic and holds
+Magic's capacitance. The configuration of the drawn OTA alone simulates
+Magic's netlist as it comes.
