@@ -22,10 +22,11 @@ picture: layout
 	$(LAYOUT_PYTHON) layout/picture.py
 
 # The filter benches simulate Magic's extraction with its parallel fingers
-# merged, which runs about seven times faster than one device a finger.
+# merged and named as in the schematic, which runs about seven times faster
+# than one device a finger and keeps the sizer bench's device probes.
 extracted: layout
 	$(SIGNOFF) extract signoff/gauvra_ota.toml gauvra_ota
-	$(PYTHON) layout/merge_fingers.py
+	$(LAYOUT_PYTHON) layout/merge_fingers.py
 
 # BENCHES AT THE TYPICAL CORNER
 typical:

@@ -156,7 +156,8 @@ the body for the contact heads, and reads the 0.34 um that is left as a
 resistor narrower than its 0.35 um minimum (P+ poly.1a). KLayout's deck passed
 it. LVS compares the body within 1%, so the layout could not simply differ.
 Both resistors now have L = 0.51 um in the netlist, the shortest body that
-Magic takes, which raises them by about 0.2 Ohm of their 28 Ohm.
+Magic takes, which raises the body of each by 2% (0.16 Ohm at the kit's
+325 Ohm a square).
 
 Row-end dummies stayed in LVS
 -----------------------------

@@ -127,6 +127,8 @@ benches 10 to 17 times slower than the schematic. ``make extracted`` therefore
 runs ``signoff extract`` and ``layout/merge_fingers.py``, which joins the
 parallel fingers of each device (same nets, length and finger width) into one
 device with nf fingers and the sum of their junctions, and keeps every
-capacitor. signoff checks that this netlist matches the schematic and holds
-Magic's capacitance. The configuration of the drawn OTA alone simulates
-Magic's netlist as it comes.
+capacitor. Each merged device takes its schematic name, and the CMFB's devices
+sit in a subcircuit instantiated as XCMFB, so that the sizer bench reaches
+them as on the schematic. Row-end dummies stay, merged too. signoff checks
+that this netlist matches the schematic and holds Magic's capacitance. The
+configuration of the drawn OTA alone simulates Magic's netlist as it comes.

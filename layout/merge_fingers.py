@@ -19,7 +19,7 @@ def number(text):
 
 
 def merge(text):
-    """Magic's flat netlist with the parallel fingers of every MOS device as one device of nf fingers.
+    """Parallel fingers of every MOS device in Magic's flat netlist, as one device of nf fingers.
 
     Fingers join when drain and source (either way round), gate, bulk, model, L and
     finger width agree. Junction areas and perimeters add up. Every other line is kept.
@@ -49,13 +49,80 @@ def merge(text):
         for item in ("ad", "as", "pd", "ps"):
             group[item] += values[item]
 
-    for index, key in enumerate(order):
+    merged = []
+    for key in order:
         drain, gate, source, bulk, model, length, width = key
         group = groups[key]
-        kept[group["at"]] = (f"XF{index} {drain} {gate} {source} {bulk} {model} w={width * group['nf']:.6g} "
-                             f"l={length:.6g} nf={group['nf']} ad={group['ad']:.6g} as={group['as']:.6g} "
-                             f"pd={group['pd']:.6g} ps={group['ps']:.6g}")
-    return "\n".join(kept), sum(group["nf"] for group in groups.values()), len(order)
+        merged.append((group["at"], [drain, gate, source, bulk], model,
+                       f"w={width * group['nf']:.6g} l={length:.6g} nf={group['nf']} ad={group['ad']:.6g} "
+                       f"as={group['as']:.6g} pd={group['pd']:.6g} ps={group['ps']:.6g}", length, width))
+    return kept, merged, sum(group["nf"] for group in groups.values())
+
+
+def schematic():
+    """Every schematic device as (name, in the CMFB, nets as Magic names them, model, L, finger width)."""
+    sys.path.insert(0, str(ROOT / "layout"))
+    from gauvra_ota import CMFB, read_cards, read_devices
+    inside = set(read_cards(CMFB))
+    outer = {"vdd", "vss", "sensep", "sensen", "vcm", "foldp", "foldn", "ibias_n"}
+    found = []
+    for name, device in read_devices().items():
+        nets = tuple(net if name not in inside or net in outer else f"xcmfb_{net}" for net in device.nets)
+        found.append((name, name in inside, nets, device.kind, device.l, device.w / device.nf))
+    return found
+
+
+def rename(kept, merged):
+    """The netlist with each merged device named after its schematic instance, and the CMFB's
+    devices in a subcircuit of their own, so that probes reach x1.xcmfb.NAME as on the schematic."""
+    devices = schematic()
+    internal = sorted({net for _, cmfb, nets, *_ in devices if cmfb for net in nets if net.startswith("xcmfb_")})
+    ports = ["vdd", "vss", "sensep", "sensen", "vcm", "foldp", "foldn", "ibias_n"] + internal
+    used, cmfb_lines = set(), []
+
+    def find(nets, kind, length, width, ordered):
+        for name, cmfb, own, own_kind, own_length, own_width in devices:
+            if name in used or own_kind != kind:
+                continue
+            if ordered:
+                same = tuple(nets) == tuple(own) or tuple(nets) == tuple(own[::-1])
+            else:
+                same = (nets[1] == own[1] and sorted((nets[0], nets[2])) == sorted((own[0], own[2])))
+            if same and abs(own_length / length - 1) < 0.01 and abs(own_width / width - 1) < 0.01:
+                used.add(name)
+                return name, cmfb
+        return None, False
+
+    for at, nets, model, values, length, width in merged:
+        name, cmfb = find(nets, "n" if "nfet" in model else "p", length, width, False)
+        line = f"{name or 'XD' + str(at)} {' '.join(nets)} {model} {values}"
+        if cmfb:
+            cmfb_lines.append(line)
+            kept[at] = None
+        else:
+            kept[at] = line
+    for index, line in enumerate(kept):
+        words = (line or "").split()
+        if len(words) > 3 and words[0][0] in "Xx" and ("res_high_po" in line or "cap_mim" in line):
+            kind = "r" if "res_high_po" in line else "c"
+            model_at = 4 if kind == "r" else 3
+            values = {key.lower(): number(value) for key, value in PARAMETER.findall(line)}
+            name, cmfb = find(words[1:3], kind, values["l"], values["w"], True)
+            line = f"{name or words[0]} {' '.join(words[1:])}"
+            if cmfb:
+                cmfb_lines.append(line)
+                kept[index] = None
+            else:
+                kept[index] = line
+    missing = sorted(name for name, *_ in devices if name not in used)
+    if missing:
+        raise SystemExit(f"merge: no extracted device for {', '.join(missing)}")
+
+    text = [line for line in kept if line is not None]
+    head = next(index for index, line in enumerate(text) if line.lower().startswith(".subckt"))
+    block = [f".subckt gauvra_ota_cmfb {' '.join(ports)}", *cmfb_lines, ".ends gauvra_ota_cmfb", ""]
+    text = text[:head] + block + text[:head + 1][head:] + [f"XCMFB {' '.join(ports)} gauvra_ota_cmfb"] + text[head + 1:]
+    return "\n".join(text)
 
 
 def main(argv=None):
@@ -68,12 +135,12 @@ def main(argv=None):
     except OSError as error:
         print(f"merge: cannot read {args.source} ({error.strerror})", file=sys.stderr)
         return 1
-    merged, fingers, devices = merge(text)
-    if not devices:
+    kept, merged, fingers = merge(text)
+    if not merged:
         print(f"merge: no MOS device in {args.source}", file=sys.stderr)
         return 1
-    args.target.write_text(merged)
-    print(f"wrote {args.target}: {fingers} fingers as {devices} devices")
+    args.target.write_text(rename(kept, merged))
+    print(f"wrote {args.target}: {fingers} fingers as {len(merged)} devices")
     return 0
 
 
