@@ -20,7 +20,7 @@ LAYER = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44),
     "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13), "capm": (89, 44),
-    "met3_label": (70, 5), "met3_pin": (70, 16), "boundary": (235, 4),
+    "met3_label": (70, 5), "met3_pin": (70, 16),
 }
 
 # DEVICE GEOMETRY, um
@@ -181,9 +181,10 @@ class Row:
     width: float = 0.0
     up: dict = field(default_factory=dict)  # net: x of met1 risers to the tracks above
     down: dict = field(default_factory=dict)
-    tracks: dict = field(default_factory=dict)  # net: (y, width)
+    tracks: dict = field(default_factory=dict)  # (side, net): (y, width)
     top: float = 0.0
     bottom: float = 0.0
+    ring_contact: tuple = (0.0, 0.0)
 
 
 def orient(fingers, devices):
@@ -216,7 +217,7 @@ def draw_mos_row(canvas, row, fingers, devices, junctions):
     first, last = placed[0], placed[-1]
     x = row.x0 + RING + RING_SIDE
     y = row.y0 + RING + RING_BOTTOM
-    strips = []  # [x0, x1, net, width, owners, end]
+    strips = []  # [x0, x1, net, width, owners]
     gates = []  # (x centre, length, net, width)
     islands = []  # [x0, x1, width]
 
@@ -226,14 +227,13 @@ def draw_mos_row(canvas, row, fingers, devices, junctions):
             strips[-1][4].append((owner, left))
         else:
             if strips:
-                strips[-1][5] = True
                 x += BREAK
             islands.append([x, 0.0, width])
-            strips.append([x, x + SD, left, width, [(owner, left)], True])
+            strips.append([x, x + SD, left, width, [(owner, left)]])
             x += SD
         gates.append((x + length / 2, length, gate, width))
         x += length
-        strips.append([x, x + SD, right, width, [(owner, right)], False])
+        strips.append([x, x + SD, right, width, [(owner, right)]])
         x += SD
         islands[-1][1] = x
 
@@ -244,7 +244,6 @@ def draw_mos_row(canvas, row, fingers, devices, junctions):
         finger(device.l, device.finger, left, right, device.nets[1], name, joined or index == 0)
     tail = devices[last[0]]
     finger(tail.l, tail.finger, last[2], last[2], last[2], None, True)
-    strips[-1][5] = True
     height = max(width for _, _, width in islands)
 
     for x0, x1, width in islands:
@@ -253,7 +252,7 @@ def draw_mos_row(canvas, row, fingers, devices, junctions):
     canvas.box(implant, islands[0][0] - IMPLANT, y - IMPLANT, islands[-1][1] + IMPLANT, y + height + IMPLANT)
 
     # SOURCE AND DRAIN STRIPS
-    for x0, x1, net, width, owners, end in strips:
+    for x0, x1, net, width, owners in strips:
         centre = (x0 + x1) / 2
         ly0, ly1 = y + 0.12, y + width - 0.12
         column(canvas, "licon", 0.17, 0.34, centre, ly0, ly1, 0.08)
@@ -309,7 +308,6 @@ def tap_ring(canvas, row):
     column(canvas, "mcon", 0.17, 0.36, x0 + half, middle - 0.6, middle + 0.6, 0.0)
     canvas.box("met1", x0 + half - 0.13, middle - 0.6, x0 + half + 0.13, middle + 0.6)
     via1(canvas, x0 + half, middle)
-    row.up.setdefault("@bulk", [])
     row.ring_contact = (x0 + half, middle)
     if row.kind == "p":
         canvas.box("nwell", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
@@ -355,8 +353,6 @@ def draw_tracks(canvas, row, trunk_x):
     """Met2 tracks above (risers up) and below (risers down), each run left to its trunk."""
     level = row.y0 + row.height + TRACK_GAP + 0.2
     for net in sorted(row.up, key=lambda net: (net in POWER, net)):
-        if net == "@bulk":
-            continue
         width = TRACK_POWER if net in POWER else TRACK
         centre = level + width / 2
         for rx, ry in row.up[net]:
