@@ -210,11 +210,10 @@ def orient(fingers, devices):
     return placed
 
 
-def draw_mos_row(canvas, row, fingers, devices, junctions):
-    """One row of fingers in a tap ring, with a dummy at each end, gate contacts below and
-    met1 risers to the tracks. A dummy has its gate on its own strips' net, so that LVS drops it."""
-    placed = orient(fingers, devices)
-    first, last = placed[0], placed[-1]
+def draw_mos_row(canvas, row, groups, devices, junctions):
+    """Groups of fingers side by side in one tap ring, each group with a dummy at both ends,
+    gate contacts below and met1 risers to the tracks. A dummy has its gate on its own
+    strips' net, so that LVS drops it as shorted."""
     x = row.x0 + RING + RING_SIDE
     y = row.y0 + RING + RING_BOTTOM
     strips = []  # [x0, x1, net, width, owners]
@@ -237,13 +236,16 @@ def draw_mos_row(canvas, row, fingers, devices, junctions):
         x += SD
         islands[-1][1] = x
 
-    lead = devices[first[0]]
-    finger(lead.l, lead.finger, first[1], first[1], first[1], None, False)
-    for index, (name, left, right, joined) in enumerate(placed):
-        device = devices[name]
-        finger(device.l, device.finger, left, right, device.nets[1], name, joined or index == 0)
-    tail = devices[last[0]]
-    finger(tail.l, tail.finger, last[2], last[2], last[2], None, True)
+    for group in groups:
+        placed = orient(group, devices)
+        first, last = placed[0], placed[-1]
+        lead = devices[first[0]]
+        finger(lead.l, lead.finger, first[1], first[1], first[1], None, False)
+        for index, (name, left, right, joined) in enumerate(placed):
+            device = devices[name]
+            finger(device.l, device.finger, left, right, device.nets[1], name, joined or index == 0)
+        tail = devices[last[0]]
+        finger(tail.l, tail.finger, last[2], last[2], last[2], None, True)
     height = max(width for _, _, width in islands)
 
     for x0, x1, width in islands:
@@ -461,28 +463,29 @@ def finger_rows(devices):
     bias = []
     for count, middle in zip(tail_fingers, middles):
         left, right = split(count // 2, 2)
-        bias.append(("n", "vss", units("XMT", 2 * left) + middle + units("XMT", 2 * right)))
+        bias.append(("n", "vss", [units("XMT", 2 * left) + middle + units("XMT", 2 * right)]))
 
     # input pair, two rows of opposite order
     half = nf["XM1"] // 2
-    pair = [("n", "vss", centroid("XM1", "XM2", half)), ("n", "vss", centroid("XM1", "XM2", nf["XM1"] - half, True))]
+    pair_low = centroid("XM1", "XM2", half)
+    pair_high = centroid("XM1", "XM2", nf["XM1"] - half, True)
 
     # NMOS second stage, cascodes and the cascode bias
     second = centroid("XMN11", "XMN12", nf["XMN11"])
+    cascodes_n = []
     for name in ("XMN7", "XMN8", "XMNBC", "XMNFC", "XMNC"):
-        second += units(name, nf[name])
+        cascodes_n += units(name, nf[name])
 
     # DDA pairs and start-up helpers
     dda = []
     for name in ("XMA1", "XMB1", "XMA2P", "XMB2N", "XMB2P", "XMA2N", "XMB1", "XMA1"):
         share = nf[name] // 2 if name in ("XMA1", "XMB1") else nf[name]
         dda += units(name, share)
-    dda += centroid("XM1H", "XM2H", nf["XM1H"])
+    helpers = centroid("XM1H", "XM2H", nf["XM1H"])
 
     # PMOS
-    cascodes = centroid("XMP5", "XMP6", nf["XMP5"])
-    for name in ("XMPFC", "XMPBC"):
-        cascodes += units(name, nf[name])
+    cascodes_p = centroid("XMP5", "XMP6", nf["XMP5"])
+    cascode_bias = units("XMPFC", nf["XMPFC"]) + units("XMPBC", nf["XMPBC"])
     loads = centroid("XMP13", "XMP14", nf["XMP13"])
     middle = len(loads) // 2 // 2 * 2
     loads = loads[:middle] + units("XMPB", nf["XMPB"]) + units("XMPC", nf["XMPC"]) + loads[middle:]
@@ -493,8 +496,9 @@ def finger_rows(devices):
     fold_high = fold_high[:middle] + units("XMPF", nf["XMPF"]) + fold_high[middle:]
 
     resistors = [name for name, device in devices.items() if device.kind == "r"]
-    return (bias + pair + [("n", "vss", second), ("n", "vss", dda), ("r", "vss", resistors),
-                           ("p", "vdd", cascodes), ("p", "vdd", loads), ("p", "vdd", fold_low), ("p", "vdd", fold_high)])
+    return bias + [("n", "vss", [pair_low, second, cascodes_n, helpers]), ("n", "vss", [pair_high, dda]),
+                   ("r", "vss", resistors), ("p", "vdd", [cascodes_p, cascode_bias, loads]),
+                   ("p", "vdd", [fold_low]), ("p", "vdd", [fold_high])]
 
 
 # ASSEMBLY
@@ -572,7 +576,7 @@ def junction_cards(devices, junctions):
     lines = []
     for name in sorted(junctions):
         entry = junctions[name]
-        lines.append(f"{name} nf={devices[name].nf} " + " ".join(f"{key}={entry[key]:.4g}" for key in ("ad", "as", "pd", "ps")))
+        lines.append(f"{name} nf={devices[name].nf} " + " ".join(f"{key}={entry[key]:.6g}" for key in ("ad", "as", "pd", "ps")))
     return lines
 
 
