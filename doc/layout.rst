@@ -16,20 +16,22 @@ Floorplan
 ---------
 
 The cell is a stack of device rows with one channel of vertical met3 trunks
-along its left side, one trunk per net. Each row is a run of fingers of one
-kind, with its gate contacts below the diffusion and a met1 riser on every
-source and drain strip. The risers end on met2 tracks above the row, and the
-gate contacts on met2 tracks below it, one track per net, and every track runs
-left to its trunk. From the bottom up the rows are:
+along its left side, one trunk per net. A row holds one or more groups of
+fingers side by side in one tap ring, with the gate contacts below the
+diffusion and a met1 riser on every source and drain strip. The risers end on
+met2 tracks above the row, and the gate contacts on met2 tracks below it, one
+track per net, and every track runs left to its trunk. From the bottom up the
+rows are:
 
 * four NMOS rows of the mirror family on ibias_n (XMT, XMN9 and XMN10, the
   four DDA tails, XMNB and XMNF), all fingers 8 um wide;
-* the input pair in two rows;
-* the second-stage NMOS devices with the NMOS cascodes and XMNC;
-* the two DDA halves and the start-up helpers;
+* the first half of the input pair, beside the second-stage NMOS devices, the
+  NMOS cascodes with XMNC, and the start-up helpers;
+* the second half of the input pair, beside the two DDA halves;
 * the four res_high_po resistors;
-* the PMOS cascodes (XMP5, XMP6, XMPFC, XMPBC), the second-stage loads with
-  XMPB and XMPC, and two rows of the fold sources with XMPF, under one n-well;
+* under one n-well, the PMOS cascodes (XMP5, XMP6, then XMPFC and XMPBC) beside
+  the second-stage loads with XMPB and XMPC, and two rows of the fold sources
+  with XMPF;
 * the two Miller capacitors side by side, each plate strapped in met4 to the
   top of its trunk.
 
@@ -46,9 +48,9 @@ Matching
 * Each DDA half is drawn as XMA1, XMB1, XMA2P, XMB2N, XMB2P, XMA2N, XMB1,
   XMA1, which puts every sense device and every vcm device on the same
   centroid.
-* Every row ends in one dummy finger on each side. A dummy has its gate and
-  both strips on the net of the strip it shares, so that LVS drops it as
-  shorted.
+* Every group of fingers has one dummy finger at each end. A dummy has its
+  gate and both strips on the net of the strip it shares, so that LVS drops
+  it as shorted.
 
 A finger is at most 23.8 um wide, so no diffusion lies more than 15 um from a
 tap contact (the latch-up rule in Magic's deck).
@@ -105,30 +107,38 @@ Figures
    * - Item
      - Figure
    * - Cell
-     - 196.8 um by 407.3 um, 80,140 um2
+     - 196.8 um by 340.8 um, 67,062 um2
    * - DRC, KLayout (one thread) and Magic (full rules)
      - no violation
    * - LVS (Magic and netgen)
-     - match
+     - 43 devices and 11 ports match
    * - Extracted devices
-     - 545 MOS fingers, 4 res_high_po, 2 cap_mim_m3_1
+     - 551 MOS fingers with the dummies, 4 res_high_po, 2 cap_mim_m3_1
    * - Extracted wiring capacitance
-     - 4,885 fF in 317 capacitors, no resistance
+     - 4,831 fF in 339 capacitors, no resistance
+   * - ota_pm at tt, ss_cold, ff_hot
+     - 88.7, 87.7 and 87.8 deg (at least 55)
+   * - Planted fault (lead resistors drawn shorted)
+     - caught by LVS
 
-These come from ``signoff run signoff/gauvra_ota.toml`` on the layout of the
-commit that added this note.
+These come from ``signoff run signoff/gauvra_ota.toml`` (verdict SIGNOFF PASS)
+on the layout of the commit that added this note. On the schematic the same
+bench gives 96.8 deg at tt.
 
 Extracted netlist in the filter
 -------------------------------
 
 ``signoff/gauvra.toml`` runs every filter row on the extracted OTA in both
 positions. Magic gives one device a finger, and that netlist made the filter
-benches 10 to 17 times slower than the schematic. ``make extracted`` therefore
+benches 10 to 17 times slower than the schematic at tt (bandwidth 104 s against
+7 s, hd3 139 s against 8 s, function 67 s against 4 s). ``make extracted`` therefore
 runs ``signoff extract`` and ``layout/merge_fingers.py``, which joins the
 parallel fingers of each device (same nets, length and finger width) into one
 device with nf fingers and the sum of their junctions, and keeps every
 capacitor. Each merged device takes its schematic name, and the CMFB's devices
 sit in a subcircuit instantiated as XCMFB, so that the sizer bench reaches
-them as on the schematic. Row-end dummies stay, merged too. signoff checks
+them as on the schematic. Dummies stay, merged too. With it the same benches
+take 1 to 2.5 times their schematic time (bandwidth 11 s, hd3 13 s,
+function 10 s). signoff checks
 that this netlist matches the schematic and holds Magic's capacitance. The
 configuration of the drawn OTA alone simulates Magic's netlist as it comes.
