@@ -23,31 +23,6 @@ Cln outn 0 2p
 XDUT vdd 0 inp inn outp outn vcm trim2 trim1 trim0 gauvra_biquad
 
 * The trim code does not move the operating point, so the pins hold code 4.
-* Every device should keep vds above vdsat at rest. The listing prints the
-* margin of each device of both OTAs and the smallest of them.
-.control
-op
-set n_vds = ".msky130_fd_pr__nfet_01v8[vds]"
-set n_vdsat = ".msky130_fd_pr__nfet_01v8[vdsat]"
-set p_vds = ".msky130_fd_pr__pfet_01v8[vds]"
-set p_vdsat = ".msky130_fd_pr__pfet_01v8[vdsat]"
-set smallest = 1e6
-foreach ota xdut.xcore.xota1. xdut.xcore.xota2.
-  foreach dev xmnb xmnbc xmnf xmnfc xmnc xm1 xm2 xm1h xm2h xmt xmn7 xmn8 xmn9 xmn10 xmn11 xmn12 xcmfb.xma1 xcmfb.xma2p xcmfb.xma2n xcmfb.xmta1 xcmfb.xmta2 xcmfb.xmb1 xcmfb.xmb2p xcmfb.xmb2n xcmfb.xmtb1 xcmfb.xmtb2
-    let margin = (abs(@m.$ota$dev$n_vds) - abs(@m.$ota$dev$n_vdsat)) * 1e3
-    echo "$ota$dev vds - vdsat: $&margin mV"
-    if margin < $smallest
-      set smallest = "$&margin"
-    end
-  end
-  foreach dev xmpf xmpfc xmpb xmpbc xmpc xmp3 xmp4 xmp5 xmp6 xmp13 xmp14
-    let margin = (abs(@m.$ota$dev$p_vds) - abs(@m.$ota$dev$p_vdsat)) * 1e3
-    echo "$ota$dev vds - vdsat: $&margin mV"
-    if margin < $smallest
-      set smallest = "$&margin"
-    end
-  end
-end
-echo "min_headroom_mv = $smallest"
-.endc
+* gauvra.headroom runs this deck and lists vds minus vdsat of every device of
+* both OTAs, whatever the netlist calls them, with the smallest margin.
 .end
