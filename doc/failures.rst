@@ -34,9 +34,10 @@ Newton's method found a solution with both OTAs' outputs near 0 V, the input
 pairs off and the first-stage outputs at the rail. The first start-up helpers
 (W/L 4) carried 40 uA each, short of the 90 uA that each folding node needs
 once the DDA is at full range. With W/L 8 the same state reappeared at ff_hot
-after the tail current was raised for noise. The helpers are now W/L 20 (W =
-60 um, L = 3 um); they take 15 % of the tail at rest, which the larger tail
-current pays for.
+after the tail current was raised for noise. W/L 20 (60/3 um) held on the
+hand-sized OTA. With the sized OTA's 400 uA tail the latch came back at
+ff_hot with vcm arriving last, so the helpers are now W/L 50 (W = 90 um,
+L = 1.8 um, XM1H and XM2H in the OTA netlist).
 
 The operating point fell back on a transient at zero supply
 -----------------------------------------------------------
