@@ -35,9 +35,9 @@ pairs off and the first-stage outputs at the rail. The first start-up helpers
 (W/L 4) carried 40 uA each, short of the 90 uA that each folding node needs
 once the DDA is at full range. With W/L 8 the same state reappeared at ff_hot
 after the tail current was raised for noise. W/L 20 (60/3 um) held on the
-hand-sized OTA. With the sized OTA's 400 uA tail the latch came back at
-ff_hot with vcm arriving last, so the helpers are now W/L 50 (W = 90 um,
-L = 1.8 um, XM1H and XM2H in the OTA netlist).
+hand-sized OTA. The sized OTA has a 400 uA tail and now carries W/L 50
+helpers (W = 90 um, L = 1.8 um, XM1H and XM2H), which leave margin at all
+three corners with vcm arriving last (row ``startup_vcm_last``).
 
 The operating point fell back on a transient at zero supply
 -----------------------------------------------------------
