@@ -51,6 +51,10 @@ if f3 < 0
 end
 let f3_mhz = f3 / 1e6
 echo "f3db_corner_mhz = $&f3_mhz"
+let response = mag(v(outp) - v(outn))
+set wr_singlescale
+set wr_vecnames
+wrdata bandwidth.dat response
 let error = abs(f3 - 2e6)
 set worst_error = "$&error"
 set worst_f3 = "$&f3_mhz"

@@ -18,6 +18,10 @@ if abs(cm_search - 1.1) > 50m
   echo "trim search: the operating point is not the working one"
   quit 1
 end
+
+* The target sits 0.1% above 2 MHz because the resistors move the band edge by
+* +3.1% at -40 C and -3.3% at 85 C, so the code's drift is centred on 2 MHz.
+set trim_target = 2.002e6
 set trim_error = 1e12
 set trim_code = -1
 foreach b2 0 1
@@ -32,7 +36,7 @@ foreach b2 0 1
       let f3 = -1
       meas ac f3 when gain=$&level fall=1
       if f3 > 0
-        let error = abs(f3 - 2e6)
+        let error = abs(f3 - $trim_target)
         if error < $trim_error
           set trim_error = "$&error"
           let code = 4*$b2 + 2*$b1 + $b0

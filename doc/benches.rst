@@ -9,9 +9,11 @@ Trim code at each corner
 
 Every filter bench first runs ``benches/trim_search.inc``: eight AC runs at
 27 C and 1.8 V on the corner's process, and the code whose band edge is nearest
-to 2 MHz is kept. The codes were 4 at tt, 6 at ss_cold and 0 at ff_hot. The on
-resistance of the switches of the C1 bank at the corner is printed by
-``bandwidth`` (unit 1: 107 Ohm at tt, 232 Ohm at ss_cold, 75 Ohm at ff_hot).
+to 2.002 MHz is kept. In single-bench runs (``signoff sim``) with the array
+described in Trim array and Q, the codes are 4 at tt, 7 at ss_cold and 0 at
+ff_hot. The on resistance of the switches of the C1 bank at the corner is
+printed by ``bandwidth`` (unit 1: 132 Ohm at tt, 93 Ohm at ff_hot). At ss_cold
+code 7 opens every switch, so the figures printed there are leakage only.
 
 Single against double injection
 -------------------------------

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from gauvra.biquad_fit import second_order_fit
 from gauvra.errors import MeasureError
 from gauvra.loop import middlebrook, phase_margin
 from gauvra.settle import settle_time
@@ -44,6 +45,12 @@ def function(folder):
         "gain_db": gain_db(time, vin, vout, 200e3, 2),
         "reject_8mhz_db": gain_db(time, vin, vout, 8e6, 80),
     }
+
+
+def bandwidth(folder):
+    data = read_wrdata(folder / "bandwidth.dat", ("frequency", "response"), MIN_AC_ROWS)
+    fit = second_order_fit(data["frequency"], data["response"])
+    return {"q": fit["q"], "f0_mhz": fit["f0"] / 1e6}
 
 
 def hd3(folder):
@@ -103,7 +110,8 @@ def startup(folder):
     return {"settle_us": settle * 1e6}
 
 
-KINDS = {"function": function, "hd3": hd3, "stability": stability, "startup": startup}
+KINDS = {"bandwidth": bandwidth, "function": function, "hd3": hd3, "stability": stability,
+         "startup": startup}
 
 
 # COMMAND LINE

@@ -134,30 +134,23 @@ foreach k 1 2
 
     * CHECKS
     if $value_checks[$k] = 1
-      let ratio = $c_c1p/19.9
-      echo $corner code $code: C1 is $&ratio of 19.9 pF
+      let expected = 15.08 + (7 - $code)*1.371
+      let ratio = $c_c1p/expected
+      echo $corner code $code: C1 is $&ratio of its drawn $&expected pF
       if abs($r1_p/3900 - 1) > 0.005 | abs($r1_n/3900 - 1) > 0.005
         echo FAIL $corner code $code: R1 is off 3.9 kOhm by more than 0.5%
         set failures = 1
       end
-      if abs($rq_p/2830 - 1) > 0.005 | abs($rq_n/2830 - 1) > 0.005
-        echo FAIL $corner code $code: RQ is off 2.83 kOhm by more than 0.5%
+      if abs($rq_p/2659 - 1) > 0.005 | abs($rq_n/2659 - 1) > 0.005
+        echo FAIL $corner code $code: RQ is off 2.659 kOhm by more than 0.5%
         set failures = 1
       end
       if abs($r2_p/4000 - 1) > 0.005 | abs($r2_n/4000 - 1) > 0.005 | abs($r3_p/4000 - 1) > 0.005 | abs($r3_n/4000 - 1) > 0.005
         echo FAIL $corner code $code: R2 or R3 is off 4.0 kOhm by more than 0.5%
         set failures = 1
       end
-      if $code = 4 & abs(ratio - 1) > 0.005
-        echo FAIL $corner code 4: C1 is off 19.9 pF by more than 0.5%
-        set failures = 1
-      end
-      if $code = 7 & ratio > 0.78
-        echo FAIL $corner code 7: C1 is above 0.78 of 19.9 pF
-        set failures = 1
-      end
-      if $code = 0 & ratio < 1.33
-        echo FAIL $corner code 0: C1 is below 1.33 of 19.9 pF
+      if abs(ratio - 1) > 0.005
+        echo FAIL $corner code $code: C1 is off its drawn value by more than 0.5%
         set failures = 1
       end
       if abs($c_c1n/$c_c1p - 1) > 0.001 | abs($c_c2p/$c_c1p - 1) > 0.001 | abs($c_c2n/$c_c1p - 1) > 0.001
