@@ -233,6 +233,12 @@ will add a little lag and so a little Q, which the 0.008 left below 0.728 at
 ss_cold must cover. At 27 C the same processes give 0.718 (ss, 1.62 V) and
 0.694 (ff, 1.98 V).
 
+A lead branch across each R3 (a 1.82 pF MIM in series with 4.0 kOhm of
+res_high_po, array and RQ refitted) cancels most of the OTAs' lag and gave a
+Q spread of 0.15 % in a trial run of the same bench at the three corners. It
+was not adopted, because it adds a branch that the reviewed architecture does
+not have and the row holds without it.
+
 Runs
 ----
 
