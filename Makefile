@@ -34,3 +34,14 @@ signoff:
 
 clean:
 	rm -rf build
+
+# CROSSINGS AND MISMATCH, OUTSIDE CI
+.PHONY: crossings mismatch
+
+crossings:
+	$(PYTHON) -m gauvra.crossings run
+	$(PYTHON) -m gauvra.crossings record
+
+mismatch:
+	$(PYTHON) -m gauvra.mismatch run
+	$(PYTHON) -m gauvra.mismatch record

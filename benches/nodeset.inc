@@ -1,27 +1,43 @@
-* Operating point guide for a bench around gauvra_biquad (instance XDUT). The values come from a
-* working operating point at tt, and the nodes that hang from vdd follow it.
-* Without them Newton's method fails and ngspice falls back on a transient
-* operating point, which can stop short of the real one.
-.nodeset v(outp)=1.1 v(outn)=1.1 v(xdut.out1p)=1.1 v(xdut.out1n)=1.1 v(xdut.vg1p)=1.1
-+ v(xdut.vg1n)=1.1 v(xdut.vg2p)=1.1 v(xdut.vg2n)=1.1 v(xdut.xcore.ibn1)=0.64
-+ v(xdut.xcore.ibn2)=0.64 v(xdut.xcore.ibp1)={vdd-1.19} v(xdut.xcore.ibp2)={vdd-1.19}
-+ v(xdut.xcore.xbias.ngate)=0.63 v(xdut.xcore.xbias.pgate)={vdd-1.17}
-+ v(xdut.xcore.xbias.degen)=0.056 v(xdut.xcore.xota1.firstn)=0.74
-+ v(xdut.xcore.xota1.firstp)=0.74 v(xdut.xcore.xota1.foldn)=1.24
-+ v(xdut.xcore.xota1.foldp)=1.24 v(xdut.xcore.xota1.nbias)=0.2
-+ v(xdut.xcore.xota1.nfold)=0.2 v(xdut.xcore.xota1.pbias)=1.23
-+ v(xdut.xcore.xota1.pfold)={vdd-1.27} v(xdut.xcore.xota1.pfx)=1.23
-+ v(xdut.xcore.xota1.sinkn)=0.21 v(xdut.xcore.xota1.sinkp)=0.21
-+ v(xdut.xcore.xota1.tail)=0.38 v(xdut.xcore.xota1.vbnc)=0.95
-+ v(xdut.xcore.xota1.xcmfb.sa1)=0.41 v(xdut.xcore.xota1.xcmfb.sa2)=0.41
-+ v(xdut.xcore.xota1.xcmfb.sb1)=0.41 v(xdut.xcore.xota1.xcmfb.sb2)=0.41
-+ v(xdut.xcore.xota1.zn)=0.74 v(xdut.xcore.xota1.zp)=0.74 v(xdut.xcore.xota2.firstn)=0.74
-+ v(xdut.xcore.xota2.firstp)=0.74 v(xdut.xcore.xota2.foldn)=1.24
-+ v(xdut.xcore.xota2.foldp)=1.24 v(xdut.xcore.xota2.nbias)=0.2
-+ v(xdut.xcore.xota2.nfold)=0.2 v(xdut.xcore.xota2.pbias)=1.23
-+ v(xdut.xcore.xota2.pfold)={vdd-1.27} v(xdut.xcore.xota2.pfx)=1.23
-+ v(xdut.xcore.xota2.sinkn)=0.21 v(xdut.xcore.xota2.sinkp)=0.21
-+ v(xdut.xcore.xota2.tail)=0.38 v(xdut.xcore.xota2.vbnc)=0.95
-+ v(xdut.xcore.xota2.xcmfb.sa1)=0.41 v(xdut.xcore.xota2.xcmfb.sa2)=0.41
-+ v(xdut.xcore.xota2.xcmfb.sb1)=0.41 v(xdut.xcore.xota2.xcmfb.sb2)=0.41
-+ v(xdut.xcore.xota2.zn)=0.74 v(xdut.xcore.xota2.zp)=0.74
+* Operating point guide for a bench around gauvra_biquad (instance XDUT), from
+* the working point at tt, 27 C and 1.8 V. Nodes that hang from vdd follow it.
+* The DDA nets inside the OTA are left out, because the extracted OTA renames
+* them (xcmfb_sa1). ngspice only warns about a guide on a missing net.
+.nodeset v(outp)=1.1 v(outn)=1.1 v(xdut.out1p)=1.1 v(xdut.out1n)=1.1
++ v(xdut.vg1p)=1.1 v(xdut.vg1n)=1.1 v(xdut.vg2p)=1.1 v(xdut.vg2n)=1.1
+
+* BIAS
+.nodeset v(xdut.xcore.ibn1)=0.67 v(xdut.xcore.ibn2)=0.67
++ v(xdut.xcore.ibp1)={vdd-1.1} v(xdut.xcore.ibp2)={vdd-1.1}
++ v(xdut.xcore.xbias.ngate)=0.63 v(xdut.xcore.xbias.pgate)={vdd-1.13}
++ v(xdut.xcore.xbias.degen)=0.056
+
+* OTA1
+.nodeset v(xdut.xcore.xota1.tail)=0.44 v(xdut.xcore.xota1.foldp)=1.08 v(xdut.xcore.xota1.foldn)=1.08
++ v(xdut.xcore.xota1.firstn)=0.69 v(xdut.xcore.xota1.firstp)=0.69
++ v(xdut.xcore.xota1.zn)=0.69 v(xdut.xcore.xota1.zp)=0.69
++ v(xdut.xcore.xota1.sinkn)=0.22 v(xdut.xcore.xota1.sinkp)=0.22
++ v(xdut.xcore.xota1.nbias)=0.35 v(xdut.xcore.xota1.nfold)=0.35 v(xdut.xcore.xota1.vbnc)=1.09
++ v(xdut.xcore.xota1.pbias)=1.24 v(xdut.xcore.xota1.pfx)=1.23 v(xdut.xcore.xota1.pfold)={vdd-1.19}
+
+* OTA2
+.nodeset v(xdut.xcore.xota2.tail)=0.44 v(xdut.xcore.xota2.foldp)=1.08 v(xdut.xcore.xota2.foldn)=1.08
++ v(xdut.xcore.xota2.firstn)=0.69 v(xdut.xcore.xota2.firstp)=0.69
++ v(xdut.xcore.xota2.zn)=0.69 v(xdut.xcore.xota2.zp)=0.69
++ v(xdut.xcore.xota2.sinkn)=0.22 v(xdut.xcore.xota2.sinkp)=0.22
++ v(xdut.xcore.xota2.nbias)=0.35 v(xdut.xcore.xota2.nfold)=0.35 v(xdut.xcore.xota2.vbnc)=1.09
++ v(xdut.xcore.xota2.pbias)=1.24 v(xdut.xcore.xota2.pfx)=1.23 v(xdut.xcore.xota2.pfold)={vdd-1.19}
+
+* TRIM NETWORK
+* Without these, Newton's method fails at -40 C on the fast process. The guide
+* must hold the code that the pins carry, so a control block that changes the
+* code sets guide_trim2..0 with alterparam before its reset.
+.param guide_trim2=0 guide_trim1=0 guide_trim0=0
+.nodeset v(xdut.xcore.xrc.trim2_b)={vdd*(1-guide_trim2)} v(xdut.xcore.xrc.gate2)={vdd*guide_trim2}
++ v(xdut.xcore.xrc.trim1_b)={vdd*(1-guide_trim1)} v(xdut.xcore.xrc.gate1)={vdd*guide_trim1}
++ v(xdut.xcore.xrc.trim0_b)={vdd*(1-guide_trim0)} v(xdut.xcore.xrc.gate0)={vdd*guide_trim0}
++ v(xdut.xcore.xrc.c1p_x4)={1.1*(1-guide_trim2)} v(xdut.xcore.xrc.c1n_x4)={1.1*(1-guide_trim2)}
++ v(xdut.xcore.xrc.c2p_x4)={1.1*(1-guide_trim2)} v(xdut.xcore.xrc.c2n_x4)={1.1*(1-guide_trim2)}
++ v(xdut.xcore.xrc.c1p_x2)={1.1*(1-guide_trim1)} v(xdut.xcore.xrc.c1n_x2)={1.1*(1-guide_trim1)}
++ v(xdut.xcore.xrc.c2p_x2)={1.1*(1-guide_trim1)} v(xdut.xcore.xrc.c2n_x2)={1.1*(1-guide_trim1)}
++ v(xdut.xcore.xrc.c1p_x1)={1.1*(1-guide_trim0)} v(xdut.xcore.xrc.c1n_x1)={1.1*(1-guide_trim0)}
++ v(xdut.xcore.xrc.c2p_x1)={1.1*(1-guide_trim0)} v(xdut.xcore.xrc.c2n_x1)={1.1*(1-guide_trim0)}

@@ -22,10 +22,13 @@ Cln outn 0 2p
 
 XDUT vdd 0 inp inn outp outn vcm trim2 trim1 trim0 gauvra_biquad
 
-* The trim code does not move the operating point, so the pins hold code 4.
-* Every device should keep vds above vdsat at rest. The listing prints the
-* margin of each device of both OTAs and the smallest of them.
+* The trim code does not move the operating point, so the pins hold code 4,
+* and the trim guides are set to it. Every device should keep vds above vdsat
+* at rest. The listing prints the margin of each device of both OTAs and the
+* smallest of them.
 .control
+alterparam guide_trim2=1
+reset
 op
 set n_vds = ".msky130_fd_pr__nfet_01v8[vds]"
 set n_vdsat = ".msky130_fd_pr__nfet_01v8[vdsat]"

@@ -57,12 +57,36 @@ the biquad. The smallest margins are 18.7 mV (the fold reference cascode at
 ss_cold), 57.8 mV at ff_hot and 95.0 mV at tt. At tt and 1.62 V, run once on
 the hand-sized OTA, the smallest was 55 mV.
 
-Operating points from the transient fallback
---------------------------------------------
+Operating points without the transient fallback
+-----------------------------------------------
 
-Newton's method still fails on a few operating points after a change of
-temperature or supply inside a bench (in the run named in the README: one
-band-edge point of ``bandwidth`` at -40 C at tt and at ff_hot, and the trim search's 27 C point
-of ``stability`` at ff_hot), and ngspice then takes its transient operating
-point. Every such bench checks the output common mode of that point before it
-uses it; signoff prints a note for each.
+Every bench now reaches each of its operating points by Newton's method, at
+tt, ss_cold and ff_hot and at every temperature, supply and trim code that it
+visits. We read the logs of ``signoff sim signoff/gauvra.toml BENCH --corner
+C`` for every bench at the three corners (offset with ``--samples 0``) and
+found no transient operating point. Three changes were needed:
+
+- The guides in ``benches/nodeset.inc`` and ``benches/nodeset_open.inc`` hold
+  the operating point of the OTA as sized, at tt, 27 C and 1.8 V.
+- The trim network is guided too (inverter outputs, switch gates and switched
+  plates), from the parameters ``guide_trim2`` to ``guide_trim0``, which
+  default to code 0. At -40 C on ff, Newton's method fails at every code but
+  0 unless the guide holds the code on the pins, so a control block that
+  changes the code sets these parameters with ``alterparam`` before its
+  ``reset``. ``ota_headroom`` sets code 4. ``trim_search.inc`` does not set
+  them yet, which is harmless while ff_hot chooses code 0.
+- The KLU solver, set in the ``[spice]`` options. With SPARSE 1.3, Newton's
+  method still failed at scattered points of the open biquad (27 C on ff,
+  85 C and 1.98 V on ss) with guides that match the code. With KLU, every
+  point of a grid of -40, 27 and 85 C, 1.62, 1.8 and 1.98 V and all eight
+  codes converged directly at all three corners, for the closed and the open
+  biquad. The noise decks keep ``.option sparse``, which overrides it,
+  because KLU breaks ``.noise``.
+
+The DDA nets inside each OTA are not guided, because the extracted OTA will
+name them differently (``xcmfb_sa1`` for ``xcmfb.sa1``). A guide on a net that
+is missing gives an ngspice warning, and signoff accepts the run.
+
+The command benches build their own decks. The sizer still needs dynamic gmin
+stepping at ss_cold and ff_hot, and ``ota_noise`` at tt and ss_cold. Gmin
+stepping completes in each case, so the transient fallback is never reached.
