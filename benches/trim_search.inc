@@ -56,7 +56,12 @@ if $trim_code < 0
 end
 
 * BACK TO THE CORNER WITH THE CHOSEN CODE
+* The trim guides follow the code, because at ff and -40 C Newton's method
+* finds no point at a code other than 0 from the code-0 guides.
 alterparam vdd=$vdd_corner
+alterparam guide_trim2=$trim_b2
+alterparam guide_trim1=$trim_b1
+alterparam guide_trim0=$trim_b0
 reset
 alter et2 gain=$trim_b2
 alter et1 gain=$trim_b1
