@@ -18,6 +18,10 @@ if abs(cm_search - 1.1) > 50m
   echo "trim search: the operating point is not the working one"
   quit 1
 end
+
+* The target sits 0.1% above 2 MHz because the resistors move the band edge by
+* +3.1% at -40 C and -3.3% at 85 C, so the code's drift is centred on 2 MHz.
+set trim_target = 2.002e6
 set trim_error = 1e12
 set trim_code = -1
 foreach b2 0 1
@@ -32,7 +36,7 @@ foreach b2 0 1
       let f3 = -1
       meas ac f3 when gain=$&level fall=1
       if f3 > 0
-        let error = abs(f3 - 2e6)
+        let error = abs(f3 - $trim_target)
         if error < $trim_error
           set trim_error = "$&error"
           let code = 4*$b2 + 2*$b1 + $b0
@@ -52,7 +56,12 @@ if $trim_code < 0
 end
 
 * BACK TO THE CORNER WITH THE CHOSEN CODE
+* The trim guides follow the code, because at ff and -40 C Newton's method
+* finds no point at a code other than 0 from the code-0 guides.
 alterparam vdd=$vdd_corner
+alterparam guide_trim2=$trim_b2
+alterparam guide_trim1=$trim_b1
+alterparam guide_trim0=$trim_b0
 reset
 alter et2 gain=$trim_b2
 alter et1 gain=$trim_b1
