@@ -193,3 +193,14 @@ The first layout gated each row-end dummy from the row's bulk, with both of its
 strips on the neighbouring strip's net (tail, outn, ibias_p). netgen kept these
 as extra devices, since only a device with every terminal on one net is
 dropped as shorted. Each dummy's gate now sits on the net of its own strips.
+
+No operating point on the extracted OTA alone
+---------------------------------------------
+
+With the resized trim array in the OTA bench, ngspice found no operating point
+at tt on Magic's extracted OTA, which has one device a finger (551 MOS devices
+with the dummies): gmin stepping, source stepping and the transient fallback
+all failed. The same bench passed on the schematic. The extracted netlist is now
+simulated with its parallel fingers merged into one device each, with Magic's
+junctions and every capacitor kept, and the bench converges at tt, ss_cold and
+ff_hot.

@@ -117,15 +117,16 @@ Figures
    * - Extracted wiring capacitance
      - 4,831 fF in 339 capacitors, no resistance
    * - ota_pm at tt, ss_cold, ff_hot
-     - 88.7, 87.7 and 87.8 deg (at least 55)
+     - 87.4, 86.8 and 86.3 deg (at least 55)
    * - Planted fault (lead resistors drawn shorted)
      - caught by LVS
 
 These come from ``signoff run signoff/gauvra_ota.toml`` (verdict SIGNOFF PASS)
 on the layout of the commit that added this note. On the schematic the same
-bench gives 96.8 deg at tt.
+bench gives 95.6 deg at tt (``signoff sim signoff/gauvra_ota.toml ota --corner
+tt --schematic``).
 
-Extracted netlist in the filter
+Extracted netlist in simulation
 -------------------------------
 
 ``signoff/gauvra.toml`` runs every filter row on the extracted OTA in both
@@ -141,4 +142,8 @@ them as on the schematic. Dummies stay, merged too. With it the same benches
 take 1 to 2.5 times their schematic time (bandwidth 11 s, hd3 13 s,
 function 10 s). signoff checks
 that this netlist matches the schematic and holds Magic's capacitance. The
-configuration of the drawn OTA alone simulates Magic's netlist as it comes.
+configuration of the drawn OTA alone simulates the same netlist, because the
+OTA bench found no operating point at tt on Magic's netlist of one device a
+finger (gmin stepping, source stepping and the transient fallback all failed),
+and converges on the merged one at all three corners. LVS and DRC still run on
+the GDS.
