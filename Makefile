@@ -21,21 +21,22 @@ layout:
 picture: layout
 	$(LAYOUT_PYTHON) layout/picture.py
 
-# The filter benches simulate Magic's extraction with its parallel fingers
-# merged and named as in the schematic, which runs about seven times faster
-# than one device a finger and keeps the sizer bench's device probes.
+# Both configurations simulate Magic's extraction with its parallel fingers
+# merged and named as in the schematic. It runs about seven times faster than
+# one device a finger, converges where that did not, and keeps the sizer
+# bench's device probes.
 extracted: layout
 	$(SIGNOFF) extract signoff/gauvra_ota.toml gauvra_ota
 	$(LAYOUT_PYTHON) layout/merge_fingers.py
 
 # BENCHES AT THE TYPICAL CORNER
-typical:
+typical: extracted
 	@for bench in $(TYPICAL_BENCHES); do \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
 		cat build/signoff/gauvra.sim.$$bench/spec/table.md; \
 	done
 
-sim:
+sim: extracted
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # TESTS AND SIGN-OFF
