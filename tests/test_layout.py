@@ -82,3 +82,29 @@ def test_odd_counts_put_the_single_fingers_at_the_ends():
     row = centroid("A", "B", 5)
     assert row.count("A") == row.count("B") == 5
     assert row[0] == "A" and row[-1] == "B"
+
+
+# NETLISTS AGAINST THE DRAWING
+def test_netlist_junctions_are_the_drawn_ones():
+    """Fails when the netlists are resized and ad, as, pd and ps are not copied from the drawing."""
+    pytest.importorskip("klayout.db")
+    import re
+
+    from gauvra_ota import build, read_devices
+
+    devices = read_devices()
+    _, junctions = build(devices)
+    cards = {}
+    for name in ("ota.spice", "cmfb.spice"):
+        for line in (ROOT / "circuits" / name).read_text().split("\n"):
+            words = line.split("$")[0].split()
+            if words and words[0].upper().startswith("X"):
+                cards[words[0].upper()] = dict(re.findall(r"(\w+)=(\S+)", " ".join(words)))
+    mismatches = []
+    for name, drawn in junctions.items():
+        card = cards[name]
+        for key in ("ad", "as", "pd", "ps"):
+            if abs(float(card[key]) - drawn[key]) > 1e-3 * max(1.0, drawn[key]):
+                mismatches.append(f"{name} {key}: netlist {card[key]}, drawn {drawn[key]:.6g}")
+    assert set(junctions) == {name for name, device in devices.items() if device.kind in "np"}
+    assert not mismatches, "\n".join(mismatches)
