@@ -25,8 +25,11 @@ picture: layout
 # merged and named as in the schematic. It runs about seven times faster than
 # one device a finger, converges where that did not, and keeps the sizer
 # bench's device probes.
+# Magic's own netlist comes from a copy of the configuration without the
+# extracted key, because that key names the merged file that is made here.
 extracted: layout
-	$(SIGNOFF) extract signoff/gauvra_ota.toml gauvra_ota
+	sed '/^extracted *=/d' signoff/gauvra_ota.toml > build/extract.toml
+	$(SIGNOFF) extract build/extract.toml gauvra_ota
 	$(LAYOUT_PYTHON) layout/merge_fingers.py
 
 # BENCHES AT THE TYPICAL CORNER

@@ -27,6 +27,10 @@ set trim_code = -1
 foreach b2 0 1
   foreach b1 0 1
     foreach b0 0 1
+      alterparam guide_trim2=$b2
+      alterparam guide_trim1=$b1
+      alterparam guide_trim0=$b0
+      reset
       alter et2 gain=$b2
       alter et1 gain=$b1
       alter et0 gain=$b0
