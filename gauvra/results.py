@@ -1,5 +1,6 @@
 import csv
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -7,6 +8,8 @@ from pathlib import Path
 from gauvra.errors import MeasureError
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
+DRAWN = "gauvra_ota"
+EXTRACTED = re.compile(r"^\* (\w+), extracted by ", re.M)
 
 
 def limits(config):
@@ -59,9 +62,27 @@ def read_values(path):
     return table
 
 
+def source(spec_folder, bench, corner, label):
+    """'extracted' where every run of the bench at the corner simulated the drawn OTA's extraction.
+
+    signoff labels a run 'schematic' as soon as one cell in it is, so the cells
+    that each run simulated are read from its own cells.spice.
+    """
+    runs = sorted(Path(spec_folder, bench).glob(f"{corner}*/cells.spice"))
+    if not runs:
+        return label
+    drawn = [DRAWN in EXTRACTED.findall(run.read_text(errors="replace")) for run in runs]
+    if all(drawn):
+        return "extracted"
+    if any(drawn):
+        raise MeasureError(f"{bench} at {corner}: some runs simulated the extracted {DRAWN}, some not")
+    return label
+
+
 def markdown(config, values_path):
     rows = limits(config)
     table = read_values(values_path)
+    spec_folder = Path(values_path).parent
     lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | From |",
              "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for name, row in rows.items():
@@ -81,7 +102,8 @@ def markdown(config, values_path):
                 cells.append("not run")
                 continue
             cells.append(f"{worst([value for value, _ in found], low, high):.4g}")
-            sources.update(netlist for _, netlist in found)
+            bench = row["figure"].split(".")[0]
+            sources.update(source(spec_folder, bench, corner, netlist) for _, netlist in found)
         kind = " stretch" if row.get("stretch") else ""
         lines.append(f"| {name}{kind} | {limit} | {row.get('unit', '')} | " + " | ".join(cells)
                      + f" | {', '.join(sorted(sources)) or 'not measured'} |")

@@ -66,3 +66,36 @@ def test_missing_files_fail(tmp_path):
         read_values(tmp_path / "none.csv")
     with pytest.raises(MeasureError):
         markdown(tmp_path / "none.toml", tmp_path / "none.csv")
+
+
+def test_rows_on_the_extracted_ota_say_so(tmp_path):
+    limits = write(tmp_path / "limits.toml", """
+[[spec]]
+name = "pm"
+figure = "stability.pm_deg"
+min = 55
+[[spec]]
+name = "dda"
+figure = "cmfb_headroom.min_mv"
+min = 0
+""")
+    config = write(tmp_path / "config.toml", f'include = "{limits}"\n')
+    values = write(tmp_path / "values.csv", "row,where,value,unit,netlist\n"
+                   "pm,tt,70,deg,schematic\npm,ss_cold,58,deg,schematic\npm,ff_hot,62,deg,schematic\n"
+                   "dda,tt,200,mV,schematic\ndda,ss_cold,190,mV,schematic\ndda,ff_hot,210,mV,schematic\n")
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        folder = tmp_path / "stability" / corner
+        folder.mkdir(parents=True)
+        write(folder / "cells.spice", "* The cells\n* gauvra_ota, extracted by the project\n* gauvra_bias\n")
+        folder = tmp_path / "cmfb_headroom" / corner
+        folder.mkdir(parents=True)
+        write(folder / "cells.spice", "* The cells\n* gauvra_cmfb\n")
+    text = markdown(config, values)
+    assert "| pm | at least 55 |  | 70 | 58 | 62 | extracted |" in text
+    assert "| dda | at least 0 |  | 200 | 190 | 210 | schematic |" in text
+
+    sample = tmp_path / "stability" / "ff_hot_sample_1"
+    sample.mkdir()
+    write(sample / "cells.spice", "* gauvra_ota\n")
+    with pytest.raises(MeasureError, match="some runs"):
+        markdown(config, values)
