@@ -58,10 +58,10 @@ clean:
 # CROSSINGS AND MISMATCH, OUTSIDE CI
 .PHONY: crossings mismatch
 
-crossings:
+crossings: extracted
 	$(PYTHON) -m gauvra.crossings run
 	$(PYTHON) -m gauvra.crossings record
 
-mismatch:
+mismatch: extracted
 	$(PYTHON) -m gauvra.mismatch run
 	$(PYTHON) -m gauvra.mismatch record
