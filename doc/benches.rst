@@ -55,9 +55,27 @@ OTA operating point
 -------------------
 
 ``ota_headroom`` lists vds minus vdsat of every device of both OTAs at rest in
-the biquad. The smallest margins are 18.7 mV (the fold reference cascode at
-ss_cold), 57.8 mV at ff_hot and 95.0 mV at tt. At tt and 1.62 V, run once on
-the hand-sized OTA, the smallest was 55 mV.
+the biquad. It is a command bench (``python3 -m gauvra.headroom``) around the
+deck ``benches/ota_headroom.spice``, because the devices of an extracted OTA
+carry other names than the schematic's. It takes the device list from
+ngspice's own vectors after the operating point, so every MOS device of both
+OTAs is read whatever the netlist calls it, and a drawn dummy (gate, drain
+and source on one net) is left out. The smallest margin is on the fold
+reference cascode XMNFC at every corner (figures in the README table).
+
+OTA alone
+---------
+
+``ota`` is the one bench of the drawn OTA's own configuration. It closes one
+OTA with the second integrator's network (R2, the C2 bank at code 7, R3 and
+the next stage's 2 pF and 10 kOhm) and the real bias block, and reads its
+differential loop gain by Middlebrook's double injection at the inputs, as
+``stability`` does in the biquad. The first OTA's outputs and virtual grounds
+are held at vcm. With them held the integrator has no DC feedback, so an
+inductor of 1 GH from each output to the opposite input node closes the loop
+at DC only, and the sweep starts at 100 kHz, where the loop gain is flat and
+the inductors are open. Code 7 is the code that ss_cold chooses, with the
+smallest C2 and therefore the largest feedback factor.
 
 Operating points without the transient fallback
 -----------------------------------------------
@@ -75,8 +93,8 @@ found no transient operating point. Three changes were needed:
   default to code 0. At -40 C on ff, Newton's method fails at every code but
   0 unless the guide holds the code on the pins, so a control block that
   changes the code sets these parameters with ``alterparam`` before its
-  ``reset``. ``ota_headroom`` sets code 4. ``trim_search.inc`` does not set
-  them yet, which is harmless while ff_hot chooses code 0.
+  ``reset``. ``trim_search.inc`` does so for every code it tries and for the
+  code it keeps, and ``ota_headroom`` holds its pins at code 0.
 - The KLU solver, set in the ``[spice]`` options. With SPARSE 1.3, Newton's
   method still failed at scattered points of the open biquad (27 C on ff,
   85 C and 1.98 V on ss) with guides that match the code. With KLU, every
@@ -85,9 +103,16 @@ found no transient operating point. Three changes were needed:
   biquad. The noise decks keep ``.option sparse``, which overrides it,
   because KLU breaks ``.noise``.
 
-The DDA nets inside each OTA are not guided, because the extracted OTA will
-name them differently (``xcmfb_sa1`` for ``xcmfb.sa1``). A guide on a net that
-is missing gives an ngspice warning, and signoff accepts the run.
+The DDA nets inside each OTA are not guided, because the extracted OTA names
+them differently (``xcmfb_sa1`` for ``xcmfb.sa1``). A guide on a net that is
+missing gives an ngspice warning, and signoff accepts the run.
+
+On the extracted OTA the trim search of ``function`` first fell back on a
+transient operating point at codes 4 to 7 at all three corners with KLU, and
+kept code 3 at tt. The search now sets the trim guides for every code it
+tries, and the whole run on the extracted OTA has no transient operating
+point (``grep -r "Transient op started" build/signoff/gauvra/spec`` finds
+nothing).
 
 The command benches build their own decks. The sizer still needs dynamic gmin
 stepping at ss_cold and ff_hot, and ``ota_noise`` at tt and ss_cold. Gmin
