@@ -145,3 +145,94 @@ Second review
        the units switched off at the ss code.
      - ``benches/trim_search.inc``, included by every filter bench, which
        prints ``trim_code``.
+
+Review of the first landed circuit
+----------------------------------
+
+The first whole circuit was measured again by decks written apart from the
+project's benches. The table keeps what that review found, and what the
+crossings, the mismatch runs and the drawn OTA showed afterwards. Figures
+without a named run come from the whole run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The eight codes spanned 1.83 to 1 in steps of 8.7 to 12 %, wider than
+       the kit's RC spread. ss chose code 6 and fell to 1.882 MHz at 85 C,
+       and ff already sat on code 0.
+     - major
+     - Fixed part and unit sized from the kit's corner data, so that ss
+       chooses code 7, tt code 4 and ff code 0, each within 1 % of a search
+       target of 2.002 MHz at 27 C. The target centres the drift to -40 and
+       85 C on 2 MHz.
+     - ``bandwidth`` at all three corners, at both temperature ends and both
+       supply limits. The worst case at a process point between the corners
+       is in the trim note (section Worst case between the corners).
+   * - L2
+     - Q read 0.748 at tt (0.737 to 0.766 over the codes), because each OTA
+       adds phase lag to its integrator.
+     - major
+     - RQ lowered to 2.659 kOhm (0.665 with ideal amplifiers).
+     - ``bandwidth`` fits f0 and Q below three times the band edge and the
+       project row ``q`` holds 0.686 to 0.728 at every corner. The fit's
+       tests recover Q = 0.6 and 0.9 within 0.5 % and fail without a -3 dB
+       point.
+   * - L3
+     - Three bench operating points converged only through ngspice's
+       transient fallback.
+     - major
+     - Node guides from the sized OTA, guides on the trim network that follow
+       the code, and the KLU solver. On the extracted OTA the trim search
+       also needed the guides at every code it tries.
+     - No log of the whole run holds a transient operating point (bench
+       notes, section Operating points without the transient fallback).
+   * - L4
+     - The sizer's loop model predicts 58.6 to 67.1 deg for the second OTA
+       where the stability bench measures 70 to 93 deg, so its binding phase
+       constraint is spurious.
+     - major
+     - Not mended yet. The sizer's loop model, the recovered margin and the
+       sizing report come with the OTA model.
+     - ``pm_ota1`` and ``pm_ota2``; the sizing report is on the pending list.
+   * - L5
+     - The start-up helper note gave W/L 20 taking 15 % of the tail, while
+       the OTA has W = 90 um, L = 1.8 um.
+     - minor
+     - The note now states the helpers that the OTA has.
+     - ``startup_vcm_last``.
+   * - L6
+     - Whether the poly resistors make noise in ``.noise`` was confirmed, not
+       a fault.
+     - none
+     - None needed.
+     - ``noise`` at 85 C at every corner.
+   * - L7
+     - At ff, 85 C, 1.62 V, at ss with res and cap low and at ff, -40 C,
+       1.62 V, the fold reference cascode XMNFC leaves saturation, because
+       its drain pfold hangs one XMPF gate drop below vdd while its source
+       follows vbnc.
+     - minor
+     - See the crossings note.
+     - ``ota_headroom`` at the crossings (``make crossings``).
+   * - L8
+     - Under mismatch at ss_cold the output common mode moves with a sigma of
+       about 10 mV, so the stability bench's 10 mV guard stops most samples.
+     - minor
+     - None yet. The guard stays, and the margins are recorded over the
+       samples that pass it.
+     - ``make mismatch`` (mismatch note).
+   * - L9
+     - Magic's netlist of one device a finger made the filter benches 10 to
+       17 times slower, and the OTA alone found no operating point on it.
+     - minor
+     - Parallel fingers merged into one device of nf fingers with all of
+       Magic's capacitance (``make extracted``). signoff checks that the
+       merged netlist matches the schematic.
+     - Both configurations simulate it; LVS and DRC run on the GDS.
