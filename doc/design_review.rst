@@ -174,7 +174,7 @@ without a named run come from the whole run named in the README.
        85 C on 2 MHz.
      - ``bandwidth`` at all three corners, at both temperature ends and both
        supply limits. The worst case at a process point between the corners
-       is in the trim note (section Worst case between the corners).
+       is in the trim note (section Between the corners).
    * - L2
      - Q read 0.748 at tt (0.737 to 0.766 over the codes), because each OTA
        adds phase lag to its integrator.
