@@ -5,6 +5,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from gauvra.record import main, rewrite, table
+
 ROOT = Path(__file__).resolve().parent.parent
 OUT = Path("build/crossings")
 CONFIG = OUT / "crossings.toml"
@@ -93,15 +95,6 @@ def run():
     return 0
 
 
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    for row in rows:
-        lines.append("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip())
-    return "\n".join(lines + [rule])
-
-
 def verdict(outcome):
     if outcome["exit"] not in (0, 1) or not outcome["figures"]:
         return "stopped"
@@ -111,7 +104,7 @@ def verdict(outcome):
 
 def record():
     results = json.loads((ROOT / RESULTS).read_text())
-    parts = [MARKER, ""]
+    parts = []
     for name, bench, extra, keys in BLOCKS:
         parts += [name, "-" * len(name), ""]
         line = " ".join(command("CROSSING", bench, extra))
@@ -125,20 +118,9 @@ def record():
             values = [outcome["figures"].get(key, "-") for key in keys]
             rows.append([corner] + values + [verdict(outcome), outcome["transient_ops"]])
         parts += [table(["Crossing"] + keys + ["Rows", "Transient op"], rows), ""]
-    path = ROOT / DOC
-    text = path.read_text() if path.exists() else ""
-    head = text.split(MARKER)[0]
-    path.write_text(head + "\n".join(parts).rstrip() + "\n")
+    rewrite(ROOT / DOC, MARKER, parts)
     return 0
 
 
-def main(argv):
-    actions = {"run": run, "record": record}
-    if len(argv) != 1 or argv[0] not in actions:
-        print("usage: python3 -m gauvra.crossings run|record", file=sys.stderr)
-        return 2
-    return actions[argv[0]]()
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(main(sys.argv[1:], "gauvra.crossings", run, record))

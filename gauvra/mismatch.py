@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from gauvra.record import main, rewrite, table
+
 ROOT = Path(__file__).resolve().parent.parent
 OUT = Path("build/mismatch")
 CONFIG = OUT / "mismatch.toml"
@@ -91,15 +93,6 @@ def run():
     return 0
 
 
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    for row in rows:
-        lines.append("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip())
-    return "\n".join(lines + [rule])
-
-
 def drawn(entry):
     """Mismatch samples of a bench, without its nominal run."""
     return {name: values for name, values in entry["samples"].items() if "_sample_" in name} if entry else {}
@@ -139,7 +132,7 @@ def offset_rows(results):
 
 def record():
     results = json.loads((ROOT / RESULTS).read_text())
-    parts = [MARKER, "", "Worst sample at ss_cold", "-----------------------", ""]
+    parts = ["Worst sample at ss_cold", "-----------------------", ""]
     parts += [table(["Figure", "Worst", "Sample", "Samples", "Command"], worst_rows(results)), ""]
     stopped = [sample_number(name) for name, values in drawn(results.get("stability")).items()
                if "cm_error_ota1_mv" in values and "cm_pm_ota1_deg" not in values]
@@ -151,19 +144,9 @@ def record():
     parts += [table(["Corner", "Samples", "Mean", "Sigma", "Largest magnitude", "Command"], offset_rows(results)), ""]
     transient = sum(values.get("transient_ops", 0) for entry in results.values() for values in entry["samples"].values())
     parts += [f"Operating points from the transient fallback over every run above: {transient}.", ""]
-    path = ROOT / DOC
-    text = path.read_text() if path.exists() else ""
-    path.write_text(text.split(MARKER)[0] + "\n".join(parts).rstrip() + "\n")
+    rewrite(ROOT / DOC, MARKER, parts)
     return 0
 
 
-def main(argv):
-    actions = {"run": run, "record": record}
-    if len(argv) != 1 or argv[0] not in actions:
-        print("usage: python3 -m gauvra.mismatch run|record", file=sys.stderr)
-        return 2
-    return actions[argv[0]]()
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(main(sys.argv[1:], "gauvra.mismatch", run, record))
