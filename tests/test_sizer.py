@@ -6,14 +6,14 @@ import numpy as np
 import pytest
 
 from gauvra.sizer import SizerError, program, stability
-from gauvra.sizer.devices import GROUPS, L_EDGES, START, bin_of, start_bins
+from gauvra.sizer.devices import BIN_MARGIN, GROUPS, L_EDGES, START, bin_of, geometry, start_bins
 from gauvra.sizer.fit import EXTRINSIC, INTRINSIC, damp, fit_device
 from gauvra.sizer.kit import fit_flicker
 from gauvra.sizer.netlist import cards, parametrize, size_of
 from gauvra.sizer.ngspice import parse_print
 from gauvra.sizer.program import Devices, Program, condense
 from gauvra.sizer.sequence import (fit_all, fit_ratios, helper_terms, loop_figures, loop_slopes, read_case,
-                                   small_signal)
+                                   round_fingers, small_signal)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -203,6 +203,48 @@ def test_faster_ff_unity_gain_costs_current(point, monkeypatch):
     assert figures[("ota2", "ff")]["pm"] < program.PM_MIN["ff"]
     # the cheapest design that keeps 55 deg at ff needs more current than before
     assert harder.supply.value > base.supply.value * (1 + 1e-4)
+
+
+# HEADROOM AND FINGERS
+def row_value(gp, name, x):
+    """Left side over right side of one row, with every free variable at x."""
+    for variable in gp.variables.values():
+        variable.value = x[variable.name()]
+    row = next(row for row in gp.rows if row.name == name)
+    small, large = row.constraint.args
+    return float(small.value) / float(large.value)
+
+
+@pytest.mark.parametrize("corner", ["ss", "ff"])
+def test_fold_cascode_row_is_held_at_the_low_supply(point, corner):
+    _, gp, _, _ = solve_at(point, list(START))
+    dev = Devices(point["fits"], point["ratios"], point["x"])
+    factor = program.FOLD_OVERDRIVE[corner]
+    threshold = lambda group: point["fits"][group].vt + program.SHIFT[corner][point["fits"][group].kind]
+    drops = (threshold("xmpf") + threshold("xmnc") - threshold("xmnfc") + program.FOLD_CASCODE_MARGIN
+             + factor * (dev.vov("xmpf") + dev.vov("xmnc")))
+    expected = drops / (1.62 + program.BIAS_SLACK)
+    assert row_value(gp, f"fold reference cascode vds {corner}", point["x"]) == pytest.approx(expected, rel=1e-9)
+
+
+def test_total_width_of_a_fingered_device_stays_in_its_bin(point):
+    _, gp, solution, _ = solve_at(point, list(START))
+    x = {**point["x"], **solution}
+    for name, group in GROUPS.items():
+        high = start_bins()[(name, "w")][1]
+        total = geometry(x)[name][0]
+        assert total <= high * (1 - BIN_MARGIN) * (1 + 1e-6), name
+    assert any(row.name == "total W under 1010 um" and "xm1" in row.groups for row in gp.rows)
+
+
+@pytest.mark.parametrize("fingers", [(77.2, 12.3), (78.0, 13.0), (60.5, 2.1)])
+def test_tail_sink_and_source_fingers_round_to_even_counts(point, fingers):
+    tail, sink = fingers
+    rounded = round_fingers({**point["x"], "nt": tail, "n9": sink}, point["ratios"])
+    for name in ("nt", "n9", "n3"):
+        assert rounded[name] % 2 == 0, name
+    assert rounded["nt"] >= tail and rounded["n9"] >= sink
+    assert abs(rounded["n9"] - sink) < 2
 
 
 # GEOMETRIC PROGRAM HELPERS

@@ -28,7 +28,6 @@ VCM = 1.1
 SWING = 0.25  # V each side, full scale with the stretch allowance
 SLEW_MIN = 2 * 2 * math.pi * 2e6 * SWING  # V/s, twice the steepest slope of a full-swing tone at 2 MHz
 SUPPLY = {"ss": 1.62, "ff": 1.98}
-TYPICAL_SUPPLY = 1.8
 # Gate-drive shift against typical at 1 uA per square, a fixed margin since the
 # operating point is typical
 SHIFT = {"tt": {"n": 0.0, "p": 0.0}, "ss": {"n": 0.06, "p": 0.10}, "ff": {"n": -0.04, "p": -0.10}}
@@ -38,6 +37,15 @@ BIAS_SLACK = 2 * 0.025852  # V, bias-branch cascodes may sit at vdsat, not Vov =
 # under vbnc keep this much more than their overdrive at the fast corner.
 CASCODE_MARGIN = 0.07  # V
 REFERENCE_CASCODE_MARGIN = 0.12  # V, XMNBC also sees the 39 % higher bias current at ff_hot
+# The fold reference cascode is held at 1.62 V with res low, where the bias
+# current runs high. At ff and 85 C the lower mobility adds to it, while at ss
+# and -40 C the higher mobility takes part of it back, so the overdrives of
+# XMPF and XMNC are scaled by these factors against typical.
+FOLD_OVERDRIVE = {"ss": 0.9, "ff": 1.25}
+FOLD_CASCODE_MARGIN = 0.05  # V
+# vbnc comes from a diode at a far higher overdrive than XMN7, so it falls
+# about 30 mV more than the sinks need at -40 C.
+SINK_MARGIN = 0.04  # V
 
 # CMFB
 CMFB_GM_MIN = 0.4e-3  # S a folding node
@@ -346,7 +354,8 @@ class Program:
               vgs(dev0, "xmp5", "ff") + [self.threshold(dev0, "xm1", "ff")])
         below("tail vds ss", ("xm1", "xmt"), vgs(dev, "xm1", "ss") + [dev.vov("xmt")], VCM)
         # sink and NMOS cascode under vbnc
-        below("sink vds", ("xmn9", "xmn7", "xmnc"), vgs(dev, "xmn7") + [dev.vov("xmn9")], vbnc(dev), vbnc(dev0))
+        below("sink vds", ("xmn9", "xmn7", "xmnc"), vgs(dev, "xmn7") + [dev.vov("xmn9"), SINK_MARGIN], vbnc(dev),
+              vbnc(dev0))
         right = [self.threshold(dev0, "xmn11", "ff") + self.threshold(dev0, "xmn7", "ff") - SHIFT["ff"]["n"]
                  - CASCODE_MARGIN, dev.vov("xmn11")]
         below("nmos cascode vds ff", ("xmn7", "xmn11", "xmnc"), vbnc(dev), right, [right[0], dev0.vov("xmn11")])
@@ -365,13 +374,18 @@ class Program:
                      dev.vov(diode)]
             below(f"{diode} reference cascode vds ff", (cascode, diode), [ff], right, [right[0], dev0.vov(diode)])
 
-        # fold reference: XMNF hangs below the XMPF diode, its cascode between them.
-        # At the slow corner XMNFC may leave saturation, which XMNF survives, so
-        # the cascode is held at typical and XMNF alone at the slow corner.
+        # fold reference: XMNF hangs below the XMPF diode, its cascode between them
         below("fold reference vds ss", ("xmnf", "xmpf"), vgs(dev, "xmpf", "ss") + [dev.vov("xmnf")], ss)
-        fixed = self.threshold(dev0, "xmpf", "tt") + self.threshold(dev0, "xmnc", "tt")
-        below("fold reference cascode vds", ("xmnfc", "xmpf", "xmnc"), [fixed, dev.vov("xmpf"), dev.vov("xmnc")],
-              TYPICAL_SUPPLY + self.threshold(dev0, "xmnfc", "tt") + BIAS_SLACK)
+
+        # XMNFC has pfold one XMPF drop below vdd on its drain and nfold one
+        # XMNFC drop below vbnc on its source. Its margin follows the supply
+        # one for one, so it is held at 1.62 V. The NMOS shifts of vbnc and
+        # of XMNFC cancel.
+        for corner, factor in FOLD_OVERDRIVE.items():
+            fixed = (self.threshold(dev0, "xmpf", corner) + self.threshold(dev0, "xmnc", corner)
+                     - self.threshold(dev0, "xmnfc", corner) + FOLD_CASCODE_MARGIN)
+            below(f"fold reference cascode vds {corner}", ("xmnfc", "xmpf", "xmnc"),
+                  [fixed, factor * dev.vov("xmpf"), factor * dev.vov("xmnc")], ss + BIAS_SLACK)
         below("cmfb tail vds ss", ("xma2", "xmtcm"), vgs(dev, "xma2", "ss") + [dev.vov("xmtcm")], VCM)
 
     @staticmethod
@@ -395,8 +409,12 @@ class Program:
                 width = x[group.width] * group.scale
                 add(f"W bin {low:g} to {high:g} um, lower", "bound", (name,), low * margin_low <= width)
                 add(f"W bin {low:g} to {high:g} um, upper", "bound", (name,), width <= high * margin_high)
+            # ngspice picks the bin of a device with fingers from its total width
+            total = dev.size[name][0]
+            if not isinstance(total, (int, float)):
+                high = bins[(name, "w")][1]
+                add(f"total W under {high:g} um", "bound", (name,), total <= high * margin_high)
             if group.family:
-                total = dev.size[name][0]
                 if isinstance(total, (int, float)):
                     if total < MIN_MIRROR_WIDTH - 1e-9:
                         raise SizerError(f"{name}: mirror width {total:g} um is under {MIN_MIRROR_WIDTH:g} um")

@@ -216,14 +216,16 @@ def damp_dict(old, new, step):
 
 def round_fingers(x, ratios):
     """Whole fingers that keep the folding-node balance in whole units."""
-    # Rounding up keeps every current-driven constraint (slew, gain, noise) met
+    # Rounding up keeps every current-driven constraint (slew, gain, noise) met.
+    # The layout draws the tail, the sinks and the fold sources in finger pairs,
+    # so their counts are even.
     rounded = dict(x)
     rounded["nt"] = max(2.0, 2 * math.ceil(x["nt"] / 2 - 1e-6))
-    rounded["n9"] = max(2.0, float(math.ceil(x["n9"] - 1e-6)))
+    rounded["n9"] = max(2.0, 2 * math.ceil(x["n9"] / 2 - 1e-6))
     rounded["n13"] = max(2.0, float(math.ceil(x["n13"] - 1e-6)))
     # n3 carries half the tail, the sink and one CMFB tail, each weighted by its mirror factor
     needed = ratios["xmt"] * rounded["nt"] / 2 + ratios["xmn9"] * rounded["n9"] + ratios["xmtcm"] * x["ncm"]
-    rounded["n3"] = float(round(needed * x["pr"] / (ratios["xmp3"] * ratios["xmnf"] * x["nr"])))
+    rounded["n3"] = 2.0 * round(needed * x["pr"] / (ratios["xmp3"] * ratios["xmnf"] * x["nr"]) / 2)
     rounded["lf"] = x["lr"]
     return rounded
 
