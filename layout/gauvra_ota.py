@@ -114,6 +114,8 @@ class Canvas:
             db.Box(round(grid(x0) * 1000), round(grid(y0) * 1000), round(grid(x1) * 1000), round(grid(y1) * 1000)))
 
     def square(self, layer, x, y, size):
+        # The centre goes on the grid first, so that a cut keeps its full size
+        x, y = grid(x), grid(y)
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def label(self, net, x, y):
@@ -137,7 +139,7 @@ def column(canvas, layer, cut, pitch, x, y0, y1, enclosure):
     """Cuts of one size in a column from y0 to y1, centred on x."""
     count = max(1, int((y1 - y0 - 2 * enclosure - cut) / pitch) + 1)
     span = (count - 1) * pitch
-    start = (y0 + y1) / 2 - span / 2
+    start = grid((y0 + y1) / 2 - span / 2)  # on the grid, so the pitch holds
     for index in range(count):
         canvas.square(layer, x, start + index * pitch, cut)
 
@@ -145,7 +147,7 @@ def column(canvas, layer, cut, pitch, x, y0, y1, enclosure):
 def row_of(canvas, layer, cut, pitch, x0, x1, y, enclosure):
     count = max(1, int((x1 - x0 - 2 * enclosure - cut) / pitch) + 1)
     span = (count - 1) * pitch
-    start = (x0 + x1) / 2 - span / 2
+    start = grid((x0 + x1) / 2 - span / 2)  # on the grid, so the pitch holds
     for index in range(count):
         canvas.square(layer, start + index * pitch, y, cut)
 
