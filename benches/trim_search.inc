@@ -31,6 +31,8 @@ foreach b2 0 1
       alterparam guide_trim1=$b1
       alterparam guide_trim0=$b0
       reset
+* reset brings back the corner's temperature, and alterparam keeps vdd
+      option temp=27
       alter et2 gain=$b2
       alter et1 gain=$b1
       alter et0 gain=$b0
@@ -60,6 +62,7 @@ if $trim_code < 0
 end
 
 * BACK TO THE CORNER WITH THE CHOSEN CODE
+* reset brings back the corner's temperature
 * The trim guides follow the code, because at ff and -40 C Newton's method
 * finds no point at a code other than 0 from the code-0 guides.
 alterparam vdd=$vdd_corner
