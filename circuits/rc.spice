@@ -30,10 +30,10 @@ xbuf2_n2 gate2 trim2_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.2
 * grounds the free plate, so code 7 gives the smallest C. Each PMOS switch has its
 * n-well on its virtual-ground terminal, which cuts its on-resistance at 1.1 V to
 * 0.4 of the value with the n-well on vdd.
-xc1p_fixed vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=86.68 l=86.68 $ 15.08 pF, ss with res and cap high lands on code 7
-xc1p_1 c1p_x1 out1p sky130_fd_pr__cap_mim_m3_1 w=26.03 l=26.03 $ 1.371 pF unit, seven units put ff with res and cap low on code 0
-xc1p_2 c1p_x2 out1p sky130_fd_pr__cap_mim_m3_1 w=26.03 l=52.21 $ two units, l = 2w + 0.15 so the kit's edge term keeps the ratio
-xc1p_4 c1p_x4 out1p sky130_fd_pr__cap_mim_m3_1 w=52.21 l=52.21 $ four units
+xc1p_fixed vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=86.79 l=86.79 $ 15.12 pF, ss with res and cap high lands on code 7 with the extracted OTAs
+xc1p_1 c1p_x1 out1p sky130_fd_pr__cap_mim_m3_1 w=26.06 l=26.06 $ 1.374 pF unit, seven units put ff with res and cap low on code 0
+xc1p_2 c1p_x2 out1p sky130_fd_pr__cap_mim_m3_1 w=26.06 l=52.27 $ two units, l = 2w + 0.15 so the kit's edge term keeps the ratio
+xc1p_4 c1p_x4 out1p sky130_fd_pr__cap_mim_m3_1 w=52.27 l=52.27 $ four units
 xswitch_c1p_1 c1p_x1 gate0 vg1n vg1n sky130_fd_pr__pfet_01v8 W=68 L=0.15 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ W/L 453, 0.41 ns with its unit at ss -40 C 1.62 V
 xswitch_c1p_2 c1p_x2 gate1 vg1n vg1n sky130_fd_pr__pfet_01v8 W=136 L=0.15 ad=39.44 as=39.44 pd=272.58 ps=272.58 $ scaled with its unit
 xswitch_c1p_4 c1p_x4 gate2 vg1n vg1n sky130_fd_pr__pfet_01v8 W=272 L=0.15 ad=78.88 as=78.88 pd=544.58 ps=544.58 $ scaled with its unit
@@ -42,10 +42,10 @@ xhold_c1p_2 c1p_x2 gate1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0
 xhold_c1p_4 c1p_x4 gate2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
 
 * C1 BANK, OUT1N SIDE
-xc1n_fixed vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=86.68 l=86.68 $ as xc1p_fixed
-xc1n_1 c1n_x1 out1n sky130_fd_pr__cap_mim_m3_1 w=26.03 l=26.03 $ as xc1p_1
-xc1n_2 c1n_x2 out1n sky130_fd_pr__cap_mim_m3_1 w=26.03 l=52.21 $ as xc1p_2
-xc1n_4 c1n_x4 out1n sky130_fd_pr__cap_mim_m3_1 w=52.21 l=52.21 $ as xc1p_4
+xc1n_fixed vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=86.79 l=86.79 $ as xc1p_fixed
+xc1n_1 c1n_x1 out1n sky130_fd_pr__cap_mim_m3_1 w=26.06 l=26.06 $ as xc1p_1
+xc1n_2 c1n_x2 out1n sky130_fd_pr__cap_mim_m3_1 w=26.06 l=52.27 $ as xc1p_2
+xc1n_4 c1n_x4 out1n sky130_fd_pr__cap_mim_m3_1 w=52.27 l=52.27 $ as xc1p_4
 xswitch_c1n_1 c1n_x1 gate0 vg1p vg1p sky130_fd_pr__pfet_01v8 W=68 L=0.15 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ as xswitch_c1p_1
 xswitch_c1n_2 c1n_x2 gate1 vg1p vg1p sky130_fd_pr__pfet_01v8 W=136 L=0.15 ad=39.44 as=39.44 pd=272.58 ps=272.58 $ as xswitch_c1p_2
 xswitch_c1n_4 c1n_x4 gate2 vg1p vg1p sky130_fd_pr__pfet_01v8 W=272 L=0.15 ad=78.88 as=78.88 pd=544.58 ps=544.58 $ as xswitch_c1p_4
@@ -54,10 +54,10 @@ xhold_c1n_2 c1n_x2 gate1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0
 xhold_c1n_4 c1n_x4 gate2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
 
 * C2 BANK, OUTP SIDE
-xc2p_fixed vg2n outp sky130_fd_pr__cap_mim_m3_1 w=86.68 l=86.68 $ as xc1p_fixed
-xc2p_1 c2p_x1 outp sky130_fd_pr__cap_mim_m3_1 w=26.03 l=26.03 $ as xc1p_1
-xc2p_2 c2p_x2 outp sky130_fd_pr__cap_mim_m3_1 w=26.03 l=52.21 $ as xc1p_2
-xc2p_4 c2p_x4 outp sky130_fd_pr__cap_mim_m3_1 w=52.21 l=52.21 $ as xc1p_4
+xc2p_fixed vg2n outp sky130_fd_pr__cap_mim_m3_1 w=86.79 l=86.79 $ as xc1p_fixed
+xc2p_1 c2p_x1 outp sky130_fd_pr__cap_mim_m3_1 w=26.06 l=26.06 $ as xc1p_1
+xc2p_2 c2p_x2 outp sky130_fd_pr__cap_mim_m3_1 w=26.06 l=52.27 $ as xc1p_2
+xc2p_4 c2p_x4 outp sky130_fd_pr__cap_mim_m3_1 w=52.27 l=52.27 $ as xc1p_4
 xswitch_c2p_1 c2p_x1 gate0 vg2n vg2n sky130_fd_pr__pfet_01v8 W=68 L=0.15 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ as xswitch_c1p_1
 xswitch_c2p_2 c2p_x2 gate1 vg2n vg2n sky130_fd_pr__pfet_01v8 W=136 L=0.15 ad=39.44 as=39.44 pd=272.58 ps=272.58 $ as xswitch_c1p_2
 xswitch_c2p_4 c2p_x4 gate2 vg2n vg2n sky130_fd_pr__pfet_01v8 W=272 L=0.15 ad=78.88 as=78.88 pd=544.58 ps=544.58 $ as xswitch_c1p_4
@@ -66,10 +66,10 @@ xhold_c2p_2 c2p_x2 gate1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0
 xhold_c2p_4 c2p_x4 gate2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
 
 * C2 BANK, OUTN SIDE
-xc2n_fixed vg2p outn sky130_fd_pr__cap_mim_m3_1 w=86.68 l=86.68 $ as xc1p_fixed
-xc2n_1 c2n_x1 outn sky130_fd_pr__cap_mim_m3_1 w=26.03 l=26.03 $ as xc1p_1
-xc2n_2 c2n_x2 outn sky130_fd_pr__cap_mim_m3_1 w=26.03 l=52.21 $ as xc1p_2
-xc2n_4 c2n_x4 outn sky130_fd_pr__cap_mim_m3_1 w=52.21 l=52.21 $ as xc1p_4
+xc2n_fixed vg2p outn sky130_fd_pr__cap_mim_m3_1 w=86.79 l=86.79 $ as xc1p_fixed
+xc2n_1 c2n_x1 outn sky130_fd_pr__cap_mim_m3_1 w=26.06 l=26.06 $ as xc1p_1
+xc2n_2 c2n_x2 outn sky130_fd_pr__cap_mim_m3_1 w=26.06 l=52.27 $ as xc1p_2
+xc2n_4 c2n_x4 outn sky130_fd_pr__cap_mim_m3_1 w=52.27 l=52.27 $ as xc1p_4
 xswitch_c2n_1 c2n_x1 gate0 vg2p vg2p sky130_fd_pr__pfet_01v8 W=68 L=0.15 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ as xswitch_c1p_1
 xswitch_c2n_2 c2n_x2 gate1 vg2p vg2p sky130_fd_pr__pfet_01v8 W=136 L=0.15 ad=39.44 as=39.44 pd=272.58 ps=272.58 $ as xswitch_c1p_2
 xswitch_c2n_4 c2n_x4 gate2 vg2p vg2p sky130_fd_pr__pfet_01v8 W=272 L=0.15 ad=78.88 as=78.88 pd=544.58 ps=544.58 $ as xswitch_c1p_4
