@@ -61,11 +61,14 @@ def commands():
 def per_sample(folder):
     """Figures of every run folder below folder, keyed by the folder's name."""
     samples = {}
-    for log in sorted(Path(folder).rglob("run.log")):
+    # A deck bench logs to run.log; a command bench to command.log, with
+    # ngspice's own log beside it
+    logs = list(Path(folder).rglob("run.log")) + list(Path(folder).rglob("command.log"))
+    for log in sorted(logs):
         text = log.read_text(errors="replace")
-        post = log.with_name("post.log")
-        if post.exists():
-            text += "\n" + post.read_text(errors="replace")
+        for extra in ("post.log", "ngspice.log"):
+            if log.with_name(extra).exists():
+                text += "\n" + log.with_name(extra).read_text(errors="replace")
         values = {}
         for name, value in FIGURE.findall(text):
             try:

@@ -44,3 +44,9 @@ def test_per_sample_reads_signed_offset_and_fallback():
 def test_nominal_run_is_not_a_sample():
     entry = {"samples": mismatch.per_sample(CASES / "mismatch_runs")}
     assert list(mismatch.drawn(entry)) == ["ss_cold_sample_3"]
+
+
+def test_per_sample_reads_a_command_bench_and_its_ngspice_log():
+    samples = mismatch.per_sample(CASES / "mismatch_runs_command")
+    assert samples["ss_cold_sample_7"]["min_headroom_mv"] == 41.5
+    assert samples["ss_cold_sample_7"]["transient_ops"] == 1
