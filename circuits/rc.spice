@@ -3,8 +3,8 @@
 * RESISTORS
 xr1_p inp vg1n vss sky130_fd_pr__res_high_po w=2 l=22.79 $ 3.9 kOhm, 4.0 kOhm with the 100 Ohm source
 xr1_n inn vg1p vss sky130_fd_pr__res_high_po w=2 l=22.79 $ 3.9 kOhm, 4.0 kOhm with the 100 Ohm source
-xrq_p out1p vg1n vss sky130_fd_pr__res_high_po w=2 l=15.145 $ 2.659 kOhm, Q = 0.665 unloaded, 0.704 at tt with the OTAs' lag
-xrq_n out1n vg1p vss sky130_fd_pr__res_high_po w=2 l=15.145 $ 2.659 kOhm, Q = 0.665 unloaded, 0.704 at tt with the OTAs' lag
+xrq_p out1p vg1n vss sky130_fd_pr__res_high_po w=2 l=15.145 $ 2.659 kOhm, Q = 0.665 unloaded, 0.705 at tt with the OTAs' lag
+xrq_n out1n vg1p vss sky130_fd_pr__res_high_po w=2 l=15.145 $ 2.659 kOhm, Q = 0.665 unloaded, 0.705 at tt with the OTAs' lag
 xr2_p out1p vg2n vss sky130_fd_pr__res_high_po w=2 l=23.405 $ 4.0 kOhm
 xr2_n out1n vg2p vss sky130_fd_pr__res_high_po w=2 l=23.405 $ 4.0 kOhm
 xr3_p outp vg1p vss sky130_fd_pr__res_high_po w=2 l=23.405 $ 4.0 kOhm
