@@ -60,8 +60,14 @@ deck ``benches/ota_headroom.spice``, because the devices of an extracted OTA
 carry other names than the schematic's. It takes the device list from
 ngspice's own vectors after the operating point, so every MOS device of both
 OTAs is read whatever the netlist calls it, and a drawn dummy (gate, drain
-and source on one net) is left out. The smallest margin is on the fold
-reference cascode XMNFC at every corner (figures in the README table).
+and source on one net) is left out. On the OTA as resized for the fold
+reference cascode, the smallest margin is on the sink XMN10 at tt and
+ss_cold and on the reference cascode XMPBC at ff_hot (94.2, 70.4 and
+57.8 mV in ``signoff sim signoff/gauvra.toml ota_headroom --corner
+tt,ss_cold,ff_hot``, run on 2026-12-25 at 10:00 UTC on commit 63b5228). The
+project row ``ota_headroom_1v62`` takes the same bench to 1.62 V at -40 and
+85 C on each corner (``at`` in the row), where the least is 69.0 mV, on XMN10
+at tt and -40 C.
 
 OTA alone
 ---------

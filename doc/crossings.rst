@@ -42,28 +42,38 @@ points that ngspice took from its transient fallback.
 Findings
 --------
 
-The runs below are on the circuits of the commit that holds this file.
+The tables below come from ``python3 -m gauvra.crossings run`` on
+2026-12-25 from 09:50 to 09:53 UTC, on the circuits and layout script of
+commit 4a91954 (the OTA resized for the fold reference cascode, drawn and
+extracted by ``make extracted``, and the trim array scaled by 0.25 %).
 
-- The bias block starts and sets the output common mode within 7 mV of vcm at
-  every crossing, and the DDA keeps at least 202 mV of headroom with at most
-  2.6 mV of common-mode error.
-- The OTA misses ``ota_headroom`` at three crossings, always on the fold
-  reference cascode XMNFC: -87.4 mV at ``ff_85_1v62``, -60.5 mV at
-  ``ss_rc_low`` and -2.7 mV at ``ff_m40_1v62``. Its drain pfold hangs one
-  XMPF gate-source drop below vdd, which leaves 0.48 V at ff, 85 C and
-  1.62 V, while nfold (0.40 V) plus the vdsat of XMNFC (0.17 V) needs
-  0.57 V. Low passives raise the bias current and with it the drop. This is a
-  circuit change (the stack under pfold or the level of vbnc) and is not made
-  here.
-- The RC network misses the bandwidth row at ``ss_m40_1v62`` (1.882 MHz, the
-  same point as ss_cold) and at ``ff_rc_high`` (1.861 MHz at 85 C, code 6).
-- At ``ff_rc_high`` the band-edge points at -40 C come from the transient
-  fallback. The trim search leaves the trim guides of the node set at code 0
-  while the pins carry code 6, and on ff at -40 C Newton's method then fails.
-  Setting ``guide_trim2`` to ``guide_trim0`` to the chosen code with
-  ``alterparam`` before the search's final ``reset`` removes the fallback, as
-  the bench notes explain under "Operating points without the transient
-  fallback".
+- The bias block starts and sets the output common mode within 9 mV of vcm at
+  every crossing, and the DDA keeps at least 204 mV of headroom with at most
+  2.2 mV of common-mode error.
+- The OTA holds ``ota_headroom`` at every crossing, with 25.9 mV at
+  ``ff_rc_high`` the least. An earlier run, on the sizes before, missed it at
+  three crossings on the fold reference cascode XMNFC (-87.4 mV at
+  ``ff_85_1v62``, -60.5 mV at ``ss_rc_low``, -2.7 mV at ``ff_m40_1v62``),
+  because the sizer held XMNFC at typical and 1.8 V only. The design failures
+  note, section Fold reference cascode out of saturation at 1.62 V, gives the
+  cause and the fix. The project row ``ota_headroom_1v62`` keeps four of the
+  crossings in every whole run: ``ota_headroom`` at 1.62 V and at -40 and
+  85 C on each corner's process and passives, which gives ``ff_85_1v62``,
+  ``ff_m40_1v62``, ``tt_m40_1v62`` and ``ss_m40_1v62`` (ss_cold). The two
+  crossings that set the passives against the transistors stay in this run
+  only, because a row's ``at`` cannot change the passives of a corner.
+- The RC network holds the bandwidth row at every crossing, but
+  ``ss_rc_low`` has almost nothing to spare: 2.099 MHz at -40 C and 1.62 V on
+  code 0, the end of the array, against 2.1 MHz. With res and cap low the
+  search sits on code 0, and the slow transistors put the edge 1.0 % above
+  that of ``ff_m40_1v62`` at the same passives, temperature and supply
+  (2.079 MHz), because their lower unity-gain frequency raises Q. No lower
+  code exists, and a wider array would span more than the kit's RC spread,
+  against the rule of the trim note (section Array). A run of the same
+  crossing before the array was scaled by 0.25 % (with the trim search at the
+  corner's temperature, design failures note, section Trim search at the
+  corner's temperature) gave 2.105 MHz and missed the row.
+- No operating point of any run came from the transient fallback.
 
 .. Everything below this line is written by python3 -m gauvra.crossings record.
 
@@ -75,12 +85,12 @@ Each row comes from ``signoff sim build/crossings/crossings.toml startup --corne
 ===========  =========  ========  ====  ============
 Crossing     settle_us  out_cm_v  Rows  Transient op
 ===========  =========  ========  ====  ============
-ss_m40_1v62  0          1.106     met   0
-ff_85_1v62   0          1.0959    met   0
-tt_m40_1v62  0          1.1044    met   0
-ff_m40_1v62  0          1.1023    met   0
-ss_rc_low    0          1.104     met   0
-ff_rc_high   0          1.0991    met   0
+ss_m40_1v62  0          1.1059    met   0
+ff_85_1v62   0          1.0914    met   0
+tt_m40_1v62  0          1.1042    met   0
+ff_m40_1v62  0          1.1019    met   0
+ss_rc_low    0          1.1017    met   0
+ff_rc_high   0          1.098     met   0
 ===========  =========  ========  ====  ============
 
 OTA
@@ -88,16 +98,16 @@ OTA
 
 Each row comes from ``signoff sim build/crossings/crossings.toml ota_headroom --corner CROSSING``.
 
-===========  ===============  ===================  ============
-Crossing     min_headroom_mv  Rows                 Transient op
-===========  ===============  ===================  ============
-ss_m40_1v62  18.721           met                  0
-ff_85_1v62   -87.365          missed ota_headroom  0
-tt_m40_1v62  13.136           met                  0
-ff_m40_1v62  -2.7133          missed ota_headroom  0
-ss_rc_low    -60.489          missed ota_headroom  0
-ff_rc_high   25.889           met                  0
-===========  ===============  ===================  ============
+===========  ===============  ====  ============
+Crossing     min_headroom_mv  Rows  Transient op
+===========  ===============  ====  ============
+ss_m40_1v62  70.366           met   0
+ff_85_1v62   72.334           met   0
+tt_m40_1v62  69.045           met   0
+ff_m40_1v62  69.872           met   0
+ss_rc_low    50.547           met   0
+ff_rc_high   25.885           met   0
+===========  ===============  ====  ============
 
 CMFB
 ----
@@ -107,12 +117,12 @@ Each row comes from ``signoff sim build/crossings/crossings.toml cmfb_headroom -
 ===========  ===============  ===========  ====  ============
 Crossing     min_headroom_mv  cm_error_mv  Rows  Transient op
 ===========  ===============  ===========  ====  ============
-ss_m40_1v62  202.67           1.2484       met   0
-ff_85_1v62   239.25           1.5434       met   0
-tt_m40_1v62  216.71           1.2192       met   0
-ff_m40_1v62  230.72           1.1889       met   0
-ss_rc_low    202.97           1.2519       met   0
-ff_rc_high   239.26           2.6061       met   0
+ss_m40_1v62  204.79           0.91128      met   0
+ff_85_1v62   240.37           1.2483       met   0
+tt_m40_1v62  218.82           0.92883      met   0
+ff_m40_1v62  232.83           0.94453      met   0
+ss_rc_low    205.09           0.91485      met   0
+ff_rc_high   240.35           2.2039       met   0
 ===========  ===============  ===========  ====  ============
 
 RC network
@@ -120,13 +130,13 @@ RC network
 
 Each row comes from ``signoff sim build/crossings/crossings.toml bandwidth --corner CROSSING``.
 
-===========  =========  ===============  ========  ================  ============
-Crossing     trim_code  f3db_corner_mhz  f3db_mhz  Rows              Transient op
-===========  =========  ===============  ========  ================  ============
-ss_m40_1v62  6          2.0068           1.8821    missed bandwidth  0
-ff_85_1v62   0          1.9239           1.9223    met               0
-tt_m40_1v62  4          2.0979           2.0979    met               0
-ff_m40_1v62  0          2.0454           1.9223    met               0
-ss_rc_low    0          2.0657           2.0657    met               0
-ff_rc_high   6          1.8606           1.8606    missed bandwidth  4
-===========  =========  ===============  ========  ================  ============
+===========  =========  ===============  ========  ====  ============
+Crossing     trim_code  f3db_corner_mhz  f3db_mhz  Rows  Transient op
+===========  =========  ===============  ========  ====  ============
+ss_m40_1v62  7          2.0833           2.0833    met   0
+ff_85_1v62   0          1.9534           2.0789    met   0
+tt_m40_1v62  4          2.0493           1.9208    met   0
+ff_m40_1v62  0          2.0789           2.0789    met   0
+ss_rc_low    0          2.0994           2.0994    met   0
+ff_rc_high   7          1.9263           1.9263    met   0
+===========  =========  ===============  ========  ====  ============

@@ -219,11 +219,15 @@ without a named run come from the whole run named in the README.
        its drain pfold hangs one XMPF gate drop below vdd while its source
        follows vbnc.
      - minor
-     - See the crossings note.
-     - ``ota_headroom`` at the crossings (``make crossings``).
+     - The sizer holds that stack at 1.62 V at ss and at ff, and the OTA was
+       resized and redrawn (design failures note, section Fold reference
+       cascode out of saturation at 1.62 V).
+     - ``ota_headroom`` at the three corners, ``ota_headroom_1v62`` at 1.62 V
+       and both temperature ends of each, and the six crossings in the run of
+       the crossings note, where the least is 25.9 mV.
    * - L8
      - Under mismatch at ss_cold the output common mode moves with a sigma of
-       about 10 mV, so the stability bench's 10 mV guard stops most samples.
+       12 to 14 mV, so the stability bench's 10 mV guard stops most samples.
      - minor
      - None yet. The guard stays, and the margins are recorded over the
        samples that pass it.
@@ -236,3 +240,23 @@ without a named run come from the whole run named in the README.
        Magic's capacitance (``make extracted``). signoff checks that the
        merged netlist matches the schematic.
      - Both configurations simulate it; LVS and DRC run on the GDS.
+   * - L10
+     - At ss, -40 C and 1.62 V with res and cap low, the band edge sits on
+       code 0, the end of the array, at 2.099 MHz against 2.1 MHz.
+     - minor
+     - None beyond the array's 0.25 % scale. A wider array would span more
+       than the kit's RC spread.
+     - ``bandwidth`` at the crossing ``ss_rc_low`` (crossings note).
+   * - L11
+     - The redraw of the resized OTA put via3 cuts 0.195 um wide and 0.195 um
+       apart, because each cut edge was rounded to the grid on its own.
+     - minor
+     - Cut centres and cut rows start on the grid.
+     - DRC in ``signoff/gauvra_ota.toml`` (KLayout and Magic).
+   * - L12
+     - The trim search's ``reset`` for each code brought back the corner's
+       temperature, so the codes were tried at -40 C at ss_cold and at 85 C
+       at ff_hot instead of 27 C.
+     - major
+     - ``option temp=27`` after that ``reset``.
+     - ``tests/test_trim_search.py``; the trim note's code tables.

@@ -204,3 +204,67 @@ all failed. The same bench passed on the schematic. The extracted netlist is now
 simulated with its parallel fingers merged into one device each, with Magic's
 junctions and every capacitor kept, and the bench converges at tt, ss_cold and
 ff_hot.
+
+The OTA alone had no DC feedback
+--------------------------------
+
+The first ``ota`` bench closed one OTA with the second integrator's network
+and held the first OTA's outputs and virtual grounds at vcm. Through R2 and
+R3 that network feeds back only through C2, so at DC the OTA ran open loop
+and its operating point was not the one that the filter gives it. An inductor of
+1 GH from each output to the opposite input node now closes the loop at DC
+alone, and the sweep starts at 100 kHz, where the inductors are open and the
+loop gain is flat (bench notes, section OTA alone).
+
+Trim search fell back on a transient on the extracted OTA
+---------------------------------------------------------
+
+With the trim guides set once, at the corner's code, the trim search on the
+extracted OTA still reached some of its codes only through ngspice's
+transient fallback: the guides held the switch gates and plates of one code
+while the pins carried another. The search now sets ``guide_trim2`` to
+``guide_trim0`` with ``alterparam`` and a ``reset`` for every code it tries,
+and again for the code that it keeps.
+
+Fold reference cascode out of saturation at 1.62 V
+--------------------------------------------------
+
+The crossings run on the first drawn OTA found the fold reference cascode
+XMNFC out of saturation at three crossings: -87.4 mV at ff, 85 C and 1.62 V,
+-60.5 mV at ss with res and cap low, and -2.7 mV at ff, -40 C and 1.62 V
+(crossings note). Its drain pfold hangs one XMPF gate-source drop below vdd,
+which left 0.48 V at ff, 85 C and 1.62 V, while nfold (0.40 V) and the vdsat
+of XMNFC (0.17 V) needed 0.57 V. Low passives raise the bias current and with
+it both drops. The sizer held this stack at typical and 1.8 V only. It now
+holds it at 1.62 V at ss and at ff, with the overdrives of XMPF and XMNC
+scaled for the spread of the bias current (0.9 at ss, 1.25 at ff), and keeps
+40 mV more on the sinks for -40 C. XMPF went from W/L 16/1.69 to 22.76/1.185
+and the vbnc diode XMNC from W = 0.72 to 0.94 um, and the rerun sizer moved the
+folding sources (512 to 751 um, L 1.7 to 1.2 um) and most other devices with
+them. The same crossings now hold ``ota_headroom`` with at least 25.9 mV, and
+ss_cold has 70.4 mV where the schematic of the sizes before had 18.7 mV
+(README table).
+
+Cuts off the grid after the resize
+----------------------------------
+
+The first redraw of the resized OTA failed DRC in KLayout and Magic on 18 via3
+cuts (via3.1, width under 0.2 um) and then on 9 pairs (via3.2, spacing): the
+Miller capacitor of 64.29 um put the centre of its bottom-plate via row on a
+2.5 nm point, and each edge of a cut was rounded to the 5 nm grid on its own,
+so cuts came out 0.195 um wide or 0.195 um apart. Each cut's centre and each
+row's first cut now go on the grid first, and the layout is clean in both.
+
+Trim search at the corner's temperature
+---------------------------------------
+
+Setting the trim guides for every code of the search (above) put a ``reset``
+inside the search's loop. ngspice's ``reset`` brings back the temperature of
+the netlist, while ``alterparam`` keeps vdd at 1.8 V, so the search ran at
+the corner's own temperature: ss_cold chose code 7 from 2.085 MHz at -40 C,
+and ff_hot code 0 from 1.957 MHz at 85 C. The signoff corners sit on the
+ends of the array, so their codes did not change, but the search no longer
+did what it says. ``option temp=27`` now follows the ``reset``, and
+``tests/test_trim_search.py`` follows the temperature of every analysis of the
+search. The runs in the trim note, after the fix, put the chosen codes at
++1.00 % (ss) and +1.01 % (ff), and the array was scaled by 0.25 %.

@@ -38,7 +38,7 @@ rows are:
 Matching
 --------
 
-* The input pair is folded into 40 fingers of 23.8 um each. Each row holds
+* The input pair is folded into 40 fingers of 23.95 um each. Each row holds
   20 fingers of each device in two-finger units ordered ABBA, and the second
   row takes the opposite order, so the pair has a common centroid in both
   directions.
@@ -52,8 +52,9 @@ Matching
   gate and both strips on the net of the strip it shares, so that LVS drops
   it as shorted.
 
-A finger is at most 23.8 um wide, so no diffusion lies more than 15 um from a
-tap contact (the latch-up rule in Magic's deck).
+A finger is at most 29.6 um wide (XMP5 and XMP6), with the row's tap ring at
+both of its ends, so no diffusion lies more than 15 um from a tap contact (the
+latch-up rule in Magic's deck).
 
 Guard rings and taps
 --------------------
@@ -107,31 +108,32 @@ Figures
    * - Item
      - Figure
    * - Cell
-     - 196.8 um by 340.8 um, 67,062 um2
+     - 201.4 um by 358.4 um, 72,163 um2
    * - DRC, KLayout (one thread) and Magic (full rules)
      - no violation
    * - LVS (Magic and netgen)
      - 43 devices and 11 ports match
    * - Extracted devices
-     - 551 MOS fingers with the dummies, 4 res_high_po, 2 cap_mim_m3_1
+     - 553 MOS fingers with the dummies, 4 res_high_po, 2 cap_mim_m3_1
    * - Extracted wiring capacitance
-     - 4,831 fF in 339 capacitors, no resistance
+     - 5,203 fF in 339 capacitors, no resistance
    * - ota_pm at tt, ss_cold, ff_hot
-     - 87.4, 86.8 and 86.3 deg (at least 55)
+     - 83.4, 82.4 and 82.7 deg (at least 55)
    * - Planted fault (lead resistors drawn shorted)
      - caught by LVS
 
-These come from ``signoff run signoff/gauvra_ota.toml`` (verdict SIGNOFF PASS)
-on the layout of the commit that added this note. On the schematic the same
-bench gives 95.6 deg at tt (``signoff sim signoff/gauvra_ota.toml ota --corner
+These come from ``signoff run signoff/gauvra_ota.toml`` (verdict SIGNOFF PASS,
+2026-12-25 09:35 UTC) on the OTA resized for the fold reference cascode and
+the layout script of commit f878d36. On the schematic the same bench gives
+92.0 deg at tt (``signoff sim signoff/gauvra_ota.toml ota --corner
 tt --schematic``).
 
 Extracted netlist in simulation
 -------------------------------
 
 ``signoff/gauvra.toml`` runs every filter row on the extracted OTA in both
-positions. Magic gives one device a finger, and that netlist made the filter
-benches 10 to 17 times slower than the schematic at tt (bandwidth 104 s against
+positions. Magic gives one device a finger, and on the first drawn OTA that
+netlist made the filter benches 10 to 17 times slower than the schematic at tt (bandwidth 104 s against
 7 s, hd3 139 s against 8 s, function 67 s against 4 s). ``make extracted`` therefore
 runs ``signoff extract`` and ``layout/merge_fingers.py``, which joins the
 parallel fingers of each device (same nets, length and finger width) into one

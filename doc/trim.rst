@@ -12,7 +12,8 @@ Array
 
 The array is sized from the kit's own corner data, so that the slow process
 with res and cap high lands on code 7, the fast process with res and cap low
-lands on code 0 and typical falls in between. The parts are:
+lands on code 0 and typical falls in between. It spans the kit's RC spread
+and no more. The parts are:
 
 .. list-table::
    :header-rows: 1
@@ -22,25 +23,25 @@ lands on code 0 and typical falls in between. The parts are:
      - Capacitance at tt
      - Switch
    * - fixed
-     - 86.68 x 86.68
-     - 15.08 pF
+     - 86.79 x 86.79
+     - 15.12 pF
      - none
    * - unit 1
-     - 26.03 x 26.03
-     - 1.371 pF
+     - 26.06 x 26.06
+     - 1.374 pF
      - W/L 68/0.15
    * - unit 2
-     - 26.03 x 52.21
-     - 2.742 pF
+     - 26.06 x 52.27
+     - 2.748 pF
      - W/L 136/0.15
    * - unit 4
-     - 52.21 x 52.21
-     - 5.483 pF
+     - 52.27 x 52.27
+     - 5.496 pF
      - W/L 272/0.15
 
 The long side of the larger units is twice the short side plus 0.15 um, the
 kit's edge term at tt. The binary ratios are exact at typical, and the
-four-unit part is 0.4 % off at the capacitor corners (0.1 % of the total). Code 4 gives 19.19 pF at tt. The switch on
+four-unit part is 0.4 % off at the capacitor corners (0.1 % of the total). Code 4 gives 19.24 pF at tt. The switch on
 resistance times its unit's capacitance is 0.41 ns at ss, -40 C and 1.62 V
 (``tests/cases/rc_block.spice``), under the 0.5 ns that we allow.
 
@@ -70,7 +71,7 @@ The ratios come from the kit's res_high_po and cap_mim_m3_1 models (body, head
 and poly width bias of a w = 2 um resistor, area and edge of the fixed part),
 and span 1.66 to 1. The drawn array spans 1.636 to 1 (code 0 against code 7),
 because the band edge does not scale exactly with 1/C once the OTAs load the
-integrators (the band edge times C rises by 1.7 % from code 0 to code 7).
+integrators (the band edge times C rises by 1.9 % from code 0 to code 7).
 
 We sized the array in two passes. The eight codes of the first drawing were
 simulated at each corner, and ln(f3) was fitted as a quadratic in ln(C) for
@@ -79,13 +80,17 @@ swept on a 0.01 um grid, with the kit's area and edge terms giving C at each
 corner. The search's nearest-code rule picked the code, and we kept the pair
 with ss on code 7, ff on code 0, every chosen code within 1 % of the target,
 and the smallest band-edge error over -40 and 85 C. The second pass refitted
-on the new array and moved the sides by 0.08 um and 0.02 um.
+on the new array and moved the sides by 0.08 um and 0.02 um. After the OTA
+was resized for its fold reference cascode and drawn, the chosen codes sat at
+-0.50 % (tt), +1.00 % (ss) and +1.01 % (ff) of the target on the extracted
+OTAs. Every side then grew by 0.13 % (0.25 % of capacitance), the common scale
+that balances the three errors to first order.
 
 Target and chosen codes
 -----------------------
 
-The resistors' temperature coefficient moves the band edge by +3.0 to +3.2 %
-at -40 C and by -3.3 % at 85 C from its value at 27 C. The search's target is
+The resistors' temperature coefficient moves the band edge by +3.1 to +3.3 %
+at -40 C and by -3.3 to -3.4 % at 85 C from its value at 27 C. The search's target is
 therefore 2.002 MHz at 27 C, which centres that drift about 2 MHz.
 
 Band edge of each code at 27 C and 1.8 V, from the trim search inside
@@ -99,39 +104,39 @@ Band edge of each code at 27 C and 1.8 V, from the trim search inside
      - ss_cold process
      - ff_hot process
    * - 0
-     - 1.534 MHz
-     - 1.211 MHz
-     - **2.018 MHz**
+     - 1.533 MHz
+     - 1.210 MHz
+     - **2.017 MHz**
    * - 1
      - 1.626 MHz
-     - 1.284 MHz
+     - 1.283 MHz
      - 2.139 MHz
    * - 2
-     - 1.731 MHz
-     - 1.366 MHz
-     - 2.276 MHz
+     - 1.730 MHz
+     - 1.365 MHz
+     - 2.277 MHz
    * - 3
      - 1.849 MHz
      - 1.460 MHz
-     - 2.432 MHz
+     - 2.433 MHz
    * - 4
-     - **1.986 MHz**
+     - **1.987 MHz**
      - 1.567 MHz
-     - 2.614 MHz
+     - 2.616 MHz
    * - 5
-     - 2.144 MHz
-     - 1.692 MHz
-     - 2.822 MHz
+     - 2.146 MHz
+     - 1.693 MHz
+     - 2.825 MHz
    * - 6
-     - 2.330 MHz
-     - 1.839 MHz
-     - 3.067 MHz
+     - 2.333 MHz
+     - 1.840 MHz
+     - 3.072 MHz
    * - 7
-     - 2.552 MHz
-     - **2.014 MHz**
-     - 3.358 MHz
+     - 2.557 MHz
+     - **2.017 MHz**
+     - 3.366 MHz
 
-Steps between codes run from 6.0 % (code 0 to 1) to 9.5 % (code 6 to 7) at
+Steps between codes run from 6.0 % (code 0 to 1) to 9.6 % (code 6 to 7) at
 every corner. The chosen codes and the row's figure, the band edge furthest
 from 2 MHz over the corner itself and -40 and 85 C at 1.62 and 1.98 V:
 
@@ -146,25 +151,27 @@ from 2 MHz over the corner itself and -40 and 85 C at 1.62 and 1.98 V:
      - Row figure
    * - tt
      - 4
-     - -0.80 %
-     - 2.048 MHz (-40 C, 1.62 V)
+     - -0.76 %
+     - 2.049 MHz (-40 C, 1.62 V)
      - 1.921 MHz (85 C, 1.98 V)
      - 1.921 MHz
    * - ss_cold
      - 7
-     - +0.60 %
-     - 2.079 MHz (-40 C, 1.62 V)
-     - 1.946 MHz (85 C, 1.98 V)
-     - 2.079 MHz
+     - +0.74 %
+     - 2.083 MHz (-40 C, 1.62 V)
+     - 1.949 MHz (85 C, 1.98 V)
+     - 2.083 MHz
    * - ff_hot
      - 0
-     - +0.79 %
+     - +0.76 %
      - 2.079 MHz (-40 C, 1.62 V)
-     - 1.952 MHz (85 C, 1.98 V)
+     - 1.951 MHz (85 C, 1.98 V)
      - 2.079 MHz
 
-Every corner holds the specification's 5 % with just over 1 % to spare. The
-supply moves the edge by 0.3 % at most.
+Every corner holds the specification's 5 %. tt and ff_hot keep 1.0 % or more
+to spare; ss_cold keeps 0.8 %, because its code sits 0.74 % high at 27 C and
+its drift to -40 C is the largest (+3.3 %). The supply moves the edge by 0.4 %
+at most.
 
 Between the corners
 -------------------
@@ -183,17 +190,19 @@ above and the drift from each corner's own run:
      - Code error
      - Band edge, -40 to 85 C
    * - ss and tt (codes 4 to 7)
-     - 9.5 % (code 6 to 7)
-     - 4.55 %
-     - 1.847 to 2.161 MHz
+     - 9.6 % (code 6 to 7)
+     - 4.58 %
+     - 1.846 to 2.163 MHz
    * - tt and ff (codes 0 to 4)
      - 7.5 % (code 3 to 4)
-     - 3.6 %
-     - 1.866 to 2.139 MHz
+     - 3.62 %
+     - 1.866 to 2.140 MHz
 
-The worst case is therefore -7.7 % and +8.0 % of 2 MHz, for a process just
+The worst case is therefore -7.7 % and +8.1 % of 2 MHz, for a process just
 faster than ss with res and cap high. Three bits cannot hold 5 % there, and the
-datasheet must quote this range beside the signoff figures.
+datasheet must quote this range beside the signoff figures. The band edge range
+takes the code error about the 2.002 MHz target and the larger drift of the two
+neighbouring corners.
 
 Q
 -
@@ -214,24 +223,23 @@ edge, and prints ``q`` and ``f0_mhz``:
      - f0_mhz
    * - tt
      - 4
-     - 0.704
-     - 1.997
+     - 0.705
+     - 1.994
    * - ss_cold
      - 7
-     - 0.720
-     - 2.045
+     - 0.721
+     - 2.046
    * - ff_hot
      - 0
-     - 0.693
-     - 1.994
+     - 0.694
+     - 1.990
 
 The project row holds Q within 0.686 to 0.728 at every corner. The spread is
-3.8 % of the typical value, above the 3 % we aimed at. It comes from the OTAs'
+3.7 % of the typical value, above the 3 % we aimed at. It comes from the OTAs'
 unity-gain frequency, which is lowest at ss_cold and highest at ff_hot, and RQ
-scales Q at every corner alike, so RQ alone cannot narrow it. The extracted OTA
-will add a little lag and so a little Q, which the 0.008 left below 0.728 at
-ss_cold must cover. At 27 C the same processes give 0.718 (ss, 1.62 V) and
-0.694 (ff, 1.98 V).
+scales Q at every corner alike, so RQ alone cannot narrow it. With the
+extracted OTAs in both positions ss_cold keeps 0.007 below 0.728. At 27 C the
+same processes give 0.719 (ss, 1.62 V) and 0.695 (ff, 1.98 V).
 
 A lead branch across each R3 (a 1.82 pF MIM in series with 4.0 kOhm of
 res_high_po, array and RQ refitted) cancels most of the OTAs' lag and gave a
@@ -243,6 +251,8 @@ Runs
 ----
 
 Every figure above comes from ``signoff sim signoff/gauvra.toml bandwidth
---corner C`` for tt, ss_cold and ff_hot on the schematic, plus ``--at
-temp=27`` at ss_cold and ff_hot for the Q at 27 C. The crossings (tt and ff at
--40 C and 1.62 V) were not run with this array.
+--corner C`` for tt, ss_cold and ff_hot, plus ``--at temp=27`` at ss_cold and
+ff_hot for the Q at 27 C, run on 2026-12-25 at about 10:00 UTC on the circuits
+of commit 7ee7310 with the extracted OTAs (``make extracted``). The first two
+passes of the sizing ran on the schematic of the OTA before its resize. The
+crossings are in the crossings note.

@@ -7,8 +7,11 @@ gain, trimmed by three static bits. Both integrators use the same two-stage OTA:
 a folded-cascode first stage with an NMOS input pair, an NMOS common-source
 second stage, Miller capacitors with lead resistors, and a differential
 difference pair for common-mode feedback. The OTA is sized by the project's own
-sequential geometric programming sizer (`gauvra/sizer`). Every device is an
-nfet_01v8, pfet_01v8, res_high_po or cap_mim_m3_1 of the kit.
+sequential geometric programming sizer (`gauvra/sizer`), and the OTA with its
+CMFB, Miller capacitors and lead resistors is drawn by one klayout.db script
+(`layout/gauvra_ota.py`). Every filter row runs with the extracted OTA in both
+positions. Every device is an nfet_01v8, pfet_01v8, res_high_po or
+cap_mim_m3_1 of the kit.
 
 ```
               C1 bank (trim)                    C2 bank (trim)
@@ -66,6 +69,11 @@ in `signoff/pending` with their figures.
 | `make` | sizes the OTA from scratch and runs the typical-corner benches, printing each results table |
 | `make test` | runs the Python tests and `signoff run` on every configuration in `signoff/` |
 | `make sim BENCH=hd3 CORNER=ss_cold` | one bench at one corner while designing |
+| `make layout` | draws the OTA into `build/layout/gauvra_ota.gds` from the sizes in `circuits/` |
+| `make extracted` | draws, extracts with Magic and merges the parallel fingers into `build/extracted/gauvra_ota_merged.spice`, which both configurations simulate |
+| `make picture` | redraws `doc/layout.png` from the GDS |
+| `make crossings` | runs each block's shortest bench at the crossings, outside CI, and rewrites the crossings note's tables |
+| `make mismatch` | runs the stability and OTA headroom benches over 30 mismatch samples at ss_cold and the offset at every corner, outside CI, and rewrites the mismatch note's tables |
 
 ## Tools
 
@@ -73,9 +81,11 @@ The project needs `signoff`, the sign-off command installed on these machines,
 which runs the benches at every corner and judges each figure against the
 specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that everything that failed is on the pending list. It also needs ngspice
-(with the kit's models under `$PDK_ROOT`, sky130A) and Python 3.11 with the
-packages in `requirements.txt`, which `.ci/run` installs into a virtual
-environment. All of them are served as named.
+(with the kit's models under `$PDK_ROOT`, sky130A), Magic and netgen for the
+extraction and LVS that signoff runs, KLayout's Python module for the layout
+scripts (`$PYTHON_EXE`, or the `klayout` package in `requirements.txt`) and
+Python 3.11 with the packages in `requirements.txt`, which `.ci/run` installs
+into a virtual environment. All of them are served as named.
 
 ## Files
 
@@ -85,6 +95,7 @@ environment. All of them are served as named.
 | `benches/` | one ngspice deck a figure, with the shared trim-code search and operating-point guides |
 | `gauvra/` | the sizer (`gauvra/sizer`) and the measurement code that the benches' post scripts call |
 | `sizing/` | the sizer's generated result |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | the OTA's layout script, the finger merge of its extraction and the layout picture's script |
+| `signoff/` | the filter's configuration (`gauvra.toml`), the drawn OTA's (`gauvra_ota.toml`), the locked limits and the pending list |
 | `doc/` | design review, design failures and the notes behind the figures |
-| `tests/` | Python tests; `tests/cases/` holds test inputs written here |
+| `tests/` | Python tests; `tests/cases/` holds test inputs written here, `tests/faults/` the planted faults that the configurations' fault checks apply to a copy |
