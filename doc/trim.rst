@@ -84,7 +84,14 @@ on the new array and moved the sides by 0.08 um and 0.02 um. After the OTA
 was resized for its fold reference cascode and drawn, the chosen codes sat at
 -0.50 % (tt), +1.00 % (ss) and +1.01 % (ff) of the target on the extracted
 OTAs. Every side then grew by 0.13 % (0.25 % of capacitance), the common scale
-that balances the three errors to first order.
+that balances the three errors to first order. The sizer reads its loads from
+the RC block, and its committed result was made on the array before this
+scale. A rerun of ``python3 -m gauvra.sizer`` on the scaled array (run once,
+2026-12-25, not adopted) moves XMP13 and XMP14 from 47 to 48 fingers and
+XMP5 and XMP6 by -2.9 %; the same rerun on the array before the scale moved
+widths by up to 0.4 % against the committed result, so the sizer does not
+quite repeat itself. The OTA's sizes were kept, because they change only where
+a corner needs it, and the next sizing run comes with the sizer's loop model.
 
 Target and chosen codes
 -----------------------

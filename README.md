@@ -27,40 +27,60 @@ cap_mim_m3_1 of the kit.
 
 ## Results
 
-Every row of the specification at every signoff corner, all figures on the
-schematic (no block is drawn yet), from the whole `signoff run` named below the
-table. Corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, res and cap high)
-and ff_hot (85 C, 1.98 V, res and cap low); noise is taken at 85 C at each
-corner, and each cell holds the worst figure over the mismatch samples and
-supply ramps of that corner.
+Every row of the specification at every signoff corner, from the whole
+`signoff run signoff/gauvra.toml` named below the table. Corners are tt (27 C,
+1.8 V), ss_cold (-40 C, 1.62 V, res and cap high) and ff_hot (85 C, 1.98 V,
+res and cap low); noise is taken at 85 C at each corner, and each cell holds
+the worst figure over the mismatch samples, supply ramps and `at` points of
+that corner. "extracted" marks a row whose every run simulated Magic's
+extraction of the drawn OTA in both positions; the DDA rows are on the
+schematic, because their bench drives the CMFB alone, which is not drawn as a
+cell of its own.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
-| function_typical | -0.5 to 0.5 | dB | 0.009594 | - | - | schematic |
-| function | -0.5 to 0.5 | dB | 0.009594 | 0.03373 | -0.0211 | schematic |
-| bandwidth | 1.9 to 2.1 | MHz | 2.098 | 1.882 | 1.922 | schematic |
-| pm_ota1 | at least 55 | deg | 95.89 | 99.2 | 74 | schematic |
-| pm_ota2 | at least 55 | deg | 89.2 | 93.09 | 70.42 | schematic |
-| cm_ota1 | at least 45 | deg | 83.72 | 81.71 | 85.79 | schematic |
-| cm_ota2 | at least 45 | deg | 72.54 | 71.14 | 73.85 | schematic |
-| hd3 | at most -60 | dBc | -102.3 | -86.96 | -99.6 | schematic |
-| noise | at most 70 | uVrms | 61.15 | 64.76 | 57.58 | schematic |
-| offset | at most 15 | mV | 3.035 | 3.203 | 2.876 | schematic |
-| startup | at most 10 | us | 0.1652 | 0.5219 | 0 | schematic |
-| power | at most 6 | mW | 4.711 | - | - | schematic |
+| function_typical | -0.5 to 0.5 | dB | -0.0005301 | - | - | extracted |
+| function | -0.5 to 0.5 | dB | -0.0005301 | 0.02325 | -0.03215 | extracted |
+| bandwidth | 1.9 to 2.1 | MHz | 1.921 | 2.083 | 2.079 | extracted |
+| pm_ota1 | at least 55 | deg | 88.96 | 88.33 | 71.84 | extracted |
+| pm_ota2 | at least 55 | deg | 82.55 | 82.81 | 67.18 | extracted |
+| cm_ota1 | at least 45 | deg | 79.53 | 77.31 | 80.75 | extracted |
+| cm_ota2 | at least 45 | deg | 68.28 | 66.96 | 68.67 | extracted |
+| hd3 | at most -60 | dBc | -97.65 | -83.76 | -97.21 | extracted |
+| noise | at most 70 | uVrms | 63.34 | 66.79 | 59.32 | extracted |
+| offset | at most 15 | mV | 3.042 | 3.262 | 2.929 | extracted |
+| startup | at most 10 | us | 0.164 | 0.5203 | 0 | extracted |
+| power | at most 6 | mW | 4.689 | - | - | extracted |
 | model_hd3 | at most 4 | dB | not run | not run | not run | not measured |
 | dynamic_range stretch | at least 74 | dB | not run | not run | not run | not measured |
-| gm_match stretch | at most 0.5 | % | 0.8977 | - | - | schematic |
-| startup_vcm_last | 1.05 to 1.15 | V | 1.101 | 1.106 | 1.094 | schematic |
-| dda_headroom | at least 0 | mV | 222 | 202.7 | 239.5 | schematic |
-| dda_cm_error | at most 10 | mV | 2.001 | 1.248 | 2.612 | schematic |
-| ota_headroom | at least 0 | mV | 95.03 | 18.72 | 57.76 | schematic |
-| ota_noise_model | -10 to 10 | % | 1.945 | - | - | schematic |
+| gm_match stretch | at most 0.5 | % | 0.9455 | - | - | extracted |
+| q | 0.686 to 0.728 |  | 0.7049 | 0.7206 | 0.6942 | extracted |
+| startup_vcm_last | 1.05 to 1.15 | V | 1.1 | 1.106 | 1.092 | extracted |
+| dda_headroom | at least 0 | mV | 223.6 | 204.8 | 240.6 | schematic |
+| dda_cm_error | at most 10 | mV | 1.621 | 0.9113 | 2.209 | schematic |
+| ota_headroom | at least 0 | mV | 94.15 | 70.37 | 57.76 | extracted |
+| ota_headroom_1v62 | at least 0 | mV | 69.05 | 70.37 | 69.87 | extracted |
+| ota_noise_model | -10 to 10 | % | 2.631 | - | - | extracted |
 
-Run: `signoff run signoff/gauvra.toml` through `.ci/run` in a fresh clone, 2026-12-25 07:08 UTC, circuits and benches of commit f93bec1, verdict SIGNOFF OPEN.
-The table is written by `python3 -m gauvra.results signoff/gauvra.toml
-build/signoff/gauvra/spec/values.csv` from that run. Rows that are not met stand
-in `signoff/pending` with their figures.
+Run: `signoff run signoff/gauvra.toml` through `.ci/run` in a fresh clone,
+2026-12-25 09:57 to 10:00 UTC, circuits, layout script and benches of commit
+e7763c9, verdict SIGNOFF OPEN. The table is written by `python3 -m
+gauvra.results signoff/gauvra.toml build/signoff/gauvra/spec/values.csv` from
+that run. Every locked row passes at all three corners except `model_hd3`,
+whose Verilog-A model is not built yet; it and the other parts not built stand
+in `signoff/pending`. The stretch row `gm_match` is missed (0.95 % against
+0.5 %) and gates nothing; no log of the run holds an operating point from
+ngspice's transient fallback.
+
+The drawn OTA's own configuration, `signoff run signoff/gauvra_ota.toml`, in
+the same CI run: SIGNOFF PASS, with DRC clean in KLayout and Magic, LVS
+matched by netgen, capacitance-only extraction (5,203 fF), 72,163 um2, and
+`ota_pm` of 83.4, 82.4 and 82.7 deg at tt, ss_cold and ff_hot (at least 55).
+Each configuration's planted fault is caught: R1 drawn at the 1 um unit width
+(`function`) and the lead resistors drawn shorted (LVS).
+
+The crossings, the mismatch record and the trim array's figures are in
+`doc/`, each with the run that made it.
 
 ## Commands
 
