@@ -20,7 +20,8 @@ if abs(cm_search - 1.1) > 50m
 end
 
 * The target sits 0.1% above 2 MHz because the resistors move the band edge by
-* +3.1% at -40 C and -3.3% at 85 C, so the code's drift is centred on 2 MHz.
+* +3.1 to +3.3% at -40 C and -3.3 to -3.4% at 85 C, so the code's drift is
+* centred on 2 MHz.
 set trim_target = 2.002e6
 set trim_error = 1e12
 set trim_code = -1

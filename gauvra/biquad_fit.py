@@ -1,6 +1,7 @@
 import numpy as np
 
 from gauvra.errors import MeasureError
+from gauvra.sweep import checked
 
 FIT_SPAN = 3.0  # fit below this multiple of the band edge
 MIN_FIT_POINTS = 8
@@ -54,14 +55,7 @@ def second_order_fit(freq, magnitude, span=FIT_SPAN):
 
 
 def _checked(freq, magnitude):
-    freq = np.asarray(freq, dtype=float)
-    magnitude = np.asarray(magnitude, dtype=float)
-    if freq.ndim != 1 or freq.shape != magnitude.shape or freq.size < 2:
-        raise MeasureError("frequency and magnitude must be 1-D arrays of the same length, at least 2")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(magnitude))):
-        raise MeasureError("frequency or magnitude holds NaN or infinite points")
-    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
-        raise MeasureError("frequency must be positive and rising")
+    freq, magnitude = checked(freq, magnitude, "magnitude")
     if np.any(magnitude <= 0):
         raise MeasureError("magnitude must be positive")
     return freq, magnitude

@@ -1,6 +1,7 @@
 import numpy as np
 
 from gauvra.errors import MeasureError
+from gauvra.sweep import checked
 
 
 def middlebrook(tv, ti):
@@ -23,14 +24,7 @@ def middlebrook(tv, ti):
 
 def phase_margin(freq, T):
     """Smallest phase margin in degrees over the falling unity crossings of T, with its frequency in Hz."""
-    freq = np.asarray(freq, dtype=float)
-    T = np.asarray(T, dtype=complex)
-    if freq.ndim != 1 or freq.shape != T.shape or freq.size < 2:
-        raise MeasureError("frequency and T must be 1-D arrays of the same length, at least 2")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(T))):
-        raise MeasureError("frequency or T holds NaN or infinite points")
-    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
-        raise MeasureError("frequency must be positive and rising")
+    freq, T = checked(freq, T, "T", complex)
     magnitude = np.abs(T)
     if np.any(magnitude == 0):
         raise MeasureError("T is zero at some frequency")

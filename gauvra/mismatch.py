@@ -61,14 +61,13 @@ def commands():
 def per_sample(folder):
     """Figures of every run folder below folder, keyed by the folder's name."""
     samples = {}
-    # A deck bench logs to run.log; a command bench to command.log, with
-    # ngspice's own log beside it
-    logs = list(Path(folder).rglob("run.log")) + list(Path(folder).rglob("command.log"))
-    for log in sorted(logs):
-        text = log.read_text(errors="replace")
-        for extra in ("post.log", "ngspice.log"):
-            if log.with_name(extra).exists():
-                text += "\n" + log.with_name(extra).read_text(errors="replace")
+    # A deck bench logs to run.log and post.log, a command bench to command.log
+    # with ngspice's own log beside it
+    runs = sorted({log.parent for name in ("run.log", "command.log") for log in Path(folder).rglob(name)})
+    for run_folder in runs:
+        text = "\n".join(log.read_text(errors="replace") for log in
+                         (run_folder / name for name in ("run.log", "post.log", "command.log", "ngspice.log"))
+                         if log.exists())
         values = {}
         for name, value in FIGURE.findall(text):
             try:
@@ -79,7 +78,7 @@ def per_sample(folder):
         if signed:
             values["vos_signed_mv"] = float(signed[-1]) * 1e3
         values["transient_ops"] = text.count("Transient op started")
-        samples[log.parent.name] = values
+        samples[run_folder.name] = values
     return samples
 
 

@@ -93,14 +93,15 @@ def rename(kept, merged):
                 return name, cmfb
         return None, False
 
-    for at, nets, model, values, length, width in merged:
-        name, cmfb = find(nets, "n" if "nfet" in model else "p", length, width, False)
-        line = f"{name or 'XD' + str(at)} {' '.join(nets)} {model} {values}"
+    def place(at, line, cmfb):
+        """A CMFB device moves into the CMFB's subcircuit, any other stays where it was."""
         if cmfb:
             cmfb_lines.append(line)
-            kept[at] = None
-        else:
-            kept[at] = line
+        kept[at] = None if cmfb else line
+
+    for at, nets, model, values, length, width in merged:
+        name, cmfb = find(nets, "n" if "nfet" in model else "p", length, width, False)
+        place(at, f"{name or 'XD' + str(at)} {' '.join(nets)} {model} {values}", cmfb)
     for index, line in enumerate(kept):
         words = (line or "").split()
         if len(words) > 3 and words[0][0] in "Xx" and ("res_high_po" in line or "cap_mim" in line):
@@ -108,12 +109,7 @@ def rename(kept, merged):
             model_at = 4 if kind == "r" else 3
             values = {key.lower(): number(value) for key, value in PARAMETER.findall(line)}
             name, cmfb = find(words[1:3], kind, values["l"], values["w"], True)
-            line = f"{name or words[0]} {' '.join(words[1:])}"
-            if cmfb:
-                cmfb_lines.append(line)
-                kept[index] = None
-            else:
-                kept[index] = line
+            place(index, f"{name or words[0]} {' '.join(words[1:])}", cmfb)
     missing = sorted(name for name, *_ in devices if name not in used)
     if missing:
         raise SystemExit(f"merge: no extracted device for {', '.join(missing)}")
