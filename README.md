@@ -63,8 +63,8 @@ cell of its own.
 | ota_noise_model | -10 to 10 | % | 2.631 | - | - | extracted |
 
 Run: `signoff run signoff/gauvra.toml` through `.ci/run` in a fresh clone,
-2026-12-25 09:57 to 10:00 UTC, circuits, layout script and benches of commit
-e7763c9, verdict SIGNOFF OPEN. The table is written by `python3 -m
+2026-12-25 10:07 to 10:11 UTC, circuits, layout script and benches of commit
+bb6cf18, verdict SIGNOFF OPEN. The table is written by `python3 -m
 gauvra.results signoff/gauvra.toml build/signoff/gauvra/spec/values.csv` from
 that run. Every locked row passes at all three corners except `model_hd3`,
 whose Verilog-A model is not built yet; it and the other parts not built stand
