@@ -49,6 +49,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	@mkdir -p build && echo "$$(date -u '+%Y-%m-%d %H:%M') UTC, commit $$(git describe --always --dirty 2>/dev/null || echo unknown)" > build/whole_run.txt
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	cat signoff/pending; exit $$status
 
@@ -65,3 +66,11 @@ crossings: extracted
 mismatch: extracted
 	$(PYTHON) -m gauvra.mismatch run
 	$(PYTHON) -m gauvra.mismatch record
+
+# DATASHEET
+# Its signoff table reads the last whole run, so make signoff comes first.
+.PHONY: datasheet
+
+datasheet: extracted picture
+	$(PYTHON) -m gauvra.datasheet run
+	$(PYTHON) -m gauvra.datasheet draw

@@ -9,6 +9,7 @@ from gauvra.errors import MeasureError
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 DRAWN = "gauvra_ota"
+MODEL_BENCH = "model"  # its figures come from the Verilog-A model, held against the transistors
 EXTRACTED = re.compile(r"^\* (\w+), extracted by ", re.M)
 
 
@@ -79,12 +80,12 @@ def source(spec_folder, bench, corner, label):
     return label
 
 
-def markdown(config, values_path):
+def table(config, values_path):
+    """Rows of the configuration with their worst figure at each corner and where the figures come from."""
     rows = limits(config)
-    table = read_values(values_path)
+    values = read_values(values_path)
     spec_folder = Path(values_path).parent
-    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | From |",
-             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+    entries = []
     for name, row in rows.items():
         low, high = row.get("min"), row.get("max")
         limit = " to ".join(f"{bound:g}" for bound in (low, high) if bound is not None)
@@ -92,21 +93,31 @@ def markdown(config, values_path):
             limit = f"at most {high:g}"
         elif high is None:
             limit = f"at least {low:g}"
+        bench = row["figure"].split(".")[0]
         cells, sources = [], set()
         for corner in CORNERS:
             if corner not in row.get("corners", CORNERS):
                 cells.append("-")
                 continue
-            found = table.get(name, {}).get(corner)
+            found = values.get(name, {}).get(corner)
             if not found:
                 cells.append("not run")
                 continue
             cells.append(f"{worst([value for value, _ in found], low, high):.4g}")
-            bench = row["figure"].split(".")[0]
-            sources.update(source(spec_folder, bench, corner, netlist) for _, netlist in found)
-        kind = " stretch" if row.get("stretch") else ""
-        lines.append(f"| {name}{kind} | {limit} | {row.get('unit', '')} | " + " | ".join(cells)
-                     + f" | {', '.join(sorted(sources)) or 'not measured'} |")
+            labels = {source(spec_folder, bench, corner, netlist) for _, netlist in found}
+            sources.update(f"model against {label}" if bench == MODEL_BENCH else label for label in labels)
+        entries.append({"name": name + (" stretch" if row.get("stretch") else ""), "limit": limit,
+                        "unit": row.get("unit", ""), "cells": cells,
+                        "from": ", ".join(sorted(sources)) or "not measured"})
+    return entries
+
+
+def markdown(config, values_path):
+    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | From |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for entry in table(config, values_path):
+        lines.append(f"| {entry['name']} | {entry['limit']} | {entry['unit']} | " + " | ".join(entry["cells"])
+                     + f" | {entry['from']} |")
     return "\n".join(lines) + "\n"
 
 

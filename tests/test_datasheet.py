@@ -1,0 +1,75 @@
+import os
+
+import pytest
+
+from gauvra.datasheet import CODES, figures, list_table, run_identity, trim_codes
+from gauvra.errors import MeasureError
+
+
+def log(edges, chosen=4):
+    lines = ["trim search: output common mode 1.1 V at 27 C and 1.8 V", f"trim_code = {chosen}"]
+    lines += [f"f3db_mhz_code_{code} = {edge}" for code, edge in zip(CODES, edges)]
+    return "\n".join(lines) + "\n"
+
+
+EDGES = [1.53, 1.62, 1.73, 1.85, 1.99, 2.15, 2.33, 2.56]
+
+
+def test_codes_in_order():
+    edges, chosen = trim_codes(log(EDGES, 4))
+    assert edges == EDGES
+    assert chosen == 4
+
+
+def test_codes_keep_their_own_edge_whatever_the_print_order():
+    text = "\n".join(reversed(log(EDGES, 7).splitlines())) + "\n"
+    edges, chosen = trim_codes(text)
+    assert edges == EDGES
+    assert chosen == 7
+
+
+@pytest.mark.parametrize("text", [
+    log(EDGES[:7]),                                   # a code missing
+    log(EDGES).replace("trim_code = 4\n", ""),        # no chosen code
+    log(EDGES, 9),                                    # not a 3-bit code
+    log(EDGES).replace("= 2.15", "= 2.1.5"),          # garbled number
+    log(EDGES).replace("= 1.53", "= -1.53"),          # negative edge
+    log(EDGES) + "f3db_mhz_code_000 = 1.60\n",        # printed twice, two values
+])
+def test_broken_logs_fail(text):
+    with pytest.raises(MeasureError):
+        trim_codes(text)
+
+
+def test_figures_read_names_and_numbers():
+    assert figures("a = 1.5\nnoise\nb = 2e-3\n") == {"a": 1.5, "b": 2e-3}
+
+
+def test_list_table_rows():
+    lines = list_table(["A", "B"], [["1", "2"]], [10, 10])
+    assert lines[-4:] == ["   * - A", "     - B", "   * - 1", "     - 2"]
+
+
+def test_run_identity_needs_the_run_after_its_stamp(tmp_path):
+    folder = tmp_path / "gauvra"
+    folder.mkdir()
+    stamp = tmp_path / "whole_run.txt"
+    with pytest.raises(MeasureError):
+        run_identity(folder, stamp)
+
+    stamp.write_text("2026-12-25 10:00 UTC, commit abc1234\n")
+    report = folder / "report.json"
+    report.write_text('{"verdict": "OPEN", "not_run": []}')
+    os.utime(stamp, (2000, 2000))
+    os.utime(report, (1000, 1000))
+    with pytest.raises(MeasureError, match="older"):
+        run_identity(folder, stamp)
+
+    os.utime(report, (3000, 3000))
+    assert "commit abc1234" in run_identity(folder, stamp)
+    assert "verdict OPEN" in run_identity(folder, stamp)
+
+    report.write_text('{"verdict": "PARTIAL", "not_run": ["spec"]}')
+    os.utime(report, (3000, 3000))
+    with pytest.raises(MeasureError, match="not a whole run"):
+        run_identity(folder, stamp)
