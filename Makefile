@@ -74,3 +74,16 @@ mismatch: extracted
 datasheet: extracted picture
 	$(PYTHON) -m gauvra.datasheet run
 	$(PYTHON) -m gauvra.datasheet draw
+
+# SIZING REPORT, OUTSIDE CI
+# Each variant sizes the OTA again with one effect left out of its fits. A
+# variant that stops records where it stopped, which the report shows.
+EFFECTS := bins body mim lead
+.PHONY: sizing-report
+
+sizing-report:
+	@mkdir -p build/sizer_effects
+	@for effect in $(EFFECTS); do \
+		$(PYTHON) -m gauvra.sizer.effects $$effect > build/sizer_effects/$$effect.log 2>&1 & \
+	done; wait
+	$(PYTHON) -m gauvra.sizer.report

@@ -1,0 +1,114 @@
+Gauvra datasheet
+================
+
+Gauvra is a second-order Butterworth low-pass filter for one I or Q baseband
+channel of a zero-IF receiver on SKY130. It is a fully differential active-RC
+Tow-Thomas biquad with a 2 MHz band edge and 0 dB passband gain. Both
+integrators use the same two-stage Miller OTA with a folded-cascode first
+stage and a differential difference pair for common-mode feedback. Three
+static trim bits switch binary units of both integrating capacitors, so the
+band edge can be set once for the wafer's process.
+
+Block diagram
+-------------
+
+::
+
+                 C1 bank (trim)                      C2 bank (trim)
+              +----||----+                         +----||----+
+              +---RQ-----+                         |          |
+    inp --R1--+-[-      +]--+--R2------------------+-[-      +]--+-- outp
+              |  [ OTA1  ]  |                      |  [ OTA2  ]  |
+    inn --R1--+-[+      -]--+--R2------------------+-[+      -]--+-- outn
+              |   (CMFB)    |                         (CMFB)     |
+              +------------------------- R3 (crossed) -----------+
+                   bias: constant-gm beta multiplier with start-up
+
+The first OTA is a lossy integrator (RQ sets Q), the second a lossless one,
+and R3 closes the loop with the sign inversion made by crossing the
+differential wires. R1 = R2 = R3 = 4.0 kOhm (R1 is drawn at 3.9 kOhm, because
+the 100 Ohm source is counted in), and C1 = C2 = 19.9 pF at the typical code.
+The bias block makes gm follow 1/R of the same resistor type, so the OTAs'
+unity-gain frequency tracks the filter's own resistors.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 60
+
+   * - Pin
+     - Type
+     - Function
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+   * - vss
+     - ground
+     - ground and substrate
+   * - inp, inn
+     - analog input
+     - differential input, biased at vcm by the driving stage
+   * - outp, outn
+     - analog output
+     - differential output, held at vcm by the second OTA's CMFB
+   * - vcm
+     - analog input
+     - common-mode reference, 1.1 V, supplied by the receiver; it drives
+       only MOS gates (the CMFB pairs and the OTAs' start-up helpers)
+   * - trim2, trim1, trim0
+     - static digital input
+     - trim code (trim2 is the most significant bit), CMOS levels; a set
+       bit switches its capacitor unit off and raises the band edge
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Condition
+     - Value
+     - Unit
+   * - Supply
+     - 1.62 to 1.98
+     - V
+   * - Temperature
+     - -40 to 85
+     - C
+   * - Common mode (vcm)
+     - 1.1
+     - V
+   * - Full-scale input
+     - 0.8
+     - Vpp differential
+   * - Source resistance, each side
+     - 100
+     - Ohm
+   * - Load, each output
+     - 10 kOhm to vcm and 2 pF to ground
+     -
+   * - Trim code
+     - chosen once per wafer at 27 C, held over supply and temperature
+     -
+
+Every figure below is taken with the extracted layout of the OTA in both
+positions, unless it is marked otherwise. The bias block and the resistor and
+capacitor network are simulated from their schematics with the kit's devices
+and estimated wire loads.
+
+Normal operation
+----------------
+
+The filter passes 0 dB from DC to about 1 MHz and falls at 40 dB a decade
+above 2 MHz. The trim search runs the AC response at every code at 27 C and
+1.8 V and keeps the code whose band edge is nearest to 2.002 MHz (0.1 % above
+2 MHz, to centre the resistors' temperature drift). The typical process lands
+on code 4, the slow process with res and cap high on code 7 and the fast one
+with res and cap low on code 0.
+
+.. image:: datasheet_response.png
+
+.. include:: datasheet_tables.rst
