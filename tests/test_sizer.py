@@ -5,15 +5,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gauvra.sizer import SizerError, program, stability
+from gauvra.sizer import SizerError, corners, program, stability, wiring
 from gauvra.sizer.devices import BIN_MARGIN, GROUPS, L_EDGES, START, bin_of, geometry, start_bins
 from gauvra.sizer.fit import EXTRINSIC, INTRINSIC, damp, fit_device
 from gauvra.sizer.kit import fit_flicker
 from gauvra.sizer.netlist import cards, parametrize, size_of
 from gauvra.sizer.ngspice import parse_print
 from gauvra.sizer.program import Devices, Program, condense
-from gauvra.sizer.sequence import (fit_all, fit_ratios, helper_terms, loop_figures, loop_slopes, read_case,
-                                   round_fingers, small_signal)
+from gauvra.sizer.sequence import (at_corner, fit_all, fit_ratios, helper_terms, loop_figures, loop_slopes,
+                                   read_case, round_fingers, small_signal)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -39,12 +39,19 @@ def point():
     fits = fit_all(op, x, kit)
     ratios = fit_ratios(op, x)
     helper = helper_terms(op, case["helper_size"], kit)
-    return {"x": x, "op": op, "kit": kit, "cases": cases, "fits": fits, "ratios": ratios, "helper": helper}
+    return {"x": x, "op": op, "kit": kit, "cases": cases, "fits": fits, "ratios": ratios, "helper": helper,
+            "points": case["points"], "wiring": case["wiring"]}
+
+
+def figures_at(point):
+    signal = small_signal(point["op"], point["x"], point["helper"])
+    return loop_figures(signal, point["cases"], point["points"], point["kit"], point["wiring"])
 
 
 def solve_at(point, free):
-    figures = loop_figures(small_signal(point["op"], point["x"], point["helper"]), point["cases"])
-    loops = loop_slopes(figures, point["fits"], point["ratios"], point["x"], point["helper"], point["cases"], free)
+    figures = figures_at(point)
+    loops = loop_slopes(figures, point["fits"], point["ratios"], point["x"], point["helper"], point["cases"], free,
+                        point["points"], point["kit"], point["wiring"])
     gp = Program(point["fits"], point["ratios"], point["x"], free, point["kit"], point["cases"], loops,
                  start_bins(), point["helper"])
     solution, status = gp.solve()
@@ -168,41 +175,121 @@ def test_margin_of_a_two_pole_loop():
     assert ugf == pytest.approx(unity, rel=0.05)
 
 
-def test_corner_ratios_scale_the_crossing():
-    frequency = np.logspace(3, 10, 4000)
-    gain = 1e4 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 50e6))
-    pm, ugf = stability.margin(frequency, gain)
-    pm_fast, ugf_fast = stability.margin(frequency, gain, ugf_ratio=1.31, pole_ratio=1.16)
-    assert pm_fast < pm - 1
-    assert ugf_fast > 1.2 * ugf
-    pm_same, ugf_same = stability.margin(frequency, gain, ugf_ratio=0.79, pole_ratio=0.79)
-    assert pm_same == pytest.approx(pm, abs=0.1)
-    assert ugf_same == pytest.approx(0.79 * ugf, rel=1e-3)
-
-
 def test_margin_refuses_a_loop_that_never_crosses():
     frequency = np.logspace(3, 6, 100)
     with pytest.raises(SizerError, match="stays above"):
         stability.margin(frequency, 1e4 / (1 + 1j * frequency / 1e3))
 
 
-def test_faster_ff_unity_gain_lowers_the_ff_margin(point, monkeypatch):
-    before = loop_figures(small_signal(point["op"], point["x"], point["helper"]), point["cases"])
-    monkeypatch.setitem(program.UGF_RATIO, "ff", 1.5)
-    after = loop_figures(small_signal(point["op"], point["x"], point["helper"]), point["cases"])
+def test_mid_band_loop_gain_follows_the_miller_capacitor(point):
+    """Between the dominant and the output pole |T| is near gm1/(w Cc), times the feedback
+    share and the second stage's A/(1 + A). Wiring and the output pole take about 20 % off."""
+    signal = at_corner(small_signal(point["op"], point["x"], point["helper"]), point["points"], "tt", point["kit"])
+    network = point["cases"][("ota2", "tt")]
+    frequency = 20e6
+    gain = stability.loop_gain(signal, network, point["wiring"], np.array([frequency]))[0]
+    feedback = sum(unit["farad"] for unit in network["units"] if unit["on"]) + network["cf"]
+    gate = signal["m1"]["cgg"] + signal["m1"]["cgso"] + signal["m1"]["cgdo"] + network["cvg"]
+    second = signal["m11"]["gm"] / (signal["m11"]["gds"] + signal["m13"]["gds"] + network["gl"])
+    expected = (signal["m1"]["gm"] / (2 * np.pi * frequency * signal["cc"]) * feedback / (feedback + gate)
+                * second / (1 + second))
+    assert abs(gain) == pytest.approx(expected, rel=0.25)
+    assert -100 < np.degrees(np.angle(gain)) < -80
+
+
+def test_swapped_sign_is_refused(point):
+    signal = at_corner(small_signal(point["op"], point["x"], point["helper"]), point["points"], "tt", point["kit"])
+    gain = stability.loop_gain(signal, point["cases"][("ota1", "tt")], point["wiring"])
+    pm, _ = stability.margin(stability.FREQUENCY, gain)
+    assert 45 < pm < 110
+    with pytest.raises(SizerError, match="phase"):
+        stability.margin(stability.FREQUENCY, -gain)
+
+
+def test_held_plates_lift_the_margin_over_grounded_ones(point):
+    """An off unit hangs on the output through its hold device, so it loads less at the crossing."""
+    signal = at_corner(small_signal(point["op"], point["x"], point["helper"]), point["points"], "ss", point["kit"])
+    network = point["cases"][("ota2", "ss")]
+    assert not any(unit["on"] for unit in network["units"])
+    held, _ = stability.margin(stability.FREQUENCY, stability.loop_gain(signal, network, point["wiring"]))
+    grounded = {**network, "units": [{**unit, "siemens": 1e3} for unit in network["units"]]}
+    tied, _ = stability.margin(stability.FREQUENCY, stability.loop_gain(signal, grounded, point["wiring"]))
+    assert held > tied + 3
+
+
+def test_wiring_lowers_the_margin(point):
+    signal = at_corner(small_signal(point["op"], point["x"], point["helper"]), point["points"], "tt", point["kit"])
+    network = point["cases"][("ota2", "tt")]
+    drawn, _ = stability.margin(stability.FREQUENCY, stability.loop_gain(signal, network, point["wiring"]))
+    bare, _ = stability.margin(stability.FREQUENCY, stability.loop_gain(signal, network, []))
+    assert bare > drawn
+
+
+def test_faster_ff_input_pair_lowers_the_ff_margin(point, monkeypatch):
+    before = figures_at(point)
+    monkeypatch.setitem(point["points"]["ratios"]["ff"]["m1"], "gm", point["points"]["ratios"]["ff"]["m1"]["gm"] * 1.5)
+    after = figures_at(point)
     for ota in ("ota1", "ota2"):
+        assert after[(ota, "ff")]["ugf"] > 1.2 * before[(ota, "ff")]["ugf"]
         assert after[(ota, "ff")]["pm"] < before[(ota, "ff")]["pm"] - 1
         assert after[(ota, "tt")]["pm"] == before[(ota, "tt")]["pm"]
 
 
-def test_faster_ff_unity_gain_costs_current(point, monkeypatch):
+def test_faster_ff_input_pair_costs_current(point, monkeypatch):
     free = list(START)
     _, base, _, _ = solve_at(point, free)
-    monkeypatch.setitem(program.UGF_RATIO, "ff", 1.5)
+    monkeypatch.setitem(point["points"]["ratios"]["ff"]["m1"], "gm", point["points"]["ratios"]["ff"]["m1"]["gm"] * 1.5)
     figures, harder, _, _ = solve_at(point, free)
     assert figures[("ota2", "ff")]["pm"] < program.PM_MIN["ff"]
-    # the cheapest design that keeps 55 deg at ff needs more current than before
+    # the cheapest design that keeps the ff margin needs more current than before
     assert harder.supply.value > base.supply.value * (1 + 1e-4)
+
+
+# CORNER RUNS AND WIRING
+def test_corner_passives_from_known_values():
+    (switch_width, _), _ = corners.switch_sizes()
+    values = {"v(r0)": 10e-6 * (200 + 160 * 5), "v(r1)": 10e-6 * (200 + 160 * 20),
+              "@c.xc0.c1[capacitance]": 2e-15 * 20.15 ** 2, "@c.xc1.c1[capacitance]": 2e-15 * 40.15 ** 2,
+              "@m.xswon.msky130_fd_pr__pfet_01v8[gds]": 7.5e-3, "@m.xswon.msky130_fd_pr__pfet_01v8[cgg]": 7.7e-14,
+              "@m.xhold.msky130_fd_pr__nfet_01v8[gds]": 1.5e-3}
+    figures = corners.passives(values)
+    assert figures["resistor"]["ohm_per_um"] == pytest.approx(160)
+    assert figures["resistor"]["ohm_at_zero_length"] == pytest.approx(200)
+    assert figures["mim"]["farad_per_um2"] == pytest.approx(2e-15)
+    assert figures["mim"]["side_offset"] == pytest.approx(0.15)
+    assert figures["switch_on_siemens_per_um"] * switch_width == pytest.approx(7.5e-3)
+    values["@m.xhold.msky130_fd_pr__nfet_01v8[gds]"] = 0.0
+    with pytest.raises(SizerError, match="out of range"):
+        corners.passives(values)
+
+
+def test_corners_come_from_the_locked_limits():
+    found = corners.signoff_corners()
+    assert found["ss"]["temp"] == -40 and found["ss"]["vdd"] == 1.62 and found["ss"]["res"] == "high"
+    assert found["ff"]["cap"] == "low" and found["tt"]["res"] == "nom"
+
+
+def test_extracted_capacitors_map_to_half_nodes():
+    text = (CASES / "sizer_wiring.spice").read_text()
+    capacitors, dummies = wiring.read_extraction(text, "case")
+    assert capacitors[0][:2] == ("foldp", "foldn") and capacitors[0][2] == pytest.approx(10e-15)
+    assert [dummy["name"] for dummy in dummies] == ["XD1"]
+    assert wiring.half("foldn") == ("x", -1) and wiring.half("vdd") == (None, 0)
+    with pytest.raises(SizerError, match="not a number"):
+        wiring.read_extraction(text.replace("10f", "1O"), "case")
+    with pytest.raises(SizerError, match="no capacitor"):
+        wiring.read_extraction("XM1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n", "case")
+
+
+def test_committed_wiring_reads_and_a_broken_one_fails(tmp_path):
+    table = wiring.load()
+    assert any(first == "o" and second == "z" and farad > 1e-13 for first, second, _, farad in table)
+    broken = tmp_path / "wiring.toml"
+    broken.write_text('[[capacitance]]\na = "x"\nb = ""\nrelation = "ground"\n')
+    with pytest.raises(SizerError, match="lacks"):
+        wiring.load(broken)
+    with pytest.raises(SizerError, match="cannot read"):
+        wiring.load(tmp_path / "missing.toml")
 
 
 # HEADROOM AND FINGERS
@@ -277,7 +364,7 @@ def test_every_sized_instance_is_in_the_netlists():
 def test_parametrize_replaces_sizes_and_areas():
     text = "XMT tail ibias_n vss vss sky130_fd_pr__nfet_01v8 W=816 L=3 nf=204 ad=236.64 as=236.64 pd=1632.58 ps=1632.58"
     out = parametrize(text, {"XMT": "xmt"}, "test")
-    assert "W={w_xmt}" in out and "nf={nf_xmt}" in out and "ad={0.29*w_xmt}" in out
+    assert "W={w_xmt}" in out and "nf={nf_xmt}" in out and "ad={0.29*w_xmt*(nf_xmt+1)/(2*nf_xmt)}" in out
     single = parametrize("XM1 a b c d sky130_fd_pr__nfet_01v8 W=3 L=1 ad=1 as=1 pd=1 ps=1", {"XM1": "xm1"}, "test")
     assert "nf={nf_xm1}" in single
     with pytest.raises(SizerError, match="no instance XMQ"):

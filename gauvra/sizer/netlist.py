@@ -7,6 +7,7 @@ from gauvra.sizer import SizerError
 ROOT = Path(__file__).resolve().parents[2]
 OTA = ROOT / "circuits" / "ota.spice"
 CMFB = ROOT / "circuits" / "cmfb.spice"
+RC = ROOT / "circuits" / "rc.spice"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
@@ -14,8 +15,6 @@ MOS_KEYS = ("w", "l", "nf", "ad", "as", "pd", "ps")
 PASSIVE_KEYS = ("w", "l")
 ASSIGNMENT = re.compile(r"(\w+)=(\S+)")
 DIFFUSION = 0.29  # um, source and drain length beside the gate, as in the hand netlists
-
-
 
 # The OTA at its in-place bias: an inverting unity-gain stage with the filter's
 # resistor and capacitor, the next stage's load and ideal 10 uA bias currents.
@@ -68,16 +67,22 @@ def size_of(card, name):
         raise SizerError(f"{name}: W, L or nf is not a plain number") from None
 
 
-def diffusion(width):
-    """ad (um2) and pd (um) of a device of total width W, the rule of the hand netlists."""
-    return DIFFUSION * width, 2 * (width + DIFFUSION)
+def diffusion(width, fingers=1):
+    """ad (um2) and pd (um) of a device of total width W in nf fingers, averaged over drain and source.
+
+    The layout shares every inner strip between two fingers, so nf fingers have
+    nf + 1 strips of W/nf, half of them on each side.
+    """
+    strips = (fingers + 1) / 2
+    return DIFFUSION * width / fingers * strips, 2 * (width / fingers + DIFFUSION) * strips
 
 
 def parametrize(text, groups, source):
     """The netlist with the sizes of the given instances replaced by parameters.
 
     groups maps an instance name to the parameter group that sizes it. The sizes
-    become w_GROUP, l_GROUP and nf_GROUP, and the junction areas follow W.
+    become w_GROUP, l_GROUP and nf_GROUP, and the junction areas follow W and nf
+    as the layout draws them.
     """
     lines = text.split("\n")
     seen = set()
@@ -91,10 +96,9 @@ def parametrize(text, groups, source):
         mos = "fet" in model
         replacement = {"w": f"{{w_{group}}}", "l": f"{{l_{group}}}"}
         if mos:
-            replacement.update({
-                "nf": f"{{nf_{group}}}",
-                "ad": f"{{{DIFFUSION}*w_{group}}}", "as": f"{{{DIFFUSION}*w_{group}}}",
-                "pd": f"{{2*(w_{group}+{DIFFUSION})}}", "ps": f"{{2*(w_{group}+{DIFFUSION})}}"})
+            area = f"{{{DIFFUSION}*w_{group}*(nf_{group}+1)/(2*nf_{group})}}"
+            perimeter = f"{{(w_{group}/nf_{group}+{DIFFUSION})*(nf_{group}+1)}}"
+            replacement.update({"nf": f"{{nf_{group}}}", "ad": area, "as": area, "pd": perimeter, "ps": perimeter})
         keys = [key.lower() for key, _ in ASSIGNMENT.findall(line)]
         missing = [key for key in (MOS_KEYS if mos else PASSIVE_KEYS) if key not in keys and key != "nf"]
         if missing:

@@ -11,17 +11,9 @@ from gauvra.sizer.kit import BOLTZMANN, HOT, NOISE_BAND, gamma_at
 
 # BUDGETS OF THE OTA IN PLACE
 GAIN_MIN = 10 ** (70 / 20)
-UGF_MIN = 45e6  # Hz, differential loop at the slow corner
-PM_MIN = {"tt": 67.0, "ff": 55.0, "ss": 55.0}  # deg
+UGF_MIN = 42e6  # Hz, differential loop at the slow corner
+PM_MIN = {"tt": 60.0, "ff": 60.0, "ss": 60.0}  # deg
 NOISE_MAX = 11.5e-6  # Vrms differential, 1 kHz to 2 MHz at 85 C
-
-# CORNER RATIOS
-# gm follows 1/R and Cc is a MIM part, so at ff the unity-gain frequency rises
-# by 1.31 while the output pole rises by 1.16. Each iteration has one typical
-# operating point, so these carry the corners. Every other singularity moves
-# with the output pole.
-UGF_RATIO = {"tt": 1.0, "ff": 1.31, "ss": 0.79}
-POLE_RATIO = {"tt": 1.0, "ff": 1.16, "ss": 0.79}
 
 # HEADROOM AND SLEW
 VCM = 1.1
@@ -292,7 +284,8 @@ class Program:
         # other, and the second stage its load current into every output capacitance.
         add("slew rate, sink", "design", ("xmn9", "cc"), SLEW_MIN * cc / dev.current["xmn9"] <= 1)
         add("slew rate, tail", "design", ("xmt", "cc"), 2 * SLEW_MIN * cc / dev.current["xmt"] <= 1)
-        load = max(network["cl"] + network["cf"] for network in cases.values())
+        load = max(network["cl"] + network["cf"] + sum(unit["farad"] for unit in network["units"])
+                   for network in cases.values())
         output = dev.drain("xmn11") + dev.drain("xmp13") + dev.gate("xma1")
         add("slew rate, output", "design", ("xmp13", "xmn11", "xma1", "cc"),
             SLEW_MIN * (output + load + cc) / dev.current["xmp13"] <= 1)

@@ -60,12 +60,14 @@ def write(outcome, path, command):
     sections = [HEADER]
 
     # RUN
-    converged = outcome["change"] is not None and outcome["change"] < outcome["tolerance"]
+    converged = (outcome["change"] is not None and outcome["change"] < outcome["tolerance"]
+                 and outcome["moved"] < outcome["size_tolerance"])
     sections.append(_table("run", {
         "command": command,
         "iterations": outcome["iterations"],
         "whole_fingers_from_iteration": outcome["phase_one"] + 1,
-        "stopped_by": "objective change under 0.1%" if converged else "iteration count",
+        "stopped_by": "objective change under 0.1% and sizes settled" if converged else "iteration count",
+        "last_largest_move": _rounded(outcome["moved"], 3),
         "last_objective_change": _rounded(outcome["change"], 3) if outcome["change"] is not None else -1.0,
         "objective_a": _rounded(history[-1]["objective"]),
         "supply_current_a": _rounded(-outcome["voltages"]["i(vdd)"]),
@@ -73,7 +75,9 @@ def write(outcome, path, command):
         "last_status": history[-1]["status"],
         "simulator": "ngspice shared library, ngbehavior=hsa, sky130A tt, 27 C, 1.8 V, ideal 10 uA bias",
         "bench": "OTA in an inverting unity-gain stage, 4 kOhm and 19.9 pF, 2 pF loads",
-        "bindings_from": "the last geometric program; finger counts from the last one that had them free",
+        "corners": "device ratios and passives from the same stage on the bias block at tt, ss_cold and ff_hot",
+        "wiring": "sizing/ota_wiring.toml",
+        "bindings_from": "one program at the answer with the first whole-finger trust; finger counts from the last one that had them free",
     }))
 
     # KIT
@@ -101,12 +105,24 @@ def write(outcome, path, command):
         "off_switch_f_per_um": _rounded(kit["switch_off_farad_per_um"], 4),
     }))
 
+    # CORNERS
+    for corner, figures in outcome["points"]["passives"].items():
+        ratios = outcome["points"]["ratios"][corner]
+        sections.append(_table(f"corner.{corner}", {
+            "res_high_po_ohm_per_um": _rounded(figures["resistor"]["ohm_per_um"]),
+            "res_high_po_ohm_at_zero_length": _rounded(figures["resistor"]["ohm_at_zero_length"]),
+            "mim_f_per_um2": _rounded(figures["mim"]["farad_per_um2"]),
+            "mim_side_offset_um": _rounded(figures["mim"]["side_offset"], 4),
+            "switch_on_s_per_um": _rounded(figures["switch_on_siemens_per_um"], 4),
+            "hold_s": _rounded(figures["hold_siemens"], 4),
+            "gm_ratio_input_pair": _rounded(ratios["m1"]["gm"], 4),
+            "gm_ratio_second_stage": _rounded(ratios["m11"]["gm"], 4),
+        }))
+
     # BUDGETS
     sections.append(_table("budget", {
         "dc_gain_db": 70.0, "unity_loop_gain_ss_hz": budgets.UGF_MIN,
         "phase_margin_deg": [budgets.PM_MIN[corner] for corner in ("tt", "ff", "ss")],
-        "ugf_ratio_tt_ff_ss": [budgets.UGF_RATIO[corner] for corner in ("tt", "ff", "ss")],
-        "pole_ratio_tt_ff_ss": [budgets.POLE_RATIO[corner] for corner in ("tt", "ff", "ss")],
         "trim_code_tt_ff_ss": [outcome["cases"][("ota2", corner)]["code"] for corner in ("tt", "ff", "ss")],
         "noise_vrms": budgets.NOISE_MAX, "slew_v_per_s": _rounded(budgets.SLEW_MIN),
         "cmfb_gm_min_s": budgets.CMFB_GM_MIN, "cmfb_vov_min_v": budgets.CMFB_VOV_MIN,
@@ -135,7 +151,7 @@ def write(outcome, path, command):
         gm_model = predicted.gm(name)
         for instance in group.instances:
             simulated = op[instance]["gm"]
-            area, perimeter = diffusion(width)
+            area, perimeter = diffusion(width, fingers)
             sections.append(_table("device", {
                 "name": instance, "group": name, "w": round(width, 4), "l": round(length, 4),
                 "nf": int(round(fingers)), "ad": round(area, 4), "pd": round(perimeter, 4),
@@ -171,10 +187,34 @@ def write(outcome, path, command):
         sections.append(_table("iteration", {
             "number": entry["iteration"], "phase": entry["phase"], "status": entry["status"],
             "objective_a": _rounded(entry["objective"]), "supply_simulated_a": _rounded(entry["supply_simulated"]),
-            "pm_ota2_tt_deg": round(entry["pm_ota2_tt"], 2),
+            "largest_gm_error_pct": -1.0 if entry["largest_gm_error"] is None
+            else round(100 * entry["largest_gm_error"], 3),
+            "largest_move": _rounded(entry["largest_move"], 3),
+            **{f"pm_{ota}_{corner}_deg": round(entry[f"pm_{ota}_{corner}"], 2)
+               for ota in ("ota1", "ota2") for corner in ("tt", "ss", "ff")},
         }, array=True))
 
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(sections))
+    return path
+
+
+HISTORY_COLUMNS = ("iteration", "phase", "status", "objective_a", "supply_simulated_a", "largest_gm_error_pct",
+                   "largest_move", "trust") + tuple(f"pm_{ota}_{corner}_deg" for ota in ("ota1", "ota2")
+                                                    for corner in ("tt", "ss", "ff"))
+
+
+def write_history(history, path):
+    """One line an iteration, for the convergence plot of the sizing report."""
+    lines = [",".join(HISTORY_COLUMNS)]
+    for entry in history:
+        error = "" if entry["largest_gm_error"] is None else f"{100 * entry['largest_gm_error']:.6g}"
+        row = [str(entry["iteration"]), str(entry["phase"]), entry["status"], f"{entry['objective']:.9g}",
+               f"{entry['supply_simulated']:.9g}", error, f"{entry['largest_move']:.6g}", f"{entry['trust']:.6g}"]
+        row += [f"{entry[f'pm_{ota}_{corner}']:.6g}" for ota in ("ota1", "ota2") for corner in ("tt", "ss", "ff")]
+        lines.append(",".join(row))
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
     return path

@@ -2,26 +2,29 @@ import json
 import math
 import time
 
-from gauvra.sizer import SizerError, stability
+from gauvra.sizer import SizerError, corners, stability, wiring
 from gauvra.sizer.devices import (FINGER_GRID, FIXED_FINGERS, FOLD_SHARE, GROUPS, HELPERS, MIRROR_FINGERS, REFERENCE_CURRENT,
                                   REFERENCE_TRIM, START, TRIM_GRID, geometry, start_bins)
 from gauvra.sizer.fit import EXTRINSIC, INTRINSIC, OPERATING, damp, fit_device
 from gauvra.sizer.kit import BOLTZMANN, HOT, characterize, gamma_at
 from gauvra.sizer.netlist import CMFB, OTA, ROOT, cards, size_of, write_bench
 from gauvra.sizer.ngspice import Ngspice
-from gauvra.sizer.program import (PM_MIN, POLE_RATIO, TRUST, UGF_MIN, UGF_RATIO, VCM, Devices, Program,
-                                  flicker_band, noise_power)
+from gauvra.sizer.program import PM_MIN, TRUST, UGF_MIN, VCM, Devices, Program, flicker_band, noise_power
 from gauvra.sizer.result import binding
 
 STEP = 1.0  # update step of eq. 24 (Yu); 0.8 was tried and settled slower on a higher current
 TOLERANCE = 1e-3  # relative change of the objective that ends a phase
+SIZE_TOLERANCE = 1e-4  # largest change of log(size) in the last step that ends the run
+CORNER_REFRESH = 4  # iterations between corner runs
 FINISH = 8  # iterations kept for the whole-finger phase
-BALANCE_TARGET = 0.5e-6  # A, half the folding-node budget of 1 uA
 BALANCE_STEPS = 4
 STATE_TOLERANCE = 0.05  # V of output common mode
 TRUST_SHRINK = 0.5
 TRUST_GROW = 1.25
 TRUST_FLOOR = 1.02
+# The whole-finger phase shrinks its steps until they are far below the 0.01 um
+# grid, so that the rounded sizes do not follow the solver's last digits.
+WHOLE_FINGER_FLOOR = 1.00005
 WHOLE_FINGER_TRUST = 1.1
 WORK = ROOT / "build" / "sizer"
 NODESET = {"outp": 1.1, "outn": 1.1, "x1.foldp": 1.24, "x1.foldn": 1.24, "x1.firstn": 0.74,
@@ -158,13 +161,59 @@ def small_signal(op, x, helper):
     return signal
 
 
-def loop_figures(signal, cases):
+# CORNERS
+# The sizer's bench runs at tt with ideal bias currents. The corners scale every
+# device value by its own ratio between the corner and tt, both taken on the
+# bias block, because the bias current itself moves by about 40 % at ff_hot.
+CORNER_ROLES = {**{role: instance for role, (instance, _) in ROLES.items()}, "mh": HELPERS[0]}
+SMALL = 1e-3  # a capacitance term under this share of cgg keeps its tt value at the corners
+
+
+def corner_probes(cmfb):
+    return [vector(instance, key, cmfb) for instance in CORNER_ROLES.values() for key in SIGNAL]
+
+
+def corner_points(folder, x, kit, cmfb, last=None):
+    """Device ratios and passives of every corner at sizes x, from one corner run each."""
+    runs = corners.run(folder, parameters(x, kit), corner_probes(cmfb), None if last is None else last["guides"])
+    typical = runs["tt"][0]
+    ratios = {}
+    for corner, (values, _, _) in runs.items():
+        ratios[corner] = {}
+        for role, instance in CORNER_ROLES.items():
+            scale = abs(typical[vector(instance, "cgg", cmfb).lower()])
+            ratios[corner][role] = {}
+            for key in SIGNAL:
+                base = typical[vector(instance, key, cmfb).lower()]
+                value = values[vector(instance, key, cmfb).lower()]
+                small = key not in ("gm", "gmbs", "gds") and abs(base) < SMALL * scale
+                ratios[corner][role][key] = 1.0 if small or base == 0 or value / base <= 0 else value / base
+    return {"ratios": ratios, "passives": {corner: passives for corner, (_, passives, _) in runs.items()},
+            "guides": {corner: guides for corner, (_, _, guides) in runs.items()}}
+
+
+def at_corner(signal, points, corner, kit):
+    """Device values of the loop at a corner, with Cc and Rz as drawn on that corner's passives."""
+    ratios, passives = points["ratios"][corner], points["passives"][corner]
+    scaled = {role: {key: value * ratios[role][key] for key, value in signal[role].items()} for role in ratios}
+    mim, resistor = kit["mim"], kit["resistor"]
+    side = math.sqrt(signal["cc"] / mim["farad_per_um2"]) - mim["side_offset"]
+    length = (signal["rz"] - resistor["ohm_at_zero_length"]) / resistor["ohm_per_um"]
+    if corner == "tt":
+        scaled.update({"cc": signal["cc"], "rz": signal["rz"]})
+    else:
+        scaled.update({"cc": stability.mim(passives, side, side), "rz": stability.poly(passives, length)})
+    return scaled
+
+
+def loop_figures(signal, cases, points, kit, table):
     """Phase margin and unity-gain frequency of every case, and the DC gain of each OTA."""
     figures = {}
     for (ota, corner), network in cases.items():
-        gain = stability.loop_gain(signal, network)
-        pm, ugf = stability.margin(stability.FREQUENCY, gain, UGF_RATIO[corner], POLE_RATIO[corner])
-        figures[(ota, corner)] = {"pm": pm, "ugf": ugf, "dc_gain": stability.dc_gain(signal, network)}
+        values = at_corner(signal, points, corner, kit)
+        gain = stability.loop_gain(values, network, table)
+        pm, ugf = stability.margin(stability.FREQUENCY, gain)
+        figures[(ota, corner)] = {"pm": pm, "ugf": ugf, "dc_gain": stability.dc_gain(values, network)}
     return figures
 
 
@@ -180,11 +229,11 @@ def model_signal(dev, helper, x):
     return signal
 
 
-def loop_slopes(figures, fits, ratios, x, helper, cases, free, step=0.01):
+def loop_slopes(figures, fits, ratios, x, helper, cases, free, points, kit, table, step=0.01):
     """Simulated phase margin and unity-gain frequency of every case, with their
     slopes against the log of every free variable, taken on the device models."""
     def model_figures(point):
-        return loop_figures(model_signal(Devices(fits, ratios, point), helper, point), cases)
+        return loop_figures(model_signal(Devices(fits, ratios, point), helper, point), cases, points, kit, table)
 
     slopes = {case: {"pm": {}, "ugf": {}} for case in cases}
     for name in free:
@@ -245,28 +294,39 @@ def round_sizes(x, kit):
     return rounded
 
 
-def trim_balance(session, final, op, voltages, kit, instances, cmfb):
-    """Step the length of XMPF on its grid while the simulated imbalance shrinks.
+def common_mode_error(voltages):
+    return (voltages["v(outp)"] + voltages["v(outn)"]) / 2 - VCM
+
+
+def corner_common_mode(points):
+    """Output common mode against vcm at each corner, on the bias block."""
+    return {corner: guides["outp"] - VCM for corner, guides in points["guides"].items()}
+
+
+def trim_balance(final, kit, cmfb, folder, points):
+    """Step the length of XMPF on its grid while the worst corner's output common mode comes closer to vcm.
 
     Rounding the lengths moves the folding-node balance by up to one grid step
-    of XMPF, about 1 uA, so the step is taken in simulation, not in the model.
+    of XMPF, about 1 uA or 6 mV of common mode, and ss and ff move about 13 mV
+    apart, so the step is taken on the corner runs, not in the model. A longer
+    XMPF gives the fold sources more current, which lowers the common mode.
     """
+    points = corner_points(folder, final, kit, cmfb, points)
+    errors = corner_common_mode(points)
+    worst = max(abs(error) for error in errors.values())
+    direction = math.copysign(TRIM_GRID, max(errors.values()) + min(errors.values()))
     steps = 0
-    while abs(imbalance(op)) > BALANCE_TARGET and steps < BALANCE_STEPS:
-        trial = {**final, "lf": final["lf"] - math.copysign(TRIM_GRID, imbalance(op))}
+    while steps < BALANCE_STEPS:
+        trial = {**final, "lf": final["lf"] + direction}
         if abs(trial["lf"] / trial["lr"] - 1) > REFERENCE_TRIM:
             break
-        session.alter(parameters(trial, kit))
-        session.op()
-        trial_op, trial_voltages = read_op(session, instances, cmfb, "op_final")
-        if abs(imbalance(trial_op)) >= abs(imbalance(op)):
-            session.alter(parameters(final, kit))
-            session.op()
-            op, voltages = read_op(session, instances, cmfb, "op_final")
+        trial_points = corner_points(folder, trial, kit, cmfb, points)
+        trial_worst = max(abs(error) for error in corner_common_mode(trial_points).values())
+        if trial_worst >= worst:
             break
-        final, op, voltages = trial, trial_op, trial_voltages
+        final, points, worst = trial, trial_points, trial_worst
         steps += 1
-    return final, op, voltages, steps
+    return final, points, steps
 
 
 def next_trust(trust, phase, history):
@@ -280,15 +340,15 @@ def next_trust(trust, phase, history):
         trust = 1 + (trust - 1) * TRUST_SHRINK
     else:
         trust = min(TRUST, 1 + (trust - 1) * TRUST_GROW)
-    return max(trust, TRUST_FLOOR)
+    return max(trust, WHOLE_FINGER_FLOOR if phase == 2 else TRUST_FLOOR)
 
 
 def size(iterations=40, folder=WORK, log=print):
     """Size the OTA from the fixed start point and return what the result file holds.
 
     Phase 1 has every size free. Phase 2 holds whole finger counts and runs
-    until the objective changes by less than TOLERANCE at a simulated point
-    that meets the loop budgets, or until the iteration count.
+    until the objective and every size have settled at a simulated point that
+    meets the loop budgets, or until the iteration count.
     """
     if iterations < 2:
         raise SizerError("at least two iterations are needed")
@@ -300,7 +360,7 @@ def size(iterations=40, folder=WORK, log=print):
     kit = characterize(session, folder)
     log(f"kit at {HOT:g} C: n gamma {kit['n']['gamma']:.3g} kf {kit['n']['kf']:.3g} af {kit['n']['af']:.3g}, "
         f"p gamma {kit['p']['gamma']:.3g} kf {kit['p']['kf']:.3g} af {kit['p']['af']:.3g}")
-    cases = stability.in_place(kit)
+    table = wiring.load()
     bins = start_bins()
     cmfb = _cmfb_instances()
     ota_cards = cards(OTA.read_text())
@@ -313,38 +373,51 @@ def size(iterations=40, folder=WORK, log=print):
     session.load(write_bench(folder, instance_groups(), parameters(x, kit), NODESET))
 
     # ITERATION
-    fits = ratios = whole = last = None
+    fits = ratios = whole = last = points = cases = None
     free = list(START)
     history = []
-    previous = change = None
-    phase, phase_one, trust = 1, None, TRUST
+    previous = change = moved = None
+    phase, phase_one, trust, refreshed = 1, None, TRUST, 0
     for iteration in range(1, iterations + 1):
         session.alter(parameters(x, kit))
         session.op()
         op, voltages = read_op(session, instances, cmfb, "op")
         check_state(voltages, f"iteration {iteration}")
+        if points is None or iteration - refreshed >= CORNER_REFRESH:
+            points = corner_points(folder, x, kit, cmfb, points)
+            cases = stability.in_place(kit, points["passives"])
+            refreshed = iteration
         helper = helper_terms(op, helper_size, kit)
-        figures = loop_figures(small_signal(op, x, helper), cases)
-        # The simulated point is the answer once the objective has settled and
-        # it holds the loop budgets, so it is kept rather than moved again
-        if phase == 2 and change is not None and change < TOLERANCE and meets_loop_budgets(figures):
+        figures = loop_figures(small_signal(op, x, helper), cases, points, kit, table)
+        # The simulated point is the answer once the objective and the sizes have
+        # settled and it holds the loop budgets, so it is kept rather than moved again
+        if (phase == 2 and change is not None and change < TOLERANCE and moved < SIZE_TOLERANCE
+                and meets_loop_budgets(figures)):
             break
+
+        # The last program's device models against this simulated point
+        gm_error = None if fits is None else max(
+            abs(Devices(fits, ratios, x).gm(name) / op[group.instances[0]]["gm"] - 1) for name, group in GROUPS.items())
 
         # Whole fingers start near the answer, so that phase takes the full update
         step = STEP if phase == 1 else 1.0
         fresh = fit_all(op, x, kit)
         fits = {name: damp(None if fits is None else fits[name], fit, step) for name, fit in fresh.items()}
         ratios = damp_dict(ratios, fit_ratios(op, x), step)
-        loops = loop_slopes(figures, fits, ratios, x, helper, cases, free)
+        loops = loop_slopes(figures, fits, ratios, x, helper, cases, free, points, kit, table)
         program = Program(fits, ratios, x, free, kit, cases, loops, bins, helper, trust=trust, rounding=phase == 1)
         solution, status = program.solve()
         objective = float(program.objective.value)
         change = None if previous is None or status == "relaxed" else abs(objective - previous) / previous
+        moved = max(abs(math.log(solution[name] / x[name])) for name in solution)
         history.append({"iteration": iteration, "phase": phase, "objective": objective, "status": status,
-                        "supply_simulated": -voltages["i(vdd)"], "pm_ota2_tt": figures[("ota2", "tt")]["pm"]})
+                        "supply_simulated": -voltages["i(vdd)"], "largest_gm_error": gm_error, "largest_move": moved,
+                        "trust": trust, **{f"pm_{ota}_{corner}": figures[(ota, corner)]["pm"]
+                                           for ota, corner in sorted(figures)}})
         log(f"{iteration:3d} phase {phase} {status:9s} objective {objective * 1e3:.4f} mA, simulated "
-            f"{-voltages['i(vdd)'] * 1e3:.4f} mA, pm ota2 tt {figures[('ota2', 'tt')]['pm']:.1f} deg, "
-            f"imbalance {imbalance(op) * 1e6:.2f} uA"
+            f"{-voltages['i(vdd)'] * 1e3:.4f} mA, pm ota2 tt/ss/ff {figures[('ota2', 'tt')]['pm']:.1f}/"
+            f"{figures[('ota2', 'ss')]['pm']:.1f}/{figures[('ota2', 'ff')]['pm']:.1f} deg, "
+            f"imbalance {imbalance(op) * 1e6:.2f} uA, move {moved:.1e}"
             + (f", change {change:.1e}" if change is not None else "")
             + "".join(f", {name} x{factor:.3g}" for name, factor in program.relaxed.items()))
         x = {**x, **solution}
@@ -360,23 +433,33 @@ def size(iterations=40, folder=WORK, log=print):
                 phase, phase_one = 2, iteration
                 previous = change = None
                 trust = min(trust, WHOLE_FINGER_TRUST)
+                refreshed = 0
+
+    # BINDINGS
+    # The last steps are held by the trust region, so the constraints that set
+    # each size are read from one more program at the answer with the trust of
+    # the whole-finger phase's first step. Its solution is not used.
+    loops = loop_slopes(figures, fits, ratios, x, helper, cases, free, points, kit, table)
+    last = Program(fits, ratios, x, free, kit, cases, loops, bins, helper, trust=WHOLE_FINGER_TRUST)
+    last.solve()
 
     # FINAL POINT ON THE GRID
-    final = round_sizes(x, kit)
+    final, points, steps = trim_balance(round_sizes(x, kit), kit, cmfb, folder, points)
     session.alter(parameters(final, kit))
     session.op()
     op, voltages = read_op(session, instances, cmfb, "op_final")
     check_state(voltages, "final point")
-    final, op, voltages, steps = trim_balance(session, final, op, voltages, kit, instances, cmfb)
-    log(f"final: imbalance {imbalance(op) * 1e6:.3f} uA after {steps} trim steps of XMPF length")
+    log(f"final: imbalance {imbalance(op) * 1e6:.3f} uA after {steps} trim steps of XMPF length, output common mode "
+        + ", ".join(f"{corner} {error * 1e3:+.1f} mV" for corner, error in corner_common_mode(points).items()))
     helper = helper_terms(op, helper_size, kit)
     measured = Devices(fit_all(op, final, kit), fit_ratios(op, final), final)
+    cases = stability.in_place(kit, points["passives"])
     return {
         "x": final, "size": geometry(final), "op": op, "voltages": voltages,
-        "predicted": Devices(fits, ratios, final), "kit": kit, "cases": cases,
-        "figures": loop_figures(small_signal(op, final, helper), cases), "history": history,
-        "iterations": len(history), "phase_one": phase_one, "change": change, "tolerance": TOLERANCE,
-        "elapsed": time.monotonic() - started, "imbalance": imbalance(op),
+        "predicted": Devices(fits, ratios, final), "kit": kit, "cases": cases, "points": points, "wiring": table,
+        "figures": loop_figures(small_signal(op, final, helper), cases, points, kit, table), "history": history,
+        "iterations": len(history), "phase_one": phase_one, "change": change, "moved": moved,
+        "tolerance": TOLERANCE, "size_tolerance": SIZE_TOLERANCE, "elapsed": time.monotonic() - started, "imbalance": imbalance(op),
         "noise": math.sqrt(noise_power(measured, helper, kit)),
         "attribution": {name: binding(last, name) for name in list(GROUPS) + ["cc", "rz"]},
         "finger_attribution": {name: binding(whole, name) for name, group in GROUPS.items()
@@ -386,10 +469,11 @@ def size(iterations=40, folder=WORK, log=print):
 
 
 def write_case(outcome, path):
-    """The final point as a test case: sizes, operating point, kit figures and networks."""
+    """The final point as a test case: sizes, operating point, kit figures, corners, networks and wiring."""
     case = {
         "x": outcome["x"], "op": outcome["op"], "kit": outcome["kit"], "helper_size": list(outcome["helper_size"]),
         "cases": {f"{ota}/{corner}": network for (ota, corner), network in outcome["cases"].items()},
+        "points": outcome["points"], "wiring": [list(entry) for entry in outcome["wiring"]],
     }
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(case, indent=1, sort_keys=True) + "\n")
@@ -398,4 +482,5 @@ def write_case(outcome, path):
 def read_case(path):
     case = json.loads(path.read_text())
     case["cases"] = {tuple(key.split("/")): network for key, network in case["cases"].items()}
+    case["wiring"] = [tuple(entry) for entry in case["wiring"]]
     return case

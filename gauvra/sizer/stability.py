@@ -3,18 +3,17 @@ import math
 import numpy as np
 
 from gauvra.sizer import SizerError
-from gauvra.sizer.netlist import ROOT, cards
+from gauvra.sizer.netlist import RC, ROOT, cards
 
-RC = ROOT / "circuits" / "rc.spice"
 BIQUAD = ROOT / "circuits" / "biquad.spice"
 SOURCE_RESISTANCE = 100.0  # Ohm, each side of the filter input
 NEXT_STAGE = (10e3, 2e-12)  # Ohm and F from each output to vcm
-FIRST_STAGE_WIRE = 30e-15  # F, the estimate in ota.spice
 
-# A set trim bit switches its unit off and grounds its free plate. The slow
-# corner takes code 7 (every unit off, largest load), the fast one code 0.
+# A set trim bit opens its PMOS switch, and a 1 um NMOS holds the free plate at
+# vss. The slow corner takes code 7 (every unit off), the fast one code 0.
 CODES = {"tt": 4, "ss": 7, "ff": 0}
-FREQUENCY = np.logspace(4, 10, 1200)  # Hz
+FREQUENCY = np.logspace(4, 9.5, 221)  # Hz, 40 points a decade as in the stability bench
+NODES = ("p", "v", "x", "y", "z", "o", "k", "a")  # OTA gate, virtual ground, fold, first stage, lead, output, sink, DDA tail
 
 
 def _number(text):
@@ -26,8 +25,22 @@ def _number(text):
     return float(text)
 
 
-def in_place(kit):
-    """The network around each OTA in the biquad, per trim corner, from rc.spice and biquad.spice."""
+def mim(passives, width, length):
+    figures = passives["mim"]
+    return figures["farad_per_um2"] * (width + figures["side_offset"]) * (length + figures["side_offset"])
+
+
+def poly(passives, length):
+    figures = passives["resistor"]
+    return figures["ohm_at_zero_length"] + figures["ohm_per_um"] * length
+
+
+def in_place(kit, corners):
+    """The network around each OTA in the biquad at each corner, from rc.spice and biquad.spice.
+
+    corners holds the passive figures of each corner (resistor and MIM fits,
+    switch and hold conductance), kit the off-switch capacitance at tt.
+    """
     try:
         rc, biquad = cards(RC.read_text()), cards(BIQUAD.read_text())
     except OSError as error:
@@ -38,79 +51,91 @@ def in_place(kit):
             raise SizerError(f"{RC.name}: no instance {name}")
         return rc[name.upper()]["parameters"]
 
-    def capacitor(name):
-        size = card(name)
-        mim = kit["mim"]
-        return mim["farad_per_um2"] * (float(size["w"]) + mim["side_offset"]) * (float(size["l"]) + mim["side_offset"])
+    def size(name):
+        return float(card(name)["w"]), float(card(name)["l"])
 
-    def resistor(name):
-        size = card(name)
-        if abs(float(size["w"]) - kit["resistor"]["width"]) > 1e-9:
-            raise SizerError(f"{RC.name}: {name} has W = {size['w']}, the resistor fit holds for W = 2")
-        return kit["resistor"]["ohm_at_zero_length"] + kit["resistor"]["ohm_per_um"] * float(size["l"])
+    def resistor(name, passives):
+        width, length = size(name)
+        if abs(width - passives["resistor"]["width"]) > 1e-9:
+            raise SizerError(f"{RC.name}: {name} has W = {width:g}, the resistor fit holds for W = 2")
+        return poly(passives, length)
 
     def wire(name):
         if name.upper() not in biquad:
             raise SizerError(f"{BIQUAD.name}: no wire estimate {name}")
         return _number(biquad[name.upper()]["model"])
 
-    r1 = resistor("xr1_p") + SOURCE_RESISTANCE
-    rq, r2, r3 = resistor("xrq_p"), resistor("xr2_p"), resistor("xr3_p")
     switch_c = kit["switch_off_farad_per_um"]
     cases = {}
-    for ota, bank, vg, out in (("ota1", "c1p", "CW1P", "CWO1P"), ("ota2", "c2p", "CW2P", "CWOP")):
-        fixed = capacitor(f"x{bank}_fixed")
-        units = [capacitor(f"x{bank}_{weight}") for weight in (1, 2, 4)]
-        switches = [float(card(f"xswitch_{bank}_{weight}")["w"]) for weight in (1, 2, 4)]
-        for corner, code in CODES.items():
-            off = [bool(code >> bit & 1) for bit in range(3)]
-            feedback = fixed + sum(unit for unit, is_off in zip(units, off) if not is_off)
-            unused = sum(unit for unit, is_off in zip(units, off) if is_off)
-            vg_cap = wire(vg) + switch_c * sum(width for width, is_off in zip(switches, off) if is_off)
+    for corner, code in CODES.items():
+        passives = corners[corner]
+        r1 = resistor("xr1_p", passives) + SOURCE_RESISTANCE
+        rq, r2, r3 = (resistor(name, passives) for name in ("xrq_p", "xr2_p", "xr3_p"))
+        for ota, bank, vg, out in (("ota1", "c1p", "CW1P", "CWO1P"), ("ota2", "c2p", "CW2P", "CWOP")):
+            units, vg_cap = [], wire(vg)
+            for bit, weight in enumerate((1, 2, 4)):
+                off = bool(code >> bit & 1)
+                switch_width = float(card(f"xswitch_{bank}_{weight}")["w"])
+                if off:
+                    siemens = passives["hold_siemens"]
+                    vg_cap += switch_c * switch_width
+                else:
+                    siemens = passives["switch_on_siemens_per_um"] * switch_width
+                    vg_cap += passives["switch_on_farad_per_um"] * switch_width
+                units.append({"farad": mim(passives, *size(f"x{bank}_{weight}")), "on": not off, "siemens": siemens})
+            network = {"cf": mim(passives, *size(f"x{bank}_fixed")), "units": units, "cvg": vg_cap, "code": code}
             if ota == "ota1":
-                network = {"cf": feedback, "gf": 1 / rq, "gin": 1 / r1 + 1 / r3, "cvg": vg_cap,
-                           "gl": 1 / r2, "cl": unused + wire(out)}
+                network.update({"gf": 1 / rq, "gin": 1 / r1 + 1 / r3, "gl": 1 / r2, "cl": wire(out)})
             else:
-                network = {"cf": feedback, "gf": 0.0, "gin": 1 / r2, "cvg": vg_cap,
-                           "gl": 1 / r3 + 1 / NEXT_STAGE[0], "cl": unused + wire(out) + NEXT_STAGE[1]}
-            network["code"] = code
+                network.update({"gf": 0.0, "gin": 1 / r2, "gl": 1 / r3 + 1 / NEXT_STAGE[0],
+                                "cl": wire(out) + NEXT_STAGE[1]})
             cases[(ota, corner)] = network
     return cases
 
 
-def loop_gain(s, network, frequency=FREQUENCY):
-    """Differential return ratio of the input pair's transconductance, half circuit, positive at DC.
+def loop_gain(s, network, wiring=(), frequency=FREQUENCY):
+    """Differential loop gain at the OTA inputs by double injection, on the half circuit.
 
     s holds, for each device role, gm, gmbs, gds and the BSIM4 capacitances
-    (intrinsic dQi/dVj, overlap and junction terms), plus Cc and Rz. The
-    channel of XM1 follows the test drive, every passive term of its gate the
-    virtual ground, so the intrinsic transcapacitance gives the right-half-plane
-    zero of the input pair.
+    (signed intrinsic dQi/dVj, overlap and junction terms), plus Cc and Rz.
+    The half circuit follows the p side of the OTA. The filter feeds each
+    output back to the opposite input, so every branch between the network
+    and the OTA is crossed. wiring holds (a, b, sign, farad) from the drawn
+    OTA, b None for ground and sign -1 for a capacitor between the two sides.
     """
-    v, x, y, z, o, k = range(6)  # virtual ground, fold, first stage, lead, output, sink
-    ground = None
     omega = 2j * np.pi * np.asarray(frequency, dtype=float)
-    matrix = np.zeros((omega.size, 6, 6), dtype=complex)
-    drive = np.zeros((omega.size, 6), dtype=complex)
+    index = {name: number for number, name in enumerate(NODES)}
+    p, v, x, y, z, o, k, a = (index[name] for name in NODES)
+    ground = None
+    units = network["units"]
+    plates = list(range(len(NODES), len(NODES) + len(units)))
+    branch = len(NODES) + len(units)
+    size = branch + 1
+    matrix = np.zeros((omega.size, size, size), dtype=complex)
 
     def add(row, column, admittance):
         if row is not None and column is not None:
             matrix[:, row, column] += admittance
 
-    def element(a, b, admittance):
-        add(a, a, admittance)
-        add(b, b, admittance)
-        add(a, b, -admittance)
-        add(b, a, -admittance)
+    def element(first, second, admittance):
+        add(first, first, admittance)
+        add(second, second, admittance)
+        add(first, second, -admittance)
+        add(second, first, -admittance)
 
-    def capacitor(a, b, value):
-        element(a, b, omega * value)
+    def crossed(first, second, admittance):
+        add(first, first, admittance)
+        add(second, second, admittance)
+        add(first, second, admittance)
+        add(second, first, admittance)
+
+    def capacitor(first, second, value):
+        element(first, second, omega * value)
 
     def mos(role, drain, gate, source, count=1):
         """Channel, intrinsic charges and extrinsic capacitors of one device, bulk at AC ground."""
         d = s[role]
         terminals = {"d": drain, "g": gate, "s": source}
-        # channel current from drain to source
         for node, sign in ((drain, 1), (source, -1)):
             add(node, drain, sign * count * d["gds"])
             add(node, source, -sign * count * (d["gds"] + d["gm"] + d["gmbs"]))
@@ -124,63 +149,82 @@ def loop_gain(s, network, frequency=FREQUENCY):
         capacitor(drain, ground, count * d["capbd"])
         capacitor(source, ground, count * d["capbs"])
 
-    # INPUT PAIR, DRIVEN BY THE TEST SOURCE
-    d = s["m1"]
-    add(v, v, omega * d["cgg"])
-    add(v, x, omega * d["cgd"])
-    add(x, x, d["gds"] + omega * d["cdd"])
-    drive[:, x] -= d["gm"] + omega * d["cdg"]
-    capacitor(v, ground, d["cgso"] + d["cgbo"])
-    capacitor(v, x, d["cgdo"])
-    capacitor(x, ground, d["capbd"])
-
-    # FOLDED CASCODE
+    # INPUT PAIR AND FOLDED CASCODE
+    mos("m1", x, p, ground)
     mos("m3", x, ground, ground)
     mos("mh", x, ground, ground)
     mos("a2", x, ground, ground, count=2)
     mos("m5", y, ground, x)
     mos("m7", y, ground, k)
     mos("m9", k, ground, ground)
-    capacitor(y, ground, FIRST_STAGE_WIRE)
 
     # SECOND STAGE AND COMPENSATION
     mos("m11", o, y, ground)
     mos("m13", o, ground, ground)
-    capacitor(o, ground, s["a1"]["cgg"] + s["a1"]["cgso"] + s["a1"]["cgdo"] + s["a1"]["cgbo"])
     element(y, z, 1 / s["rz"])
     capacitor(z, o, s["cc"])
 
+    # CMFB SENSE
+    # The sense device's source follows the output by about half, because its
+    # vcm-side partners pull the other way. Their drains meet on both folding
+    # nodes with opposite signs, so their drains are at AC ground here.
+    mos("a1", ground, o, a)
+    mos("a2", ground, ground, a, count=2)
+
+    # WIRING OF THE DRAWN OTA
+    for first, second, sign, farad in wiring:
+        first, second = index[first], index[second] if second else None
+        admittance = 0.5 * omega * farad
+        add(first, first, admittance)
+        add(second, second, admittance)
+        add(first, second, -sign * admittance)
+        add(second, first, -sign * admittance)
+
     # NETWORK IN PLACE
     add(v, v, network["gin"] + omega * network["cvg"])
-    element(v, o, network["gf"] + omega * network["cf"])
+    crossed(v, o, network["gf"] + omega * network["cf"])
     add(o, o, network["gl"] + omega * network["cl"])
-    return np.linalg.solve(matrix, drive[..., None])[:, v, 0]
+    for plate, unit in zip(plates, units):
+        capacitor(plate, o, unit["farad"])
+        if unit["on"]:
+            crossed(plate, v, unit["siemens"])
+        else:
+            add(plate, plate, unit["siemens"])
+
+    # BREAK BETWEEN THE NETWORK AND THE OTA GATE
+    add(p, branch, 1)
+    add(v, branch, -1)
+    add(branch, p, 1)
+    add(branch, v, -1)
+
+    drive = np.zeros((omega.size, size, 2), dtype=complex)
+    drive[:, branch, 0] = 1  # voltage injection, v(p) - v(v) = 1
+    drive[:, v, 1] = 1  # current injection into the network side
+    solution = np.linalg.solve(matrix, drive)
+    voltage_ratio = -solution[:, v, 0] / solution[:, p, 0]
+    into_ota = -solution[:, branch, 1]
+    current_ratio = (1 - into_ota) / into_ota
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
-def margin(frequency, gain, ugf_ratio=1.0, pole_ratio=1.0):
-    """Phase margin (deg) and unity-gain frequency (Hz) of a return ratio whose
-    unity-gain frequency is scaled by ugf_ratio and its other singularities by pole_ratio.
-
-    The scaled ratio is (ugf_ratio / pole_ratio) T(f / pole_ratio), so it crosses
-    unity where |T| = pole_ratio / ugf_ratio.
-    """
+def margin(frequency, gain):
+    """Phase margin (deg) and unity-gain frequency (Hz) at the first falling unity crossing."""
     magnitude = np.abs(gain)
     phase = np.unwrap(np.angle(gain))
     if abs(phase[0]) > math.pi / 2:
-        raise SizerError(f"return ratio at {frequency[0]:.3g} Hz has phase {math.degrees(phase[0]):.0f} deg")
-    level = pole_ratio / ugf_ratio
-    if magnitude[0] < level:
-        raise SizerError(f"loop gain is below {level:.3g} already at {frequency[0]:.3g} Hz")
-    below = np.flatnonzero(magnitude < level)
+        raise SizerError(f"loop gain at {frequency[0]:.3g} Hz has phase {math.degrees(phase[0]):.0f} deg")
+    if magnitude[0] < 1:
+        raise SizerError(f"loop gain is below 1 already at {frequency[0]:.3g} Hz")
+    below = np.flatnonzero(magnitude < 1)
     if below.size == 0:
-        raise SizerError(f"loop gain stays above {level:.3g} up to {frequency[-1]:.3g} Hz")
+        raise SizerError(f"loop gain stays above 1 up to {frequency[-1]:.3g} Hz")
     upper = below[0]
     lower = upper - 1
-    logs = np.log(magnitude[[lower, upper]] / level)
+    logs = np.log(magnitude[[lower, upper]])
     fraction = logs[0] / (logs[0] - logs[1])
     crossing = math.exp(math.log(frequency[lower]) + fraction * math.log(frequency[upper] / frequency[lower]))
     angle = phase[lower] + fraction * (phase[upper] - phase[lower])
-    return 180.0 + math.degrees(angle), crossing * pole_ratio
+    return 180.0 + math.degrees(angle), crossing
 
 
 def dc_gain(s, network):
