@@ -6,13 +6,18 @@ CONFIGS := signoff/gauvra.toml signoff/gauvra_ota.toml
 CORNER ?= tt
 TYPICAL_BENCHES := function bandwidth stability hd3 noise offset startup power
 
-.PHONY: all size layout picture extracted typical sim test pytest signoff clean
+.PHONY: all size size-check layout picture extracted typical sim test pytest signoff clean
 
 all: size typical
 
 # SIZING
 size:
 	$(PYTHON) -m gauvra.sizer
+
+# Reruns the sizer into build/size_check and fails when its sizes differ from
+# sizing/ota_result.toml or from the netlists.
+size-check:
+	$(PYTHON) -m gauvra.sizer.check
 
 # LAYOUT
 layout:
@@ -43,7 +48,7 @@ sim: extracted
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # TESTS AND SIGN-OFF
-test: pytest extracted signoff
+test: pytest size-check extracted signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
