@@ -279,11 +279,14 @@ def draw_mos_row(canvas, row, groups, devices, junctions):
         # the contact keeps 0.235 um from p+ diffusion (licon.9 with psdm.5a), on both kinds
         pad = max(length, 0.27)
         canvas.box("poly", centre - pad / 2, y - 0.5, centre + pad / 2, y - 0.13)
-        canvas.square("licon", centre, y - 0.335, 0.17)
-        canvas.box("li", centre - 0.085, y - 0.52, centre + 0.085, y - 0.17)
-        canvas.square("mcon", centre, y - 0.335, 0.17)
-        canvas.box("met1", centre - 0.13, y - 0.48, centre + 0.13, y - 0.19)
-        row.down.setdefault(net, []).append((centre, y - 0.48))
+        # A length of an odd number of grid steps puts the gate's centre between
+        # two grid points, so the contact stack is centred on the grid.
+        contact = grid(centre)
+        canvas.square("licon", contact, y - 0.335, 0.17)
+        canvas.box("li", contact - 0.085, y - 0.52, contact + 0.085, y - 0.17)
+        canvas.square("mcon", contact, y - 0.335, 0.17)
+        canvas.box("met1", contact - 0.13, y - 0.48, contact + 0.13, y - 0.19)
+        row.down.setdefault(net, []).append((contact, y - 0.48))
     canvas.box("npc", gates[0][0] - max(gates[0][1], 0.27) / 2 - 0.1, y - 0.52,
                gates[-1][0] + max(gates[-1][1], 0.27) / 2 + 0.1, y - 0.15)
 

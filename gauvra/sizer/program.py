@@ -64,6 +64,9 @@ class Row:
     dual: float = 0.0
 
 
+CURRENT_VARIABLES = ("nb", "pb", "nr", "nt", "n9", "ncm", "n3", "pr", "lf", "lr", "pc", "n13")  # every x key that currents() reads
+
+
 def currents(ratios, x):
     """Drain current of every group from the finger counts and the ratio factors.
 

@@ -9,7 +9,8 @@ from gauvra.sizer.fit import EXTRINSIC, INTRINSIC, OPERATING, damp, fit_device
 from gauvra.sizer.kit import BOLTZMANN, HOT, characterize, gamma_at
 from gauvra.sizer.netlist import CMFB, OTA, ROOT, cards, size_of, write_bench
 from gauvra.sizer.ngspice import Ngspice
-from gauvra.sizer.program import PM_MIN, TRUST, UGF_MIN, VCM, Devices, Program, flicker_band, noise_power
+from gauvra.sizer.program import (CURRENT_VARIABLES, PM_MIN, TRUST, UGF_MIN, VCM, Devices, Program, flicker_band,
+                                  noise_power)
 from gauvra.sizer.result import binding
 
 STEP = 1.0  # update step of eq. 24 (Yu); 0.8 was tried and settled slower on a higher current
@@ -235,8 +236,12 @@ def loop_slopes(figures, fits, ratios, x, helper, cases, free, points, kit, tabl
     def model_figures(point):
         return loop_figures(model_signal(Devices(fits, ratios, point), helper, point), cases, points, kit, table)
 
-    slopes = {case: {"pm": {}, "ugf": {}} for case in cases}
-    for name in free:
+    # The bias cascodes reach neither the loop nor any current, so their slopes are zero
+    used = {"cc", "rz", *CURRENT_VARIABLES}
+    for _, group in ROLES.values():
+        used |= {GROUPS[group].width, GROUPS[group].length, GROUPS[group].fingers}
+    slopes = {case: {"pm": {name: 0.0 for name in free}, "ugf": {name: 0.0 for name in free}} for case in cases}
+    for name in [name for name in free if name in used]:
         up = {**x, name: x[name] * math.exp(step)}
         down = {**x, name: x[name] * math.exp(-step)}
         high, low = model_figures(up), model_figures(down)
