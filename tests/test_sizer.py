@@ -395,3 +395,25 @@ def test_result_sizes_are_in_the_netlists():
         if abs(width - compensation["rz_w"]) > 1e-6 or abs(length - compensation["rz_l"]) > 1e-6:
             mismatches.append(f"{name}: netlist W={width:g} L={length:g}, result L={compensation['rz_l']:g}")
     assert not mismatches, "\n".join(mismatches)
+
+
+# HISTORY
+def test_history_has_a_line_an_iteration(tmp_path):
+    from gauvra.sizer.result import HISTORY_COLUMNS, write_history
+
+    entry = {"iteration": 1, "phase": 1, "objective": 1.3e-3, "status": "relaxed", "supply_simulated": 1.2e-3,
+             "largest_gm_error": None, "largest_move": 0.26, "trust": 1.3,
+             **{f"pm_{ota}_{corner}": 60.0 for ota in ("ota1", "ota2") for corner in ("tt", "ss", "ff")}}
+    later = {**entry, "iteration": 2, "largest_gm_error": 0.0123}
+    lines = write_history([entry, later], tmp_path / "history.csv").read_text().splitlines()
+    assert lines[0].split(",") == list(HISTORY_COLUMNS)
+    assert len(lines) == 3 and lines[1].split(",")[5] == "" and lines[2].split(",")[5] == "1.23"
+    with pytest.raises(KeyError):
+        write_history([{"iteration": 3}], tmp_path / "bad.csv")
+
+
+def test_corner_guides_cover_both_stages_and_sides():
+    found = corners.guides({"x1.foldp": 1.1, "outp": 1.1, "ibn": 0.67})
+    assert found["x1.foldn"] == found["x2.foldp"] == found["x2.foldn"] == 1.1
+    assert found["outn"] == found["outp_b"] == found["outn_b"] == 1.1
+    assert found["ibn_b"] == 0.67 and "x2.ibn" not in found
