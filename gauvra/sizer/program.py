@@ -429,7 +429,12 @@ class Program:
     def solve(self):
         """Optimal sizes, or where the program is infeasible, the sizes of its elastic
         form, which pays for every relaxed design constraint (status "relaxed")."""
-        status = self._run(self.problem)
+        try:
+            status = self._run(self.problem)
+        except SizerError:
+            # Clarabel can stop without a verdict on a program that is barely
+            # infeasible inside a small trust region, so the elastic form decides
+            status = "solver failed"
         if status in (cp.OPTIMAL, cp.OPTIMAL_INACCURATE):
             for row in self.rows:
                 dual = row.constraint.dual_value

@@ -27,6 +27,7 @@ TRUST_FLOOR = 1.02
 # grid, so that the rounded sizes do not follow the solver's last digits.
 WHOLE_FINGER_FLOOR = 1.00005
 WHOLE_FINGER_TRUST = 1.1
+BALANCE = ("lr", "lf")  # held on the grid once the fingers are whole
 WORK = ROOT / "build" / "sizer"
 NODESET = {"outp": 1.1, "outn": 1.1, "x1.foldp": 1.24, "x1.foldn": 1.24, "x1.firstn": 0.74,
            "x1.firstp": 0.74, "x1.tail": 0.39, "x1.vbnc": 1.2, "x1.sinkp": 0.42, "x1.sinkn": 0.42,
@@ -280,7 +281,8 @@ def round_fingers(x, ratios):
     # n3 carries half the tail, the sink and one CMFB tail, each weighted by its mirror factor
     needed = ratios["xmt"] * rounded["nt"] / 2 + ratios["xmn9"] * rounded["n9"] + ratios["xmtcm"] * x["ncm"]
     rounded["n3"] = 2.0 * round(needed * x["pr"] / (ratios["xmp3"] * ratios["xmnf"] * x["nr"]) / 2)
-    rounded["lf"] = x["lr"]
+    rounded["lr"] = round(x["lr"] / FINGER_GRID) * FINGER_GRID
+    rounded["lf"] = round(rounded["lr"] / TRIM_GRID) * TRIM_GRID
     return rounded
 
 
@@ -433,8 +435,12 @@ def size(iterations=40, folder=WORK, log=print):
         if phase == 1:
             whole = program
             if (change is not None and change < TOLERANCE) or iteration >= iterations - FINISH:
-                x = round_fingers(x, ratios)
-                free = [name for name in free if name not in MIRROR_FINGERS]
+                # The fold balance is set here on the grid and held, so that the
+                # whole-finger phase converges on the currents that are drawn
+                x, points, steps = trim_balance(round_fingers(x, ratios), kit, cmfb, folder, points)
+                log(f"whole fingers: {steps} trim steps of XMPF length, output common mode "
+                    + ", ".join(f"{corner} {error * 1e3:+.1f} mV" for corner, error in corner_common_mode(points).items()))
+                free = [name for name in free if name not in MIRROR_FINGERS + BALANCE]
                 phase, phase_one = 2, iteration
                 previous = change = None
                 trust = min(trust, WHOLE_FINGER_TRUST)
@@ -449,12 +455,13 @@ def size(iterations=40, folder=WORK, log=print):
     last.solve()
 
     # FINAL POINT ON THE GRID
-    final, points, steps = trim_balance(round_sizes(x, kit), kit, cmfb, folder, points)
+    final = round_sizes(x, kit)
+    points = corner_points(folder, final, kit, cmfb, points)
     session.alter(parameters(final, kit))
     session.op()
     op, voltages = read_op(session, instances, cmfb, "op_final")
     check_state(voltages, "final point")
-    log(f"final: imbalance {imbalance(op) * 1e6:.3f} uA after {steps} trim steps of XMPF length, output common mode "
+    log(f"final: imbalance {imbalance(op) * 1e6:.3f} uA, output common mode "
         + ", ".join(f"{corner} {error * 1e3:+.1f} mV" for corner, error in corner_common_mode(points).items()))
     helper = helper_terms(op, helper_size, kit)
     measured = Devices(fit_all(op, final, kit), fit_ratios(op, final), final)
