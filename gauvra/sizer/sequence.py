@@ -270,7 +270,7 @@ def damp_dict(old, new, step):
 
 
 def round_fingers(x, ratios):
-    """Whole fingers that keep the folding-node balance in whole units."""
+    """Whole fingers that keep the folding-node balance in whole units, and the fold source lengths on their grids."""
     # Rounding up keeps every current-driven constraint (slew, gain, noise) met.
     # The layout draws the tail, the sinks and the fold sources in finger pairs,
     # so their counts are even.
@@ -313,10 +313,10 @@ def corner_common_mode(points):
 def trim_balance(final, kit, cmfb, folder, points):
     """Step the length of XMPF on its grid while the worst corner's output common mode comes closer to vcm.
 
-    Rounding the lengths moves the folding-node balance by up to one grid step
-    of XMPF, about 1 uA or 6 mV of common mode, and ss and ff move about 13 mV
-    apart, so the step is taken on the corner runs, not in the model. A longer
-    XMPF gives the fold sources more current, which lowers the common mode.
+    One grid step of XMPF moves the fold sources by about 1 uA, or 6 mV of
+    output common mode, and ss and ff sit about 13 mV apart, so the step is
+    judged on the corner runs, not in the model. A longer XMPF gives the fold
+    sources more current, which lowers the common mode.
     """
     points = corner_points(folder, final, kit, cmfb, points)
     errors = corner_common_mode(points)
