@@ -12,20 +12,20 @@
 + v(xdut.xcore.xbias.degen)=0.056
 
 * OTA1
-.nodeset v(xdut.xcore.xota1.tail)=0.44 v(xdut.xcore.xota1.foldp)=1.08 v(xdut.xcore.xota1.foldn)=1.08
-+ v(xdut.xcore.xota1.firstn)=0.69 v(xdut.xcore.xota1.firstp)=0.69
-+ v(xdut.xcore.xota1.zn)=0.69 v(xdut.xcore.xota1.zp)=0.69
+.nodeset v(xdut.xcore.xota1.tail)=0.44 v(xdut.xcore.xota1.foldp)=1.10 v(xdut.xcore.xota1.foldn)=1.10
++ v(xdut.xcore.xota1.firstn)=0.71 v(xdut.xcore.xota1.firstp)=0.71
++ v(xdut.xcore.xota1.zn)=0.71 v(xdut.xcore.xota1.zp)=0.71
 + v(xdut.xcore.xota1.sinkn)=0.22 v(xdut.xcore.xota1.sinkp)=0.22
-+ v(xdut.xcore.xota1.nbias)=0.35 v(xdut.xcore.xota1.nfold)=0.35 v(xdut.xcore.xota1.vbnc)=1.09
-+ v(xdut.xcore.xota1.pbias)=1.24 v(xdut.xcore.xota1.pfx)=1.23 v(xdut.xcore.xota1.pfold)={vdd-1.19}
++ v(xdut.xcore.xota1.nbias)=0.29 v(xdut.xcore.xota1.nfold)=0.29 v(xdut.xcore.xota1.vbnc)=1.02
++ v(xdut.xcore.xota1.pbias)=1.24 v(xdut.xcore.xota1.pfx)=1.23 v(xdut.xcore.xota1.pfold)={vdd-1.12}
 
 * OTA2
-.nodeset v(xdut.xcore.xota2.tail)=0.44 v(xdut.xcore.xota2.foldp)=1.08 v(xdut.xcore.xota2.foldn)=1.08
-+ v(xdut.xcore.xota2.firstn)=0.69 v(xdut.xcore.xota2.firstp)=0.69
-+ v(xdut.xcore.xota2.zn)=0.69 v(xdut.xcore.xota2.zp)=0.69
+.nodeset v(xdut.xcore.xota2.tail)=0.44 v(xdut.xcore.xota2.foldp)=1.10 v(xdut.xcore.xota2.foldn)=1.10
++ v(xdut.xcore.xota2.firstn)=0.71 v(xdut.xcore.xota2.firstp)=0.71
++ v(xdut.xcore.xota2.zn)=0.71 v(xdut.xcore.xota2.zp)=0.71
 + v(xdut.xcore.xota2.sinkn)=0.22 v(xdut.xcore.xota2.sinkp)=0.22
-+ v(xdut.xcore.xota2.nbias)=0.35 v(xdut.xcore.xota2.nfold)=0.35 v(xdut.xcore.xota2.vbnc)=1.09
-+ v(xdut.xcore.xota2.pbias)=1.24 v(xdut.xcore.xota2.pfx)=1.23 v(xdut.xcore.xota2.pfold)={vdd-1.19}
++ v(xdut.xcore.xota2.nbias)=0.29 v(xdut.xcore.xota2.nfold)=0.29 v(xdut.xcore.xota2.vbnc)=1.02
++ v(xdut.xcore.xota2.pbias)=1.24 v(xdut.xcore.xota2.pfx)=1.23 v(xdut.xcore.xota2.pfold)={vdd-1.12}
 
 * TRIM NETWORK
 * Without these, Newton's method fails at -40 C on the fast process. The guide

@@ -12,20 +12,20 @@
 + v(xdut.xbias.degen)=0.056
 
 * OTA1
-.nodeset v(xdut.xota1.tail)=0.44 v(xdut.xota1.foldp)=1.08 v(xdut.xota1.foldn)=1.08
-+ v(xdut.xota1.firstn)=0.69 v(xdut.xota1.firstp)=0.69
-+ v(xdut.xota1.zn)=0.69 v(xdut.xota1.zp)=0.69
+.nodeset v(xdut.xota1.tail)=0.44 v(xdut.xota1.foldp)=1.10 v(xdut.xota1.foldn)=1.10
++ v(xdut.xota1.firstn)=0.71 v(xdut.xota1.firstp)=0.71
++ v(xdut.xota1.zn)=0.71 v(xdut.xota1.zp)=0.71
 + v(xdut.xota1.sinkn)=0.22 v(xdut.xota1.sinkp)=0.22
-+ v(xdut.xota1.nbias)=0.35 v(xdut.xota1.nfold)=0.35 v(xdut.xota1.vbnc)=1.09
-+ v(xdut.xota1.pbias)=1.24 v(xdut.xota1.pfx)=1.23 v(xdut.xota1.pfold)={vdd-1.19}
++ v(xdut.xota1.nbias)=0.29 v(xdut.xota1.nfold)=0.29 v(xdut.xota1.vbnc)=1.02
++ v(xdut.xota1.pbias)=1.24 v(xdut.xota1.pfx)=1.23 v(xdut.xota1.pfold)={vdd-1.12}
 
 * OTA2
-.nodeset v(xdut.xota2.tail)=0.44 v(xdut.xota2.foldp)=1.08 v(xdut.xota2.foldn)=1.08
-+ v(xdut.xota2.firstn)=0.69 v(xdut.xota2.firstp)=0.69
-+ v(xdut.xota2.zn)=0.69 v(xdut.xota2.zp)=0.69
+.nodeset v(xdut.xota2.tail)=0.44 v(xdut.xota2.foldp)=1.10 v(xdut.xota2.foldn)=1.10
++ v(xdut.xota2.firstn)=0.71 v(xdut.xota2.firstp)=0.71
++ v(xdut.xota2.zn)=0.71 v(xdut.xota2.zp)=0.71
 + v(xdut.xota2.sinkn)=0.22 v(xdut.xota2.sinkp)=0.22
-+ v(xdut.xota2.nbias)=0.35 v(xdut.xota2.nfold)=0.35 v(xdut.xota2.vbnc)=1.09
-+ v(xdut.xota2.pbias)=1.24 v(xdut.xota2.pfx)=1.23 v(xdut.xota2.pfold)={vdd-1.19}
++ v(xdut.xota2.nbias)=0.29 v(xdut.xota2.nfold)=0.29 v(xdut.xota2.vbnc)=1.02
++ v(xdut.xota2.pbias)=1.24 v(xdut.xota2.pfx)=1.23 v(xdut.xota2.pfold)={vdd-1.12}
 
 * TRIM NETWORK
 * Without these, Newton's method fails at -40 C on the fast process. The guide
