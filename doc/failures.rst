@@ -268,3 +268,60 @@ did what it says. ``option temp=27`` now follows the ``reset``, and
 ``tests/test_trim_search.py`` follows the temperature of every analysis of the
 search. The runs in the trim note, after the fix, put the chosen codes at
 +1.00 % (ss) and +1.01 % (ff), and the array was scaled by 0.25 %.
+
+The sizer's loop model read the margin 15 deg low
+--------------------------------------------------
+
+The sizer predicted 67.2, 65.6 and 59.8 deg of phase margin for the second
+OTA at tt, ss and ff, where the stability bench measured 82.6, 82.8 and
+67.2 deg on the drawn OTA (circuits of commit bb6cf18), and its unity-gain
+frequencies were 11 to 40 % high. We compared the sizer's loop with the
+bench's return ratio over frequency, first with the bench's own device values
+in the sizer's model and then with the drawn OTA alone on the sizer's ideal
+network in ngspice. The OTA alone gave 67.3 deg, so the device model held and
+the error sat in the network and the corners:
+
+- A set trim bit leaves its unit on the output, with the free plate held at
+  vss by a 1 um NMOS of about 670 Ohm. The sizer took the unit as a capacitor
+  to ground (5.5 pF at code 4, 9.6 pF at code 7), while above about 45 MHz it
+  loads the output mostly as a resistor. This alone was worth 13 to 16 deg.
+- The sizer took the return ratio of the input pair's transconductance with
+  the network on the same side of the OTA. The bench measures the loop gain at
+  the OTA inputs by double injection, and the filter feeds each output back to
+  the opposite input. This was worth about 3 deg.
+- The wiring and the shorted dummies of the drawn OTA were left out (about
+  0.55 pF on each folding node, 0.34 pF on each output and 0.37 pF across each
+  Miller capacitor), and the junctions of fingered devices were counted as if
+  no strip were shared. Together these moved the margin about 5 deg the other
+  way.
+- ss and ff were scaled from tt by fixed ratios of 0.79 and 1.31 for the
+  unity-gain frequency. In the biquad the bias block moves the current with
+  the corner, and the bench shows 0.54 and 1.83.
+
+The sizer now builds the loop as the bench measures it: double injection on
+the differential half circuit with the network crossed, and each trim unit
+with its switch or hold device. It adds the wiring and dummies of Magic's
+extraction (``sizing/ota_wiring.toml``), and takes the ss_cold and ff_hot
+device values and passives from its own stage on the bias block. On the sizes
+of bb6cf18 it predicts within 2.2 deg and 4.3 % of the bench. The sizing note
+compares it with the bench on the final sizes.
+
+Sizer results moved between runs
+--------------------------------
+
+The same code and inputs as commit 0987a1f gave widths up to 0.7 % off its
+committed result (XMN7 12.78 against 12.87 um), while two reruns on one
+machine agreed to the bit. The whole-finger phase stopped on a 0.1 % change
+of the objective while its steps were still 2 % (the trust floor), and its
+last program ended "optimal_inaccurate", so the sizes followed the solver's
+last digits, which change with package versions and machine. That phase now
+shrinks its steps until no size moves by more than 0.01 %, the fold balance
+goes on its grid before that phase, and the Python packages are pinned.
+
+Gate contacts off the grid after the resize
+-------------------------------------------
+
+XMPF's new length of 1.055 um put its gate centre between two grid points.
+The li and the contact were then rounded 5 nm apart, which failed ct.4 and
+via.4a in KLayout and licon.1 and via.5a in Magic. The contact stack of every
+gate is now centred on the grid.
