@@ -1,0 +1,5 @@
+import sys
+
+from gauvra.model.bench import main
+
+sys.exit(main())

@@ -1,0 +1,130 @@
+import math
+import re
+
+import numpy as np
+
+from gauvra.errors import MeasureError
+from gauvra.model import decks, fit
+from gauvra.wrdata import read_wrdata
+
+FIRST_STAGE_SPAN = 0.015  # V, a few times the OTA2 input in the biquad at full scale
+GATE_SPAN = 0.08  # V, twice the OTA2 gate swing in the biquad at full scale
+FIRST_CAP = 0.3e-12  # F, first-stage node, a second-stage gate and the fold drains
+FIXTURE_CAP = 2e-12  # F, on each output of the open-loop fixture
+REST = re.compile(r"^(\w+) = (\S+)$", re.M)
+REST_NAMES = ("supply_current", "bias_n_res", "bias_p_res", "cm_rest")
+
+
+def rest(text):
+    values = dict(REST.findall(text))
+    try:
+        found = {name: float(values[name]) for name in REST_NAMES}
+    except KeyError as missing:
+        raise MeasureError(f"rest.txt: no {missing.args[0]}") from None
+    except ValueError as error:
+        raise MeasureError(f"rest.txt: {error}") from None
+    if not all(math.isfinite(value) and value > 0 for value in found.values()):
+        raise MeasureError(f"rest.txt: a value is not a positive number ({found})")
+    return found
+
+
+def measure(folder):
+    """Every fitted figure of the transistor OTA from the block benches' files in folder."""
+    figures = {}
+
+    # DC TRANSFER
+    curve = fit.sweep(folder, "transfer", ("x", "y", "outp", "outn"))
+    figures.update(fit.transfer(curve["x"], curve["y"]))
+
+    # FIRST STAGE
+    curve = fit.sweep(folder, "first_stage")
+    gm1, input_cubic = fit.cubic_ratio(curve["x"], curve["y"], FIRST_STAGE_SPAN, "first stage")
+    figures["gm1"] = abs(gm1)
+    figures["input_cubic"] = input_cubic
+
+    # SECOND STAGE
+    curve = fit.sweep(folder, "gate")
+    slope, gate_cubic = fit.cubic_ratio(curve["x"], curve["y"], GATE_SPAN, "second stage")
+    if not slope > 0:
+        raise MeasureError(f"second stage: slope {slope:.4g} S has the wrong sign")
+    output = read_wrdata(folder / "output.dat", ("v-sweep", "x", "y"), fit.MIN_SWEEP_POINTS)
+    conductance = 2 * np.polyfit(output["x"], output["y"], 1)[0]
+    if not conductance > 0:
+        raise MeasureError(f"output conductance {conductance:.4g} S is not positive")
+    figures["output_res"] = 1 / conductance
+    figures["gm2"] = 2 * slope * (1 + decks.LOAD * conductance)
+    # the sweep is across both gates, and a side sees half of it
+    figures["output_cubic"] = 4 * gate_cubic
+
+    # OPEN LOOP
+    data = read_wrdata(folder / "open_loop.dat",
+                       ("frequency", "a_re", "a_im", "cm_re", "cm_im", "y_re", "y_im"), 16)
+    freq = data["frequency"]
+    response = data["a_re"] + 1j * data["a_im"]
+    figures.update(fit.open_loop(freq, response))
+    figures["input_cap"] = fit.at_band(freq, data["y_im"] / (2 * np.pi * freq))
+    if not figures["input_cap"] > 0:
+        raise MeasureError(f"input capacitance {figures['input_cap']:.3g} F is not positive")
+    figures["cm_ratio"] = fit.at_band(freq, np.abs(data["cm_re"] + 1j * data["cm_im"]) / np.abs(response))
+
+    # NOISE AND REST
+    data = read_wrdata(folder / "noise.dat", ("frequency", "density"), 16)
+    figures.update(fit.noise(data["frequency"], data["density"]))
+    figures["noise_uvrms"] = fit.integrated(figures["noise_white"], figures["noise_flicker"]) * 1e6
+    try:
+        figures.update(rest((folder / "rest.txt").read_text()))
+    except OSError as error:
+        raise MeasureError(f"rest.txt: {error.strerror}") from None
+    return figures
+
+
+def model(figures, linear=False):
+    """Model parameters from the measured figures."""
+    gm1, gm2, output_res = figures["gm1"], figures["gm2"], figures["output_res"]
+
+    # The Miller integrator's gain carries the loaded second stage's finite
+    # gain, so the capacitor is what gives the measured GBW with that stage.
+    stage_gain = gm2 / (1 / decks.LOAD + 1 / output_res)
+    integrator = 2 * gm1 / (2 * math.pi * figures["gbw"])
+    miller = (integrator - FIRST_CAP / stage_gain) / (1 + 1 / stage_gain)
+    if not miller > 0:
+        raise MeasureError(f"Miller capacitance {miller:.3g} F from a GBW of {figures['gbw']:.4g} Hz")
+    transfer_load = 1 / (1 / decks.LOAD + 1 / 101e3 + 1 / output_res)
+    loaded = 1 / (2 * math.pi * figures["pole2"])
+    parameters = {
+        "gm1": gm1,
+        "input_cubic": 0 if linear else figures["input_cubic"],
+        "first_res": figures["gain"] / (2 * gm1 * gm2 * transfer_load),
+        "first_cap": FIRST_CAP,
+        "input_cap": figures["input_cap"],
+        "gm2": gm2,
+        "output_cubic": 0 if linear else figures.get("output_cubic_fitted", figures["output_cubic"]),
+        "output_res": output_res,
+        "output_cap": max(gm2 * loaded - FIXTURE_CAP - FIRST_CAP, 0.0),
+        "miller_cap": miller,
+        "limits": 0 if linear else 1,
+        "swing_high": figures["swing_high"] / 2,
+        "swing_low": figures["swing_low"] / 2,
+        "cm_gm": figures["cm_ratio"] * 2 * gm1,
+        "noise_white": figures["noise_white"],
+        "noise_flicker": figures["noise_flicker"],
+        "supply_current": figures["supply_current"],
+        "bias_n_res": figures["bias_n_res"],
+        "bias_p_res": figures["bias_p_res"],
+    }
+    for name, value in parameters.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"model parameter {name} is not finite")
+    return parameters
+
+
+def model_card(parameters, name="gauvra_ota_model"):
+    """A .model card and the gauvra_ota wrapper that puts the Verilog-A model in a biquad."""
+    values = [f"{key}={value:.8g}" for key, value in parameters.items()]
+    lines = [f".model {name} gauvra_ota"]
+    for start in range(0, len(values), 4):
+        lines.append("+ " + " ".join(values[start:start + 4]))
+    return ("\n".join(lines) + "\n"
+            ".subckt gauvra_ota vdd vss inp inn outp outn sensep sensen vcm ibias_n ibias_p\n"
+            f"N1 vdd vss inp inn outp outn sensep sensen vcm ibias_n ibias_p {name}\n"
+            ".ends gauvra_ota\n")

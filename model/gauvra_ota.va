@@ -1,0 +1,125 @@
+// Two-stage Miller model of the Gauvra fully differential OTA.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module gauvra_ota(vdd, vss, inp, inn, outp, outn, sensep, sensen, vcm, ibias_n, ibias_p);
+inout vdd, vss, inp, inn, outp, outn, sensep, sensen, vcm, ibias_n, ibias_p;
+electrical vdd, vss, inp, inn, outp, outn, sensep, sensen, vcm, ibias_n, ibias_p;
+electrical firstp, firstn, leadp, leadn, noise;
+
+// FIRST STAGE
+parameter real gm1 = 2e-3 from (0:inf);              // S, current a side per differential input volt
+parameter real input_cubic = 0;                      // 1/V^2
+parameter real first_res = 1e7 from (0:inf);         // Ohm, a side
+parameter real first_cap = 0.5e-12 from [0:inf);     // F, a side
+parameter real input_cap = 2e-12 from [0:inf);       // F, across inp and inn
+
+// SECOND STAGE
+parameter real gm2 = 5e-3 from (0:inf);              // S, a side
+parameter real output_cubic = 0;                     // 1/V^2, on the gate swing of a side
+parameter real output_res = 20e3 from (0:inf);       // Ohm, a side
+parameter real output_cap = 0 from [0:inf);          // F, a side
+parameter real miller_cap = 10e-12 from (0:inf);     // F, a side
+
+// OUTPUT SWING
+parameter real limits = 1 from [0:1];                // 0 for a linear model
+parameter real swing_high = 0.25 from (0:inf);       // V, on each output above vcm
+parameter real swing_low = -0.25 from (-inf:0);      // V, on each output below vcm
+parameter real knee = 0.01 from (0:inf);             // V
+
+// COMMON-MODE LOOP
+parameter real cm_gm = 0.2e-3 from (0:inf);          // S, into each first-stage node
+
+// NOISE, SUPPLY AND BIAS
+parameter real noise_white = 0 from [0:inf);         // V^2/Hz, input-referred
+parameter real noise_flicker = 0 from [0:inf);       // V^2, input-referred density at 1 Hz
+parameter real supply_current = 1e-3 from [0:inf);   // A
+parameter real bias_n_res = 67e3 from (0:inf);       // Ohm
+parameter real bias_p_res = 100e3 from (0:inf);      // Ohm
+
+real vid, x, clamp, ratio, i1, wp, wn, gclip, up, un;
+
+// Zero inside the range, then a quadratic onset into a straight clamp, so
+// the limit adds no distortion below the knee.
+analog function real excess;
+    input v, width;
+    real v, width;
+    begin
+        if (v <= 0)
+            excess = 0;
+        else if (v < width)
+            excess = v * v / (2 * width);
+        else
+            excess = v - width / 2;
+    end
+endfunction
+
+analog begin
+    // INPUT NOISE
+    I(noise) <+ V(noise);
+    I(noise) <+ white_noise(noise_white, "white");
+    I(noise) <+ flicker_noise(noise_flicker, 1, "flicker");
+
+    // FIRST STAGE
+    // The input is held below the point where the cubic would take the
+    // transconductance to a quarter, so a large step cannot reverse its sign.
+    vid = V(inp, inn) + V(noise);
+    x = vid;
+    if (input_cubic < 0 && limits > 0) begin
+        clamp = 0.5 / sqrt(-input_cubic);
+        ratio = (vid / clamp) * (vid / clamp);
+        x = vid / pow(1 + ratio * ratio * ratio * ratio, 0.125);
+    end
+    i1 = gm1 * (x + input_cubic * x * x * x);
+    I(inp, inn) <+ input_cap * ddt(V(inp, inn));
+    I(firstn) <+ i1;
+    I(firstp) <+ -i1;
+    I(firstn) <+ V(firstn) / first_res + first_cap * ddt(V(firstn));
+    I(firstp) <+ V(firstp) / first_res + first_cap * ddt(V(firstp));
+
+    // COMMON-MODE FEEDBACK
+    // It steers first-stage current, so its loop runs through both stages.
+    I(firstn) <+ -cm_gm * ((V(sensep) + V(sensen)) / 2 - V(vcm));
+    I(firstp) <+ -cm_gm * ((V(sensep) + V(sensen)) / 2 - V(vcm));
+
+    // MILLER CAPACITORS WITH LEAD RESISTORS
+    I(firstn, leadp) <+ V(firstn, leadp) * gm2;
+    I(leadp, outp) <+ miller_cap * ddt(V(leadp, outp));
+    I(firstp, leadn) <+ V(firstp, leadn) * gm2;
+    I(leadn, outn) <+ miller_cap * ddt(V(leadn, outn));
+
+    // SECOND STAGE
+    // outp is driven from firstn and outn from firstp, as in the transistors.
+    // The gate swing is held below the point where the cubic would take the
+    // transconductance to a quarter, because start-up drives it far beyond.
+    wp = -V(firstn);
+    wn = -V(firstp);
+    if (output_cubic < 0 && limits > 0) begin
+        clamp = 0.5 / sqrt(-output_cubic);
+        ratio = (wp / clamp) * (wp / clamp);
+        wp = wp / pow(1 + ratio * ratio * ratio * ratio, 0.125);
+        ratio = (wn / clamp) * (wn / clamp);
+        wn = wn / pow(1 + ratio * ratio * ratio * ratio, 0.125);
+    end
+    I(outp, vss) <+ -gm2 * (wp + output_cubic * wp * wp * wp);
+    I(outn, vss) <+ -gm2 * (wn + output_cubic * wn * wn * wn);
+    I(outp, vss) <+ (V(outp) - V(vcm)) / output_res + output_cap * ddt(V(outp));
+    I(outn, vss) <+ (V(outn) - V(vcm)) / output_res + output_cap * ddt(V(outn));
+
+    // OUTPUT SWING
+    if (limits > 0) begin
+        gclip = 20 * gm2;
+        up = V(outp, vcm);
+        un = V(outn, vcm);
+        I(outp, vss) <+ gclip * (excess(up - swing_high, knee) - excess(swing_low - up, knee));
+        I(outn, vss) <+ gclip * (excess(un - swing_high, knee) - excess(swing_low - un, knee));
+    end
+
+    // SUPPLY AND BIAS PINS
+    I(vdd, vss) <+ supply_current;
+    I(ibias_n, vss) <+ V(ibias_n, vss) / bias_n_res;
+    I(vdd, ibias_p) <+ V(vdd, ibias_p) / bias_p_res;
+end
+
+endmodule
