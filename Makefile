@@ -6,7 +6,7 @@ CONFIGS := signoff/gauvra.toml signoff/gauvra_ota.toml
 CORNER ?= tt
 TYPICAL_BENCHES := function bandwidth stability hd3 noise offset startup power
 
-.PHONY: all size layout picture extracted typical sim test pytest signoff clean
+.PHONY: all size layout picture extracted model typical sim test pytest signoff clean
 
 all: size typical
 
@@ -32,6 +32,13 @@ extracted: layout
 	$(SIGNOFF) extract build/extract.toml gauvra_ota
 	$(LAYOUT_PYTHON) layout/merge_fingers.py
 
+# OTA MODEL
+model: build/model/gauvra_ota.osdi
+
+build/model/gauvra_ota.osdi: model/gauvra_ota.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # BENCHES AT THE TYPICAL CORNER
 typical: extracted
 	@for bench in $(TYPICAL_BENCHES); do \
@@ -39,11 +46,11 @@ typical: extracted
 		cat build/signoff/gauvra.sim.$$bench/spec/table.md; \
 	done
 
-sim: extracted
+sim: extracted model
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # TESTS AND SIGN-OFF
-test: pytest extracted signoff
+test: pytest extracted model signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -55,8 +62,8 @@ signoff:
 clean:
 	rm -rf build
 
-# CROSSINGS AND MISMATCH, OUTSIDE CI
-.PHONY: crossings mismatch
+# CROSSINGS, MISMATCH AND LONG RECORDS ON THE MODEL, OUTSIDE CI
+.PHONY: crossings mismatch twotone dr
 
 crossings: extracted
 	$(PYTHON) -m gauvra.crossings run
@@ -65,3 +72,11 @@ crossings: extracted
 mismatch: extracted
 	$(PYTHON) -m gauvra.mismatch run
 	$(PYTHON) -m gauvra.mismatch record
+
+# Each refits the model at every corner with the model bench, then writes its
+# CSV summaries under build/model/records.
+twotone: extracted model
+	$(PYTHON) -m gauvra.model.records twotone
+
+dr: extracted model
+	$(PYTHON) -m gauvra.model.records dr

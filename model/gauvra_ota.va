@@ -38,7 +38,7 @@ parameter real supply_current = 1e-3 from [0:inf);   // A
 parameter real bias_n_res = 67e3 from (0:inf);       // Ohm
 parameter real bias_p_res = 100e3 from (0:inf);      // Ohm
 
-real vid, x, clamp, ratio, i1, wp, wn, gclip, up, un;
+real vid, i1, gp, gn, gclip, up, un;
 
 // Zero inside the range, then a quadratic onset into a straight clamp, so
 // the limit adds no distortion below the knee.
@@ -55,6 +55,24 @@ analog function real excess;
     end
 endfunction
 
+// x + cubic x^3 up to the point where a compressive cubic halves the slope,
+// then straight on at half the slope, so a large step at start-up can
+// neither reverse the stage nor starve it of current.
+analog function real bounded;
+    input x, cubic;
+    real x, cubic, corner, reach;
+    begin
+        bounded = x + cubic * x * x * x;
+        if (cubic < 0) begin
+            corner = sqrt(-1 / (6 * cubic));
+            if (abs(x) > corner) begin
+                reach = corner + cubic * corner * corner * corner + (abs(x) - corner) / 2;
+                bounded = x > 0 ? reach : -reach;
+            end
+        end
+    end
+endfunction
+
 analog begin
     // INPUT NOISE
     I(noise) <+ V(noise);
@@ -62,16 +80,11 @@ analog begin
     I(noise) <+ flicker_noise(noise_flicker, 1, "flicker");
 
     // FIRST STAGE
-    // The input is held below the point where the cubic would take the
-    // transconductance to a quarter, so a large step cannot reverse its sign.
     vid = V(inp, inn) + V(noise);
-    x = vid;
-    if (input_cubic < 0 && limits > 0) begin
-        clamp = 0.5 / sqrt(-input_cubic);
-        ratio = (vid / clamp) * (vid / clamp);
-        x = vid / pow(1 + ratio * ratio * ratio * ratio, 0.125);
-    end
-    i1 = gm1 * (x + input_cubic * x * x * x);
+    if (limits > 0)
+        i1 = gm1 * bounded(vid, input_cubic);
+    else
+        i1 = gm1 * (vid + input_cubic * vid * vid * vid);
     I(inp, inn) <+ input_cap * ddt(V(inp, inn));
     I(firstn) <+ i1;
     I(firstp) <+ -i1;
@@ -91,19 +104,17 @@ analog begin
 
     // SECOND STAGE
     // outp is driven from firstn and outn from firstp, as in the transistors.
-    // The gate swing is held below the point where the cubic would take the
-    // transconductance to a quarter, because start-up drives it far beyond.
-    wp = -V(firstn);
-    wn = -V(firstp);
-    if (output_cubic < 0 && limits > 0) begin
-        clamp = 0.5 / sqrt(-output_cubic);
-        ratio = (wp / clamp) * (wp / clamp);
-        wp = wp / pow(1 + ratio * ratio * ratio * ratio, 0.125);
-        ratio = (wn / clamp) * (wn / clamp);
-        wn = wn / pow(1 + ratio * ratio * ratio * ratio, 0.125);
+    gp = V(firstn);
+    gn = V(firstp);
+    if (limits > 0) begin
+        gp = bounded(gp, output_cubic);
+        gn = bounded(gn, output_cubic);
+    end else begin
+        gp = gp + output_cubic * gp * gp * gp;
+        gn = gn + output_cubic * gn * gn * gn;
     end
-    I(outp, vss) <+ -gm2 * (wp + output_cubic * wp * wp * wp);
-    I(outn, vss) <+ -gm2 * (wn + output_cubic * wn * wn * wn);
+    I(outp, vss) <+ gm2 * gp;
+    I(outn, vss) <+ gm2 * gn;
     I(outp, vss) <+ (V(outp) - V(vcm)) / output_res + output_cap * ddt(V(outp));
     I(outn, vss) <+ (V(outn) - V(vcm)) / output_res + output_cap * ddt(V(outn));
 

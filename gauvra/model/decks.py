@@ -133,10 +133,10 @@ alter vhn dc = $&first_n
             + ".endc\n.end\n")
 
 
-def second_stage(header, netlist, probe, span=0.08, step=4e-3, out_span=0.2, out_step=0.02):
-    """Second stage driven across its gates, then its output conductance with the gates held.
+def second_stage(header, netlist, probe, span=0.08, step=4e-3):
+    """Second stage driven across its gates.
 
-    The first sweep sets only the difference of the first-stage outputs. Their
+    The source sets only the difference of the first-stage outputs. Their
     common mode stays with the CMFB, which holds the output common mode as in
     the biquad, so its correction of the square-law term is part of the fit.
     """
@@ -147,6 +147,7 @@ Vln so_outn so_ln DC 0
 Rsp so_lp vcm {load}
 Rsn so_ln vcm {load}
 X2 vdd 0 vcm vcm so_outp so_outn so_outp so_outn vcm spare_n spare_p gate_n gate_p gauvra_ota_probe
+
 """.format(load=f"{LOAD:g}")
     sweeps = _sweeps("vg", span, step, "v(gate_p) - v(gate_n)", "(i(vlp) - i(vln)) / 2", "gate")
     return (_head("second stage", header, netlist, probe) + body + CONTROL + sweeps

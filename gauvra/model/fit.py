@@ -49,14 +49,13 @@ def cubic_ratio(x, y, span, what):
     return coefficients[1], coefficients[3] / coefficients[1]
 
 
-def transfer(vid, vout, small=0.1, full_scale=FULL_SCALE):
-    """DC gain, cubic on the output (1/V^2) and the outputs where the incremental gain halves."""
-    vid = np.asarray(vid, dtype=float)
-    vout = np.asarray(vout, dtype=float)
-    if vid.shape != vout.shape or vid.size < MIN_SWEEP_POINTS:
-        raise MeasureError("transfer: too few points")
+def transfer(vid, vout, outp, small=0.1, full_scale=FULL_SCALE, vcm=VCM):
+    """DC gain, cubic on the output (1/V^2) and the clip levels of an output pin about vcm."""
+    vid, vout, outp = (np.asarray(values, dtype=float) for values in (vid, vout, outp))
+    if not vid.shape == vout.shape == outp.shape or vid.size < MIN_SWEEP_POINTS:
+        raise MeasureError("transfer: too few points or columns of unequal length")
     order = np.argsort(vout)
-    vid, vout = vid[order], vout[order]
+    vid, vout, outp = vid[order], vout[order], outp[order]
 
     # GAIN AND CUBIC
     # The curve is fitted as vid against vout, because vout is spaced evenly and
@@ -67,19 +66,13 @@ def transfer(vid, vout, small=0.1, full_scale=FULL_SCALE):
     cubic = -curve[3] * gain
 
     # SWING
+    # Both ends of the sweep must lie past the clip, where the output no
+    # longer follows the input.
     slope = np.gradient(vout, vid)
-    rest = np.argmin(np.abs(vout))
-    half = slope < gain / 2
-    above = np.nonzero(half[rest:])[0]
-    below = np.nonzero(half[:rest + 1][::-1])[0]
-    if not above.size or not below.size:
-        raise MeasureError("transfer: the sweep ends before the gain halves on both sides")
-    high = vout[rest + above[0]]
-    low = vout[rest - below[0]]
-    if not (high > full_scale and low < -full_scale):
-        raise MeasureError(f"transfer: gain halves at {low:.3g} and {high:.3g} V, "
-                           f"inside full scale plus and minus {full_scale} V")
-    return {"gain": gain, "transfer_cubic": cubic, "swing_high": high, "swing_low": low}
+    if not (slope[0] < gain / 100 and slope[-1] < gain / 100):
+        raise MeasureError("transfer: the sweep ends before the output clips on both sides")
+    return {"gain": gain, "transfer_cubic": cubic,
+            "swing_high": float(outp.max() - vcm), "swing_low": float(outp.min() - vcm)}
 
 
 def open_loop(freq, response, band=(200e3, 2e6)):

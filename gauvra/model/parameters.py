@@ -34,7 +34,7 @@ def measure(folder):
 
     # DC TRANSFER
     curve = fit.sweep(folder, "transfer", ("x", "y", "outp", "outn"))
-    figures.update(fit.transfer(curve["x"], curve["y"]))
+    figures.update(fit.transfer(curve["x"], curve["y"], curve["outp"]))
 
     # FIRST STAGE
     curve = fit.sweep(folder, "first_stage")
@@ -47,14 +47,14 @@ def measure(folder):
     slope, gate_cubic = fit.cubic_ratio(curve["x"], curve["y"], GATE_SPAN, "second stage")
     if not slope > 0:
         raise MeasureError(f"second stage: slope {slope:.4g} S has the wrong sign")
+    # the sweep is across both gates, and a side sees half of it
+    figures["output_cubic"] = 4 * gate_cubic
     output = read_wrdata(folder / "output.dat", ("v-sweep", "x", "y"), fit.MIN_SWEEP_POINTS)
     conductance = 2 * np.polyfit(output["x"], output["y"], 1)[0]
     if not conductance > 0:
         raise MeasureError(f"output conductance {conductance:.4g} S is not positive")
     figures["output_res"] = 1 / conductance
     figures["gm2"] = 2 * slope * (1 + decks.LOAD * conductance)
-    # the sweep is across both gates, and a side sees half of it
-    figures["output_cubic"] = 4 * gate_cubic
 
     # OPEN LOOP
     data = read_wrdata(folder / "open_loop.dat",
@@ -98,13 +98,13 @@ def model(figures, linear=False):
         "first_cap": FIRST_CAP,
         "input_cap": figures["input_cap"],
         "gm2": gm2,
-        "output_cubic": 0 if linear else figures.get("output_cubic_fitted", figures["output_cubic"]),
+        "output_cubic": 0 if linear else figures["output_cubic"],
         "output_res": output_res,
         "output_cap": max(gm2 * loaded - FIXTURE_CAP - FIRST_CAP, 0.0),
         "miller_cap": miller,
         "limits": 0 if linear else 1,
-        "swing_high": figures["swing_high"] / 2,
-        "swing_low": figures["swing_low"] / 2,
+        "swing_high": figures["swing_high"],
+        "swing_low": figures["swing_low"],
         "cm_gm": figures["cm_ratio"] * 2 * gm1,
         "noise_white": figures["noise_white"],
         "noise_flicker": figures["noise_flicker"],
