@@ -17,6 +17,7 @@ parameter real input_cap = 2e-12 from [0:inf);       // F, across inp and inn
 
 // SECOND STAGE
 parameter real gm2 = 5e-3 from (0:inf);              // S, a side
+parameter real output_square = 0;                    // 1/V, on the gate swing of a side
 parameter real output_cubic = 0;                     // 1/V^2, on the gate swing of a side
 parameter real output_res = 20e3 from (0:inf);       // Ohm, a side
 parameter real output_cap = 0 from [0:inf);          // F, a side
@@ -27,9 +28,12 @@ parameter real limits = 1 from [0:1];                // 0 for a linear model
 parameter real swing_high = 0.25 from (0:inf);       // V, on each output above vcm
 parameter real swing_low = -0.25 from (-inf:0);      // V, on each output below vcm
 parameter real knee = 0.01 from (0:inf);             // V
+parameter real input_reach = 0.05 from (0:inf);      // V, differential
+parameter real gate_reach = 0.08 from (0:inf);       // V, on one gate
 
 // COMMON-MODE LOOP
 parameter real cm_gm = 0.2e-3 from (0:inf);          // S, into each first-stage node
+parameter real cm_square = 0;                        // 1/V, sensed common mode over a pin's swing squared
 
 // NOISE, SUPPLY AND BIAS
 parameter real noise_white = 0 from [0:inf);         // V^2/Hz, input-referred
@@ -38,7 +42,7 @@ parameter real supply_current = 1e-3 from [0:inf);   // A
 parameter real bias_n_res = 67e3 from (0:inf);       // Ohm
 parameter real bias_p_res = 100e3 from (0:inf);      // Ohm
 
-real vid, i1, gp, gn, gclip, up, un;
+real vid, i1, gp, gn, gclip, up, un, sensed;
 
 // Zero inside the range, then a quadratic onset into a straight clamp, so
 // the limit adds no distortion below the knee.
@@ -55,21 +59,16 @@ analog function real excess;
     end
 endfunction
 
-// x + cubic x^3 up to the point where a compressive cubic halves the slope,
-// then straight on at half the slope, so a large step at start-up can
-// neither reverse the stage nor starve it of current.
-analog function real bounded;
-    input x, cubic;
-    real x, cubic, corner, reach;
+// x + square x^2 + cubic x^3 within reach of rest, then straight on with
+// the slope at that point, so start-up cannot drive the stage where the
+// polynomial means nothing. The fit checks that the slope stays positive.
+analog function real stage;
+    input x, square, cubic, reach;
+    real x, square, cubic, reach, held, slope;
     begin
-        bounded = x + cubic * x * x * x;
-        if (cubic < 0) begin
-            corner = sqrt(-1 / (6 * cubic));
-            if (abs(x) > corner) begin
-                reach = corner + cubic * corner * corner * corner + (abs(x) - corner) / 2;
-                bounded = x > 0 ? reach : -reach;
-            end
-        end
+        held = x > reach ? reach : (x < -reach ? -reach : x);
+        slope = 1 + 2 * square * held + 3 * cubic * held * held;
+        stage = held + square * held * held + cubic * held * held * held + slope * (x - held);
     end
 endfunction
 
@@ -82,7 +81,7 @@ analog begin
     // FIRST STAGE
     vid = V(inp, inn) + V(noise);
     if (limits > 0)
-        i1 = gm1 * bounded(vid, input_cubic);
+        i1 = gm1 * stage(vid, 0, input_cubic, input_reach);
     else
         i1 = gm1 * (vid + input_cubic * vid * vid * vid);
     I(inp, inn) <+ input_cap * ddt(V(inp, inn));
@@ -93,8 +92,11 @@ analog begin
 
     // COMMON-MODE FEEDBACK
     // It steers first-stage current, so its loop runs through both stages.
-    I(firstn) <+ -cm_gm * ((V(sensep) + V(sensen)) / 2 - V(vcm));
-    I(firstp) <+ -cm_gm * ((V(sensep) + V(sensen)) / 2 - V(vcm));
+    // The sense pairs read the common mode with a square-law error.
+    sensed = (V(sensep) + V(sensen)) / 2 - V(vcm)
+        + cm_square * (V(sensep, vcm) * V(sensep, vcm) + V(sensen, vcm) * V(sensen, vcm)) / 2;
+    I(firstn) <+ -cm_gm * sensed;
+    I(firstp) <+ -cm_gm * sensed;
 
     // MILLER CAPACITORS WITH LEAD RESISTORS
     I(firstn, leadp) <+ V(firstn, leadp) * gm2;
@@ -107,11 +109,11 @@ analog begin
     gp = V(firstn);
     gn = V(firstp);
     if (limits > 0) begin
-        gp = bounded(gp, output_cubic);
-        gn = bounded(gn, output_cubic);
+        gp = stage(gp, output_square, output_cubic, gate_reach);
+        gn = stage(gn, output_square, output_cubic, gate_reach);
     end else begin
-        gp = gp + output_cubic * gp * gp * gp;
-        gn = gn + output_cubic * gn * gn * gn;
+        gp = gp + output_square * gp * gp + output_cubic * gp * gp * gp;
+        gn = gn + output_square * gn * gn + output_cubic * gn * gn * gn;
     end
     I(outp, vss) <+ gm2 * gp;
     I(outn, vss) <+ gm2 * gn;

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 OSDI = ROOT / "build" / "model" / "gauvra_ota.osdi"
 FIT_FILE = "model_fit.json"
 FLOOR_MARGIN = 15.0  # dB, least distance of the linear model's HD3 below both figures
-DR_LEVELS_DB = tuple(range(0, 9))  # dB over full scale
+DR_LEVELS_DB = tuple(range(0, 13))  # dB over full scale
 HD3_LIMIT = -60.0  # dBc
 VN_LINE = "vn_in_uvrms = "
 
@@ -116,7 +116,10 @@ def measure(folder, header, netlist):
         "pole2_mhz": figures["pole2"] / 1e6,
         "phase_margin_deg": figures["phase_margin"],
         "input_cubic": figures["input_cubic"],
+        "output_square": figures["output_square"],
         "output_cubic": figures["output_cubic"],
+        "output_cubic_cm": figures["output_cubic_cm"],
+        "cm_rise": figures["cm_rise"],
         "transfer_cubic": figures["transfer_cubic"],
         "swing_high_v": figures["swing_high"],
         "swing_low_v": figures["swing_low"],

@@ -133,12 +133,14 @@ alter vhn dc = $&first_n
             + ".endc\n.end\n")
 
 
-def second_stage(header, netlist, probe, span=0.08, step=4e-3):
-    """Second stage driven across its gates.
+def second_stage(header, netlist, probe, span=0.08, step=4e-3, side_span=0.04, side_step=2e-3):
+    """Second stage driven at its gates, first with the gates' common mode and the outputs
+    held (each side's own curve), then across the gates alone.
 
-    The source sets only the difference of the first-stage outputs. Their
-    common mode stays with the CMFB, which holds the output common mode as in
-    the biquad, so its correction of the square-law term is part of the fit.
+    In the second sweep the source sets only the difference of the first-stage
+    outputs. Their common mode stays with the CMFB, which holds the output
+    common mode as in the biquad, so that sweep shows what the two sides give
+    together under common-mode feedback.
     """
     body = OPEN_LOOP.format(load=f"{LOAD:g}") + """
 Vg gate_p gate_n DC 0
@@ -148,9 +150,23 @@ Rsp so_lp vcm {load}
 Rsn so_ln vcm {load}
 X2 vdd 0 vcm vcm so_outp so_outn so_outp so_outn vcm spare_n spare_p gate_n gate_p gauvra_ota_probe
 
+XB2 vdd 0 side_ibn side_ibp side_spare_n side_spare_p gauvra_bias
+Vr gate_rest 0 DC 0.69
+Vs side_p gate_rest DC 0
+Es side_n gate_rest side_p gate_rest -1
+Vop side_outp vcm DC 0
+Von side_outn vcm DC 0
+X3 vdd 0 vcm vcm side_outp side_outn side_outp side_outn vcm side_ibn side_ibp side_n side_p gauvra_ota_probe
+.nodeset v(side_ibn)=0.67 v(side_ibp)={{vdd-1.1}} v(xb2.ngate)=0.63 v(xb2.pgate)={{vdd-1.13}} v(xb2.degen)=0.056
 """.format(load=f"{LOAD:g}")
+    hold = """let first_rest = (v(x1.firstp) + v(x1.firstn)) / 2
+alter vr dc = $&first_rest
+"""
+    # outn hangs from firstp and outp from firstn, so the two sides see opposite gate steps
+    sides = _sweeps("vs", side_span, side_step, "v(side_p) - v(gate_rest)", "-i(von)", "side",
+                    extra="let sink_p = -i(vop)\n", columns=" sink_p")
     sweeps = _sweeps("vg", span, step, "v(gate_p) - v(gate_n)", "(i(vlp) - i(vln)) / 2", "gate")
-    return (_head("second stage", header, netlist, probe) + body + CONTROL + sweeps
+    return (_head("second stage", header, netlist, probe) + body + CONTROL + hold + sides + sweeps
             + ".endc\n.end\n")
 
 

@@ -49,13 +49,15 @@ def cubic_ratio(x, y, span, what):
     return coefficients[1], coefficients[3] / coefficients[1]
 
 
-def transfer(vid, vout, outp, small=0.1, full_scale=FULL_SCALE, vcm=VCM):
-    """DC gain, cubic on the output (1/V^2) and the clip levels of an output pin about vcm."""
+def transfer(vid, vout, outp, outn=None, small=0.1, full_scale=FULL_SCALE, vcm=VCM):
+    """DC gain, cubic on the output (1/V^2), the clip levels of an output pin about vcm and,
+    with outn, the rise of the output common mode over the square of each pin's swing (1/V)."""
     vid, vout, outp = (np.asarray(values, dtype=float) for values in (vid, vout, outp))
-    if not vid.shape == vout.shape == outp.shape or vid.size < MIN_SWEEP_POINTS:
+    outn = 2 * vcm - outp if outn is None else np.asarray(outn, dtype=float)
+    if not vid.shape == vout.shape == outp.shape == outn.shape or vid.size < MIN_SWEEP_POINTS:
         raise MeasureError("transfer: too few points or columns of unequal length")
     order = np.argsort(vout)
-    vid, vout, outp = vid[order], vout[order], outp[order]
+    vid, vout, outp, outn = vid[order], vout[order], outp[order], outn[order]
 
     # GAIN AND CUBIC
     # The curve is fitted as vid against vout, because vout is spaced evenly and
@@ -64,6 +66,7 @@ def transfer(vid, vout, outp, small=0.1, full_scale=FULL_SCALE, vcm=VCM):
     gain = 1 / inverse[1]
     curve = odd_fit(vout, vid, full_scale, "transfer over full scale")
     cubic = -curve[3] * gain
+    common = odd_fit(vout, (outp + outn) / 2, full_scale, "output common mode")
 
     # SWING
     # Both ends of the sweep must lie past the clip, where the output no
@@ -71,7 +74,8 @@ def transfer(vid, vout, outp, small=0.1, full_scale=FULL_SCALE, vcm=VCM):
     slope = np.gradient(vout, vid)
     if not (slope[0] < gain / 100 and slope[-1] < gain / 100):
         raise MeasureError("transfer: the sweep ends before the output clips on both sides")
-    return {"gain": gain, "transfer_cubic": cubic,
+    # a pin swings by half the differential output
+    return {"gain": gain, "transfer_cubic": cubic, "cm_rise": 4 * common[2],
             "swing_high": float(outp.max() - vcm), "swing_low": float(outp.min() - vcm)}
 
 

@@ -9,6 +9,9 @@ from gauvra.wrdata import read_wrdata
 
 FIRST_STAGE_SPAN = 0.015  # V, a few times the OTA2 input in the biquad at full scale
 GATE_SPAN = 0.08  # V, twice the OTA2 gate swing in the biquad at full scale
+SIDE_SPAN = 0.04  # V, on one gate
+INPUT_REACH = 0.05  # V, largest input that the first stage's polynomial serves
+GATE_REACH = 0.08  # V, largest gate swing that the second stage's polynomial serves
 FIRST_CAP = 0.3e-12  # F, first-stage node, a second-stage gate and the fold drains
 FIXTURE_CAP = 2e-12  # F, on each output of the open-loop fixture
 REST = re.compile(r"^(\w+) = (\S+)$", re.M)
@@ -34,7 +37,7 @@ def measure(folder):
 
     # DC TRANSFER
     curve = fit.sweep(folder, "transfer", ("x", "y", "outp", "outn"))
-    figures.update(fit.transfer(curve["x"], curve["y"], curve["outp"]))
+    figures.update(fit.transfer(curve["x"], curve["y"], curve["outp"], curve["outn"]))
 
     # FIRST STAGE
     curve = fit.sweep(folder, "first_stage")
@@ -43,18 +46,28 @@ def measure(folder):
     figures["input_cubic"] = input_cubic
 
     # SECOND STAGE
+    # Each side's own curve sets the model, with the square-law term that the
+    # common-mode loop corrects. The curve across the gates under common-mode
+    # feedback is kept as a check on the two together.
+    curve = fit.sweep(folder, "side", ("x", "y", "sink_p"))
+    sides = [fit.odd_fit(curve["x"], curve["y"], SIDE_SPAN, "second stage, outn side"),
+             fit.odd_fit(-curve["x"], curve["sink_p"], SIDE_SPAN, "second stage, outp side")]
+    if not all(side[1] > 0 for side in sides):
+        raise MeasureError("second stage: a side's current falls as its gate rises")
+    figures["gm2"] = float(np.mean([side[1] for side in sides]))
+    figures["output_square"] = float(np.mean([side[2] / side[1] for side in sides]))
+    figures["output_cubic"] = float(np.mean([side[3] / side[1] for side in sides]))
     curve = fit.sweep(folder, "gate")
     slope, gate_cubic = fit.cubic_ratio(curve["x"], curve["y"], GATE_SPAN, "second stage")
     if not slope > 0:
         raise MeasureError(f"second stage: slope {slope:.4g} S has the wrong sign")
     # the sweep is across both gates, and a side sees half of it
-    figures["output_cubic"] = 4 * gate_cubic
+    figures["output_cubic_cm"] = 4 * gate_cubic
     output = read_wrdata(folder / "output.dat", ("v-sweep", "x", "y"), fit.MIN_SWEEP_POINTS)
     conductance = 2 * np.polyfit(output["x"], output["y"], 1)[0]
     if not conductance > 0:
         raise MeasureError(f"output conductance {conductance:.4g} S is not positive")
     figures["output_res"] = 1 / conductance
-    figures["gm2"] = 2 * slope * (1 + decks.LOAD * conductance)
 
     # OPEN LOOP
     data = read_wrdata(folder / "open_loop.dat",
@@ -78,6 +91,15 @@ def measure(folder):
     return figures
 
 
+def reach(square, cubic, top):
+    """Largest swing up to top at which a stage's polynomial keeps a quarter of its slope."""
+    for swing in np.linspace(top, top / 20, 96):
+        if min(1 + 2 * square * sign * swing + 3 * cubic * swing**2 for sign in (1, -1)) >= 0.25:
+            return float(swing)
+    raise MeasureError(f"a stage with square {square:.4g} and cubic {cubic:.4g} turns over "
+                       f"within {top / 20:.3g} V of rest")
+
+
 def model(figures, linear=False):
     """Model parameters from the measured figures."""
     gm1, gm2, output_res = figures["gm1"], figures["gm2"], figures["output_res"]
@@ -98,7 +120,11 @@ def model(figures, linear=False):
         "first_cap": FIRST_CAP,
         "input_cap": figures["input_cap"],
         "gm2": gm2,
+        "output_square": 0 if linear else figures["output_square"],
         "output_cubic": 0 if linear else figures["output_cubic"],
+        "cm_square": 0 if linear else -figures["cm_rise"],
+        "input_reach": reach(0, figures["input_cubic"], INPUT_REACH),
+        "gate_reach": reach(figures["output_square"], figures["output_cubic"], GATE_REACH),
         "output_res": output_res,
         "output_cap": max(gm2 * loaded - FIXTURE_CAP - FIRST_CAP, 0.0),
         "miller_cap": miller,
