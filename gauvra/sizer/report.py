@@ -118,7 +118,11 @@ def draw_history(result_path=RESULT, path=HISTORY_PLOT):
     left.plot(numbers, [entry["objective_a"] * 1e3 for entry in history], "o-", ms=3, color="tab:blue")
     left.set(xlabel="Iteration", ylabel="Objective, supply current (mA)")
     right = left.twinx()
-    right.semilogy(numbers, [entry["largest_gm_error_pct"] for entry in history], "s--", ms=3, color="tab:red")
+    # The first iteration has no earlier model to compare, and records -1
+    errors = [(entry["number"], entry["largest_gm_error_pct"]) for entry in history if entry["largest_gm_error_pct"] >= 0]
+    if not errors:
+        raise SizerError(f"{result_path}: no iteration records a gm error")
+    right.semilogy(*zip(*errors), "s--", ms=3, color="tab:red")
     right.set_ylabel("Largest gm error (%)", color="tab:red")
     left.set_title("Sizer convergence")
     left.grid(True, lw=0.3)
