@@ -11,6 +11,8 @@ electrical firstp, firstn, leadp, leadn, noise;
 // FIRST STAGE
 parameter real gm1 = 2e-3 from (0:inf);              // S, current a side per differential input volt
 parameter real input_cubic = 0;                      // 1/V^2
+parameter real input_cm_slope = 0;                   // 1/V, rise of gm1 with the input common mode
+parameter real input_cm_gm = 0;                      // S, a side, first-stage current per volt of input common mode
 parameter real first_res = 1e7 from (0:inf);         // Ohm, a side
 parameter real first_cap = 0.5e-12 from [0:inf);     // F, a side
 parameter real input_cap = 2e-12 from [0:inf);       // F, across inp and inn
@@ -19,6 +21,11 @@ parameter real input_cap = 2e-12 from [0:inf);       // F, across inp and inn
 parameter real gm2 = 5e-3 from (0:inf);              // S, a side
 parameter real output_square = 0;                    // 1/V, on the gate swing of a side
 parameter real output_cubic = 0;                     // 1/V^2, on the gate swing of a side
+parameter real gm2_drain = 0;                        // 1/V, rise of gm2 with the pin's swing
+parameter real square_drain = 0;                     // 1/V^2, rise of the square term with the pin's swing
+parameter real gm2_drain2 = 0;                       // 1/V^2, gm2 against the square of the pin's swing
+parameter real drain_square = 0;                     // 1/V, output current over gm2, square of the pin's swing
+parameter real drain_cubic = 0;                      // 1/V^2, output current over gm2, cube of the pin's swing
 parameter real output_res = 20e3 from (0:inf);       // Ohm, a side
 parameter real output_cap = 0 from [0:inf);          // F, a side
 parameter real miller_cap = 10e-12 from (0:inf);     // F, a side
@@ -30,10 +37,12 @@ parameter real swing_low = -0.25 from (-inf:0);      // V, on each output below 
 parameter real knee = 0.01 from (0:inf);             // V
 parameter real input_reach = 0.05 from (0:inf);      // V, differential
 parameter real gate_reach = 0.08 from (0:inf);       // V, on one gate
+parameter real output_reach = 0.3 from (0:inf);      // V, pin swing that the drain terms serve
 
 // COMMON-MODE LOOP
 parameter real cm_gm = 0.2e-3 from (0:inf);          // S, into each first-stage node
-parameter real cm_square = 0;                        // 1/V, sensed common mode over a pin's swing squared
+parameter real cm_reach = 0.15 from (0:inf);         // V, swing at which a sense pair's slope falls to 0.42
+parameter real cm_square = 0;                        // 1/V, sensed common mode over a pair's swing squared
 
 // NOISE, SUPPLY AND BIAS
 parameter real noise_white = 0 from [0:inf);         // V^2/Hz, input-referred
@@ -42,7 +51,7 @@ parameter real supply_current = 1e-3 from [0:inf);   // A
 parameter real bias_n_res = 67e3 from (0:inf);       // Ohm
 parameter real bias_p_res = 100e3 from (0:inf);      // Ohm
 
-real vid, i1, gp, gn, gclip, up, un, sensed;
+real vid, vic, i1, gp, gn, hp, hn, up, un, wp, wn, gclip, sp, sn, sensed;
 
 // Zero inside the range, then a quadratic onset into a straight clamp, so
 // the limit adds no distortion below the knee.
@@ -59,16 +68,25 @@ analog function real excess;
     end
 endfunction
 
+// v held within plus and minus reach.
+analog function real held;
+    input v, reach;
+    real v, reach;
+    begin
+        held = v > reach ? reach : (v < -reach ? -reach : v);
+    end
+endfunction
+
 // x + square x^2 + cubic x^3 within reach of rest, then straight on with
 // the slope at that point, so start-up cannot drive the stage where the
 // polynomial means nothing. The fit checks that the slope stays positive.
 analog function real stage;
     input x, square, cubic, reach;
-    real x, square, cubic, reach, held, slope;
+    real x, square, cubic, reach, h, slope;
     begin
-        held = x > reach ? reach : (x < -reach ? -reach : x);
-        slope = 1 + 2 * square * held + 3 * cubic * held * held;
-        stage = held + square * held * held + cubic * held * held * held + slope * (x - held);
+        h = held(x, reach);
+        slope = 1 + 2 * square * h + 3 * cubic * h * h;
+        stage = h + square * h * h + cubic * h * h * h + slope * (x - h);
     end
 endfunction
 
@@ -79,22 +97,32 @@ analog begin
     I(noise) <+ flicker_noise(noise_flicker, 1, "flicker");
 
     // FIRST STAGE
+    // The pair's tail current, and so gm1, moves with the input common mode.
     vid = V(inp, inn) + V(noise);
+    vic = (V(inp) + V(inn)) / 2 - V(vcm);
     if (limits > 0)
-        i1 = gm1 * stage(vid, 0, input_cubic, input_reach);
+        i1 = gm1 * stage(vid, 0, input_cubic, input_reach) * (1 + input_cm_slope * held(vic, input_reach));
     else
-        i1 = gm1 * (vid + input_cubic * vid * vid * vid);
+        i1 = gm1 * (vid + input_cubic * vid * vid * vid) * (1 + input_cm_slope * vic);
     I(inp, inn) <+ input_cap * ddt(V(inp, inn));
-    I(firstn) <+ i1;
-    I(firstp) <+ -i1;
+    I(firstn) <+ i1 + input_cm_gm * vic;
+    I(firstp) <+ -i1 + input_cm_gm * vic;
     I(firstn) <+ V(firstn) / first_res + first_cap * ddt(V(firstn));
     I(firstp) <+ V(firstp) / first_res + first_cap * ddt(V(firstp));
 
     // COMMON-MODE FEEDBACK
     // It steers first-stage current, so its loop runs through both stages.
-    // The sense pairs read the common mode with a square-law error.
-    sensed = (V(sensep) + V(sensen)) / 2 - V(vcm)
-        + cm_square * (V(sensep, vcm) * V(sensep, vcm) + V(sensen, vcm) * V(sensen, vcm)) / 2;
+    // Each sense pair compares a pin with vcm and steers its tail fully at
+    // large swing, so the loop's gain falls at the peaks of a full-scale
+    // tone. The pairs also read the swing with a square-law error.
+    if (limits > 0) begin
+        sp = cm_reach * tanh(V(sensep, vcm) / cm_reach);
+        sn = cm_reach * tanh(V(sensen, vcm) / cm_reach);
+    end else begin
+        sp = V(sensep, vcm);
+        sn = V(sensen, vcm);
+    end
+    sensed = (sp + sn) / 2 + cm_square * (sp * sp + sn * sn) / 2;
     I(firstn) <+ -cm_gm * sensed;
     I(firstp) <+ -cm_gm * sensed;
 
@@ -106,25 +134,35 @@ analog begin
 
     // SECOND STAGE
     // outp is driven from firstn and outn from firstp, as in the transistors.
+    // The drain terms are the device's gm and curvature moving with its own
+    // drain voltage, the pin's swing u about vcm.
     gp = V(firstn);
     gn = V(firstp);
+    up = V(outp, vcm);
+    un = V(outn, vcm);
     if (limits > 0) begin
+        hp = held(gp, gate_reach);
+        hn = held(gn, gate_reach);
+        wp = held(up, output_reach);
+        wn = held(un, output_reach);
         gp = stage(gp, output_square, output_cubic, gate_reach);
         gn = stage(gn, output_square, output_cubic, gate_reach);
     end else begin
-        gp = gp + output_square * gp * gp + output_cubic * gp * gp * gp;
-        gn = gn + output_square * gn * gn + output_cubic * gn * gn * gn;
+        hp = 0;
+        hn = 0;
+        wp = 0;
+        wn = 0;
     end
-    I(outp, vss) <+ gm2 * gp;
-    I(outn, vss) <+ gm2 * gn;
-    I(outp, vss) <+ (V(outp) - V(vcm)) / output_res + output_cap * ddt(V(outp));
-    I(outn, vss) <+ (V(outn) - V(vcm)) / output_res + output_cap * ddt(V(outn));
+    I(outp, vss) <+ gm2 * (gp + (gm2_drain * hp + square_drain * hp * hp + gm2_drain2 * hp * wp) * wp
+                           + (drain_square + drain_cubic * wp) * wp * wp);
+    I(outn, vss) <+ gm2 * (gn + (gm2_drain * hn + square_drain * hn * hn + gm2_drain2 * hn * wn) * wn
+                           + (drain_square + drain_cubic * wn) * wn * wn);
+    I(outp, vss) <+ up / output_res + output_cap * ddt(V(outp));
+    I(outn, vss) <+ un / output_res + output_cap * ddt(V(outn));
 
     // OUTPUT SWING
     if (limits > 0) begin
         gclip = 20 * gm2;
-        up = V(outp, vcm);
-        un = V(outn, vcm);
         I(outp, vss) <+ gclip * (excess(up - swing_high, knee) - excess(swing_low - up, knee));
         I(outn, vss) <+ gclip * (excess(un - swing_high, knee) - excess(swing_low - un, knee));
     end

@@ -73,3 +73,29 @@ def test_run_identity_needs_the_run_after_its_stamp(tmp_path):
     os.utime(report, (3000, 3000))
     with pytest.raises(MeasureError, match="not a whole run"):
         run_identity(folder, stamp)
+
+
+def _records(folder, dr_line="make dr: started 2026-12-25 13:00 UTC, ended 2026-12-25 13:10 UTC\n"):
+    from gauvra.datasheet import records
+    (folder / "dr.run").write_text(dr_line)
+    (folder / "twotone.run").write_text("make twotone: started x, ended y\n")
+    (folder / "dr_sweep.csv").write_text(
+        "corner,source,level_dbfs,input_vpp_diff,hd3_dbc,sndr_db\n"
+        "tt,model,0.0,0.8,-100.8,80.1\ntt,transistors,0.0,0.8,-100.2,\n")
+    (folder / "dr_summary.csv").write_text("corner,dr_db,dr_level_dbfs,noise_uvrms\ntt,81.3,7.5,57.7\n")
+    (folder / "twotone_summary.csv").write_text("corner,tone_dbfs,im3_dbc\ntt,0.0,-95.0\n")
+    (folder / "twotone_spectrum_tt.csv").write_text("frequency_hz,level_dbc\n450000,0.0\n")
+    return records(folder)
+
+
+def test_records_read_and_fail(tmp_path):
+    found = _records(tmp_path)
+    assert found["sweep"][1]["sndr_db"] == ""
+    assert found["dr"][0]["dr_db"] == pytest.approx(81.3)
+    (tmp_path / "dr_summary.csv").write_text("corner,dr_db,dr_level_dbfs,noise_uvrms\ntt,,7.5,57.7\n")
+    from gauvra.datasheet import records
+    with pytest.raises(MeasureError, match="dr_db"):
+        records(tmp_path)
+    (tmp_path / "twotone.run").unlink()
+    with pytest.raises(MeasureError, match="make twotone"):
+        records(tmp_path)

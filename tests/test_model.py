@@ -28,6 +28,55 @@ def test_truncated_sweep_fails():
         fit.cubic_ratio(x, 2e-3 * x, 0.015, "stage")
 
 
+def _side_grid(signs=(1, 1)):
+    x, u = np.meshgrid(np.linspace(-0.05, 0.05, 41), np.linspace(-0.3, 0.3, 13))
+    x, u = x.ravel(), u.ravel()
+    y = 4.5e-3 * (x + signs[0] * 7 * x**2 + 18 * x**3 + signs[1] * 0.2 * x * u
+                  + 0.9 * x**2 * u) + 7.4e-5 * u
+    return x, u, y
+
+
+def test_surface_returns_its_gate_and_drain_terms():
+    c = fit.surface(*_side_grid(), 0.04, 0.3, "side")
+    assert c[1, 0] == pytest.approx(4.5e-3, rel=1e-6)
+    assert c[2, 0] / c[1, 0] == pytest.approx(7, rel=1e-6)
+    assert c[3, 0] / c[1, 0] == pytest.approx(18, rel=1e-6)
+    assert c[1, 1] / c[1, 0] == pytest.approx(0.2, rel=1e-6)
+    assert c[2, 1] / c[1, 0] == pytest.approx(0.9, rel=1e-6)
+    assert c[0, 1] == pytest.approx(7.4e-5, rel=1e-6)
+    assert abs(c[1, 2]) < 1e-9 and abs(c[0, 2]) < 1e-9
+
+
+def test_surface_catches_swapped_signs():
+    c = fit.surface(*_side_grid(signs=(-1, -1)), 0.04, 0.3, "side")
+    assert c[2, 0] / c[1, 0] == pytest.approx(-7, rel=1e-6)
+    assert c[1, 1] / c[1, 0] == pytest.approx(-0.2, rel=1e-6)
+
+
+def test_truncated_drain_sweep_fails():
+    x, u, y = _side_grid()
+    keep = u < 0.2
+    with pytest.raises(MeasureError, match="truncated"):
+        fit.surface(x[keep], u[keep], y[keep], 0.04, 0.3, "side")
+
+
+def test_sense_reach_and_square():
+    swing = np.linspace(-0.3, 0.3, 61)
+    gain = 4e-4 / np.cosh(swing / 0.155) ** 2
+    reach, rest = fit.sense_reach(swing, gain, 0.25)
+    assert reach == pytest.approx(0.155, rel=1e-3)
+    assert rest == pytest.approx(4e-4)
+    with pytest.raises(MeasureError, match="oppose"):
+        fit.sense_reach(swing, -gain, 0.25)
+    with pytest.raises(MeasureError, match="truncated"):
+        fit.sense_reach(swing[:40], gain[:40], 0.25)
+    # the square term brings the sensed common mode back to vcm at the given rise
+    square = fit.sense_square(0.013, 0.2, 0.155)
+    high, low = fit.limited(0.213, 0.155), fit.limited(-0.187, 0.155)
+    assert (high + low) / 2 + square * (high**2 + low**2) / 2 == pytest.approx(0, abs=1e-12)
+    assert square < 0
+
+
 def _transfer(gain=2.5e4, cubic=-0.2):
     # vout + cubic vout^3 = gain vid up to 1.2 V, then clipped, with outp at vcm + vout / 2
     vout = np.linspace(-1.2, 1.2, 481)

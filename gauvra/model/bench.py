@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 OSDI = ROOT / "build" / "model" / "gauvra_ota.osdi"
 FIT_FILE = "model_fit.json"
 FLOOR_MARGIN = 15.0  # dB, least distance of the linear model's HD3 below both figures
-DR_LEVELS_DB = tuple(range(0, 13))  # dB over full scale
+DR_LEVELS_DB = tuple(range(0, 19))  # dB over full scale
 HD3_LIMIT = -60.0  # dBc
 VN_LINE = "vn_in_uvrms = "
 
@@ -119,7 +119,10 @@ def measure(folder, header, netlist):
         "output_square": figures["output_square"],
         "output_cubic": figures["output_cubic"],
         "output_cubic_cm": figures["output_cubic_cm"],
-        "cm_rise": figures["cm_rise"],
+        "input_cm_slope": figures["input_cm_slope"],
+        "gm2_drain": figures["gm2_drain"],
+        "cm_rise_full_mv": figures["cm_rise_full"] * 1e3,
+        "cm_reach_v": figures["cm_reach"],
         "transfer_cubic": figures["transfer_cubic"],
         "swing_high_v": figures["swing_high"],
         "swing_low_v": figures["swing_low"],

@@ -112,11 +112,18 @@ X1 vdd 0 inp inn outp outn outp outn vcm ibn ibp gauvra_ota
     return _head("DC transfer", header, netlist) + body + CONTROL + sweeps + ".endc\n.end\n"
 
 
-def first_stage(header, netlist, probe, span=0.01, step=2.5e-4):
-    """Input pair and fold with the first-stage outputs held at their rest voltage."""
+INPUT_CM_LEVELS = (-0.02, -0.01, 0.01, 0.02)  # V, input common mode about vcm
+OUTPUT_LEVELS = tuple(round(0.05 * k, 2) for k in range(-6, 7))  # V, each output pin about vcm
+CM_LEVELS = (-0.01, -0.005, 0.0, 0.005, 0.01)  # V, common mode of the held outputs about vcm
+
+
+def first_stage(header, netlist, probe, span=0.01, step=2.5e-4, cm_span=0.005):
+    """Input pair and fold with the first-stage outputs held at their rest voltage, then the
+    same near rest at each input common mode of INPUT_CM_LEVELS."""
     body = OPEN_LOOP.format(load=f"{LOAD:g}") + """
-Vs sip vcm DC 0
-Es sin vcm sip vcm -1
+Vic icm vcm DC 0
+Vs sip icm DC 0
+Es sin icm sip icm -1
 Vhp held_p 0 DC 0.69
 Vhn held_n 0 DC 0.69
 Rsp held_outp vcm {load}
@@ -129,13 +136,24 @@ alter vhp dc = $&first_p
 alter vhn dc = $&first_n
 """
     sweeps = _sweeps("vs", span, step, "v(sip) - v(sin)", "(i(vhn) - i(vhp)) / 2", "first_stage")
+    for index, level in enumerate(INPUT_CM_LEVELS):
+        sweeps += f"""alter vic dc = {level}
+dc vs -{cm_span} {cm_span} {step}
+let x = v(sip) - v(sin)
+let y = (i(vhn) - i(vhp)) / 2
+let y_cm = (i(vhn) + i(vhp)) / 2
+wrdata input_cm_{index}.dat x y y_cm
+destroy
+"""
     return (_head("first stage", header, netlist, probe) + body + CONTROL + hold + sweeps
             + ".endc\n.end\n")
 
 
-def second_stage(header, netlist, probe, span=0.08, step=4e-3, side_span=0.04, side_step=2e-3):
+def second_stage(header, netlist, probe, span=0.08, step=4e-3, side_span=0.05, side_step=2.5e-3,
+                 cm_span=0.3, cm_step=0.01):
     """Second stage driven at its gates, first with the gates' common mode and the outputs
-    held (each side's own curve), then across the gates alone.
+    held at each level of OUTPUT_LEVELS (each side's own curve against gate and drain), then
+    across the gates alone, then the CMFB's sense pairs with the outputs held apart.
 
     In the second sweep the source sets only the difference of the first-stage
     outputs. Their common mode stays with the CMFB, which holds the output
@@ -158,16 +176,47 @@ Vop side_outp vcm DC 0
 Von side_outn vcm DC 0
 X3 vdd 0 vcm vcm side_outp side_outn side_outp side_outn vcm side_ibn side_ibp side_n side_p gauvra_ota_probe
 .nodeset v(side_ibn)=0.67 v(side_ibp)={{vdd-1.1}} v(xb2.ngate)=0.63 v(xb2.pgate)={{vdd-1.13}} v(xb2.degen)=0.056
+
+XB3 vdd 0 cm_ibn cm_ibp cm_spare_n cm_spare_p gauvra_bias
+Vcp cm_p 0 DC 0.69
+Vcn cm_n 0 DC 0.69
+Vc cm_mid vcm DC 0
+Vd cm_outp cm_mid DC 0
+Ed cm_outn cm_mid cm_outp cm_mid -1
+X4 vdd 0 vcm vcm cm_outp cm_outn cm_outp cm_outn vcm cm_ibn cm_ibp cm_n cm_p gauvra_ota_probe
+.nodeset v(cm_ibn)=0.67 v(cm_ibp)={{vdd-1.1}} v(xb3.ngate)=0.63 v(xb3.pgate)={{vdd-1.13}} v(xb3.degen)=0.056
 """.format(load=f"{LOAD:g}")
     hold = """let first_rest = (v(x1.firstp) + v(x1.firstn)) / 2
 alter vr dc = $&first_rest
+alter vcp dc = $&first_rest
+alter vcn dc = $&first_rest
 """
     # outn hangs from firstp and outp from firstn, so the two sides see opposite gate steps
-    sides = _sweeps("vs", side_span, side_step, "v(side_p) - v(gate_rest)", "-i(von)", "side",
-                    extra="let sink_p = -i(vop)\n", columns=" sink_p")
+    sides = ""
+    for index, level in enumerate(OUTPUT_LEVELS):
+        sides += f"""alter vop dc = {level}
+alter von dc = {level}
+dc vs -{side_span} {side_span} {side_step}
+let x = v(side_p) - v(gate_rest)
+let y = -i(von)
+let sink_p = -i(vop)
+wrdata side_{index}.dat x y sink_p
+destroy
+"""
+    sides += "alter vop dc = 0\nalter von dc = 0\n"
     sweeps = _sweeps("vg", span, step, "v(gate_p) - v(gate_n)", "(i(vlp) - i(vln)) / 2", "gate")
+    # The held first stage takes the CMFB's current, so its common mode is what the pairs steer.
+    sense = ""
+    for index, level in enumerate(CM_LEVELS):
+        sense += f"""alter vc dc = {level}
+dc vd -{cm_span} {cm_span} {cm_step}
+let x = v(cm_outp) - v(cm_mid)
+let y = (i(vcp) + i(vcn)) / 2
+wrdata sense_{index}.dat x y
+destroy
+"""
     return (_head("second stage", header, netlist, probe) + body + CONTROL + hold + sides + sweeps
-            + ".endc\n.end\n")
+            + sense + ".endc\n.end\n")
 
 
 def output_stage(header, netlist, probe, span=0.2, step=0.02):

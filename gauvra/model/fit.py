@@ -49,6 +49,73 @@ def cubic_ratio(x, y, span, what):
     return coefficients[1], coefficients[3] / coefficients[1]
 
 
+def surface(x, u, y, x_span, u_span, what, order=ORDER):
+    """Coefficients c[i, j] of y = sum c[i, j] x^i u^j with i + j <= order, over |x| <= x_span
+    and |u| <= u_span. The sweeps must reach both spans on both sides."""
+    x, u, y = (np.asarray(values, dtype=float) for values in (x, u, y))
+    if not x.shape == u.shape == y.shape or x.ndim != 1:
+        raise MeasureError(f"{what}: x, u and y differ in shape")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(u)) and np.all(np.isfinite(y))):
+        raise MeasureError(f"{what}: sweep holds NaN or infinite points")
+    for values, span, name in ((x, x_span, "x"), (u, u_span, "u")):
+        if values.min() > -0.99 * span or values.max() < 0.99 * span:
+            raise MeasureError(f"{what}: {name} covers {values.min():.4g} to {values.max():.4g}, "
+                               f"short of plus and minus {span:.4g} (truncated run?)")
+    inside = (np.abs(x) <= x_span * (1 + 1e-9)) & (np.abs(u) <= u_span * (1 + 1e-9))
+    terms = [(i, j) for i in range(order + 1) for j in range(order + 1) if i + j <= order]
+    if np.count_nonzero(inside) < 2 * len(terms):
+        raise MeasureError(f"{what}: {np.count_nonzero(inside)} points inside the fit spans, "
+                           f"at least {2 * len(terms)} needed")
+    design = np.column_stack([(x[inside] / x_span) ** i * (u[inside] / u_span) ** j for i, j in terms])
+    solution, *_ = np.linalg.lstsq(design, y[inside], rcond=None)
+    coefficients = np.zeros((order + 1, order + 1))
+    for (i, j), value in zip(terms, solution):
+        coefficients[i, j] = value / (x_span**i * u_span**j)
+    if coefficients[1, 0] == 0:
+        raise MeasureError(f"{what}: no slope at rest")
+    return coefficients
+
+
+def limited(v, reach):
+    """A sense pair's output over its slope at rest, reach tanh(v / reach)."""
+    return reach * np.tanh(np.asarray(v, dtype=float) / reach)
+
+
+def sense_reach(swing, gain, span, what="CMFB sense"):
+    """reach of limited() whose slope sech^2(swing / reach) best follows gain over its value at
+    rest, for |swing| <= span."""
+    swing, gain = np.asarray(swing, dtype=float), np.asarray(gain, dtype=float)
+    if swing.shape != gain.shape or swing.ndim != 1:
+        raise MeasureError(f"{what}: swing and gain differ in shape")
+    if not (np.all(np.isfinite(swing)) and np.all(np.isfinite(gain))):
+        raise MeasureError(f"{what}: sweep holds NaN or infinite points")
+    if swing.min() > -0.99 * span or swing.max() < 0.99 * span:
+        raise MeasureError(f"{what}: swing covers {swing.min():.4g} to {swing.max():.4g}, "
+                           f"short of plus and minus {span:.4g} (truncated run?)")
+    rest = gain[np.argmin(np.abs(swing))]
+    if not rest > 0:
+        raise MeasureError(f"{what}: common-mode gain {rest:.4g} S at rest does not oppose the "
+                           "common mode")
+    inside = np.abs(swing) <= span * (1 + 1e-9)
+    ratio = gain[inside] / rest
+
+    def error(reach):
+        return float(np.sum((ratio - 1 / np.cosh(swing[inside] / reach) ** 2) ** 2))
+
+    reaches = np.geomspace(0.01, 10, 601)
+    best = reaches[int(np.argmin([error(reach) for reach in reaches]))]
+    fine = np.linspace(best / 1.02, best * 1.02, 201)
+    return float(fine[int(np.argmin([error(reach) for reach in fine]))]), float(rest)
+
+
+def sense_square(rise, swing, reach):
+    """Square-law term of the sense pairs that holds the output common mode rise above vcm when
+    the pins swing by plus and minus swing: (P(rise + swing) + P(rise - swing)) / 2 +
+    square (P(rise + swing)^2 + P(rise - swing)^2) / 2 = 0 with P = limited(., reach)."""
+    high, low = limited(rise + swing, reach), limited(rise - swing, reach)
+    return float(-(high + low) / (high**2 + low**2))
+
+
 def transfer(vid, vout, outp, outn=None, small=0.1, full_scale=FULL_SCALE, vcm=VCM):
     """DC gain, cubic on the output (1/V^2), the clip levels of an output pin about vcm and,
     with outn, the rise of the output common mode over the square of each pin's swing (1/V)."""
@@ -67,6 +134,7 @@ def transfer(vid, vout, outp, outn=None, small=0.1, full_scale=FULL_SCALE, vcm=V
     curve = odd_fit(vout, vid, full_scale, "transfer over full scale")
     cubic = -curve[3] * gain
     common = odd_fit(vout, (outp + outn) / 2, full_scale, "output common mode")
+    at_full = np.polynomial.polynomial.polyval([-full_scale, full_scale], common)
 
     # SWING
     # Both ends of the sweep must lie past the clip, where the output no
@@ -76,6 +144,7 @@ def transfer(vid, vout, outp, outn=None, small=0.1, full_scale=FULL_SCALE, vcm=V
         raise MeasureError("transfer: the sweep ends before the output clips on both sides")
     # a pin swings by half the differential output
     return {"gain": gain, "transfer_cubic": cubic, "cm_rise": 4 * common[2],
+            "cm_rise_full": float(np.mean(at_full) - common[0]),
             "swing_high": float(outp.max() - vcm), "swing_low": float(outp.min() - vcm)}
 
 

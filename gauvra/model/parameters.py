@@ -10,10 +10,17 @@ from gauvra.wrdata import read_wrdata
 FIRST_STAGE_SPAN = 0.015  # V, a few times the OTA2 input in the biquad at full scale
 GATE_SPAN = 0.08  # V, twice the OTA2 gate swing in the biquad at full scale
 SIDE_SPAN = 0.04  # V, on one gate
+OUTPUT_SPAN = 0.3  # V, on one output pin, past the 0.2 V that each pin swings at full scale
+INPUT_CM_SPAN = 0.005  # V, differential, for gm1 at each input common mode
+SENSE_SPAN = 0.25  # V, a pin's swing over which the sense pairs' gain is fitted
 INPUT_REACH = 0.05  # V, largest input that the first stage's polynomial serves
 GATE_REACH = 0.08  # V, largest gate swing that the second stage's polynomial serves
 FIRST_CAP = 0.3e-12  # F, first-stage node, a second-stage gate and the fold drains
 FIXTURE_CAP = 2e-12  # F, on each output of the open-loop fixture
+# model parameter: (gate power, drain power) of its term in a side's current over gm2
+SIDE_TERMS = {"output_square": (2, 0), "output_cubic": (3, 0), "gm2_drain": (1, 1),
+              "square_drain": (2, 1), "gm2_drain2": (1, 2), "drain_square": (0, 2),
+              "drain_cubic": (0, 3)}
 REST = re.compile(r"^(\w+) = (\S+)$", re.M)
 REST_NAMES = ("supply_current", "bias_n_res", "bias_p_res", "cm_rest")
 
@@ -44,25 +51,63 @@ def measure(folder):
     gm1, input_cubic = fit.cubic_ratio(curve["x"], curve["y"], FIRST_STAGE_SPAN, "first stage")
     figures["gm1"] = abs(gm1)
     figures["input_cubic"] = input_cubic
+    # gm1 and the common-mode current near rest at each input common mode
+    levels, slopes, currents = [0.0], [fit.odd_fit(curve["x"], curve["y"], INPUT_CM_SPAN,
+                                                   "first stage near rest")[1]], []
+    for index, level in enumerate(decks.INPUT_CM_LEVELS):
+        data = read_wrdata(folder / f"input_cm_{index}.dat", ("v-sweep", "x", "y", "y_cm"),
+                           fit.MIN_SWEEP_POINTS)
+        levels.append(level)
+        slopes.append(fit.odd_fit(data["x"], data["y"], INPUT_CM_SPAN, "first stage")[1])
+        currents.append(fit.odd_fit(data["x"], data["y_cm"], INPUT_CM_SPAN, "first stage")[0])
+    figures["input_cm_slope"] = float(np.polyfit(levels, slopes, 1)[0] / slopes[0])
+    # the held sources take the current that the model's stage sinks, with the sign turned
+    figures["input_cm_gm"] = -float(np.polyfit(levels[1:], currents, 1)[0])
 
     # SECOND STAGE
     # Each side's own curve sets the model, with the square-law term that the
     # common-mode loop corrects. The curve across the gates under common-mode
     # feedback is kept as a check on the two together.
-    curve = fit.sweep(folder, "side", ("x", "y", "sink_p"))
-    sides = [fit.odd_fit(curve["x"], curve["y"], SIDE_SPAN, "second stage, outn side"),
-             fit.odd_fit(-curve["x"], curve["sink_p"], SIDE_SPAN, "second stage, outp side")]
-    if not all(side[1] > 0 for side in sides):
+    # Each side's current is fitted over its gate and its own drain (the pin).
+    grid = {"x": [], "u": [], "y": [], "sink_p": []}
+    for index, level in enumerate(decks.OUTPUT_LEVELS):
+        data = read_wrdata(folder / f"side_{index}.dat", ("v-sweep", "x", "y", "sink_p"),
+                           fit.MIN_SWEEP_POINTS)
+        for name in ("x", "y", "sink_p"):
+            grid[name].append(data[name])
+        grid["u"].append(np.full(data["x"].size, level))
+    grid = {name: np.concatenate(parts) for name, parts in grid.items()}
+    sides = [fit.surface(grid["x"], grid["u"], grid["y"], SIDE_SPAN, OUTPUT_SPAN,
+                         "second stage, outn side"),
+             fit.surface(-grid["x"], grid["u"], grid["sink_p"], SIDE_SPAN, OUTPUT_SPAN,
+                         "second stage, outp side")]
+    if not all(side[1, 0] > 0 for side in sides):
         raise MeasureError("second stage: a side's current falls as its gate rises")
-    figures["gm2"] = float(np.mean([side[1] for side in sides]))
-    figures["output_square"] = float(np.mean([side[2] / side[1] for side in sides]))
-    figures["output_cubic"] = float(np.mean([side[3] / side[1] for side in sides]))
+    figures["gm2"] = float(np.mean([side[1, 0] for side in sides]))
+    for name, (i, j) in SIDE_TERMS.items():
+        figures[name] = float(np.mean([side[i, j] / side[1, 0] for side in sides]))
     curve = fit.sweep(folder, "gate")
     slope, gate_cubic = fit.cubic_ratio(curve["x"], curve["y"], GATE_SPAN, "second stage")
     if not slope > 0:
         raise MeasureError(f"second stage: slope {slope:.4g} S has the wrong sign")
     # the sweep is across both gates, and a side sees half of it
     figures["output_cubic_cm"] = 4 * gate_cubic
+
+    # CMFB SENSE PAIRS
+    # At each swing of the held pins, the CMFB's current into the held first
+    # stage against the pins' common mode gives the sense gain.
+    currents = []
+    for index in range(len(decks.CM_LEVELS)):
+        data = read_wrdata(folder / f"sense_{index}.dat", ("v-sweep", "x", "y"),
+                           fit.MIN_SWEEP_POINTS)
+        if currents and data["x"].shape != swing.shape:
+            raise MeasureError(f"sense_{index}.dat: the swing grid differs from sense_0.dat")
+        swing = data["x"]
+        currents.append(data["y"])
+    gain = np.polyfit(decks.CM_LEVELS, np.array(currents), 2)[1]
+    figures["cm_reach"], figures["cm_gain_dc"] = fit.sense_reach(swing, gain, SENSE_SPAN)
+    figures["cm_square"] = fit.sense_square(figures["cm_rise_full"], fit.FULL_SCALE / 2,
+                                            figures["cm_reach"])
     output = read_wrdata(folder / "output.dat", ("v-sweep", "x", "y"), fit.MIN_SWEEP_POINTS)
     conductance = 2 * np.polyfit(output["x"], output["y"], 1)[0]
     if not conductance > 0:
@@ -116,13 +161,16 @@ def model(figures, linear=False):
     parameters = {
         "gm1": gm1,
         "input_cubic": 0 if linear else figures["input_cubic"],
+        "input_cm_slope": 0 if linear else figures["input_cm_slope"],
+        "input_cm_gm": figures["input_cm_gm"],
         "first_res": figures["gain"] / (2 * gm1 * gm2 * transfer_load),
         "first_cap": FIRST_CAP,
         "input_cap": figures["input_cap"],
         "gm2": gm2,
-        "output_square": 0 if linear else figures["output_square"],
-        "output_cubic": 0 if linear else figures["output_cubic"],
-        "cm_square": 0 if linear else -figures["cm_rise"],
+        **{name: 0 if linear else figures[name] for name in SIDE_TERMS},
+        "output_reach": OUTPUT_SPAN,
+        "cm_reach": figures["cm_reach"],
+        "cm_square": 0 if linear else figures["cm_square"],
         "input_reach": reach(0, figures["input_cubic"], INPUT_REACH),
         "gate_reach": reach(figures["output_square"], figures["output_cubic"], GATE_REACH),
         "output_res": output_res,
