@@ -1,0 +1,181 @@
+OTA sizing
+==========
+
+The OTA and its CMFB are sized by sequential geometric programming
+(``make size``). Each iteration runs one ngspice operating point of the OTA in
+an inverting unity-gain stage at its in-place bias, fits k_p, k_v, lambda_d,
+the body factor alpha, the mirror ratios and the capacitance factors of every
+device at that point (Yu, Sections III.3 to III.6), and solves the log-convex
+program again with cvxpy and a damped update (Maghami and others, Section
+IV.B). The objective is the supply current. A first phase has every size free.
+A second phase holds whole finger counts and shrinks its steps until no size
+moves by more than 0.01 %. The result, with the constraint that binds each
+size, is ``sizing/ota_result.toml``, and ``circuits/ota.spice`` and
+``circuits/cmfb.spice`` carry the same W, L and nf.
+
+CI sizes the OTA again (``make size-check``, about 75 s) and fails when any
+W, L, nf, Rz or Cc that it writes differs from the committed result or from
+the netlists. The Python packages are pinned in ``requirements.txt`` for this
+reason.
+
+Budgets
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Budget
+   * - Phase margin of each OTA in the biquad, tt, ss_cold and ff_hot
+     - 60 deg
+   * - Unity-gain frequency of the differential loop at ss_cold
+     - 42 MHz
+   * - DC gain in place
+     - 70 dB
+   * - OTA noise, 1 kHz to 2 MHz at 85 C
+     - 11.5 uVrms differential
+   * - Slew rate
+     - twice the steepest slope of a 0.5 Vpp tone at 2 MHz per side
+   * - Headroom
+     - every device saturated at ss (1.62 V) and ff with fixed threshold shifts and margins
+
+The sizer's loop model against the stability bench
+---------------------------------------------------
+
+The sizer predicts each OTA's phase margin and unity-gain frequency in the
+biquad from its own loop model: the crossed half circuit broken by double
+injection at the OTA inputs, the trim units of the working code held on the
+output through their switches, the drawn wiring, and ss and ff taken from the
+bias block at each corner (the mend is described in the design failures note,
+"The sizer's loop model read the margin 15 deg low"). The predictions are the
+``[prediction]`` table of the sizing result. The measured figures are the
+stability bench's, on the extracted OTA, from the whole run of 2026-12-25
+11:28 UTC on commit dbc1b14 (``make signoff``); the circuits have not changed
+since. The budget for the match is 5 deg and 10 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - OTA
+     - Corner
+     - PM, sizer (deg)
+     - PM, bench (deg)
+     - Bench less sizer
+     - UGF, sizer (MHz)
+     - UGF, bench (MHz)
+     - Sizer less bench
+   * - OTA1
+     - tt
+     - 83.44
+     - 84.04
+     - +0.60
+     - 81.6
+     - 88.76
+     - +8.1 %
+   * - OTA1
+     - ss_cold
+     - 84.62
+     - 87.82
+     - +3.20
+     - 44.9
+     - 46.89
+     - +4.2 %
+   * - OTA1
+     - ff_hot
+     - 65.99
+     - 66.29
+     - +0.30
+     - 144.0
+     - 149.59
+     - +3.7 %
+   * - OTA2
+     - tt
+     - 76.96
+     - 77.46
+     - +0.50
+     - 76.5
+     - 82.37
+     - +7.1 %
+   * - OTA2
+     - ss_cold
+     - 79.14
+     - 82.02
+     - +2.88
+     - 43.7
+     - 45.59
+     - +4.1 %
+   * - OTA2
+     - ff_hot
+     - 60.59
+     - 61.34
+     - +0.75
+     - 127.2
+     - 130.91
+     - +2.8 %
+
+Every margin agrees within 3.2 deg and every unity-gain frequency within 8 %.
+Before the mend the sizer gave the second OTA 67.1, 65.5 and 58.6 deg at tt,
+ss and ff, where the bench measured 89.2, 93.1 and 70.4 deg (run of
+2026-12-25 07:08 UTC, commit f93bec1). The mended model, run on those older
+sizes, agreed with the bench within 2.2 deg and 4.3 %.
+
+The recovered margin went into the budgets: the OTA was sized again for 60 deg
+at every corner, where the old budget asked 67 deg at tt from the pessimistic
+model, and for a 42 MHz loop at ss_cold (45 MHz before). The resized OTA
+(commit be5023a) draws a filter supply of 4.802 mW, holds Q at 0.6972,
+0.7097 and 0.6886 at tt, ss_cold and ff_hot, and its layout covers
+64,996 um2; its largest gm error between the sizer's fit and the simulation
+is 0.373 % (the gm_match row, met), all from the same whole run.
+
+Why the kit's effects changed the sizes
+---------------------------------------
+
+We sized the OTA four more times, each time with one effect left out of the
+fits (``make sizing-report``, ``python3 -m gauvra.sizer.effects EFFECT``), and
+compared the sizes with the committed result. A variant that leaves out only
+the MIM side offset returns every transistor exactly as committed, so any
+difference in the other tables comes from the effect and not from the sizer's
+own run-to-run scatter.
+
+- **BSIM4 bins.** The kit's models change their parameter set at fixed
+  lengths and widths (for example L = 0.25, 0.5 and 1 um), so a fit taken in
+  one bin does not carry across an edge. The sizer holds every length and
+  width inside its start bin with a 5 % margin. XMP5 and XMN11 end on the
+  lower edge of the 0.25 to 0.5 um bin. With the bins left free, the first
+  phase took XMP5 to L = 0.159 um, where the device that its fit promised
+  was not there: the simulated gds/id came out at 2.07 /V and the run stopped
+  at iteration 3. Its last point is far from an answer, and is shown only to
+  say where the fit was heading.
+- **Body effect.** At the sizer's final operating point gmbs is 18 to 27 %
+  of gm in every device. The fit carries it as alpha = 1 + gmbs/gm, which
+  enters k_p and the overdrive (Yu, eqs. 5 and 6), and the loop model uses
+  gmbs wherever a source moves with the signal (the cascodes, the input pair
+  and the CMFB pairs). With alpha held at 1, the variant widens the fold
+  sources XMP3/XMP4 by 15 % and XMN11 by 20 %, shortens the CMFB pairs, and
+  needs 11 % more Miller capacitance for the same margins.
+- **MIM capacitors.** The kit's cap_mim_m3_1 adds a fringe term, which the
+  sizer fits as a side offset of 0.15 um on each side. At the chosen 7.12 pF
+  the side is 59.53 um against 59.62 um without it. The difference is
+  0.2 %, well below what the loop needs, so the MIM model changed no
+  transistor.
+- **Lead resistor.** Each res_high_po carries about 200 Ohm of head and
+  contact resistance at zero length, a third of the 712 Ohm lead resistor.
+  A fit without it draws the resistor 2.69 um long for 437 Ohm, which
+  actually measures about 640 Ohm, so the lead zero it plans for is not the
+  one drawn. That variant moves the zero far enough that XMN11 grows by
+  132 %, Cc by 8 % and the supply current by 2.2 %.
+
+.. include:: sizing_tables.rst
+
+Convergence
+-----------
+
+.. image:: sizing_history.png
+
+The objective is the supply current that the program predicts, and the gm
+error is the largest difference, over every device, between the previous
+program's model and the operating point simulated at its answer. The jump at
+iteration 13 is the start of the whole-finger phase, when finger counts are
+rounded up and the fold balance goes onto its grid. The history of the
+committed run is in the ``[[iteration]]`` tables of the result and in
+``build/sizer/history.csv`` after ``make size``.
