@@ -102,7 +102,7 @@ EFFECTS := bins body mim lead
 .PHONY: sizing-report
 
 sizing-report:
-	@mkdir -p build/sizer_effects
+	@mkdir -p build/sizer_effects && echo "$$(date -u '+%Y-%m-%d %H:%M') UTC, commit $$(git describe --always --dirty 2>/dev/null || echo unknown)" > build/sizer_effects/run.txt
 	@for effect in $(EFFECTS); do \
 		$(PYTHON) -m gauvra.sizer.effects $$effect > build/sizer_effects/$$effect.log 2>&1 & \
 	done; wait

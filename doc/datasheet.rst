@@ -112,3 +112,52 @@ with res and cap low on code 0.
 .. image:: datasheet_response.png
 
 .. include:: datasheet_tables.rst
+
+Each figure in the tables is marked by what was simulated. "extracted" is a
+run with Magic's extraction of the drawn OTA in both positions, "schematic"
+a run on the schematic netlist (the CMFB's own rows, whose bench drives the
+CMFB alone), and "model" a run with the fitted Verilog-A model of the OTA in
+both positions (the linearity records). ``model_hd3`` compares the model with
+the extracted OTA in the same biquad.
+
+Bandwidth between the corners
+-----------------------------
+
+At the three signoff corners the band edge holds 1.9 to 2.1 MHz over
+temperature and supply with the code that each corner's search chooses. A
+process that falls between two corners can need a code half a step away from
+the nearest one, and the temperature drift adds to that error. The worst case
+is -7.7 % and +8.1 % of 2 MHz (1.846 to 2.163 MHz from -40 to 85 C), for a
+process just faster than ss with res and cap high. That range is derived in
+the trim note, section Between the corners, from the code tables and the
+corners' drift of its runs; it was not simulated at such a process point.
+Three bits cannot hold 5 % there.
+
+Curves
+------
+
+Input-referred noise density, from the response bench at each corner at its
+own temperature (noise is judged at 85 C in the signoff table):
+
+.. image:: datasheet_noise.png
+
+HD3 of a 500 kHz tone against its level, on the model fitted at each corner
+(``make dr``), with the transistors' figure at full scale from the same
+records:
+
+.. image:: datasheet_hd3.png
+
+Two full-scale tones at 450 and 550 kHz on the model at tt (``make twotone``):
+
+.. image:: datasheet_twotone.png
+
+The drawn OTA with its CMFB, Miller capacitors and lead resistors
+(``make picture``):
+
+.. image:: layout.png
+
+The curves and the generated tables come from ``make datasheet``
+(``python3 -m gauvra.datasheet``), which runs the response bench at each
+corner and reads the last whole run and the records of ``make dr`` and
+``make twotone``.
+

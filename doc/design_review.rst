@@ -194,13 +194,21 @@ without a named run come from the whole run named in the README.
      - No log of the whole run holds a transient operating point (bench
        notes, section Operating points without the transient fallback).
    * - L4
-     - The sizer's loop model predicts 58.6 to 67.1 deg for the second OTA
-       where the stability bench measures 70 to 93 deg, so its binding phase
-       constraint is spurious.
+     - The sizer's loop model predicted 67.1, 65.5 and 58.6 deg for the
+       second OTA at tt, ss and ff where the stability bench measured 89.2,
+       93.1 and 70.4 deg (run of 2026-12-25 07:08 UTC, commit f93bec1), so
+       its binding phase constraint was spurious and the OTA carried 8.5 pF
+       Miller capacitors.
      - major
-     - Not mended yet. The sizer's loop model, the recovered margin and the
-       sizing report come with the OTA model.
-     - ``pm_ota1`` and ``pm_ota2``; the sizing report is on the pending list.
+     - The loop model takes the trim units through their switches, the
+       crossed feedback by double injection, the drawn wiring and the
+       corners from the bias block (design failures note, section The
+       sizer's loop model read the margin 15 deg low). The OTA was resized
+       for 60 deg at every corner and a 42 MHz loop at ss_cold, and redrawn
+       (commit be5023a). Both OTAs now agree with the bench within 3.2 deg
+       and 8 % at all three corners (whole run of 11:28 UTC, commit
+       dbc1b14).
+     - ``pm_ota1`` and ``pm_ota2``; the comparison table of the sizing report.
    * - L5
      - The start-up helper note gave W/L 20 taking 15 % of the tail, while
        the OTA has W = 90 um, L = 1.8 um.
@@ -228,6 +236,9 @@ without a named run come from the whole run named in the README.
    * - L8
      - Under mismatch at ss_cold the output common mode moves with a sigma of
        12 to 14 mV, so the stability bench's 10 mV guard stops most samples.
+       The resize made it worse: sigmas of 14.6 and 16.4 mV for the two OTAs
+       and at most 49.2 mV over 30 samples (mismatch note, run of 11:42 UTC
+       on commit 3e4e64b).
      - minor
      - None yet. The guard stays, and the margins are recorded over the
        samples that pass it.
@@ -260,3 +271,23 @@ without a named run come from the whole run named in the README.
      - major
      - ``option temp=27`` after that ``reset``.
      - ``tests/test_trim_search.py``; the trim note's code tables.
+   * - L13
+     - The OTA model's HD3 in the biquad lay 8.4 dB from the transistors' at
+       tt (model bench, 12:48 UTC, commit b8cba0e). Its fit had only
+       differential paths, while at full scale the CMFB's sense pairs nearly
+       let go at the peaks, the output common mode carries 7.6 mV at twice
+       the tone, and that common mode reaches the OTA inputs, where it
+       modulates gm1.
+     - major
+     - The model gained the second stage's drain terms, the sense pairs'
+       limit and gm1's rise with the input common mode, each fitted from its
+       own block bench (model note, section How the model came to match the
+       transistors). 0.70, 1.21 and 1.14 dB at tt, ss_cold and ff_hot.
+     - ``model_hd3`` at all three corners; the model's fit tests.
+   * - L14
+     - gm_match (stretch) read 0.90 % against 0.5 %.
+     - minor
+     - The fold balance goes onto the grid when the fingers become whole,
+       so the sized point is the drawn one (commit dbc1b14). 0.373 % in the
+       whole run of 11:28 UTC, met.
+     - ``gm_match``.

@@ -325,3 +325,20 @@ XMPF's new length of 1.055 um put its gate centre between two grid points.
 The li and the contact were then rounded 5 nm apart, which failed ct.4 and
 via.4a in KLayout and licon.1 and via.5a in Magic. The contact stack of every
 gate is now centred on the grid.
+
+The OTA model missed the paths through the common mode
+-------------------------------------------------------
+
+The first fitted model put the biquad's HD3 at -91.8 dBc where the
+transistors gave -100.2 dBc at tt (8.4 dB off; model bench, 12:48 UTC,
+commit b8cba0e), although one OTA alone in a 500 kHz loop agreed within
+2.3 dB. Its block benches fitted every stage with the outputs held at vcm and
+the inputs at vcm, so the fit saw only differential paths. In the biquad at
+full scale the CMFB's sense pairs steer almost fully at the peaks, the output
+common mode carries 7.6 mV at twice the tone, that common mode reaches both
+OTAs' inputs, and gm1 moves 1.4 /V with the input common mode, so the input's
+common mode mixes with its differential signal into the third harmonic. The
+second stage's gm also moves with its own drain. The fix added the three
+effects to the model, each from a block bench of its own, and the model now
+lies within 1.3 dB at every corner. The model note keeps each step with its
+figure.

@@ -124,4 +124,119 @@ in 1 dB steps and interpolated, whose HD3 on the model stays at or below
 corner's own temperature. The bench exits non-zero when any run or fit fails.
 One corner takes about 100 s.
 
-RESULTS_PLACEHOLDER
+Results
+-------
+
+The model bench at each corner (``signoff sim signoff/gauvra.toml model
+--corner CORNER``, on the tree of commit 8022c68 before it was committed; tt
+ended 12:58 UTC, ss_cold 13:01 UTC and ff_hot 13:06 UTC on 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - HD3, transistors (dBc)
+     - -100.15
+     - -81.05
+     - -102.44
+   * - HD3, model (dBc)
+     - -100.85
+     - -82.25
+     - -101.31
+   * - hd3_error_db (at most 4)
+     - 0.70
+     - 1.21
+     - 1.14
+   * - HD3, linear model (dBc)
+     - -156.2
+     - -150.0
+     - -206.0
+   * - One OTA at 500 kHz, transistors / model (dBc)
+     - -81.9 / -81.7
+     - -61.3 / -62.4
+     - -93.7 / -92.9
+   * - Dynamic range (dB, at least 74)
+     - 81.3
+     - 76.6
+     - 85.9
+   * - Level where HD3 reaches -60 dBc (dB over full scale)
+     - 7.5
+     - 2.1
+     - 12.4
+   * - Trim code
+     - 4
+     - 7
+     - 0
+   * - gm1 rise with input common mode (1/V)
+     - 1.39
+     - 1.78
+     - 1.12
+   * - gm2 rise with the pin's swing (1/V)
+     - 0.195
+     - 0.235
+     - 0.170
+   * - Sense pairs' reach (V)
+     - 0.154
+     - 0.115
+     - 0.204
+   * - Output common-mode rise at full scale, DC (mV)
+     - 13.0
+     - 68.7
+     - -3.6
+
+The linear model sits at least 55 dB below both figures, so the transient's
+floor does not limit the comparison. ff_hot's first run stopped because the
+model's HD3 stayed below -60 dBc up to 12 dB over full scale, the top of the
+level sweep; the sweep now reaches 18 dB.
+
+At ss_cold the output swings to 0.33 V above vcm before it clips, the sense
+pairs steer fully at 0.12 V, and the output common mode rises 69 mV at full
+scale at DC. Both the transistors and the model give their worst HD3 there,
+and the dynamic range has 2.6 dB of margin over its 74 dB.
+
+How the model came to match the transistors
+-------------------------------------------
+
+Each attempt is a run of the biquad at tt with the model in both positions,
+against the transistors' -100.15 dBc (phase of the third harmonic -127 deg
+against the fundamental cubed).
+
+1. **The two-stage Miller model with each side's second-stage curve and a
+   square-law CMFB error** (commit b8cba0e, model bench at tt,
+   2026-12-25 12:48 UTC): -91.78 dBc, 8.36 dB off, phase -48 deg. With the
+   square term of the second stage set to zero the model gave -105.3 dBc, so
+   that term, through the common-mode loop, made most of the model's HD3. The
+   transistors' output common mode at 2 f was 7.63 mV, the model's 0.51 mV.
+2. **The second stage's drain terms.** The side curves were taken with the
+   outputs held at vcm, while in the biquad each output swings 0.2 V and
+   XMN11's gm rises 0.19 /V with its drain. A fit with the output loaded by
+   2 kOhm gave a square term of 5.65 /V and a cubic of 0.94 /V^2 against 7.10
+   and 17.9 held, and -94.21 dBc (5.9 dB off). Fitting each side as a surface
+   over gate and drain (the drain terms of the structure above) gave
+   -95.11 dBc (5.0 dB off). These and the next runs put edited model cards
+   into the bench's tt deck and ran it with ngspice by hand.
+3. **The CMFB's sense pairs limit.** A sweep with the first stage held and
+   the outputs held apart showed the sense gain falling to 0.21 of its value
+   at rest at 0.2 V of swing a pin, so the loop almost lets go at the peaks of
+   a full-scale tone, and the output common mode at DC rose 13 mV at full
+   scale where the square-law term at rest promised 0.6 mV. With the limited
+   sense pairs and the square-law term set from that rise, the model's output
+   common mode at 2 f came to 7.48 mV (transistors 7.63 mV), but its HD3 rose
+   to -91.11 dBc: the common mode was right and the third harmonic was not.
+4. **The input pair's gm moves with the input common mode.** The output
+   common mode at 2 f feeds back to both OTAs' inputs (2.6 mV at the first
+   OTA, 3.6 mV at the second in the transistors). gm1 rises 1.38 /V with the
+   input common mode, because the tail current moves with it, so the
+   input's common mode at 2 f mixes with its differential signal at f into
+   3 f. The transistors' first OTA showed 1.2 uV at 3 f across its inputs,
+   the model without this term 0.21 uV. With the term the model gave
+   -100.72 dBc, phase -107 deg, and the model bench on the whole fit
+   -100.85 dBc at tt (the table above).
+
+The differential-only fits of the first attempt matched one OTA in a loop
+within 2.3 dB, since a single lossy integrator with a resistive network sees
+little input common mode; the error came from the paths that run through the
+common mode.

@@ -76,3 +76,16 @@ def test_variant_reads_a_finished_run_or_a_stop_record(tmp_path):
     (tmp_path / "lead" / "stopped.json").write_text(json.dumps({"error": "x", "iteration": 0, "size": {}}))
     with pytest.raises(SizerError):
         variant("lead", tmp_path)
+
+
+def test_tables_name_their_run_or_fail(tmp_path):
+    from gauvra.sizer.report import tables
+    result = tmp_path / "result.toml"
+    result.write_text(RESULT)
+    with pytest.raises(SizerError, match="run.txt"):
+        tables(result, tmp_path)
+    (tmp_path / "run.txt").write_text("2026-12-25 13:30 UTC, commit abc1234\n")
+    for effect in ("bins", "body", "mim", "lead"):
+        (tmp_path / effect).mkdir()
+        (tmp_path / effect / "ota_result.toml").write_text(RESULT)
+    assert "started 2026-12-25 13:30 UTC, commit abc1234" in tables(result, tmp_path)

@@ -88,11 +88,18 @@ The crossings, the mismatch record and the trim array's figures are in
 |---|---|
 | `make` | sizes the OTA from scratch and runs the typical-corner benches, printing each results table |
 | `make test` | runs the Python tests and `signoff run` on every configuration in `signoff/` |
+| `make signoff` | the whole `signoff run` of every configuration, with its start time and commit in `build/whole_run.txt`; prints `signoff/pending` |
 | `make sim BENCH=hd3 CORNER=ss_cold` | one bench at one corner while designing |
 | `make layout` | draws the OTA into `build/layout/gauvra_ota.gds` from the sizes in `circuits/` |
 | `make extracted` | draws, extracts with Magic and merges the parallel fingers into `build/extracted/gauvra_ota_merged.spice`, which both configurations simulate |
 | `make picture` | redraws `doc/layout.png` from the GDS |
 | `make crossings` | runs each block's shortest bench at the crossings, outside CI, and rewrites the crossings note's tables |
+| `make model` | compiles the Verilog-A OTA model `model/gauvra_ota.va` with OpenVAF into `build/model/gauvra_ota.osdi` |
+| `make size-check` | sizes the OTA again into `build/size_check` (about 75 s, part of `make test`) and fails when a size differs from `sizing/ota_result.toml` or the netlists |
+| `make twotone` | fits the model at each corner and runs two tones at 450 and 550 kHz on it (IM3), outside CI, into `build/model/records` |
+| `make dr` | fits the model at each corner and sweeps one tone from -60 to +3 dB of full scale on it (HD3, SNDR, dynamic range), outside CI |
+| `make datasheet` | runs the response bench at each corner and draws the datasheet's tables and curves from it, the last whole run (`make signoff`) and the records of `make dr` and `make twotone` |
+| `make sizing-report` | sizes the OTA again with each kit effect left out of its fits, outside CI, and rewrites the sizing report's tables and convergence plot |
 | `make mismatch` | runs the stability and OTA headroom benches over 30 mismatch samples at ss_cold and the offset at every corner, outside CI, and rewrites the mismatch note's tables |
 
 ## Tools
@@ -117,5 +124,6 @@ into a virtual environment. All of them are served as named.
 | `sizing/` | the sizer's generated result |
 | `layout/` | the OTA's layout script, the finger merge of its extraction and the layout picture's script |
 | `signoff/` | the filter's configuration (`gauvra.toml`), the drawn OTA's (`gauvra_ota.toml`), the locked limits and the pending list |
-| `doc/` | design review, design failures and the notes behind the figures |
+| `model/` | the Verilog-A OTA model, fitted at each corner by the model bench (`gauvra/model`) |
+| `doc/` | the datasheet, the sizing report, the model note, design review, design failures and the notes behind the figures |
 | `tests/` | Python tests; `tests/cases/` holds test inputs written here, `tests/faults/` the planted faults that the configurations' fault checks apply to a copy |
