@@ -126,12 +126,11 @@ Bandwidth between the corners
 At the three signoff corners the band edge holds 1.9 to 2.1 MHz over
 temperature and supply with the code that each corner's search chooses. A
 process that falls between two corners can need a code half a step away from
-the nearest one, and the temperature drift adds to that error. The worst case
-is -7.7 % and +8.1 % of 2 MHz (1.846 to 2.163 MHz from -40 to 85 C), for a
-process just faster than ss with res and cap high. That range is derived in
-the trim note, section Between the corners, from the code tables and the
-corners' drift of its runs; it was not simulated at such a process point.
-Three bits cannot hold 5 % there.
+the nearest one, and the temperature drift adds to that error. The generated
+table "Bandwidth between the corners" gives that worst case from the response
+bench's code tables and the whole run's band edges at -40 and 85 C (the
+method of the trim note, section Between the corners). Three bits cannot hold
+5 % there.
 
 Curves
 ------

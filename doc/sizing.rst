@@ -50,8 +50,8 @@ bias block at each corner (the mend is described in the design failures note,
 "The sizer's loop model read the margin 15 deg low"). The predictions are the
 ``[prediction]`` table of the sizing result. The measured figures are the
 stability bench's, on the extracted OTA, from the whole run of 2026-12-25
-11:28 UTC on commit dbc1b14 (``make signoff``); the circuits have not changed
-since. The budget for the match is 5 deg and 10 %.
+13:08 UTC on commit a322d10 (``make signoff``), which gave the same figures as
+the whole run of 11:28 UTC on commit dbc1b14, the first on these circuits. The budget for the match is 5 deg and 10 %.
 
 .. list-table::
    :header-rows: 1

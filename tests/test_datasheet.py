@@ -99,3 +99,27 @@ def test_records_read_and_fail(tmp_path):
     (tmp_path / "twotone.run").unlink()
     with pytest.raises(MeasureError, match="make twotone"):
         records(tmp_path)
+
+
+def test_band_edges_and_between(tmp_path):
+    from gauvra.datasheet import band_edges, between
+    folder = tmp_path / "spec" / "bandwidth"
+    lines = {"tt": (2.04, 2.035, 1.916, 1.914), "ss_cold": (2.07, 2.066, 1.944, 1.94),
+             "ff_hot": (2.07, 2.068, 1.947, 1.945)}
+    for corner, values in lines.items():
+        (folder / corner).mkdir(parents=True)
+        text = "".join(f"band edge at {t} C and {v} V: {m} MHz\n"
+                       for (t, v), m in zip([(-40, 1.62), (-40, 1.98), (85, 1.62), (85, 1.98)], values))
+        (folder / corner / "run.log").write_text(text)
+    edges = {corner: band_edges(corner, tmp_path) for corner in lines}
+    assert edges["tt"][(85, 1.98)] == 1.914
+    data = {"tt": {"edges": EDGES, "chosen": 4}, "ss_cold": {"edges": [e * 0.79 for e in EDGES], "chosen": 7},
+            "ff_hot": {"edges": [e * 1.31 for e in EDGES], "chosen": 0}}
+    rows = between(data, edges)
+    # ss and tt: codes 4 to 7, largest step 2.56 / 2.33
+    ratio = 2.56 / 2.33
+    assert rows[0]["code_error_pct"] == pytest.approx(100 * (ratio - 1) / (ratio + 1))
+    assert rows[0]["high_mhz"] > 2.002 > rows[0]["low_mhz"]
+    (folder / "tt" / "run.log").write_text("band edge at -40 C and 1.62 V: 2.04 MHz\n")
+    with pytest.raises(MeasureError, match="four"):
+        band_edges("tt", tmp_path)

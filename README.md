@@ -39,45 +39,50 @@ cell of its own.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
-| function_typical | -0.5 to 0.5 | dB | -0.0005301 | - | - | extracted |
-| function | -0.5 to 0.5 | dB | -0.0005301 | 0.02325 | -0.03215 | extracted |
-| bandwidth | 1.9 to 2.1 | MHz | 1.921 | 2.083 | 2.079 | extracted |
-| pm_ota1 | at least 55 | deg | 88.96 | 88.33 | 71.84 | extracted |
-| pm_ota2 | at least 55 | deg | 82.55 | 82.81 | 67.18 | extracted |
-| cm_ota1 | at least 45 | deg | 79.53 | 77.31 | 80.75 | extracted |
-| cm_ota2 | at least 45 | deg | 68.28 | 66.96 | 68.67 | extracted |
-| hd3 | at most -60 | dBc | -97.65 | -83.76 | -97.21 | extracted |
-| noise | at most 70 | uVrms | 63.34 | 66.79 | 59.32 | extracted |
-| offset | at most 15 | mV | 3.042 | 3.262 | 2.929 | extracted |
-| startup | at most 10 | us | 0.164 | 0.5203 | 0 | extracted |
-| power | at most 6 | mW | 4.689 | - | - | extracted |
-| model_hd3 | at most 4 | dB | not run | not run | not run | not measured |
-| dynamic_range stretch | at least 74 | dB | not run | not run | not run | not measured |
-| gm_match stretch | at most 0.5 | % | 0.9455 | - | - | extracted |
-| q | 0.686 to 0.728 |  | 0.7049 | 0.7206 | 0.6942 | extracted |
-| startup_vcm_last | 1.05 to 1.15 | V | 1.1 | 1.106 | 1.092 | extracted |
-| dda_headroom | at least 0 | mV | 223.6 | 204.8 | 240.6 | schematic |
-| dda_cm_error | at most 10 | mV | 1.621 | 0.9113 | 2.209 | schematic |
-| ota_headroom | at least 0 | mV | 94.15 | 70.37 | 57.76 | extracted |
-| ota_headroom_1v62 | at least 0 | mV | 69.05 | 70.37 | 69.87 | extracted |
-| ota_noise_model | -10 to 10 | % | 2.631 | - | - | extracted |
+| function_typical | -0.5 to 0.5 | dB | -0.002988 | - | - | extracted |
+| function | -0.5 to 0.5 | dB | -0.002988 | 0.0208 | -0.0338 | extracted |
+| bandwidth | 1.9 to 2.1 | MHz | 1.914 | 2.072 | 2.072 | extracted |
+| pm_ota1 | at least 55 | deg | 84.04 | 87.82 | 66.29 | extracted |
+| pm_ota2 | at least 55 | deg | 77.46 | 82.02 | 61.34 | extracted |
+| cm_ota1 | at least 45 | deg | 78.93 | 76.55 | 80.36 | extracted |
+| cm_ota2 | at least 45 | deg | 67.09 | 65.56 | 67.79 | extracted |
+| hd3 | at most -60 | dBc | -100.1 | -81.05 | -102.4 | extracted |
+| noise | at most 70 | uVrms | 62.95 | 66.21 | 59.13 | extracted |
+| offset | at most 15 | mV | 2.398 | 2.574 | 2.302 | extracted |
+| startup | at most 10 | us | 0.1657 | 0.5209 | 0 | extracted |
+| power | at most 6 | mW | 4.802 | - | - | extracted |
+| model_hd3 | at most 4 | dB | 0.6999 | 1.205 | 1.138 | model against extracted |
+| dynamic_range stretch | at least 74 | dB | 81.35 | 76.55 | 85.91 | model against extracted |
+| gm_match stretch | at most 0.5 | % | 0.3728 | - | - | extracted |
+| q | 0.686 to 0.728 |  | 0.6972 | 0.7097 | 0.6886 | extracted |
+| startup_vcm_last | 1.05 to 1.15 | V | 1.102 | 1.108 | 1.094 | extracted |
+| dda_headroom | at least 0 | mV | 223.8 | 205.1 | 240.7 | schematic |
+| dda_cm_error | at most 10 | mV | 1.676 | 0.9411 | 2.287 | schematic |
+| ota_headroom | at least 0 | mV | 93.6 | 69.43 | 57.76 | extracted |
+| ota_headroom_1v62 | at least 0 | mV | 68.33 | 69.43 | 69.39 | extracted |
+| ota_noise_model | -10 to 10 | % | 1.83 | - | - | extracted |
 
-Run: `signoff run signoff/gauvra.toml` through `.ci/run` in a fresh clone,
-2026-12-25 10:07 to 10:11 UTC, circuits, layout script and benches of commit
-bb6cf18, verdict SIGNOFF OPEN. The table is written by `python3 -m
-gauvra.results signoff/gauvra.toml build/signoff/gauvra/spec/values.csv` from
-that run. Every locked row passes at all three corners except `model_hd3`,
-whose Verilog-A model is not built yet; it and the other parts not built stand
-in `signoff/pending`. The stretch row `gm_match` is missed (0.95 % against
-0.5 %) and gates nothing; no log of the run holds an operating point from
-ngspice's transient fallback.
+Run: `make signoff` (`signoff run` on both configurations) in the working
+tree, 2026-12-25 13:08 to 13:14 UTC, commit a322d10, verdict SIGNOFF PASS. The
+table is written by `python3 -m gauvra.results signoff/gauvra.toml
+build/signoff/gauvra/spec/values.csv` from that run. "model against extracted"
+marks the two rows of the model bench, which compares the fitted Verilog-A
+model with the extracted OTA in the same biquad; the dynamic range is taken on
+the model. Every locked row passes at all three corners, and both stretch
+rows are met. No log of the run holds an operating point from ngspice's
+transient fallback.
 
 The drawn OTA's own configuration, `signoff run signoff/gauvra_ota.toml`, in
-the same CI run: SIGNOFF PASS, with DRC clean in KLayout and Magic, LVS
-matched by netgen, capacitance-only extraction (5,203 fF), 72,163 um2, and
-`ota_pm` of 83.4, 82.4 and 82.7 deg at tt, ss_cold and ff_hot (at least 55).
-Each configuration's planted fault is caught: R1 drawn at the 1 um unit width
-(`function`) and the lead resistors drawn shorted (LVS).
+the same run: SIGNOFF PASS, with DRC clean in KLayout and Magic, LVS matched
+by netgen, capacitance-only extraction, and 64,996 um2. Each configuration's
+planted faults are caught: R1 drawn at the 1 um unit width (`function`), the
+bias mirror's slip that moves the model's GBW and supply current (`q`), and the
+lead resistors drawn shorted (LVS).
+
+The OTA model, its fit and the steps that brought it within 1.3 dB of the
+transistors are in the model note; the long records on the model (`make dr`,
+`make twotone`) are in the datasheet, and the sizer's loop model against the
+stability bench is in the sizing report.
 
 The crossings, the mismatch record and the trim array's figures are in
 `doc/`, each with the run that made it.
