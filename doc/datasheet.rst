@@ -142,11 +142,16 @@ own temperature (noise is judged at 85 C in the signoff table):
 
 HD3 of a 500 kHz tone against its level, on the model fitted at each corner
 (``make dr``), with the transistors' figure at full scale from the same
-records:
+records. Below about -40 dB of full scale the model's HD3 lies under
+-170 dBc, at the floor of the transient, and those points show that floor,
+not the filter:
 
 .. image:: datasheet_hd3.png
 
-Two full-scale tones at 450 and 550 kHz on the model at tt (``make twotone``):
+Two full-scale tones at 450 and 550 kHz on the model at tt (``make twotone``).
+Together they peak at twice full scale, so at ss_cold, where the output clips
+0.33 V above vcm, their IM3 rises to about -51 dBc (table "Linearity on the
+OTA model"):
 
 .. image:: datasheet_twotone.png
 

@@ -187,6 +187,9 @@ ended 12:58 UTC, ss_cold 13:01 UTC and ff_hot 13:06 UTC on 2026-12-25):
      - 68.7
      - -3.6
 
+The whole run of 13:08 UTC on commit a322d10 (``make signoff``) gave the
+same ``model_hd3`` and ``dynamic_range`` figures to the last digit printed.
+
 The linear model sits at least 55 dB below both figures, so the transient's
 floor does not limit the comparison. ff_hot's first run stopped because the
 model's HD3 stayed below -60 dBc up to 12 dB over full scale, the top of the
@@ -240,3 +243,17 @@ The differential-only fits of the first attempt matched one OTA in a loop
 within 2.3 dB, since a single lossy integrator with a resistive network sees
 little input common mode; the error came from the paths that run through the
 common mode.
+
+Long records on the model
+-------------------------
+
+``make dr`` and ``make twotone`` (``python3 -m gauvra.model.records``) run the
+model bench at each corner for its fit and then, on the model with the
+transistors' trim code, a level sweep of one 500 kHz tone from -60 to +3 dB of
+full scale (HD3, SNDR with the model's input noise referred to the output, and
+the dynamic range) and two tones at 450 and 550 kHz, each at -6 and 0 dB of
+full scale (IM3). The records land in ``build/model/records`` with a line
+that names each run, its start and end and any corner that failed, and the
+datasheet's table "Linearity on the OTA model" and its HD3 and two-tone
+curves are drawn from them.
+
