@@ -259,12 +259,24 @@ def tables(data, identity, found=None, spread=None):
 
 
 # CURVES
-def draw_response(data, path):
+def _figure():
+    """A small figure of the datasheet's size, drawn without a display."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=110)
+    return plt, figure, axes
+
+
+def _save(plt, figure, path):
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def draw_response(data, path):
+    plt, figure, axes = _figure()
     tt = data["tt"]
     for index, response in enumerate(tt["responses"]):
         chosen = index == tt["chosen"]
@@ -276,17 +288,11 @@ def draw_response(data, path):
              title="Magnitude at each trim code, tt, 27 C, 1.8 V")
     axes.grid(True, which="both", lw=0.3)
     axes.legend(fontsize=6, ncol=2, loc="lower left")
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    _save(plt, figure, path)
 
 
 def draw_noise(data, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=110)
+    plt, figure, axes = _figure()
     for corner in CORNERS:
         noise = data[corner]["noise"]
         band = noise["frequency"] <= 2e6
@@ -296,17 +302,11 @@ def draw_noise(data, path):
              title="Input-referred noise density at each corner")
     axes.grid(True, which="both", lw=0.3)
     axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    _save(plt, figure, path)
 
 
 def draw_hd3(found, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=110)
+    plt, figure, axes = _figure()
     for index, corner in enumerate(CORNERS):
         color = plt.cm.tab10(index)
         model = [row for row in found["sweep"] if row["corner"] == corner and row["source"] == "model"]
@@ -320,17 +320,11 @@ def draw_hd3(found, path):
              title="HD3 of a 500 kHz tone against its level")
     axes.grid(True, lw=0.3)
     axes.legend(fontsize=6)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    _save(plt, figure, path)
 
 
 def draw_twotone(found, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=110)
+    plt, figure, axes = _figure()
     freq = np.array([row["frequency_hz"] for row in found["spectrum"]])
     level = np.array([row["level_dbc"] for row in found["spectrum"]])
     keep = (freq > 0) & (freq <= 2.5e6)
@@ -338,9 +332,7 @@ def draw_twotone(found, path):
     axes.set(xlim=(0, 2.5), ylim=(-160, 5), xlabel="Frequency (MHz)", ylabel="Level (dBc of one tone)",
              title="Two 0 dBFS tones at 450 and 550 kHz, model, tt")
     axes.grid(True, lw=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    _save(plt, figure, path)
 
 
 def draw():
