@@ -3,6 +3,7 @@ import re
 import sys
 from pathlib import Path
 
+from gauvra.benchdeck import deck
 from gauvra.errors import MeasureError
 from gauvra.sizer import SizerError
 from gauvra.sizer.ngspice import Ngspice
@@ -11,21 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "ota_headroom.spice"
 OTAS = ("xdut.xcore.xota1.", "xdut.xcore.xota2.")
 BODY = re.compile(r"^\s*(m\.(\S+)\.msky130_fd_pr__([np])fet_01v8)#body\s*:", re.M)
-SCHEMATIC = ("bias.spice", "rc.spice")  # blocks around the OTA that are never drawn
 DUMMY_V = 1e-3  # V, a drawn dummy has gate, drain and source on one net
-
-
-def deck(template, header, netlist):
-    """The bench deck with the corner's models and the signed-off OTA in front of it."""
-    lines = template.read_text().splitlines()
-    if not lines or lines[-1].strip().lower() != ".end":
-        raise MeasureError(f"{template.name}: does not end with .end")
-    body = []
-    for line in lines[1:-1]:
-        include = re.fullmatch(r"\.include\s+(\S+)", line.strip(), re.I)
-        body.append(f".include {ROOT / include[1]}" if include else line)
-    blocks = [f".include {ROOT / 'circuits' / name}" for name in SCHEMATIC]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *blocks, *body, ".end"]) + "\n"
 
 
 def devices(listing):

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
+from gauvra.benchdeck import deck
 from gauvra.errors import MeasureError
 from gauvra.spectrum import harmonic_dbc, tone
 from gauvra.wrdata import read_wrdata
@@ -21,22 +22,8 @@ WRITE = re.compile(r"^wrdata hd3\.dat vout vcmout$", re.M)
 CODE = re.compile(r"^trim_code = (\d)\s*$", re.M)
 
 
-def _lines(header, cells, deck=HD3_DECK):
-    """A bench deck's body with absolute includes, behind the header and the cells."""
-    lines = deck.read_text().splitlines()
-    if not lines or lines[-1].strip().lower() != ".end":
-        raise MeasureError(f"{deck.name}: does not end with .end")
-    body = []
-    for line in lines[1:-1]:
-        include = re.fullmatch(r"\.include\s+(\S+)", line.strip(), re.I)
-        body.append(f".include {ROOT / include[1]}" if include else line)
-    blocks = [f".include {ROOT / 'circuits' / name}" for name in ("bias.spice", "rc.spice")]
-    return lines[0], [f".include {header}", *[f".include {cell}" for cell in cells], *blocks, *body]
-
-
 def transistor_deck(header, netlist):
-    title, body = _lines(header, [netlist])
-    return "\n".join([title, *body, ".end"]) + "\n"
+    return deck(HD3_DECK, header, netlist)
 
 
 def trim_code(log):
@@ -83,8 +70,7 @@ def noise_deck(header, card, code, osdi, folder):
     """The noise bench on the model, at the corner's own temperature."""
     (folder / "nodeset_model.inc").write_text(model_nodeset())
     (folder / "fixed_code.inc").write_text(fixed_code(code, osdi))
-    title, body = _lines(header, [card], NOISE_DECK)
-    return "\n".join([title, _swap("\n".join(body), folder, NOISE_DECK), ".end"]) + "\n"
+    return _swap(deck(NOISE_DECK, header, card), folder, NOISE_DECK)
 
 
 def model_deck(header, card, code, osdi, folder, tones=None, levels=None):
@@ -95,8 +81,7 @@ def model_deck(header, card, code, osdi, folder, tones=None, levels=None):
     """
     (folder / "nodeset_model.inc").write_text(model_nodeset())
     (folder / "fixed_code.inc").write_text(fixed_code(code, osdi))
-    title, body = _lines(header, [card])
-    text = _swap("\n".join(body), folder, HD3_DECK)
+    text = _swap(deck(HD3_DECK, header, card), folder, HD3_DECK)
     for pattern, what in ((SOURCE_P, "Vinp"), (SOURCE_N, "Vinn"), (TRAN, "tran"), (WRITE, "wrdata")):
         if len(pattern.findall(text)) != 1:
             raise MeasureError(f"{HD3_DECK.name}: the {what} line is not the expected one")
@@ -127,7 +112,7 @@ def model_deck(header, card, code, osdi, folder, tones=None, levels=None):
         first = TRAN.search(text).start()
         end = WRITE.search(text).end()
         text = text[:first] + "\n".join(runs) + text[end:]
-    return "\n".join([title, text, ".end"]) + "\n"
+    return text
 
 
 def hd3(path):

@@ -96,15 +96,13 @@ def measure(folder):
     # CMFB SENSE PAIRS
     # At each swing of the held pins, the CMFB's current into the held first
     # stage against the pins' common mode gives the sense gain.
-    currents = []
-    for index in range(len(decks.CM_LEVELS)):
-        data = read_wrdata(folder / f"sense_{index}.dat", ("v-sweep", "x", "y"),
-                           fit.MIN_SWEEP_POINTS)
-        if currents and data["x"].shape != swing.shape:
+    sweeps = [read_wrdata(folder / f"sense_{index}.dat", ("v-sweep", "x", "y"), fit.MIN_SWEEP_POINTS)
+              for index in range(len(decks.CM_LEVELS))]
+    swing = sweeps[0]["x"]
+    for index, data in enumerate(sweeps):
+        if data["x"].shape != swing.shape or not np.allclose(data["x"], swing, rtol=0, atol=1e-9):
             raise MeasureError(f"sense_{index}.dat: the swing grid differs from sense_0.dat")
-        swing = data["x"]
-        currents.append(data["y"])
-    gain = np.polyfit(decks.CM_LEVELS, np.array(currents), 2)[1]
+    gain = np.polyfit(decks.CM_LEVELS, np.array([data["y"] for data in sweeps]), 2)[1]
     figures["cm_reach"], figures["cm_gain_dc"] = fit.sense_reach(swing, gain, SENSE_SPAN)
     figures["cm_square"] = fit.sense_square(figures["cm_rise_full"], fit.FULL_SCALE / 2,
                                             figures["cm_reach"])

@@ -1,12 +1,11 @@
 import os
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 from gauvra.sizer import SizerError
 from gauvra.sizer.netlist import CMFB, IN_PLACE, ROOT, cards
-from gauvra.sizer.ngspice import FAILURE, PRINT_CHUNK, parse_print
+from gauvra.sizer.ngspice import PRINT_CHUNK, run_batch
 from gauvra.sizer.sequence import NODESET, vector
 
 RESULT = ROOT / "sizing" / "ota_result.toml"
@@ -46,23 +45,9 @@ def measure(folder, header, netlist):
     names = [vector(device["name"], "gm", cmfb) for device in devices]
 
     output = folder / "sizer_gm.txt"
-    output.unlink(missing_ok=True)
     path = folder / "sizer.sp"
     path.write_text(deck(header, netlist, names, output))
-    try:
-        run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                             timeout=TIMEOUT)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise SizerError(f"ngspice did not finish ({error})") from None
-    log = run.stdout + run.stderr
-    (folder / "sizer.log").write_text(log)
-    failure = FAILURE.search(log)
-    if run.returncode != 0 or failure:
-        line = log[failure.start():].split("\n")[0] if failure else f"exit status {run.returncode}"
-        raise SizerError(f"ngspice operating point failed: {line.strip()}")
-    if not output.exists():
-        raise SizerError(f"{output.name}: ngspice wrote no values")
-    simulated = parse_print(output.read_text(), names, output.name)
+    simulated = run_batch(path, output, names, "operating point", TIMEOUT, log=folder / "sizer.log")
     return max(abs(device["gm_predicted_s"] / simulated[name.lower()] - 1)
                for device, name in zip(devices, names)) * 100
 

@@ -1,12 +1,11 @@
 import math
 import os
-import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 from gauvra.sizer import SizerError
 from gauvra.sizer.netlist import IN_PLACE, PDK_ROOT, RC, ROOT, cards
-from gauvra.sizer.ngspice import FAILURE, parse_print
+from gauvra.sizer.ngspice import run_batch
 
 LIMITS = ROOT / "signoff" / "gauvra.limits.toml"
 BIAS = ROOT / "circuits" / "bias.spice"
@@ -176,26 +175,13 @@ def passives(values):
 
 def run_one(key, corner, folder, parameters, probes, corner_guides):
     output = folder / f"corner_{key}.txt"
-    output.unlink(missing_ok=True)
     path = folder / f"corner_{key}.sp"
     nodes = [f"v({node})" for node in corner_guides]
     names = list(probes) + list(PASSIVE_PROBES) + nodes
     path.write_text(deck(corner, folder, parameters, names, output, corner_guides))
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
-    try:
-        run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                             timeout=TIMEOUT, env=environment)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise SizerError(f"{corner['name']}: ngspice did not finish ({error})") from None
-    log = run.stdout + run.stderr
-    (folder / f"corner_{key}.log").write_text(log)
-    failure = FAILURE.search(log)
-    if run.returncode != 0 or failure:
-        line = log[failure.start():].split("\n")[0] if failure else f"exit status {run.returncode}"
-        raise SizerError(f"{corner['name']}: ngspice operating point failed: {line.strip()}")
-    if not output.exists():
-        raise SizerError(f"{corner['name']}: ngspice wrote no values")
-    values = parse_print(output.read_text(), names, output.name)
+    values = run_batch(path, output, names, f"{corner['name']} operating point", TIMEOUT,
+                       log=folder / f"corner_{key}.log", env=environment)
     common = (values["v(outp)"] + values["v(outn)"]) / 2 if "v(outn)" in values else values["v(outp)"]
     if abs(common - 1.1) > 0.05:
         raise SizerError(f"{corner['name']}: output common mode {common:.3f} V, not the working point")

@@ -1,7 +1,6 @@
 import argparse
 import json
 import sys
-from pathlib import Path
 
 from gauvra.sizer import SizerError, sequence
 from gauvra.sizer.devices import GROUPS, L_EDGES, W_EDGES, geometry

@@ -2,6 +2,7 @@ import ctypes
 import math
 import os
 import re
+import subprocess
 from pathlib import Path
 
 from gauvra.sizer import SizerError
@@ -23,6 +24,28 @@ _SendChar = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes
 _SendStat = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _Exit = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool,
                          ctypes.c_int, ctypes.c_void_p)
+
+
+def run_batch(path, output, names, what, timeout, log=None, env=None):
+    """Run the deck at path with ngspice -b in its folder and return the values that it printed
+    into output. A failed run, a line of FAILURE in its log or a missing output file fails,
+    naming what. The log goes to log when given."""
+    output.unlink(missing_ok=True)
+    try:
+        run = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, capture_output=True,
+                             text=True, timeout=timeout, env=env)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SizerError(f"{what}: ngspice did not finish ({error})") from None
+    text = run.stdout + run.stderr
+    if log is not None:
+        log.write_text(text)
+    failure = FAILURE.search(text)
+    if run.returncode != 0 or failure:
+        line = text[failure.start():].split("\n")[0] if failure else f"exit status {run.returncode}"
+        raise SizerError(f"{what}: ngspice failed: {line.strip()}")
+    if not output.exists():
+        raise SizerError(f"{what}: ngspice wrote no values")
+    return parse_print(output.read_text(), names, output.name)
 
 
 def parse_print(text, names, source="ngspice print file"):

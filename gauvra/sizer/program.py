@@ -243,7 +243,7 @@ class Program:
         dev = Devices(fits, ratios, x)
         dev0 = Devices(fits, ratios, point)
         self.rows = []
-        cc, rz = x["cc"], x["rz"]
+        cc = x["cc"]
 
         def add(name, kind, groups, constraint):
             self.rows.append(Row(name, kind, tuple(groups), constraint))

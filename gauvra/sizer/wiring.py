@@ -1,14 +1,13 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 from gauvra.sizer import SizerError
 from gauvra.sizer.netlist import MODELS, ROOT
-from gauvra.sizer.ngspice import FAILURE, parse_print
+from gauvra.sizer.ngspice import run_batch
 
 EXTRACTED = ROOT / "build" / "extracted" / "gauvra_ota_merged.spice"
 WIRING = ROOT / "sizing" / "ota_wiring.toml"
@@ -89,21 +88,10 @@ def dummy_capacitance(dummies, folder):
         return []
     folder.mkdir(parents=True, exist_ok=True)
     output = folder / "wiring_dummies.txt"
-    output.unlink(missing_ok=True)
     deck, names = dummy_deck(dummies, output)
     path = folder / "wiring_dummies.sp"
     path.write_text(deck)
-    try:
-        run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                             timeout=TIMEOUT)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise SizerError(f"ngspice did not finish the dummy run ({error})") from None
-    log = run.stdout + run.stderr
-    failure = FAILURE.search(log)
-    if run.returncode != 0 or failure or not output.exists():
-        line = log[failure.start():].split("\n")[0] if failure else f"exit status {run.returncode}"
-        raise SizerError(f"dummy run failed: {line.strip()}")
-    values = parse_print(output.read_text(), names, output.name)
+    values = run_batch(path, output, names, "dummy run", TIMEOUT)
     return [abs(values[name.lower()]) / (2 * math.pi * PROBE_FREQUENCY) for name in names]
 
 
