@@ -342,3 +342,14 @@ second stage's gm also moves with its own drain. The fix added the three
 effects to the model, each from a block bench of its own, and the model now
 lies within 1.3 dB at every corner. The model note keeps each step with its
 figure.
+
+The dynamic-range sweep ended below the crossing at ff_hot
+----------------------------------------------------------
+
+The model bench at ff_hot stopped with "HD3 stays below -60.0 dBc up to the
+top of the sweep" (model bench at ff_hot, 2026-12-25 about 13:02 UTC, on the
+tree of commit 8022c68): the fast corner's output reaches 0.66 V above vcm
+before it clips, and the model's HD3 was still -63.4 dBc at 12 dB over full
+scale, the top of the level sweep. The sweep now runs from 0 to 18 dB over
+full scale, and the dynamic range at ff_hot is 85.9 dB, with HD3 reaching
+-60 dBc at 12.4 dB.
