@@ -63,7 +63,7 @@ def test_a_garbled_value_fails():
 # FINGER ORDER
 def test_pair_rows_have_a_common_centroid():
     pytest.importorskip("klayout.db")
-    from gauvra_ota import centroid
+    from primitives import centroid
 
     for reverse in (False, True):
         row = centroid("A", "B", 20, reverse)
@@ -77,7 +77,7 @@ def test_pair_rows_have_a_common_centroid():
 
 def test_odd_counts_put_the_single_fingers_at_the_ends():
     pytest.importorskip("klayout.db")
-    from gauvra_ota import centroid
+    from primitives import centroid
 
     row = centroid("A", "B", 5)
     assert row.count("A") == row.count("B") == 5
