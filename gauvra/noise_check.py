@@ -1,15 +1,16 @@
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 from gauvra.errors import MeasureError
+from gauvra.model import run
 
 ROOT = Path(__file__).resolve().parent.parent
 RESULT = ROOT / "sizing" / "ota_result.toml"
 TOTAL = re.compile(r"^inoise_total\s*=\s*(\S+)\s*$", re.M)
+NOISE = re.compile(r"^\s*No\. of Data Rows : \d+", re.M)
 
 # The loop is closed at DC through 1 GH inductors, so the OTA sits at its
 # in-place bias and .noise sees it open-loop from 1 kHz up.
@@ -54,7 +55,11 @@ def predicted(path=RESULT):
 
 
 def simulated(log):
-    """inoise_total from an ngspice log, in Vrms."""
+    """inoise_total from an ngspice log, in Vrms. An error line, a missing noise
+    analysis or a value that does not parse fails."""
+    run.check(log, "ota_noise")
+    if not NOISE.search(log):
+        raise MeasureError("the log holds no noise analysis")
     found = TOTAL.findall(log)
     if len(found) != 1:
         raise MeasureError(f"expected one inoise_total line, found {len(found)}")
@@ -79,15 +84,9 @@ def main():
         print(f"noise_check: {error.args[0]} is not set", file=sys.stderr)
         return 1
     try:
-        deck = folder / "ota_noise.sp"
-        deck.write_text(DECK.format(header=header, netlist=netlist))
-        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                             timeout=600)
-        (folder / "ota_noise.log").write_text(run.stdout + run.stderr)
-        if run.returncode != 0:
-            raise MeasureError(f"ngspice exited with {run.returncode}")
-        sim, pred = simulated(run.stdout), predicted()
-    except (MeasureError, OSError, subprocess.TimeoutExpired) as error:
+        log = run.batch(folder, [("ota_noise", DECK.format(header=header, netlist=netlist))])["ota_noise"]
+        sim, pred = simulated(log), predicted()
+    except (MeasureError, OSError) as error:
         print(f"noise_check: {error}", file=sys.stderr)
         return 1
     print(f"ota_noise_uvrms = {sim * 1e6:.6g}")
