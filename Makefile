@@ -6,18 +6,24 @@ CONFIGS := signoff/gauvra.toml signoff/gauvra_ota.toml
 CORNER ?= tt
 TYPICAL_BENCHES := function bandwidth stability hd3 noise offset startup power
 
-.PHONY: all size size-check layout picture extracted model typical sim test pytest signoff clean
+.PHONY: all size-check resize layout picture extracted model typical sim test pytest signoff clean
 
-all: size typical
+all: size-check typical
 
 # SIZING
-size:
-	$(PYTHON) -m gauvra.sizer
-
 # Reruns the sizer into build/size_check and fails when its sizes differ from
 # sizing/ota_result.toml or from the netlists.
 size-check:
 	$(PYTHON) -m gauvra.sizer.check
+
+# The only target that rewrites the committed result and the netlists: sizes,
+# then the junctions of the drawing at those sizes
+resize:
+	$(PYTHON) -m gauvra.sizer
+	$(PYTHON) -m gauvra.sizer.resize sizes
+	mkdir -p build/layout
+	$(LAYOUT_PYTHON) layout/gauvra_ota.py --junctions > build/layout/junctions.txt
+	$(PYTHON) -m gauvra.sizer.resize junctions build/layout/junctions.txt
 
 # LAYOUT
 layout:

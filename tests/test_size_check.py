@@ -68,3 +68,54 @@ def test_command_fails_on_another_rerun(tmp_path, capsys):
     same.write_text(text)
     assert main(["--rerun", str(same)]) == 0
     assert main(["--rerun", str(tmp_path / "missing.toml")]) == 1
+
+
+# END GAME
+# The whole-finger phase from the committed point, every size moved by a relative
+# 1e-4, must come back to the committed sizes whatever the machine's BLAS does.
+@pytest.mark.parametrize("threads, share", [(1, 1e-4), (8, -1e-4)])
+def test_the_end_game_returns_the_committed_sizes(committed, threads, share, tmp_path):
+    import os
+    import subprocess
+    import sys
+
+    environment = dict(os.environ, OPENBLAS_NUM_THREADS=str(threads), OMP_NUM_THREADS=str(threads),
+                       MKL_NUM_THREADS=str(threads))
+    out = tmp_path / "ota_result.toml"
+    run = subprocess.run([sys.executable, "-m", "gauvra.sizer", "--end-game", str(RESULT), f"--perturb={share}",
+                          "--out", str(out), "--work", str(tmp_path / "work")],
+                         cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0, run.stderr[-2000:]
+    assert differences(committed, result_sizes(out.read_text(), out.name), "end game") == []
+
+
+def test_perturbed_moves_every_free_size_and_keeps_the_fingers():
+    import tomllib
+
+    from gauvra.sizer.sequence import whole_finger_free
+    from gauvra.sizer.settle import perturbed
+
+    point = tomllib.loads(RESULT.read_text())["point"]
+    moved = perturbed(point, 1e-4, whole_finger_free())
+    shares = {name: moved[name] / point[name] - 1 for name in point}
+    assert shares["nt"] == 0 and shares["n3"] == 0 and shares["lf"] == 0 and shares["lr"] == 0
+    assert sorted({round(share, 9) for share in shares.values() if share}) == [-1e-4, 1e-4]
+    assert {name for name, share in shares.items() if share} == set(whole_finger_free())
+
+
+# NETLIST WRITER
+def test_resize_sets_sizes_and_keeps_the_reason(tmp_path):
+    from gauvra.sizer.resize import apply, junctions
+
+    path = tmp_path / "ota.spice"
+    path.write_text("XMN7 firstn vbnc sinkp vss sky130_fd_pr__nfet_01v8 W=10.8 L=0.53 ad=3.132 as=3.132 pd=22.18 ps=22.18 $ sink headroom\n")
+    apply({"XMN7": {"W": "10.82", "L": "0.53"}}, (path,))
+    apply(junctions("XMN7 nf=1 ad=3.1378 as=3.1378 pd=22.22 ps=22.22\nwrote x.gds\n"), (path,))
+    assert path.read_text() == ("XMN7 firstn vbnc sinkp vss sky130_fd_pr__nfet_01v8 W=10.82 L=0.53 ad=3.1378 "
+                                "as=3.1378 pd=22.22 ps=22.22 $ sink headroom\n")
+    with pytest.raises(SizerError):
+        apply({"XMN8": {"W": "1"}}, (path,))
+    with pytest.raises(SizerError):
+        apply({"XMN7": {"nf": "2"}}, (path,))
+    with pytest.raises(SizerError):
+        junctions("wrote x.gds\n")

@@ -240,6 +240,7 @@ class Program:
         fixed = {name: value for name, value in x0.items() if name not in self.variables}
         x = {**fixed, **self.variables}
         point = dict(x0)
+        self.point = point
         dev = Devices(fits, ratios, x)
         dev0 = Devices(fits, ratios, point)
         self.rows = []
@@ -307,8 +308,8 @@ class Program:
         # BOUNDS
         self._bounds(x, dev, bins, kit, add)
         for name, variable in self.variables.items():
-            add(f"trust {name}", "trust", self._owners(name), variable <= trust * point[name])
-            add(f"trust {name}", "trust", self._owners(name), point[name] / trust <= variable)
+            add(f"trust {name}", "trust", self.owners(name), variable <= trust * point[name])
+            add(f"trust {name}", "trust", self.owners(name), point[name] / trust <= variable)
 
         # OBJECTIVE
         area = sum(len(GROUPS[name].instances) * width * length for name, (width, length, _) in dev.size.items())
@@ -318,7 +319,7 @@ class Program:
         self.problem = cp.Problem(cp.Minimize(self.objective), [row.constraint for row in self.rows])
 
     @staticmethod
-    def _owners(name):
+    def owners(name):
         owners = tuple(group for group, spec in GROUPS.items() if name in (spec.width, spec.length, spec.fingers))
         return owners or (name,)
 
@@ -394,7 +395,7 @@ class Program:
         margin_low, margin_high = 1 + BIN_MARGIN, 1 - BIN_MARGIN
         done = set()
         for name, group in GROUPS.items():
-            owners = self._owners(group.length)
+            owners = self.owners(group.length)
             if group.length in self.variables and group.length not in done:
                 low, high = bins[group.length]
                 add(f"L bin {low:g} to {high:g} um, lower", "bound", owners, low * margin_low <= x[group.length])
@@ -418,7 +419,7 @@ class Program:
                     add(f"mirror width {MIN_MIRROR_WIDTH:g} um", "bound", (name,), MIN_MIRROR_WIDTH <= total)
         for fingers in ("nt", "n9", "n3", "n13"):
             if fingers in self.variables:
-                add("at least two fingers", "bound", self._owners(fingers), 2 <= x[fingers])
+                add("at least two fingers", "bound", self.owners(fingers), 2 <= x[fingers])
         if "cc" in self.variables:
             add("Cc minimum", "bound", ("cc",), CC_MIN <= x["cc"])
         if "rz" in self.variables:
@@ -445,10 +446,17 @@ class Program:
         problem, slack = self._elastic(self.objective)
         status = self._run(problem)
         if status not in (cp.OPTIMAL, cp.OPTIMAL_INACCURATE):
-            raise SizerError(f"geometric program is infeasible, and so is its elastic form ({status})")
+            raise SizerError(f"geometric program is infeasible, and so is its elastic form ({status}); "
+                             f"bounds broken at its own point: {', '.join(self.broken()) or 'none'}")
         self.relaxed = {self.rows[index].name: float(variable.value) for index, variable in slack.items()
                         if variable.value > 1 + 1e-3}
         return {name: float(variable.value) for name, variable in self.variables.items()}, "relaxed"
+
+    def broken(self):
+        """The bound rows that the program's own point breaks."""
+        for name, variable in self.variables.items():
+            variable.value = self.point[name]
+        return [row.name for row in self.rows if row.kind == "bound" and not row.constraint.value()]
 
     @staticmethod
     def _run(problem):

@@ -12,10 +12,11 @@ from gauvra.sizer.ngspice import Ngspice
 from gauvra.sizer.program import (CURRENT_VARIABLES, PM_MIN, TRUST, UGF_MIN, VCM, Devices, Program, flicker_band,
                                   noise_power)
 from gauvra.sizer.result import binding
+from gauvra.sizer.settle import moved as moved_sizes
+from gauvra.sizer.settle import settle
 
 STEP = 1.0  # update step of eq. 24 (Yu); 0.8 was tried and settled slower on a higher current
 TOLERANCE = 1e-3  # relative change of the objective that ends a phase
-SIZE_TOLERANCE = 1e-4  # largest change of log(size) in the last step that ends the run
 CORNER_REFRESH = 4  # iterations between corner runs
 FINISH = 8  # iterations kept for the whole-finger phase
 BALANCE_STEPS = 4
@@ -286,21 +287,6 @@ def round_fingers(x, ratios):
     return rounded
 
 
-def round_sizes(x, kit):
-    """Per-finger widths and lengths on the grid, and Cc and Rz as drawn."""
-    rounded = dict(x)
-    for group in GROUPS.values():
-        for name in (group.width, group.length):
-            rounded[name] = round(x[name] / FINGER_GRID) * FINGER_GRID
-    rounded["lf"] = round(rounded["lr"] * x["lf"] / x["lr"] / TRIM_GRID) * TRIM_GRID
-    resistor, mim = kit["resistor"], kit["mim"]
-    length = round((x["rz"] - resistor["ohm_at_zero_length"]) / resistor["ohm_per_um"] / FINGER_GRID) * FINGER_GRID
-    rounded["rz"] = resistor["ohm_at_zero_length"] + resistor["ohm_per_um"] * length
-    side = round((math.sqrt(x["cc"] / mim["farad_per_um2"]) - mim["side_offset"]) / FINGER_GRID) * FINGER_GRID
-    rounded["cc"] = mim["farad_per_um2"] * (side + mim["side_offset"]) ** 2
-    return rounded
-
-
 def common_mode_error(voltages):
     return (voltages["v(outp)"] + voltages["v(outn)"]) / 2 - VCM
 
@@ -350,56 +336,106 @@ def next_trust(trust, phase, history):
     return max(trust, WHOLE_FINGER_FLOOR if phase == 2 else TRUST_FLOOR)
 
 
-def size(iterations=40, folder=WORK, log=print):
+class Bench:
+    """The sizer's ngspice session with the kit figures, wiring, bins and instances that every step reads."""
+
+    def __init__(self, folder, log):
+        folder.mkdir(parents=True, exist_ok=True)
+        self.folder = folder
+        self.session = Ngspice(folder)
+        self.kit = characterize(self.session, folder)
+        log(f"kit at {HOT:g} C: n gamma {self.kit['n']['gamma']:.3g} kf {self.kit['n']['kf']:.3g} "
+            f"af {self.kit['n']['af']:.3g}, p gamma {self.kit['p']['gamma']:.3g} kf {self.kit['p']['kf']:.3g} "
+            f"af {self.kit['p']['af']:.3g}")
+        self.table = wiring.load()
+        self.bins = start_bins()
+        self.cmfb = _cmfb_instances()
+        ota_cards = cards(OTA.read_text())
+        for helper in HELPERS:
+            if helper not in ota_cards:
+                raise SizerError(f"{OTA.name}: no start-up helper {helper}")
+        self.helper_size = size_of(ota_cards[HELPERS[0]], HELPERS[0])
+        self.instances = [instance for group in GROUPS.values() for instance in group.instances] + list(HELPERS)
+        self.session.load(write_bench(folder, instance_groups(), parameters({**START, **FIXED_FINGERS}, self.kit),
+                                      NODESET))
+        self.points = None
+
+    def simulate(self, x, stem, where):
+        self.session.alter(parameters(x, self.kit))
+        self.session.op()
+        op, voltages = read_op(self.session, self.instances, self.cmfb, stem)
+        check_state(voltages, where)
+        return op, voltages
+
+    def evaluate(self, x):
+        """Operating point, corners, fits and loop figures at the sizes x, with no memory of earlier points."""
+        op, voltages = self.simulate(x, "op_settle", "settling point")
+        self.points = corner_points(self.folder, x, self.kit, self.cmfb, self.points)
+        cases = stability.in_place(self.kit, self.points["passives"])
+        helper = helper_terms(op, self.helper_size, self.kit)
+        return {"op": op, "voltages": voltages, "points": self.points, "cases": cases, "helper": helper,
+                "fits": fit_all(op, x, self.kit), "ratios": fit_ratios(op, x),
+                "figures": loop_figures(small_signal(op, x, helper), cases, self.points, self.kit, self.table)}
+
+    def program(self, state, x, trust, free):
+        loops = loop_slopes(state["figures"], state["fits"], state["ratios"], x, state["helper"], state["cases"],
+                            free, state["points"], self.kit, self.table)
+        return Program(state["fits"], state["ratios"], x, free, self.kit, state["cases"], loops, self.bins,
+                       state["helper"], trust=trust)
+
+
+def whole_finger_free():
+    """The variables of the whole-finger phase: every size but the finger counts and the fold balance."""
+    return [name for name in START if name not in MIRROR_FINGERS + BALANCE]
+
+
+def on_grid(bench, target, trust, log, where):
+    """target snapped to the grid, sizes near a boundary settled by simulation (gauvra.sizer.settle)."""
+    free = whole_finger_free()
+    snapped, near, low = settle(target, bench.kit, bench.bins, bench.evaluate,
+                                lambda state, point, width: bench.program(state, point, width, free))
+    if near:
+        log(f"{where}: {', '.join(near)} near a grid boundary, lower step kept for {', '.join(low) or 'none'}")
+    return snapped
+
+
+def size(iterations=40, folder=WORK, log=print, start=None, trust=None):
     """Size the OTA from the fixed start point and return what the result file holds.
 
-    Phase 1 has every size free. Phase 2 holds whole finger counts and runs
-    until the objective and every size have settled at a simulated point that
-    meets the loop budgets, or until the iteration count.
+    Phase 1 has every size free. Phase 2 holds whole finger counts and every
+    size on its grid, and runs until the snapped sizes repeat at a simulated
+    point that meets the loop budgets, or until the iteration count. Given a
+    start point and a trust, only phase 2 runs, from that point.
     """
     if iterations < 2:
         raise SizerError("at least two iterations are needed")
     started = time.monotonic()
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # KIT AND BENCH
-    session = Ngspice(folder)
-    kit = characterize(session, folder)
-    log(f"kit at {HOT:g} C: n gamma {kit['n']['gamma']:.3g} kf {kit['n']['kf']:.3g} af {kit['n']['af']:.3g}, "
-        f"p gamma {kit['p']['gamma']:.3g} kf {kit['p']['kf']:.3g} af {kit['p']['af']:.3g}")
-    table = wiring.load()
-    bins = start_bins()
-    cmfb = _cmfb_instances()
-    ota_cards = cards(OTA.read_text())
-    for helper in HELPERS:
-        if helper not in ota_cards:
-            raise SizerError(f"{OTA.name}: no start-up helper {helper}")
-    helper_size = size_of(ota_cards[HELPERS[0]], HELPERS[0])
-    instances = [instance for group in GROUPS.values() for instance in group.instances] + list(HELPERS)
-    x = {**START, **FIXED_FINGERS}
-    session.load(write_bench(folder, instance_groups(), parameters(x, kit), NODESET))
+    bench = Bench(folder, log)
+    kit, table, bins, cmfb = bench.kit, bench.table, bench.bins, bench.cmfb
 
     # ITERATION
-    fits = ratios = whole = last = points = cases = None
-    free = list(START)
+    fits = ratios = whole = points = cases = None
     history = []
-    previous = change = moved = None
-    phase, phase_one, trust, refreshed = 1, None, TRUST, 0
+    previous = change = moved_now = None
+    if start is None:
+        x = {**START, **FIXED_FINGERS}
+        free = list(START)
+        phase, phase_one, trust, refreshed = 1, None, TRUST, 0
+    else:
+        x = on_grid(bench, start, trust, log, "start")
+        free = whole_finger_free()
+        phase, phase_one, refreshed = 2, 0, 0
     for iteration in range(1, iterations + 1):
-        session.alter(parameters(x, kit))
-        session.op()
-        op, voltages = read_op(session, instances, cmfb, "op")
-        check_state(voltages, f"iteration {iteration}")
+        op, voltages = bench.simulate(x, "op", f"iteration {iteration}")
         if points is None or iteration - refreshed >= CORNER_REFRESH:
             points = corner_points(folder, x, kit, cmfb, points)
             cases = stability.in_place(kit, points["passives"])
             refreshed = iteration
-        helper = helper_terms(op, helper_size, kit)
+        helper = helper_terms(op, bench.helper_size, kit)
         figures = loop_figures(small_signal(op, x, helper), cases, points, kit, table)
-        # The simulated point is the answer once the objective and the sizes have
-        # settled and it holds the loop budgets, so it is kept rather than moved again
-        if (phase == 2 and change is not None and change < TOLERANCE and moved < SIZE_TOLERANCE
-                and meets_loop_budgets(figures)):
+        # The simulated point is the answer once the snapped sizes repeat and it
+        # holds the loop budgets, so it is kept rather than moved again
+        if phase == 2 and moved_now == [] and meets_loop_budgets(figures):
             break
 
         # The last program's device models against this simulated point
@@ -409,6 +445,7 @@ def size(iterations=40, folder=WORK, log=print):
         # Whole fingers start near the answer, so that phase takes the full update
         step = STEP if phase == 1 else 1.0
         fresh = fit_all(op, x, kit)
+        last_fits, last_ratios = fits, ratios
         fits = {name: damp(None if fits is None else fits[name], fit, step) for name, fit in fresh.items()}
         ratios = damp_dict(ratios, fit_ratios(op, x), step)
         loops = loop_slopes(figures, fits, ratios, x, helper, cases, free, points, kit, table)
@@ -421,14 +458,18 @@ def size(iterations=40, folder=WORK, log=print):
                         "supply_simulated": -voltages["i(vdd)"], "largest_gm_error": gm_error, "largest_move": moved,
                         "trust": trust, **{f"pm_{ota}_{corner}": figures[(ota, corner)]["pm"]
                                            for ota, corner in sorted(figures)}})
+        if phase == 2:
+            following = on_grid(bench, {**x, **solution}, trust, log, f"iteration {iteration}")
+            moved_now = moved_sizes(x, following, kit)
         log(f"{iteration:3d} phase {phase} {status:9s} objective {objective * 1e3:.4f} mA, simulated "
             f"{-voltages['i(vdd)'] * 1e3:.4f} mA, pm ota2 tt/ss/ff {figures[('ota2', 'tt')]['pm']:.1f}/"
             f"{figures[('ota2', 'ss')]['pm']:.1f}/{figures[('ota2', 'ff')]['pm']:.1f} deg, "
             f"imbalance {imbalance(op) * 1e6:.2f} uA, move {moved:.1e}"
             + (f", change {change:.1e}" if change is not None else "")
+            + (f", on the grid {len(moved_now)} sizes moved" if phase == 2 else "")
             + "".join(f", {name} x{factor:.3g}" for name, factor in program.relaxed.items()))
-        x = {**x, **solution}
-        last = program
+        x = following if phase == 2 else {**x, **solution}
+        final_trust = trust
         trust = next_trust(trust, phase, history)
         previous = objective
 
@@ -440,43 +481,38 @@ def size(iterations=40, folder=WORK, log=print):
                 x, points, steps = trim_balance(round_fingers(x, ratios), kit, cmfb, folder, points)
                 log(f"whole fingers: {steps} trim steps of XMPF length, output common mode "
                     + ", ".join(f"{corner} {error * 1e3:+.1f} mV" for corner, error in corner_common_mode(points).items()))
-                free = [name for name in free if name not in MIRROR_FINGERS + BALANCE]
+                free = whole_finger_free()
                 phase, phase_one = 2, iteration
                 previous = change = None
                 trust = min(trust, WHOLE_FINGER_TRUST)
                 refreshed = 0
+                x = on_grid(bench, x, trust, log, "whole fingers")
+    else:
+        raise SizerError(f"the snapped sizes did not repeat in {iterations} iterations")
 
     # BINDINGS
     # The last steps are held by the trust region, so the constraints that set
     # each size are read from one more program at the answer with the trust of
     # the whole-finger phase's first step. Its solution is not used.
-    loops = loop_slopes(figures, fits, ratios, x, helper, cases, free, points, kit, table)
-    last = Program(fits, ratios, x, free, kit, cases, loops, bins, helper, trust=WHOLE_FINGER_TRUST)
+    last = Program(fits, ratios, x, free, kit, cases, loop_slopes(figures, fits, ratios, x, helper, cases, free,
+                                                                  points, kit, table),
+                   bins, helper, trust=WHOLE_FINGER_TRUST)
     last.solve()
 
-    # FINAL POINT ON THE GRID
-    final = round_sizes(x, kit)
-    points = corner_points(folder, final, kit, cmfb, points)
-    session.alter(parameters(final, kit))
-    session.op()
-    op, voltages = read_op(session, instances, cmfb, "op_final")
-    check_state(voltages, "final point")
     log(f"final: imbalance {imbalance(op) * 1e6:.3f} uA, output common mode "
         + ", ".join(f"{corner} {error * 1e3:+.1f} mV" for corner, error in corner_common_mode(points).items()))
-    helper = helper_terms(op, helper_size, kit)
-    measured = Devices(fit_all(op, final, kit), fit_ratios(op, final), final)
-    cases = stability.in_place(kit, points["passives"])
+    measured = Devices(fit_all(op, x, kit), fit_ratios(op, x), x)
     return {
-        "x": final, "size": geometry(final), "op": op, "voltages": voltages,
-        "predicted": Devices(fits, ratios, final), "kit": kit, "cases": cases, "points": points, "wiring": table,
-        "figures": loop_figures(small_signal(op, final, helper), cases, points, kit, table), "history": history,
+        "x": x, "size": geometry(x), "op": op, "voltages": voltages,
+        "predicted": Devices(last_fits or fits, last_ratios or ratios, x), "kit": kit, "cases": cases, "points": points,
+        "wiring": table, "figures": figures, "history": history,
         "iterations": len(history), "phase_one": phase_one, "change": change, "moved": moved,
-        "tolerance": TOLERANCE, "size_tolerance": SIZE_TOLERANCE, "elapsed": time.monotonic() - started, "imbalance": imbalance(op),
+        "final_trust": final_trust, "elapsed": time.monotonic() - started, "imbalance": imbalance(op),
         "noise": math.sqrt(noise_power(measured, helper, kit)),
         "attribution": {name: binding(last, name) for name in list(GROUPS) + ["cc", "rz"]},
-        "finger_attribution": {name: binding(whole, name) for name, group in GROUPS.items()
-                               if group.fingers in MIRROR_FINGERS},
-        "helper_size": helper_size,
+        "finger_attribution": {} if whole is None else {
+            name: binding(whole, name) for name, group in GROUPS.items() if group.fingers in MIRROR_FINGERS},
+        "helper_size": bench.helper_size,
     }
 
 
