@@ -106,13 +106,31 @@ def stability(folder):
     return figures
 
 
-def startup(folder):
+def _ramp_end():
     ramp = spice_number(os.environ.get("SIGNOFF_RAMP"), "SIGNOFF_RAMP")
     if ramp <= 0:
         raise MeasureError(f"SIGNOFF_RAMP = {ramp:g} s must be positive")
+    return RAMP_START + ramp
+
+
+def startup(folder):
+    end = _ramp_end()
     data = read_wrdata(folder / "startup.dat", ("time", "ibias"), MIN_TRAN_ROWS)
-    settle = settle_time(data["time"], data["ibias"], RAMP_START + ramp, 0.02, final_window=2e-6)
+    settle = settle_time(data["time"], data["ibias"], end, 0.02, final_window=2e-6)
     return {"settle_us": settle * 1e6}
+
+
+def bias(folder):
+    end = _ramp_end()
+    outputs = ("ibias_n1", "ibias_n2", "ibias_p1", "ibias_p2")
+    data = read_wrdata(folder / "bias.dat", ("time",) + outputs, MIN_TRAN_ROWS)
+    figures = {}
+    settle = 0.0
+    for name in outputs:
+        current = data[name]
+        settle = max(settle, settle_time(data["time"], current, end, 0.02, final_window=2e-6))
+        figures[f"{name}_ua"] = float(np.mean(current[data["time"] > data["time"][-1] - 2e-6])) * 1e6
+    return {"settle_us": settle * 1e6, **figures}
 
 
 def ota(folder):
@@ -121,7 +139,7 @@ def ota(folder):
     return {"pm_deg": pm, "fu_mhz": unity / 1e6}
 
 
-KINDS = {"bandwidth": bandwidth, "function": function, "hd3": hd3, "ota": ota,
+KINDS = {"bandwidth": bandwidth, "bias": bias, "function": function, "hd3": hd3, "ota": ota,
          "stability": stability, "startup": startup}
 
 

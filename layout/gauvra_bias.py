@@ -1,0 +1,167 @@
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from primitives import (POWER, ROW_GAP, TRUNK, TRUNK_GAP, TRUNK_POWER, Canvas, Device, Row, draw_mos_row,
+                        draw_resistor_row, draw_tracks, grid, read_cards, units, via2)
+
+ROOT = Path(__file__).resolve().parents[1]
+BIAS = ROOT / "circuits" / "bias.spice"
+OUT = ROOT / "build" / "layout" / "gauvra_bias.gds"
+
+PORTS = ("vdd", "vss", "ibias_n1", "ibias_p1", "ibias_n2", "ibias_p2")
+KINDS = {"nfet_01v8": "n", "pfet_01v8": "p", "res_high_po": "r"}
+PAIR = ("XN_WIDE", "XN_DIODE")
+SINKS = ("XN_OUT1", "XN_OUT2")
+MIRROR = ("XP_MIRROR", "XP_DIODE", "XP_OUT1", "XP_OUT2")
+
+
+def read_devices(path=BIAS):
+    devices = {}
+    for name, (nets, model, params) in read_cards(path).items():
+        kind = KINDS.get(model.removeprefix("sky130_fd_pr__"))
+        if kind is None:
+            raise SystemExit(f"layout: {name} is a {model}, which this block does not draw")
+        devices[name] = Device(name, kind, tuple(nets[:3]) if kind in "np" else tuple(nets[:2]),
+                               float(params["w"]), float(params["l"]), int(params.get("nf", 1)))
+    return devices
+
+
+# FINGER ORDER
+def pair_row(devices):
+    """xn_wide in islands of two fingers, xn_diode in the middle and each sink split between
+    the halves, mirrored about the centre. Every device then has its centroid there, and
+    every finger sits at the same place in an island of two."""
+    unit = devices["XN_DIODE"].finger
+    for name in PAIR + SINKS:
+        if abs(devices[name].finger - unit) > 1e-9:
+            raise SystemExit(f"layout: {name} has {devices[name].finger} um fingers, the pair array needs {unit} um")
+    nf = {name: devices[name].nf for name in PAIR + SINKS}
+    if nf["XN_DIODE"] != 2 or nf["XN_WIDE"] != 8 or any(nf[name] != 2 for name in SINKS):
+        raise SystemExit(f"layout: the pair array is drawn for nf = 8, 2, 2 and 2, not {nf}")
+    half = units("XN_WIDE", 2) + list(SINKS) + units("XN_WIDE", 2) + ["XN_DIODE"]
+    return half + half[::-1]
+
+
+def mirror_row(devices):
+    """The PMOS mirror and its copies in units of two fingers, ABCDDCBA, repeated."""
+    counts = {devices[name].nf for name in MIRROR}
+    widths = {devices[name].finger for name in MIRROR}
+    if len(counts) != 1 or len(widths) != 1 or counts.pop() % 4:
+        raise SystemExit("layout: the PMOS mirror needs one finger width and a finger count that is a multiple of 4")
+    cycle = [name for name in MIRROR + MIRROR[::-1] for _ in range(2)]
+    return cycle * (devices["XP_DIODE"].nf // 4)
+
+
+def finger_rows(devices):
+    """The rows, bottom to top: (kind, bulk, groups of fingers or resistor names)."""
+    resistors = [name for name, device in devices.items() if device.kind == "r"]
+    return [("n", "vss", [pair_row(devices), ["XN_START_OFF", "XN_START_INJECT"]]),
+            ("r", "vss", resistors),
+            ("p", "vdd", [mirror_row(devices)]),
+            ("p", "vdd", [["XP_START"]])]
+
+
+# ASSEMBLY
+def nets_of(devices):
+    nets = set(PORTS)
+    for device in devices.values():
+        nets.update(device.nets)
+    return list(POWER) + sorted(nets - set(POWER))
+
+
+def build(devices):
+    canvas = Canvas("gauvra_bias")
+    order = nets_of(devices)
+    trunk_x, x = {}, 0.0
+    for net in order:
+        width = TRUNK_POWER if net in POWER else TRUNK
+        trunk_x[net] = x + width / 2
+        x += width + TRUNK_GAP
+    rows_x = x + 2.0
+    trunks, junctions, rows = {}, {}, []
+    level = 0.0
+    for index, (kind, bulk, content) in enumerate(finger_rows(devices)):
+        view = Canvas(f"row{index}", canvas)
+        row = Row(kind, bulk, x0=rows_x)
+        if kind == "r":
+            draw_resistor_row(view, row, content, devices)
+        else:
+            draw_mos_row(view, row, content, devices, junctions)
+        draw_tracks(view, row, trunk_x)
+        shift = level - row.bottom
+        canvas.cell.insert(db.CellInstArray(view.cell.cell_index(), db.Trans(0, round(grid(shift) * 1000))))
+        for (_, net), (centre, _) in row.tracks.items():
+            trunks.setdefault(net, []).append(centre + shift)
+        level = shift + row.top + ROW_GAP
+        rows.append((row, shift))
+
+    # NWELL OVER THE PMOS ROWS
+    pmos = [(row, shift) for row, shift in rows if row.kind == "p"]
+    low = min(row.y0 + shift for row, shift in pmos) - 0.2
+    high = max(row.y0 + row.height + shift for row, shift in pmos) + 0.2
+    canvas.box("nwell", rows_x - 0.2, low, max(row.x0 + row.width for row, _ in pmos) + 0.2, high)
+
+    # TRUNKS
+    for net in order:
+        if net not in trunks:
+            raise SystemExit(f"layout: net {net} reaches no row")
+        half = (TRUNK_POWER if net in POWER else TRUNK) / 2
+        low, high = min(trunks[net]) - 1.0, max(trunks[net]) + 1.0
+        canvas.box("met3", trunk_x[net] - half, low, trunk_x[net] + half, high)
+        for centre in trunks[net]:
+            via2(canvas, trunk_x[net], centre, 2 * half)
+        if net in PORTS:
+            canvas.label(net, trunk_x[net], (low + high) / 2)
+    canvas.cell.flatten(True)
+    canvas.merge()
+    return canvas, junctions
+
+
+def gate_centres(canvas, devices):
+    """x of every drawn gate of the pair array, by device, read back from the poly of the flat cell."""
+    unit = devices["XN_DIODE"]
+    poly = db.Region(canvas.cell.shapes(canvas.index["poly"]))
+    diffusion = db.Region(canvas.cell.shapes(canvas.index["diff"]))
+    gates = sorted((poly & diffusion).each(), key=lambda box: box.bbox().left)
+    span = round(unit.finger * 1000)
+    length = round(unit.l * 1000)
+    xs = [box.bbox().center().x / 1000 for box in gates
+          if box.bbox().height() == span and box.bbox().width() == length]
+    order = pair_row(devices)
+    # the array's dummies come first and last in its row
+    if len(xs) != len(order) + 2:
+        raise SystemExit(f"layout: found {len(xs)} gates of the pair's unit, expected {len(order) + 2}")
+    centres = {}
+    for name, x in zip(order, xs[1:-1]):
+        centres.setdefault(name, []).append(x)
+    return centres
+
+
+def junction_cards(devices, junctions):
+    lines = []
+    for name in sorted(junctions):
+        entry = junctions[name]
+        lines.append(f"{name} nf={devices[name].nf} " + " ".join(f"{key}={entry[key]:.6g}" for key in ("ad", "as", "pd", "ps")))
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw gauvra_bias from its netlist.")
+    parser.add_argument("--out", type=Path, default=OUT)
+    parser.add_argument("--junctions", action="store_true", help="print the drawn ad, as, pd and ps of every MOS device")
+    args = parser.parse_args(argv)
+    devices = read_devices()
+    canvas, junctions = build(devices)
+    if args.junctions:
+        print("\n".join(junction_cards(devices, junctions)))
+    canvas.write(args.out)
+    box = canvas.cell.bbox()
+    print(f"wrote {args.out}: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
