@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 CONFIG := signoff/gauvra.toml
-CONFIGS := signoff/gauvra.toml signoff/gauvra_ota.toml
+CONFIGS := signoff/gauvra.toml signoff/gauvra_ota.toml signoff/gauvra_bias.toml
 CORNER ?= tt
 TYPICAL_BENCHES := function bandwidth stability hd3 noise offset startup power
 
@@ -22,20 +22,24 @@ size-check:
 # LAYOUT
 layout:
 	$(LAYOUT_PYTHON) layout/gauvra_ota.py
+	$(LAYOUT_PYTHON) layout/gauvra_bias.py
 
 picture: layout
 	$(LAYOUT_PYTHON) layout/picture.py
 
-# Both configurations simulate Magic's extraction with its parallel fingers
-# merged and named as in the schematic. It runs about seven times faster than
-# one device a finger, converges where that did not, and keeps the sizer
-# bench's device probes.
+# Every configuration simulates Magic's extraction with its parallel fingers
+# merged and named as in the schematic. On the OTA it runs about seven times
+# faster than one device a finger, converges where that did not, and keeps the
+# sizer bench's device probes. The bias block keeps the startup bench's probe.
 # Magic's own netlist comes from a copy of the configuration without the
 # extracted key, because that key names the merged file that is made here.
 extracted: layout
 	sed '/^extracted *=/d' signoff/gauvra_ota.toml > build/extract.toml
 	$(SIGNOFF) extract build/extract.toml gauvra_ota
 	$(LAYOUT_PYTHON) layout/merge_fingers.py
+	sed '/^extracted *=/d' signoff/gauvra_bias.toml > build/extract_bias.toml
+	$(SIGNOFF) extract build/extract_bias.toml gauvra_bias
+	$(LAYOUT_PYTHON) layout/merge_fingers.py --cell gauvra_bias
 
 # OTA MODEL
 model: build/model/gauvra_ota.osdi

@@ -4,8 +4,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCE = ROOT / "build" / "extracted" / "gauvra_ota.spice"
-TARGET = ROOT / "build" / "extracted" / "gauvra_ota_merged.spice"
+EXTRACTED = ROOT / "build" / "extracted"
+CELLS = ("gauvra_ota", "gauvra_bias")
 PARAMETER = re.compile(r"(\w+)=(\S+)")
 NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -59,9 +59,13 @@ def merge(text):
     return kept, merged, sum(group["nf"] for group in groups.values())
 
 
-def schematic():
+def schematic(cell="gauvra_ota"):
     """Every schematic device as (name, in the CMFB, nets as Magic names them, model, L, finger width)."""
     sys.path.insert(0, str(ROOT / "layout"))
+    if cell == "gauvra_bias":
+        from gauvra_bias import read_devices as read_bias
+        return [(name, False, device.nets, device.kind, device.l, device.w / device.nf)
+                for name, device in read_bias().items()]
     from gauvra_ota import CMFB, read_cards, read_devices
     inside = set(read_cards(CMFB))
     outer = {"vdd", "vss", "sensep", "sensen", "vcm", "foldp", "foldn", "ibias_n"}
@@ -72,10 +76,10 @@ def schematic():
     return found
 
 
-def rename(kept, merged):
+def rename(kept, merged, cell="gauvra_ota"):
     """The netlist with each merged device named after its schematic instance, and the CMFB's
     devices in a subcircuit of their own, so that probes reach x1.xcmfb.NAME as on the schematic."""
-    devices = schematic()
+    devices = schematic(cell)
     internal = sorted({net for _, cmfb, nets, *_ in devices if cmfb for net in nets if net.startswith("xcmfb_")})
     ports = ["vdd", "vss", "sensep", "sensen", "vcm", "foldp", "foldn", "ibias_n"] + internal
     used, cmfb_lines = set(), []
@@ -115,6 +119,8 @@ def rename(kept, merged):
         raise SystemExit(f"merge: no extracted device for {', '.join(missing)}")
 
     text = [line for line in kept if line is not None]
+    if not any(cmfb for _, cmfb, *_ in devices):
+        return "\n".join(text)
     head = next(index for index, line in enumerate(text) if line.lower().startswith(".subckt"))
     block = [f".subckt gauvra_ota_cmfb {' '.join(ports)}", *cmfb_lines, ".ends gauvra_ota_cmfb", ""]
     text = text[:head] + block + text[:head + 1][head:] + [f"XCMFB {' '.join(ports)} gauvra_ota_cmfb"] + text[head + 1:]
@@ -123,9 +129,12 @@ def rename(kept, merged):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Merge the parallel fingers of an extracted netlist.")
-    parser.add_argument("source", type=Path, nargs="?", default=SOURCE)
-    parser.add_argument("target", type=Path, nargs="?", default=TARGET)
+    parser.add_argument("source", type=Path, nargs="?")
+    parser.add_argument("target", type=Path, nargs="?")
+    parser.add_argument("--cell", choices=CELLS, default="gauvra_ota")
     args = parser.parse_args(argv)
+    args.source = args.source or EXTRACTED / f"{args.cell}.spice"
+    args.target = args.target or EXTRACTED / f"{args.cell}_merged.spice"
     try:
         text = args.source.read_text()
     except OSError as error:
@@ -135,7 +144,7 @@ def main(argv=None):
     if not merged:
         print(f"merge: no MOS device in {args.source}", file=sys.stderr)
         return 1
-    args.target.write_text(rename(kept, merged))
+    args.target.write_text(rename(kept, merged, args.cell))
     print(f"wrote {args.target}: {fingers} fingers as {len(merged)} devices")
     return 0
 
