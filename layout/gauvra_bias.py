@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from primitives import (POWER, ROW_GAP, TRUNK, TRUNK_GAP, TRUNK_POWER, Canvas, Device, Row, draw_mos_row,
-                        draw_resistor_row, draw_tracks, grid, read_cards, units, via2)
+                        draw_resistor_across, draw_tracks, grid, read_cards, units, via2)
 
 ROOT = Path(__file__).resolve().parents[1]
 BIAS = ROOT / "circuits" / "bias.spice"
@@ -87,7 +87,7 @@ def build(devices):
         view = Canvas(f"row{index}", canvas)
         row = Row(kind, bulk, x0=rows_x)
         if kind == "r":
-            draw_resistor_row(view, row, content, devices)
+            draw_resistor_across(view, row, content, devices)
         else:
             draw_mos_row(view, row, content, devices, junctions)
         draw_tracks(view, row, trunk_x)

@@ -414,3 +414,41 @@ def centroid(first, second, count, reverse=False):
 def split(total, parts):
     base, extra = divmod(total, parts)
     return [base + (1 if index < extra else 0) for index in range(parts)]
+
+
+# RESISTORS LYING ACROSS A ROW
+def draw_resistor_across(canvas, row, names, devices):
+    """res_high_po bodies along x, end to end, each with its first net's head on the right
+    (riser up) and its second net's head on the left (riser down)."""
+    x = row.x0 + RING + 1.0
+    y = row.y0 + RING + 1.0
+    widest = 0.0
+    for name in names:
+        device = devices[name]
+        width, length = device.w, device.l
+        right, left = device.nets
+        total = 2 * HEAD + length
+        canvas.box("poly", x, y, x + total, y + width)
+        canvas.box("polyres", x + HEAD, y, x + HEAD + length, y + width)
+        canvas.box("psdm", x - 0.11, y - 0.11, x + total + 0.11, y + width + 0.11)
+        canvas.box("npc", x - 0.095, y - 0.095, x + total + 0.095, y + width + 0.095)
+        canvas.box("rpm", x - 0.2, y - 0.2, x + total + 0.2, y + width + 0.2)
+        slots = max(1, int((width - 2 * SLOT_EDGE + SLOT_GAP) / (SLOT + SLOT_GAP)))
+        span = slots * SLOT + (slots - 1) * SLOT_GAP
+        rows = max(1, int((width - 0.2) / 0.36))
+        for slot0, net, store, edge in ((x + HEAD + length, right, row.up, y + width - 0.02),
+                                        (x + HEAD - SLOT_LENGTH, left, row.down, y + 0.02)):
+            for index in range(slots):
+                sy = y + (width - span) / 2 + index * (SLOT + SLOT_GAP)
+                canvas.box("licon", slot0, sy, slot0 + SLOT_LENGTH, sy + SLOT)
+            canvas.box("li", slot0 - 0.08, y, slot0 + SLOT_LENGTH + 0.08, y + width)
+            for index in range(rows):
+                my = y + width / 2 + (index - (rows - 1) / 2) * 0.36
+                row_of(canvas, "mcon", 0.17, 0.36, slot0, slot0 + SLOT_LENGTH, my, 0.0)
+            canvas.box("met1", slot0 - 0.08, y + 0.02, slot0 + SLOT_LENGTH + 0.08, y + width - 0.02)
+            store.setdefault(net, []).append((slot0 + SLOT_LENGTH / 2, edge))
+        widest = max(widest, width)
+        x += total + RESISTOR_GAP
+    row.width = x - RESISTOR_GAP + 1.0 + RING - row.x0
+    row.height = 2 * RING + 2.0 + widest
+    tap_ring(canvas, row)
