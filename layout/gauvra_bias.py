@@ -120,26 +120,6 @@ def build(devices):
     return canvas, junctions
 
 
-def gate_centres(canvas, devices):
-    """x of every drawn gate of the pair array, by device, read back from the poly of the flat cell."""
-    unit = devices["XN_DIODE"]
-    poly = db.Region(canvas.cell.shapes(canvas.index["poly"]))
-    diffusion = db.Region(canvas.cell.shapes(canvas.index["diff"]))
-    gates = sorted((poly & diffusion).each(), key=lambda box: box.bbox().left)
-    span = round(unit.finger * 1000)
-    length = round(unit.l * 1000)
-    xs = [box.bbox().center().x / 1000 for box in gates
-          if box.bbox().height() == span and box.bbox().width() == length]
-    order = pair_row(devices)
-    # the array's dummies come first and last in its row
-    if len(xs) != len(order) + 2:
-        raise SystemExit(f"layout: found {len(xs)} gates of the pair's unit, expected {len(order) + 2}")
-    centres = {}
-    for name, x in zip(order, xs[1:-1]):
-        centres.setdefault(name, []).append(x)
-    return centres
-
-
 def junction_cards(devices, junctions):
     lines = []
     for name in sorted(junctions):

@@ -495,6 +495,40 @@ def test_post_startup(tmp_path, ramp, seconds):
     assert values == pytest.approx({"settle_us": np.log(25)}, rel=1e-3)
 
 
+def bias_columns(taus, ramp_end=31e-6):
+    """Four output currents that rise to 10 uA during the ramp, jump 50% over it at its
+    end and decay with their own time constants."""
+    t = np.concatenate((jittered(ramp_end, 50e-9), ramp_end + jittered(25e-6, 5e-9)[1:]))
+    columns = {"time": t}
+    for name, tau in taus.items():
+        after = 1e-5 * (1 + 0.5 * np.exp(-np.maximum(t - ramp_end, 0) / tau))
+        columns[name] = np.where(t < ramp_end, np.clip(t / ramp_end, 0, 1) * 1.5e-5, after)
+    return columns
+
+
+BIAS_TAUS = {"ibias_n1": 1e-6, "ibias_n2": 0.5e-6, "ibias_p1": 0.2e-6, "ibias_p2": 2e-6}
+
+
+def test_post_bias_takes_the_slowest_output(tmp_path):
+    write_wrdata(tmp_path / "bias.dat", bias_columns(BIAS_TAUS))
+    values = figures(run_post("bias", "--dir", str(tmp_path), SIGNOFF_RAMP="30u"))
+    assert values["settle_us"] == pytest.approx(2 * np.log(25), rel=1e-3)
+    for name in BIAS_TAUS:
+        assert values[f"{name}_ua"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_post_bias_failures(tmp_path):
+    columns = bias_columns(BIAS_TAUS)
+    write_wrdata(tmp_path / "bias.dat", columns)
+    assert_failed(run_post("bias", "--dir", str(tmp_path)))
+    write_wrdata(tmp_path / "bias.dat", {name: column for name, column in columns.items() if name != "ibias_p2"})
+    assert_failed(run_post("bias", "--dir", str(tmp_path), SIGNOFF_RAMP="30u"))
+    # an output still ringing by 10% at the end of the record
+    ringing = dict(columns, ibias_n2=1e-5 * (1 + 0.1 * np.cos(2 * np.pi * columns["time"] / 1e-6)))
+    write_wrdata(tmp_path / "bias.dat", ringing)
+    assert_failed(run_post("bias", "--dir", str(tmp_path), SIGNOFF_RAMP="30u"))
+
+
 def test_post_failures(tmp_path):
     folder = tmp_path / "bench"
     folder.mkdir()
