@@ -26,6 +26,7 @@ layout:
 
 picture: layout
 	$(LAYOUT_PYTHON) layout/picture.py
+	$(LAYOUT_PYTHON) layout/picture.py --gds build/layout/gauvra_bias.gds --out doc/layout_bias.png --height 700
 
 # Every configuration simulates Magic's extraction with its parallel fingers
 # merged and named as in the schematic. On the OTA it runs about seven times

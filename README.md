@@ -9,8 +9,9 @@ second stage, Miller capacitors with lead resistors, and a differential
 difference pair for common-mode feedback. The OTA is sized by the project's own
 sequential geometric programming sizer (`gauvra/sizer`), and the OTA with its
 CMFB, Miller capacitors and lead resistors is drawn by one klayout.db script
-(`layout/gauvra_ota.py`). Every filter row runs with the extracted OTA in both
-positions. Every device is an nfet_01v8, pfet_01v8, res_high_po or
+(`layout/gauvra_ota.py`), the bias block by another (`layout/gauvra_bias.py`).
+Every filter row runs with the extracted OTA in both positions and the
+extracted bias block. Every device is an nfet_01v8, pfet_01v8, res_high_po or
 cap_mim_m3_1 of the kit.
 
 ```
@@ -95,9 +96,9 @@ The crossings, the mismatch record and the trim array's figures are in
 | `make test` | runs the Python tests and `signoff run` on every configuration in `signoff/` |
 | `make signoff` | the whole `signoff run` of every configuration, with its start time and commit in `build/whole_run.txt`; prints `signoff/pending` |
 | `make sim BENCH=hd3 CORNER=ss_cold` | one bench at one corner while designing |
-| `make layout` | draws the OTA into `build/layout/gauvra_ota.gds` from the sizes in `circuits/` |
-| `make extracted` | draws, extracts with Magic and merges the parallel fingers into `build/extracted/gauvra_ota_merged.spice`, which both configurations simulate |
-| `make picture` | redraws `doc/layout.png` from the GDS |
+| `make layout` | draws the OTA and the bias block into `build/layout/gauvra_ota.gds` and `build/layout/gauvra_bias.gds` from the sizes in `circuits/` |
+| `make extracted` | draws, extracts with Magic and merges the parallel fingers into `build/extracted/gauvra_ota_merged.spice` and `build/extracted/gauvra_bias_merged.spice`, which every configuration simulates |
+| `make picture` | redraws `doc/layout.png` and `doc/layout_bias.png` from the GDS |
 | `make crossings` | runs each block's shortest bench at the crossings, outside CI, and rewrites the crossings note's tables |
 | `make model` | compiles the Verilog-A OTA model `model/gauvra_ota.va` with OpenVAF into `build/model/gauvra_ota.osdi` |
 | `make size-check` | sizes the OTA again into `build/size_check` (about 75 s, part of `make test`) and fails when a size differs from `sizing/ota_result.toml` or the netlists |
@@ -127,8 +128,8 @@ into a virtual environment. All of them are served as named.
 | `benches/` | one ngspice deck a figure, with the shared trim-code search and operating-point guides |
 | `gauvra/` | the sizer (`gauvra/sizer`) and the measurement code that the benches' post scripts call |
 | `sizing/` | the sizer's generated result |
-| `layout/` | the OTA's layout script, the finger merge of its extraction and the layout picture's script |
-| `signoff/` | the filter's configuration (`gauvra.toml`), the drawn OTA's (`gauvra_ota.toml`), the locked limits and the pending list |
+| `layout/` | the layout scripts of the OTA and the bias block, their shared drawing primitives, the finger merge of their extractions and the layout picture's script |
+| `signoff/` | the filter's configuration (`gauvra.toml`), the drawn OTA's (`gauvra_ota.toml`) and the drawn bias block's (`gauvra_bias.toml`), the locked limits and the pending list |
 | `model/` | the Verilog-A OTA model, fitted at each corner by the model bench (`gauvra/model`) |
 | `doc/` | the datasheet, the sizing report, the model note, design review, design failures and the notes behind the figures |
 | `tests/` | Python tests; `tests/cases/` holds test inputs written here, `tests/faults/` the planted faults that the configurations' fault checks apply to a copy |
