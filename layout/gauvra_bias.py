@@ -58,10 +58,10 @@ def mirror_row(devices):
 def finger_rows(devices):
     """The rows, bottom to top: (kind, bulk, groups of fingers or resistor names)."""
     resistors = [name for name, device in devices.items() if device.kind == "r"]
-    return [("n", "vss", [pair_row(devices), ["XN_START_OFF", "XN_START_INJECT"]]),
+    return [("n", "vss", [["XN_START_OFF", "XN_START_INJECT"], pair_row(devices)]),
             ("r", "vss", resistors),
-            ("p", "vdd", [mirror_row(devices)]),
-            ("p", "vdd", [["XP_START"]])]
+            ("p", "vdd", [["XP_START"]]),
+            ("p", "vdd", [mirror_row(devices)])]
 
 
 # ASSEMBLY

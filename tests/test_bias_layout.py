@@ -114,14 +114,13 @@ def test_resistor_body_has_its_netlist_size(drawn):
 
 def test_pair_and_mirror_share_their_centroids(drawn):
     devices, canvas, _ = drawn
-    rows, expected = gate_rows(canvas), expected_gates(devices)
-    pair = centres(rows[0], expected[0])
-    middle = pair["XN_DIODE"]
+    found = {}
+    for row, fingers in zip(gate_rows(canvas), expected_gates(devices)):
+        found.update(centres(row, fingers))
     for name in ("XN_WIDE", "XN_OUT1", "XN_OUT2"):
-        assert pair[name] == pytest.approx(middle, abs=1e-3), name
-    mirror = centres(rows[1], expected[1])
+        assert found[name] == pytest.approx(found["XN_DIODE"], abs=1e-3), name
     for name in ("XP_MIRROR", "XP_OUT1", "XP_OUT2"):
-        assert mirror[name] == pytest.approx(mirror["XP_DIODE"], abs=1e-3), name
+        assert found[name] == pytest.approx(found["XP_DIODE"], abs=1e-3), name
 
 
 def test_ports_are_labelled_on_metal(drawn):
