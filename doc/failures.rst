@@ -353,3 +353,37 @@ before it clips, and the model's HD3 was still -63.4 dBc at 12 dB over full
 scale, the top of the level sweep. The sweep now runs from 0 to 18 dB over
 full scale, and the dynamic range at ff_hot is 85.9 dB, with HD3 reaching
 -60 dBc at 12.4 dB.
+
+The bias start-up pull-up was too narrow for its contacts
+---------------------------------------------------------
+
+The first drawing of the bias block failed li.5 and li.6 in KLayout and Magic
+on xp_start alone (``signoff run signoff/gauvra_bias.toml --only drc,lvs,pex``,
+2026-12-25 about 15:17 UTC, on the working tree that became commit cb5f602).
+At W = 0.55 um the li strip over each source and drain contact is 0.31 um long, which leaves
+0.07 um of li beyond the contact and 0.053 um2 of li. The pull-up is now
+0.6 um wide, the narrowest that keeps both rules. The bias block's own deck
+still passes at all three corners, with the start-up branch at 0.28 uA at ff,
+85 C and 1.98 V (``tests/cases/bias_block.spice``, same time).
+
+The drawn bias block started later than its schematic at ss_cold
+----------------------------------------------------------------
+
+The bias bench gave 2.2 us after a 1 us ramp at ss_cold on the schematic and
+4.8 us on the first drawn block, and 0 against 3.7 us after a 30 us ramp
+(``signoff run signoff/gauvra_bias.toml`` at 15:22 UTC and ``signoff sim
+signoff/gauvra_bias.toml bias --corner ss_cold --schematic`` at 15:23 UTC,
+2026-12-25, commit a9538a7). On the schematic the start node carries a
+few femtofarads, so the pull-up (about 0.1 uA near the top of a 1 us ramp)
+lifts it to 1.5 V within 0.1 us and the injector starts the core with 20 uA.
+The drawn start net carried 47 fF of wiring and a dummy, so it had reached
+only 1.1 V when ngate rose far enough for xn_start_off to hold it near 1.2 V.
+The injector then sits near its threshold at -40 C and discharges the 2.7 pF
+of the PMOS mirror gates for about 3 us before the loop takes over.
+Taking the start net's wiring and dummy out of the extracted netlist brought
+back 2.3 us, and either alone did not. The start-up devices now sit next to
+the trunks and the PMOS start-up row below the mirror, which cuts the start
+net's wiring to 31 fF, and the drawn block settles in 4.2 us and 3.1 us
+(``signoff run signoff/gauvra_bias.toml``, 15:35 UTC, commit c0061b8). The
+row holds with a factor of 2.4 to spare. The schematic's start-up time is
+optimistic at the slow corner, and the start-up circuit itself is unchanged.

@@ -149,3 +149,151 @@ OTA bench found no operating point at tt on Magic's netlist of one device a
 finger (gmin stepping, source stepping and the transient fallback all failed),
 and converges on the merged one at all three corners. LVS and DRC still run on
 the GDS.
+
+Layout of the bias block
+========================
+
+The bias block is drawn as one flat cell, ``gauvra_bias``, by
+``layout/gauvra_bias.py`` (``make layout``, written to
+``build/layout/gauvra_bias.gds``) with the same drawing primitives as the OTA.
+The script reads every size and finger count from ``circuits/bias.spice``, and
+refuses a netlist whose fingers do not fit the arrays below.
+``doc/layout_bias.png`` is drawn from the GDS by ``layout/picture.py``
+(``make picture``).
+
+.. image:: layout_bias.png
+   :width: 45%
+
+Floorplan
+---------
+
+The cell follows the OTA's plan: a channel of met3 trunks on the left, one per
+net, and rows of devices in their own tap rings with met2 tracks above and
+below. From the bottom up the rows are:
+
+* the start-up NMOS devices (xn_start_off, xn_start_inject) next to the
+  trunks, then the array of the 1 to 4 pair with the two NMOS output copies;
+* the degeneration resistor xr_degen, lying along its own row directly above
+  the pair array;
+* under one n-well, the start-up pull-up xp_start (L = 20 um) and the PMOS
+  mirror with its two output copies.
+
+The resistor is drawn by ``draw_resistor_across``, a primitive added for this
+block, which lays res_high_po bodies along the row with a head at each end.
+The start-up devices sit at the trunk end of their rows because the start net
+is charged by a pull-up of a few nanoamperes at ss_cold, so its wiring is kept
+short (see the design failures note, "The drawn bias block started later than
+its schematic at ss_cold").
+
+Matching
+--------
+
+Every device of the core and the outputs is built from fingers 10 um wide and
+2 um long.
+
+* The NMOS array holds 14 fingers in seven islands of two, in the order below
+  (N xn_wide, D xn_diode, A xn_out1, B xn_out2). The order is mirrored about
+  the centre, so xn_wide, xn_diode and both sinks share one centroid, and every
+  finger has one outer and one shared strip, so each sees the same diffusion
+  edges. A dummy finger closes each end.
+
+  ``N N A B N N D D N N B A N N``
+
+* xp_mirror, xp_diode, xp_out1 and xp_out2 share one diffusion in units of two
+  fingers ordered ABCDDCBA, which puts all four on one centroid, with a dummy
+  at each end.
+* The start-up devices are in groups of their own, each with its dummies.
+
+Each row sits in its own tap ring, p+ on vss around the NMOS and resistor rows
+and n+ on vdd inside the n-well. vss is the only net that taps the substrate.
+
+Netlist changes
+---------------
+
+The netlist now gives nf on every arrayed device, and ``ad``, ``as``, ``pd``
+and ``ps`` of every MOS device are the drawn ones, counted as for the OTA
+(``python layout/gauvra_bias.py --junctions`` prints them). xp_start went from
+0.55 to 0.6 um wide, because the narrower device broke the li rules over its
+contacts. The bias block's deck passes at all three corners after both
+changes.
+
+Ports
+-----
+
+Every port is a met3 trunk in the channel, labelled in the top cell with a met3
+label and pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Use
+   * - vdd, vss
+     - supply and ground, 2 um trunks
+   * - ibias_n1, ibias_n2
+     - drains of xp_out1 and xp_out2, sourcing into each OTA's NMOS diode
+   * - ibias_p1, ibias_p2
+     - drains of xn_out1 and xn_out2, sinking from each OTA's PMOS diode
+
+Bench
+-----
+
+The bias bench (``benches/bias.spice``) runs the drawn block alone after a
+supply ramp from 1 us. Each output feeds the devices that take it in an OTA,
+as kit transistors with the OTA's sizes: the cascoded NMOS diode XMNB with
+XMNBC, whose gate comes from ibias_p through XMPC and XMNC as in the OTA, the
+cascoded PMOS diode XMPB with XMPBC, and every other device on those two
+gates, with its drain on the far rail, so that the outputs charge the gate
+capacitance that they see in the filter (about 4,200 um2 of gate on each
+ibias_n and 630 um2 on each ibias_p). Each output current is read in the cascode that takes it,
+and ``settle_us`` is the time after the ramp ends until the last of the four
+stays within 2% of its final value.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Figure
+   * - Cell
+     - 80.0 um by 64.1 um, 5,127 um2
+   * - DRC, KLayout (one thread) and Magic (full rules)
+     - no violation
+   * - LVS (Magic and netgen)
+     - 12 devices and 6 ports match
+   * - Extracted devices
+     - 41 MOS fingers with the dummies, 1 res_high_po
+   * - Extracted wiring capacitance
+     - 381.2 fF, no resistance (31 fF on the start net)
+   * - bias_startup at tt, ss_cold, ff_hot (worst ramp)
+     - 1.59, 4.21 and 1.11 us (at most 10)
+   * - Same bench on the schematic
+     - 1.47, 2.21 and 1.03 us
+   * - Output currents at tt, ss_cold, ff_hot (ibias_n, ibias_p)
+     - 9.95 and 10.03, 6.92 and 6.71, 13.89 and 14.27 uA
+
+These come from ``signoff run signoff/gauvra_bias.toml -j 2`` (verdict SIGNOFF
+PASS, 2026-12-25 15:35 UTC, commit c0061b8). The schematic figures come from
+``signoff sim signoff/gauvra_bias.toml bias --corner CORNER --schematic`` at
+15:31 UTC on the same netlist. The worst case is at ss_cold after a 1 us ramp
+(3.13 us after a 30 us ramp), and every corner settles within the ramp when it
+takes 1 ms.
+
+Extracted netlist in simulation
+-------------------------------
+
+``make extracted`` extracts the bias block with ``signoff extract`` and merges
+its fingers with ``layout/merge_fingers.py --cell gauvra_bias``, as for the
+OTA, so that every device keeps its schematic name. The filter's startup
+bench reads ``xp_out1`` by that name. ``signoff/gauvra.toml`` and
+``signoff/gauvra_bias.toml`` both simulate the merged netlist, and every
+filter row now runs on the extracted bias block. On it the filter's startup
+row at ss_cold reads 2.52 us after a 1 us ramp and 1.44 us after a 30 us ramp
+(``signoff sim signoff/gauvra.toml startup --corner ss_cold -j 2``), against
+0.52 us in the last whole run on the schematic bias block, for the reason given
+in the design failures note. The function row at tt reads -0.0032 dB
+(``signoff sim signoff/gauvra.toml function --corner tt -j 2``). Both runs were
+made at 15:36 UTC on commit c0061b8, and their ``cells.spice`` holds the merged
+extraction of the bias block.
