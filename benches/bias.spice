@@ -1,4 +1,6 @@
 Gauvra bias: output settling of the bias block alone after a supply ramp, loaded by both OTAs' bias branches
+* Gear integration, as in the bias block's own deck, where 20 ns trapezoidal
+* steps left a slow 3% error in ibias_p at sf and -40 C.
 .option method=gear
 
 * SUPPLY RAMP FROM 1 US

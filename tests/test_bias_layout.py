@@ -169,3 +169,57 @@ def test_bench_loads_are_the_ota_devices():
         assert {key.lower(): value for key, value in values.items()} == own, name
         checked += 1
     assert checked == 32
+
+
+# MERGED EXTRACTION
+def magic_netlist(devices, drop=None):
+    """A flat netlist with one line a finger, turned and ordered as Magic may write it."""
+    lines = ["* gauvra_bias, extracted by Magic", ".subckt gauvra_bias vdd vss ibias_n1 ibias_p1 ibias_n2 ibias_p2"]
+    index = 0
+    for name, device in sorted(devices.items(), reverse=True):
+        if name == drop:
+            continue
+        if device.kind == "r":
+            lines.append(f"X{index} {device.nets[1]} {device.nets[0]} vss sky130_fd_pr__res_high_po "
+                         f"w={device.w:g} l={device.l:g}")
+            index += 1
+            continue
+        drain, gate, source = device.nets
+        model = "sky130_fd_pr__nfet_01v8" if device.kind == "n" else "sky130_fd_pr__pfet_01v8"
+        bulk = "vss" if device.kind == "n" else "vdd"
+        for finger in range(device.nf):
+            ends = (drain, source) if finger % 2 else (source, drain)
+            lines.append(f"X{index} {ends[0]} {gate} {ends[1]} {bulk} {model} ad=1 pd=4 as=2 ps=6 "
+                         f"w={device.finger:g} l={device.l:g}")
+            index += 1
+    lines += ["X99 degen degen degen vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=10 l=2",
+              "Cw0 ngate vss 2.1f", ".ends gauvra_bias"]
+    return "\n".join(lines)
+
+
+def test_merged_bias_devices_keep_their_schematic_names():
+    from merge_fingers import merge, rename
+
+    devices = read_devices()
+    kept, merged, fingers = merge(magic_netlist(devices))
+    assert fingers == sum(device.nf for device in devices.values() if device.kind != "r") + 1
+    text = rename(kept, merged, "gauvra_bias")
+    cards = {line.split()[0]: line for line in text.split("\n") if line.startswith("X")}
+    for name, device in devices.items():
+        assert name in cards, name
+        if device.kind != "r":
+            assert f" nf={device.nf} " in cards[name], name
+    # turned fingers bring their areas to the net they sit on: 4 x 1 + 4 x 2 on each side
+    assert "w=80 l=2 nf=8 ad=12 as=12 pd=40 ps=40" in cards["XN_WIDE"]
+    assert any(name.startswith("XD") for name in cards)
+    assert "Cw0 ngate vss 2.1f" in text
+    assert "XCMFB" not in text and "gauvra_ota_cmfb" not in text
+
+
+def test_a_bias_device_missing_from_the_extraction_fails():
+    from merge_fingers import merge, rename
+
+    devices = read_devices()
+    kept, merged, _ = merge(magic_netlist(devices, drop="XN_START_INJECT"))
+    with pytest.raises(SystemExit):
+        rename(kept, merged, "gauvra_bias")
