@@ -193,9 +193,10 @@ Every device of the core and the outputs is built from fingers 10 um wide and
 
 * The NMOS array holds 14 fingers in seven islands of two, in the order below
   (N xn_wide, D xn_diode, A xn_out1, B xn_out2). The order is mirrored about
-  the centre, so xn_wide, xn_diode and both sinks share one centroid, and every
-  finger has one outer and one shared strip, so each sees the same diffusion
-  edges. A dummy finger closes each end.
+  the centre, so xn_wide, xn_diode and both sinks share one centroid. Every
+  finger has a shared strip on one side and an outer strip on the other, so
+  the fingers see nearly the same diffusion, and a dummy finger extends each
+  end island.
 
   ``N N A B N N D D N N B A N N``
 
@@ -210,12 +211,11 @@ and n+ on vdd inside the n-well. vss is the only net that taps the substrate.
 Netlist changes
 ---------------
 
-The netlist now gives nf on every arrayed device, and ``ad``, ``as``, ``pd``
-and ``ps`` of every MOS device are the drawn ones, counted as for the OTA
-(``python layout/gauvra_bias.py --junctions`` prints them). xp_start went from
-0.55 to 0.6 um wide, because the narrower device broke the li rules over its
-contacts. The bias block's deck passes at all three corners after both
-changes.
+The netlist gives nf on every arrayed device, and ``ad``, ``as``, ``pd`` and
+``ps`` of every MOS device are the drawn ones, counted as for the OTA
+(``python layout/gauvra_bias.py --junctions`` prints them). xp_start is
+0.6 um wide, because at 0.55 um its contact strips broke the li rules. The
+bias block's own deck passes at all three corners with these sizes.
 
 Ports
 -----
