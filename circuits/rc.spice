@@ -3,12 +3,20 @@
 * RESISTORS
 xr1_p inp vg1n vss sky130_fd_pr__res_high_po w=2 l=22.79 $ 3.9 kOhm, 4.0 kOhm with the 100 Ohm source
 xr1_n inn vg1p vss sky130_fd_pr__res_high_po w=2 l=22.79 $ 3.9 kOhm, 4.0 kOhm with the 100 Ohm source
-xrq_p out1p vg1n vss sky130_fd_pr__res_high_po w=2 l=15.145 $ 2.659 kOhm, Q = 0.665 unloaded, 0.705 at tt with the OTAs' lag
-xrq_n out1n vg1p vss sky130_fd_pr__res_high_po w=2 l=15.145 $ 2.659 kOhm, Q = 0.665 unloaded, 0.705 at tt with the OTAs' lag
+xrq_p out1p vg1n vss sky130_fd_pr__res_high_po w=2 l=16.57 $ 2.89 kOhm, Q = 0.707 at every corner with the lead branch
+xrq_n out1n vg1p vss sky130_fd_pr__res_high_po w=2 l=16.57 $ as xrq_p
 xr2_p out1p vg2n vss sky130_fd_pr__res_high_po w=2 l=23.405 $ 4.0 kOhm
 xr2_n out1n vg2p vss sky130_fd_pr__res_high_po w=2 l=23.405 $ 4.0 kOhm
 xr3_p outp vg1p vss sky130_fd_pr__res_high_po w=2 l=23.405 $ 4.0 kOhm
 xr3_n outn vg1n vss sky130_fd_pr__res_high_po w=2 l=23.405 $ 4.0 kOhm
+
+* LEAD BRANCH ACROSS R3
+* Its zero at 22 MHz adds about 5 deg of lead to the R3 feedback at 2 MHz, which
+* cancels the OTAs' lag at every corner, so Q no longer follows their bandwidth.
+xclead_p lead_p outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF
+xrlead_p lead_p vg1p vss sky130_fd_pr__res_high_po w=2 l=23.405 $ 4.0 kOhm, as R3
+xclead_n lead_n outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as xclead_p
+xrlead_n lead_n vg1n vss sky130_fd_pr__res_high_po w=2 l=23.405 $ as xrlead_p
 
 * TRIM BUFFERS
 xbuf0_p1 trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static pin, small device
@@ -25,27 +33,55 @@ xbuf2_p2 gate2 trim2_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.5
 xbuf2_n2 gate2 trim2_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static switch gates, small device
 
 * C1 BANK, OUT1P SIDE
-* The bottom plate (c1) of every MIM part sits on the OTA output, away from the
-* virtual ground and the switched plates. A set trim bit opens the PMOS switch and
-* grounds the free plate, so code 7 gives the smallest C. Each PMOS switch has its
-* n-well on its virtual-ground terminal, which cuts its on-resistance at 1.1 V to
-* 0.4 of the value with the n-well on vdd.
-xc1p_fixed vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=86.79 l=86.79 $ 15.12 pF, ss with res and cap high lands on code 7 with the extracted OTAs
-xc1p_1 c1p_x1 out1p sky130_fd_pr__cap_mim_m3_1 w=26.06 l=26.06 $ 1.374 pF unit, seven units put ff with res and cap low on code 0
-xc1p_2 c1p_x2 out1p sky130_fd_pr__cap_mim_m3_1 w=26.06 l=52.27 $ two units, l = 2w + 0.15 so the kit's edge term keeps the ratio
-xc1p_4 c1p_x4 out1p sky130_fd_pr__cap_mim_m3_1 w=52.27 l=52.27 $ four units
-xswitch_c1p_1 c1p_x1 gate0 vg1n vg1n sky130_fd_pr__pfet_01v8 W=68 L=0.15 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ W/L 453, 0.41 ns with its unit at ss -40 C 1.62 V
-xswitch_c1p_2 c1p_x2 gate1 vg1n vg1n sky130_fd_pr__pfet_01v8 W=136 L=0.15 ad=39.44 as=39.44 pd=272.58 ps=272.58 $ scaled with its unit
-xswitch_c1p_4 c1p_x4 gate2 vg1n vg1n sky130_fd_pr__pfet_01v8 W=272 L=0.15 ad=78.88 as=78.88 pd=544.58 ps=544.58 $ scaled with its unit
+* Every part is a whole number of one square MIM unit, the fixed part ten and
+* the trims 1, 2 and 4, so the kit's edge term keeps the binary ratios. The bottom
+* plate (c1) of every unit sits on the OTA output, away from the virtual ground and
+* the switched plates. A set trim bit opens the PMOS switch and grounds the free
+* plate, so code 7 gives the smallest C. Each PMOS switch has its n-well on its
+* virtual-ground terminal, which cuts its on-resistance at 1.1 V to 0.4 of the
+* value with the n-well on vdd.
+xc1p_fixed1 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31 $ unit, ten fixed put ss with res and cap high on code 7
+xc1p_fixed2 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1p_fixed3 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1p_fixed4 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1p_fixed5 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1p_fixed6 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1p_fixed7 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1p_fixed8 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1p_fixed9 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1p_fixed10 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1p_1 c1p_x1 out1p sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31 $ seven trim units put ff with res and cap low on code 0
+xc1p_2_1 c1p_x2 out1p sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1p_2_2 c1p_x2 out1p sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1p_4_1 c1p_x4 out1p sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1p_4_2 c1p_x4 out1p sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1p_4_3 c1p_x4 out1p sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1p_4_4 c1p_x4 out1p sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xswitch_c1p_1 c1p_x1 gate0 vg1n vg1n sky130_fd_pr__pfet_01v8 W=68 L=0.15 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ W/L 453, 0.45 ns with its unit at ss -40 C 1.62 V
+xswitch_c1p_2 c1p_x2 gate1 vg1n vg1n sky130_fd_pr__pfet_01v8 W=136 L=0.15 ad=39.44 as=39.44 pd=272.58 ps=272.58 $ scaled with its units
+xswitch_c1p_4 c1p_x4 gate2 vg1n vg1n sky130_fd_pr__pfet_01v8 W=272 L=0.15 ad=78.88 as=78.88 pd=544.58 ps=544.58 $ scaled with its units
 xhold_c1p_1 c1p_x1 gate0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
 xhold_c1p_2 c1p_x2 gate1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
 xhold_c1p_4 c1p_x4 gate2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
 
 * C1 BANK, OUT1N SIDE
-xc1n_fixed vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=86.79 l=86.79 $ as xc1p_fixed
-xc1n_1 c1n_x1 out1n sky130_fd_pr__cap_mim_m3_1 w=26.06 l=26.06 $ as xc1p_1
-xc1n_2 c1n_x2 out1n sky130_fd_pr__cap_mim_m3_1 w=26.06 l=52.27 $ as xc1p_2
-xc1n_4 c1n_x4 out1n sky130_fd_pr__cap_mim_m3_1 w=52.27 l=52.27 $ as xc1p_4
+xc1n_fixed1 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31 $ as xc1p_fixed1
+xc1n_fixed2 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1n_fixed3 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1n_fixed4 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1n_fixed5 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1n_fixed6 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1n_fixed7 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1n_fixed8 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1n_fixed9 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1n_fixed10 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1n_1 c1n_x1 out1n sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1n_2_1 c1n_x2 out1n sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1n_2_2 c1n_x2 out1n sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1n_4_1 c1n_x4 out1n sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1n_4_2 c1n_x4 out1n sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1n_4_3 c1n_x4 out1n sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc1n_4_4 c1n_x4 out1n sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 xswitch_c1n_1 c1n_x1 gate0 vg1p vg1p sky130_fd_pr__pfet_01v8 W=68 L=0.15 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ as xswitch_c1p_1
 xswitch_c1n_2 c1n_x2 gate1 vg1p vg1p sky130_fd_pr__pfet_01v8 W=136 L=0.15 ad=39.44 as=39.44 pd=272.58 ps=272.58 $ as xswitch_c1p_2
 xswitch_c1n_4 c1n_x4 gate2 vg1p vg1p sky130_fd_pr__pfet_01v8 W=272 L=0.15 ad=78.88 as=78.88 pd=544.58 ps=544.58 $ as xswitch_c1p_4
@@ -54,10 +90,23 @@ xhold_c1n_2 c1n_x2 gate1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0
 xhold_c1n_4 c1n_x4 gate2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
 
 * C2 BANK, OUTP SIDE
-xc2p_fixed vg2n outp sky130_fd_pr__cap_mim_m3_1 w=86.79 l=86.79 $ as xc1p_fixed
-xc2p_1 c2p_x1 outp sky130_fd_pr__cap_mim_m3_1 w=26.06 l=26.06 $ as xc1p_1
-xc2p_2 c2p_x2 outp sky130_fd_pr__cap_mim_m3_1 w=26.06 l=52.27 $ as xc1p_2
-xc2p_4 c2p_x4 outp sky130_fd_pr__cap_mim_m3_1 w=52.27 l=52.27 $ as xc1p_4
+xc2p_fixed1 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31 $ as xc1p_fixed1
+xc2p_fixed2 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2p_fixed3 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2p_fixed4 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2p_fixed5 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2p_fixed6 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2p_fixed7 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2p_fixed8 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2p_fixed9 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2p_fixed10 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2p_1 c2p_x1 outp sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2p_2_1 c2p_x2 outp sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2p_2_2 c2p_x2 outp sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2p_4_1 c2p_x4 outp sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2p_4_2 c2p_x4 outp sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2p_4_3 c2p_x4 outp sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2p_4_4 c2p_x4 outp sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 xswitch_c2p_1 c2p_x1 gate0 vg2n vg2n sky130_fd_pr__pfet_01v8 W=68 L=0.15 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ as xswitch_c1p_1
 xswitch_c2p_2 c2p_x2 gate1 vg2n vg2n sky130_fd_pr__pfet_01v8 W=136 L=0.15 ad=39.44 as=39.44 pd=272.58 ps=272.58 $ as xswitch_c1p_2
 xswitch_c2p_4 c2p_x4 gate2 vg2n vg2n sky130_fd_pr__pfet_01v8 W=272 L=0.15 ad=78.88 as=78.88 pd=544.58 ps=544.58 $ as xswitch_c1p_4
@@ -66,10 +115,23 @@ xhold_c2p_2 c2p_x2 gate1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0
 xhold_c2p_4 c2p_x4 gate2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
 
 * C2 BANK, OUTN SIDE
-xc2n_fixed vg2p outn sky130_fd_pr__cap_mim_m3_1 w=86.79 l=86.79 $ as xc1p_fixed
-xc2n_1 c2n_x1 outn sky130_fd_pr__cap_mim_m3_1 w=26.06 l=26.06 $ as xc1p_1
-xc2n_2 c2n_x2 outn sky130_fd_pr__cap_mim_m3_1 w=26.06 l=52.27 $ as xc1p_2
-xc2n_4 c2n_x4 outn sky130_fd_pr__cap_mim_m3_1 w=52.27 l=52.27 $ as xc1p_4
+xc2n_fixed1 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31 $ as xc1p_fixed1
+xc2n_fixed2 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2n_fixed3 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2n_fixed4 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2n_fixed5 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2n_fixed6 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2n_fixed7 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2n_fixed8 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2n_fixed9 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2n_fixed10 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2n_1 c2n_x1 outn sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2n_2_1 c2n_x2 outn sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2n_2_2 c2n_x2 outn sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2n_4_1 c2n_x4 outn sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2n_4_2 c2n_x4 outn sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2n_4_3 c2n_x4 outn sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+xc2n_4_4 c2n_x4 outn sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 xswitch_c2n_1 c2n_x1 gate0 vg2p vg2p sky130_fd_pr__pfet_01v8 W=68 L=0.15 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ as xswitch_c1p_1
 xswitch_c2n_2 c2n_x2 gate1 vg2p vg2p sky130_fd_pr__pfet_01v8 W=136 L=0.15 ad=39.44 as=39.44 pd=272.58 ps=272.58 $ as xswitch_c1p_2
 xswitch_c2n_4 c2n_x4 gate2 vg2p vg2p sky130_fd_pr__pfet_01v8 W=272 L=0.15 ad=78.88 as=78.88 pd=544.58 ps=544.58 $ as xswitch_c1p_4

@@ -60,6 +60,13 @@ def in_place(kit, corners):
             raise SizerError(f"{RC.name}: {name} has W = {width:g}, the resistor fit holds for W = 2")
         return poly(passives, length)
 
+    def bank_part(prefix, passives):
+        """Capacitance of every unit whose instance is the prefix, or the prefix and a number."""
+        names = [name for name in rc if name == prefix.upper() or name.rstrip("0123456789").rstrip("_") == prefix.upper()]
+        if not names:
+            raise SizerError(f"{RC.name}: no instance {prefix}")
+        return sum(mim(passives, *size(name)) for name in names)
+
     def wire(name):
         if name.upper() not in biquad:
             raise SizerError(f"{BIQUAD.name}: no wire estimate {name}")
@@ -82,8 +89,8 @@ def in_place(kit, corners):
                 else:
                     siemens = passives["switch_on_siemens_per_um"] * switch_width
                     vg_cap += passives["switch_on_farad_per_um"] * switch_width
-                units.append({"farad": mim(passives, *size(f"x{bank}_{weight}")), "on": not off, "siemens": siemens})
-            network = {"cf": mim(passives, *size(f"x{bank}_fixed")), "units": units, "cvg": vg_cap, "code": code}
+                units.append({"farad": bank_part(f"x{bank}_{weight}", passives), "on": not off, "siemens": siemens})
+            network = {"cf": bank_part(f"x{bank}_fixed", passives), "units": units, "cvg": vg_cap, "code": code}
             if ota == "ota1":
                 network.update({"gf": 1 / rq, "gin": 1 / r1 + 1 / r3, "gl": 1 / r2, "cl": wire(out)})
             else:
