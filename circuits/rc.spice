@@ -1,22 +1,35 @@
 .subckt gauvra_rc vdd vss inp inn vg1p vg1n out1p out1n vg2p vg2n outp outn trim2 trim1 trim0
 
 * RESISTORS
-xr1_p inp vg1n vss sky130_fd_pr__res_high_po w=2 l=22.79 $ 3.9 kOhm, 4.0 kOhm with the 100 Ohm source
-xr1_n inn vg1p vss sky130_fd_pr__res_high_po w=2 l=22.79 $ 3.9 kOhm, 4.0 kOhm with the 100 Ohm source
-xrq_p out1p vg1n vss sky130_fd_pr__res_high_po w=2 l=16.57 $ 2.89 kOhm, Q = 0.707 at every corner with the lead branch
-xrq_n out1n vg1p vss sky130_fd_pr__res_high_po w=2 l=16.57 $ as xrq_p
-xr2_p out1p vg2n vss sky130_fd_pr__res_high_po w=2 l=23.405 $ 4.0 kOhm
-xr2_n out1n vg2p vss sky130_fd_pr__res_high_po w=2 l=23.405 $ 4.0 kOhm
-xr3_p outp vg1p vss sky130_fd_pr__res_high_po w=2 l=23.405 $ 4.0 kOhm
-xr3_n outn vg1n vss sky130_fd_pr__res_high_po w=2 l=23.405 $ 4.0 kOhm
+* Each resistor is two series segments, drawn interleaved with its partner. The
+* segments are 1.24 um shorter in total than one body, because the second pair of
+* heads adds the 200 Ohm that one resistor's heads carry.
+xr1_p_1 inp r1p_mid vss sky130_fd_pr__res_high_po w=2 l=10.775 $ 3.9 kOhm with xr1_p_2, 4.0 kOhm with the 100 Ohm source
+xr1_p_2 vg1n r1p_mid vss sky130_fd_pr__res_high_po w=2 l=10.775
+xr1_n_1 inn r1n_mid vss sky130_fd_pr__res_high_po w=2 l=10.775 $ as xr1_p_1
+xr1_n_2 vg1p r1n_mid vss sky130_fd_pr__res_high_po w=2 l=10.775
+xrq_p_1 out1p rqp_mid vss sky130_fd_pr__res_high_po w=2 l=7.665 $ 2.89 kOhm with xrq_p_2, Q = 0.707 at every corner with the lead branch
+xrq_p_2 vg1n rqp_mid vss sky130_fd_pr__res_high_po w=2 l=7.665
+xrq_n_1 out1n rqn_mid vss sky130_fd_pr__res_high_po w=2 l=7.665 $ as xrq_p_1
+xrq_n_2 vg1p rqn_mid vss sky130_fd_pr__res_high_po w=2 l=7.665
+xr2_p_1 out1p r2p_mid vss sky130_fd_pr__res_high_po w=2 l=11.085 $ 4.0 kOhm with xr2_p_2
+xr2_p_2 vg2n r2p_mid vss sky130_fd_pr__res_high_po w=2 l=11.085
+xr2_n_1 out1n r2n_mid vss sky130_fd_pr__res_high_po w=2 l=11.085 $ as xr2_p_1
+xr2_n_2 vg2p r2n_mid vss sky130_fd_pr__res_high_po w=2 l=11.085
+xr3_p_1 outp r3p_mid vss sky130_fd_pr__res_high_po w=2 l=11.085 $ 4.0 kOhm with xr3_p_2
+xr3_p_2 vg1p r3p_mid vss sky130_fd_pr__res_high_po w=2 l=11.085
+xr3_n_1 outn r3n_mid vss sky130_fd_pr__res_high_po w=2 l=11.085 $ as xr3_p_1
+xr3_n_2 vg1n r3n_mid vss sky130_fd_pr__res_high_po w=2 l=11.085
 
 * LEAD BRANCH ACROSS R3
 * Its zero at 22 MHz adds about 5 deg of lead to the R3 feedback at 2 MHz, which
 * cancels the OTAs' lag at every corner, so Q no longer follows their bandwidth.
 xclead_p lead_p outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF
-xrlead_p lead_p vg1p vss sky130_fd_pr__res_high_po w=2 l=23.405 $ 4.0 kOhm, as R3
+xrlead_p_1 lead_p rleadp_mid vss sky130_fd_pr__res_high_po w=2 l=11.085 $ 4.0 kOhm with xrlead_p_2, as R3
+xrlead_p_2 vg1p rleadp_mid vss sky130_fd_pr__res_high_po w=2 l=11.085
 xclead_n lead_n outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as xclead_p
-xrlead_n lead_n vg1n vss sky130_fd_pr__res_high_po w=2 l=23.405 $ as xrlead_p
+xrlead_n_1 lead_n rleadn_mid vss sky130_fd_pr__res_high_po w=2 l=11.085 $ as xrlead_p_1
+xrlead_n_2 vg1n rleadn_mid vss sky130_fd_pr__res_high_po w=2 l=11.085
 
 * TRIM BUFFERS
 xbuf0_p1 trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static pin, small device
@@ -57,9 +70,9 @@ xc1p_4_1 c1p_x4 out1p sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 xc1p_4_2 c1p_x4 out1p sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 xc1p_4_3 c1p_x4 out1p sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 xc1p_4_4 c1p_x4 out1p sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
-xswitch_c1p_1 c1p_x1 gate0 vg1n vg1n sky130_fd_pr__pfet_01v8 W=68 L=0.15 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ W/L 453, 0.45 ns with its unit at ss -40 C 1.62 V
-xswitch_c1p_2 c1p_x2 gate1 vg1n vg1n sky130_fd_pr__pfet_01v8 W=136 L=0.15 ad=39.44 as=39.44 pd=272.58 ps=272.58 $ scaled with its units
-xswitch_c1p_4 c1p_x4 gate2 vg1n vg1n sky130_fd_pr__pfet_01v8 W=272 L=0.15 ad=78.88 as=78.88 pd=544.58 ps=544.58 $ scaled with its units
+xswitch_c1p_1 c1p_x1 gate0 vg1n vg1n sky130_fd_pr__pfet_01v8 W=68 L=0.15 nf=17 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ W/L 453, 0.45 ns with its unit at ss -40 C 1.62 V
+xswitch_c1p_2 c1p_x2 gate1 vg1n vg1n sky130_fd_pr__pfet_01v8 W=136 L=0.15 nf=34 ad=39.44 as=39.44 pd=272.58 ps=272.58 $ scaled with its units
+xswitch_c1p_4 c1p_x4 gate2 vg1n vg1n sky130_fd_pr__pfet_01v8 W=272 L=0.15 nf=68 ad=78.88 as=78.88 pd=544.58 ps=544.58 $ scaled with its units
 xhold_c1p_1 c1p_x1 gate0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
 xhold_c1p_2 c1p_x2 gate1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
 xhold_c1p_4 c1p_x4 gate2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
@@ -82,9 +95,9 @@ xc1n_4_1 c1n_x4 out1n sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 xc1n_4_2 c1n_x4 out1n sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 xc1n_4_3 c1n_x4 out1n sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 xc1n_4_4 c1n_x4 out1n sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
-xswitch_c1n_1 c1n_x1 gate0 vg1p vg1p sky130_fd_pr__pfet_01v8 W=68 L=0.15 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ as xswitch_c1p_1
-xswitch_c1n_2 c1n_x2 gate1 vg1p vg1p sky130_fd_pr__pfet_01v8 W=136 L=0.15 ad=39.44 as=39.44 pd=272.58 ps=272.58 $ as xswitch_c1p_2
-xswitch_c1n_4 c1n_x4 gate2 vg1p vg1p sky130_fd_pr__pfet_01v8 W=272 L=0.15 ad=78.88 as=78.88 pd=544.58 ps=544.58 $ as xswitch_c1p_4
+xswitch_c1n_1 c1n_x1 gate0 vg1p vg1p sky130_fd_pr__pfet_01v8 W=68 L=0.15 nf=17 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ as xswitch_c1p_1
+xswitch_c1n_2 c1n_x2 gate1 vg1p vg1p sky130_fd_pr__pfet_01v8 W=136 L=0.15 nf=34 ad=39.44 as=39.44 pd=272.58 ps=272.58 $ as xswitch_c1p_2
+xswitch_c1n_4 c1n_x4 gate2 vg1p vg1p sky130_fd_pr__pfet_01v8 W=272 L=0.15 nf=68 ad=78.88 as=78.88 pd=544.58 ps=544.58 $ as xswitch_c1p_4
 xhold_c1n_1 c1n_x1 gate0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
 xhold_c1n_2 c1n_x2 gate1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
 xhold_c1n_4 c1n_x4 gate2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
@@ -107,9 +120,9 @@ xc2p_4_1 c2p_x4 outp sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 xc2p_4_2 c2p_x4 outp sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 xc2p_4_3 c2p_x4 outp sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 xc2p_4_4 c2p_x4 outp sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
-xswitch_c2p_1 c2p_x1 gate0 vg2n vg2n sky130_fd_pr__pfet_01v8 W=68 L=0.15 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ as xswitch_c1p_1
-xswitch_c2p_2 c2p_x2 gate1 vg2n vg2n sky130_fd_pr__pfet_01v8 W=136 L=0.15 ad=39.44 as=39.44 pd=272.58 ps=272.58 $ as xswitch_c1p_2
-xswitch_c2p_4 c2p_x4 gate2 vg2n vg2n sky130_fd_pr__pfet_01v8 W=272 L=0.15 ad=78.88 as=78.88 pd=544.58 ps=544.58 $ as xswitch_c1p_4
+xswitch_c2p_1 c2p_x1 gate0 vg2n vg2n sky130_fd_pr__pfet_01v8 W=68 L=0.15 nf=17 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ as xswitch_c1p_1
+xswitch_c2p_2 c2p_x2 gate1 vg2n vg2n sky130_fd_pr__pfet_01v8 W=136 L=0.15 nf=34 ad=39.44 as=39.44 pd=272.58 ps=272.58 $ as xswitch_c1p_2
+xswitch_c2p_4 c2p_x4 gate2 vg2n vg2n sky130_fd_pr__pfet_01v8 W=272 L=0.15 nf=68 ad=78.88 as=78.88 pd=544.58 ps=544.58 $ as xswitch_c1p_4
 xhold_c2p_1 c2p_x1 gate0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
 xhold_c2p_2 c2p_x2 gate1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
 xhold_c2p_4 c2p_x4 gate2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
@@ -132,9 +145,9 @@ xc2n_4_1 c2n_x4 outn sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 xc2n_4_2 c2n_x4 outn sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 xc2n_4_3 c2n_x4 outn sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 xc2n_4_4 c2n_x4 outn sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
-xswitch_c2n_1 c2n_x1 gate0 vg2p vg2p sky130_fd_pr__pfet_01v8 W=68 L=0.15 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ as xswitch_c1p_1
-xswitch_c2n_2 c2n_x2 gate1 vg2p vg2p sky130_fd_pr__pfet_01v8 W=136 L=0.15 ad=39.44 as=39.44 pd=272.58 ps=272.58 $ as xswitch_c1p_2
-xswitch_c2n_4 c2n_x4 gate2 vg2p vg2p sky130_fd_pr__pfet_01v8 W=272 L=0.15 ad=78.88 as=78.88 pd=544.58 ps=544.58 $ as xswitch_c1p_4
+xswitch_c2n_1 c2n_x1 gate0 vg2p vg2p sky130_fd_pr__pfet_01v8 W=68 L=0.15 nf=17 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ as xswitch_c1p_1
+xswitch_c2n_2 c2n_x2 gate1 vg2p vg2p sky130_fd_pr__pfet_01v8 W=136 L=0.15 nf=34 ad=39.44 as=39.44 pd=272.58 ps=272.58 $ as xswitch_c1p_2
+xswitch_c2n_4 c2n_x4 gate2 vg2p vg2p sky130_fd_pr__pfet_01v8 W=272 L=0.15 nf=68 ad=78.88 as=78.88 pd=544.58 ps=544.58 $ as xswitch_c1p_4
 xhold_c2n_1 c2n_x1 gate0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
 xhold_c2n_2 c2n_x2 gate1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
 xhold_c2n_4 c2n_x4 gate2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only

@@ -55,10 +55,15 @@ def in_place(kit, corners):
         return float(card(name)["w"]), float(card(name)["l"])
 
     def resistor(name, passives):
-        width, length = size(name)
-        if abs(width - passives["resistor"]["width"]) > 1e-9:
-            raise SizerError(f"{RC.name}: {name} has W = {width:g}, the resistor fit holds for W = 2")
-        return poly(passives, length)
+        """A resistor and its series segments (name_1, name_2, ...), each with its own heads."""
+        segments = [key for key in rc if key.startswith(name.upper() + "_") and key[len(name) + 1:].isdigit()]
+        total = 0.0
+        for segment in segments or [name]:
+            width, length = size(segment)
+            if abs(width - passives["resistor"]["width"]) > 1e-9:
+                raise SizerError(f"{RC.name}: {segment} has W = {width:g}, the resistor fit holds for W = 2")
+            total += poly(passives, length)
+        return total
 
     def bank_part(prefix, passives):
         """Capacitance of every unit whose instance is the prefix, or the prefix and a number."""
