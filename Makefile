@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 CONFIG := signoff/gauvra.toml
-CONFIGS := signoff/gauvra.toml signoff/gauvra_ota.toml
+CONFIGS := signoff/gauvra.toml signoff/gauvra_ota.toml signoff/gauvra_rc.toml
 CORNER ?= tt
 TYPICAL_BENCHES := function bandwidth stability hd3 noise offset startup power
 
@@ -22,11 +22,12 @@ size-check:
 # LAYOUT
 layout:
 	$(LAYOUT_PYTHON) layout/gauvra_ota.py
+	$(LAYOUT_PYTHON) layout/gauvra_rc.py
 
 picture: layout
 	$(LAYOUT_PYTHON) layout/picture.py
 
-# Both configurations simulate Magic's extraction with its parallel fingers
+# Every configuration simulates Magic's extraction with its parallel fingers
 # merged and named as in the schematic. It runs about seven times faster than
 # one device a finger, converges where that did not, and keeps the sizer
 # bench's device probes.
@@ -36,6 +37,9 @@ extracted: layout
 	sed '/^extracted *=/d' signoff/gauvra_ota.toml > build/extract.toml
 	$(SIGNOFF) extract build/extract.toml gauvra_ota
 	$(LAYOUT_PYTHON) layout/merge_fingers.py
+	sed '/^extracted *=/d' signoff/gauvra_rc.toml > build/extract_rc.toml
+	$(SIGNOFF) extract build/extract_rc.toml gauvra_rc
+	$(LAYOUT_PYTHON) layout/name_rc.py
 
 # OTA MODEL
 model: build/model/gauvra_ota.osdi

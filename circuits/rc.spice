@@ -32,18 +32,18 @@ xrlead_n_1 lead_n rleadn_mid vss sky130_fd_pr__res_high_po w=2 l=11.085 $ as xrl
 xrlead_n_2 vg1n rleadn_mid vss sky130_fd_pr__res_high_po w=2 l=11.085
 
 * TRIM BUFFERS
-xbuf0_p1 trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static pin, small device
-xbuf0_n1 trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static pin, small device
-xbuf0_p2 gate0 trim0_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static switch gates, small device
-xbuf0_n2 gate0 trim0_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static switch gates, small device
-xbuf1_p1 trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static pin, small device
-xbuf1_n1 trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static pin, small device
-xbuf1_p2 gate1 trim1_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static switch gates, small device
-xbuf1_n2 gate1 trim1_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static switch gates, small device
-xbuf2_p1 trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static pin, small device
-xbuf2_n1 trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static pin, small device
-xbuf2_p2 gate2 trim2_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static switch gates, small device
-xbuf2_n2 gate2 trim2_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static switch gates, small device
+xbuf0_p1 trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.2 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ static pin, small device
+xbuf0_n1 trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ static pin, small device
+xbuf0_p2 gate0 trim0_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.2 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ static switch gates, small device
+xbuf0_n2 gate0 trim0_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ static switch gates, small device
+xbuf1_p1 trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.2 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ static pin, small device
+xbuf1_n1 trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ static pin, small device
+xbuf1_p2 gate1 trim1_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.2 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ static switch gates, small device
+xbuf1_n2 gate1 trim1_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ static switch gates, small device
+xbuf2_p1 trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.2 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ static pin, small device
+xbuf2_n1 trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ static pin, small device
+xbuf2_p2 gate2 trim2_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.2 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ static switch gates, small device
+xbuf2_n2 gate2 trim2_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ static switch gates, small device
 
 * C1 BANK, OUT1P SIDE
 * Every part is a whole number of one square MIM unit, the fixed part ten and
@@ -70,12 +70,12 @@ xc1p_4_1 c1p_x4 out1p sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 xc1p_4_2 c1p_x4 out1p sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 xc1p_4_3 c1p_x4 out1p sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 xc1p_4_4 c1p_x4 out1p sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
-xswitch_c1p_1 c1p_x1 gate0 vg1n vg1n sky130_fd_pr__pfet_01v8 W=68 L=0.15 nf=17 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ W/L 453, 0.45 ns with its unit at ss -40 C 1.62 V
-xswitch_c1p_2 c1p_x2 gate1 vg1n vg1n sky130_fd_pr__pfet_01v8 W=136 L=0.15 nf=34 ad=39.44 as=39.44 pd=272.58 ps=272.58 $ scaled with its units
-xswitch_c1p_4 c1p_x4 gate2 vg1n vg1n sky130_fd_pr__pfet_01v8 W=272 L=0.15 nf=68 ad=78.88 as=78.88 pd=544.58 ps=544.58 $ scaled with its units
-xhold_c1p_1 c1p_x1 gate0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
-xhold_c1p_2 c1p_x2 gate1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
-xhold_c1p_4 c1p_x4 gate2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
+xswitch_c1p_1 c1p_x1 gate0 vg1n vg1n sky130_fd_pr__pfet_01v8 W=92 L=0.2 nf=23 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ W/L 460 at the 0.2 um length that the drawn gate contacts need, 0.45 ns with its unit at ss -40 C 1.62 V
+xswitch_c1p_2 c1p_x2 gate1 vg1n vg1n sky130_fd_pr__pfet_01v8 W=184 L=0.2 nf=46 ad=26.68 as=27.84 pd=197.34 ps=205.92 $ scaled with its units
+xswitch_c1p_4 c1p_x4 gate2 vg1n vg1n sky130_fd_pr__pfet_01v8 W=368 L=0.2 nf=92 ad=53.36 as=54.52 pd=394.68 ps=403.26 $ scaled with its units
+xhold_c1p_1 c1p_x1 gate0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ holds an open plate at vss, leakage only
+xhold_c1p_2 c1p_x2 gate1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ holds an open plate at vss, leakage only
+xhold_c1p_4 c1p_x4 gate2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ holds an open plate at vss, leakage only
 
 * C1 BANK, OUT1N SIDE
 xc1n_fixed1 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31 $ as xc1p_fixed1
@@ -95,12 +95,12 @@ xc1n_4_1 c1n_x4 out1n sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 xc1n_4_2 c1n_x4 out1n sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 xc1n_4_3 c1n_x4 out1n sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 xc1n_4_4 c1n_x4 out1n sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
-xswitch_c1n_1 c1n_x1 gate0 vg1p vg1p sky130_fd_pr__pfet_01v8 W=68 L=0.15 nf=17 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ as xswitch_c1p_1
-xswitch_c1n_2 c1n_x2 gate1 vg1p vg1p sky130_fd_pr__pfet_01v8 W=136 L=0.15 nf=34 ad=39.44 as=39.44 pd=272.58 ps=272.58 $ as xswitch_c1p_2
-xswitch_c1n_4 c1n_x4 gate2 vg1p vg1p sky130_fd_pr__pfet_01v8 W=272 L=0.15 nf=68 ad=78.88 as=78.88 pd=544.58 ps=544.58 $ as xswitch_c1p_4
-xhold_c1n_1 c1n_x1 gate0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
-xhold_c1n_2 c1n_x2 gate1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
-xhold_c1n_4 c1n_x4 gate2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
+xswitch_c1n_1 c1n_x1 gate0 vg1p vg1p sky130_fd_pr__pfet_01v8 W=92 L=0.2 nf=23 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ as xswitch_c1p_1
+xswitch_c1n_2 c1n_x2 gate1 vg1p vg1p sky130_fd_pr__pfet_01v8 W=184 L=0.2 nf=46 ad=26.68 as=27.84 pd=197.34 ps=205.92 $ as xswitch_c1p_2
+xswitch_c1n_4 c1n_x4 gate2 vg1p vg1p sky130_fd_pr__pfet_01v8 W=368 L=0.2 nf=92 ad=53.36 as=54.52 pd=394.68 ps=403.26 $ as xswitch_c1p_4
+xhold_c1n_1 c1n_x1 gate0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ holds an open plate at vss, leakage only
+xhold_c1n_2 c1n_x2 gate1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ holds an open plate at vss, leakage only
+xhold_c1n_4 c1n_x4 gate2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ holds an open plate at vss, leakage only
 
 * C2 BANK, OUTP SIDE
 xc2p_fixed1 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31 $ as xc1p_fixed1
@@ -120,12 +120,12 @@ xc2p_4_1 c2p_x4 outp sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 xc2p_4_2 c2p_x4 outp sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 xc2p_4_3 c2p_x4 outp sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 xc2p_4_4 c2p_x4 outp sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
-xswitch_c2p_1 c2p_x1 gate0 vg2n vg2n sky130_fd_pr__pfet_01v8 W=68 L=0.15 nf=17 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ as xswitch_c1p_1
-xswitch_c2p_2 c2p_x2 gate1 vg2n vg2n sky130_fd_pr__pfet_01v8 W=136 L=0.15 nf=34 ad=39.44 as=39.44 pd=272.58 ps=272.58 $ as xswitch_c1p_2
-xswitch_c2p_4 c2p_x4 gate2 vg2n vg2n sky130_fd_pr__pfet_01v8 W=272 L=0.15 nf=68 ad=78.88 as=78.88 pd=544.58 ps=544.58 $ as xswitch_c1p_4
-xhold_c2p_1 c2p_x1 gate0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
-xhold_c2p_2 c2p_x2 gate1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
-xhold_c2p_4 c2p_x4 gate2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
+xswitch_c2p_1 c2p_x1 gate0 vg2n vg2n sky130_fd_pr__pfet_01v8 W=92 L=0.2 nf=23 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ as xswitch_c1p_1
+xswitch_c2p_2 c2p_x2 gate1 vg2n vg2n sky130_fd_pr__pfet_01v8 W=184 L=0.2 nf=46 ad=26.68 as=27.84 pd=197.34 ps=205.92 $ as xswitch_c1p_2
+xswitch_c2p_4 c2p_x4 gate2 vg2n vg2n sky130_fd_pr__pfet_01v8 W=368 L=0.2 nf=92 ad=53.36 as=54.52 pd=394.68 ps=403.26 $ as xswitch_c1p_4
+xhold_c2p_1 c2p_x1 gate0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ holds an open plate at vss, leakage only
+xhold_c2p_2 c2p_x2 gate1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ holds an open plate at vss, leakage only
+xhold_c2p_4 c2p_x4 gate2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ holds an open plate at vss, leakage only
 
 * C2 BANK, OUTN SIDE
 xc2n_fixed1 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31 $ as xc1p_fixed1
@@ -145,11 +145,11 @@ xc2n_4_1 c2n_x4 outn sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 xc2n_4_2 c2n_x4 outn sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 xc2n_4_3 c2n_x4 outn sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 xc2n_4_4 c2n_x4 outn sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
-xswitch_c2n_1 c2n_x1 gate0 vg2p vg2p sky130_fd_pr__pfet_01v8 W=68 L=0.15 nf=17 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ as xswitch_c1p_1
-xswitch_c2n_2 c2n_x2 gate1 vg2p vg2p sky130_fd_pr__pfet_01v8 W=136 L=0.15 nf=34 ad=39.44 as=39.44 pd=272.58 ps=272.58 $ as xswitch_c1p_2
-xswitch_c2n_4 c2n_x4 gate2 vg2p vg2p sky130_fd_pr__pfet_01v8 W=272 L=0.15 nf=68 ad=78.88 as=78.88 pd=544.58 ps=544.58 $ as xswitch_c1p_4
-xhold_c2n_1 c2n_x1 gate0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
-xhold_c2n_2 c2n_x2 gate1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
-xhold_c2n_4 c2n_x4 gate2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an open plate at vss, leakage only
+xswitch_c2n_1 c2n_x1 gate0 vg2p vg2p sky130_fd_pr__pfet_01v8 W=92 L=0.2 nf=23 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ as xswitch_c1p_1
+xswitch_c2n_2 c2n_x2 gate1 vg2p vg2p sky130_fd_pr__pfet_01v8 W=184 L=0.2 nf=46 ad=26.68 as=27.84 pd=197.34 ps=205.92 $ as xswitch_c1p_2
+xswitch_c2n_4 c2n_x4 gate2 vg2p vg2p sky130_fd_pr__pfet_01v8 W=368 L=0.2 nf=92 ad=53.36 as=54.52 pd=394.68 ps=403.26 $ as xswitch_c1p_4
+xhold_c2n_1 c2n_x1 gate0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ holds an open plate at vss, leakage only
+xhold_c2n_2 c2n_x2 gate1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ holds an open plate at vss, leakage only
+xhold_c2n_4 c2n_x4 gate2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ holds an open plate at vss, leakage only
 
 .ends gauvra_rc

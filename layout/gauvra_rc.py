@@ -1,0 +1,336 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from primitives import (POWER, ROW_GAP, TRUNK, TRUNK_GAP, TRUNK_POWER, Canvas, Device, Row, draw_capacitor,
+                        draw_mos_row, draw_resistor_row, draw_tracks, frange, grid, read_cards, row_of, via2, via3)
+
+ROOT = Path(__file__).resolve().parents[1]
+RC = ROOT / "circuits" / "rc.spice"
+OUT = ROOT / "build" / "layout" / "gauvra_rc.gds"
+
+PORTS = ("vdd", "vss", "inp", "inn", "vg1p", "vg1n", "out1p", "out1n", "vg2p", "vg2n", "outp", "outn",
+         "trim2", "trim1", "trim0")
+KINDS = {"nfet_01v8": "n", "pfet_01v8": "p", "res_high_po": "r", "cap_mim_m3_1": "c"}
+BANKS = (("c1p", "c1n"), ("c2p", "c2n"))
+WEIGHTS = (1, 2, 4)
+
+# MIM ARRAY, um
+UNIT_GAP = 3.0  # between units, room for the dummies' shorting via
+STRIP = 0.5  # met3 bottom-plate strip beyond the unit
+LINE = 2.0  # met4 bus line
+LINE_PITCH = 3.0
+TOP_LINE = 1.6  # met5 line over a column
+VIA4 = 0.8
+
+# Active columns of a bank array, ABAB BABA, five units high. Each side leaves
+# three slots as dummies, placed so that both sides keep one centroid.
+SIDES = "pnpnnpnp"
+HEIGHT = 5
+SPARE = {"p": ((2, 2), (5, 1), (5, 3)), "n": ((3, 1), (3, 3), (6, 2))}
+
+
+def read_devices():
+    devices = {}
+    for name, (nets, model, params) in read_cards(RC).items():
+        if not model.startswith("sky130_fd_pr__"):
+            continue
+        kind = KINDS[model[14:]]
+        devices[name] = Device(name, kind, tuple(nets[:3] if kind in "np" else nets[:2]), float(params["w"]),
+                               float(params["l"]), int(params.get("nf", 1)))
+    return devices
+
+
+# BANKS
+def bank_parts(devices, side):
+    """The units of one bank side by part: fixed, then the 1, 2 and 4 trims, each a list of names."""
+    prefix = f"X{side.upper()}_"
+    units = {name: device for name, device in devices.items() if name.startswith(prefix) and device.kind == "c"}
+    vg = devices[f"XSWITCH_{side.upper()}_1"].nets[2]
+    parts = {"fixed": sorted((name for name, unit in units.items() if unit.nets[0] == vg), key=natural)}
+    for weight in WEIGHTS:
+        parts[weight] = sorted((name for name, unit in units.items() if unit.nets[0] == f"{side}_x{weight}"), key=natural)
+    if sum(len(names) for names in parts.values()) != len(units):
+        raise SystemExit(f"layout: {side} has a unit on no part")
+    return parts
+
+
+def natural(name):
+    return [int(text) if text.isdigit() else text for text in re.split(r"(\d+)", name)]
+
+
+def unit_side(devices):
+    sides = {(device.w, device.l) for device in devices.values() if device.kind == "c" and not device.name.startswith("XCLEAD")}
+    if len(sides) != 1:
+        raise SystemExit(f"layout: the banks use {len(sides)} MIM sizes, not one unit")
+    w, l = sides.pop()
+    if w != l:
+        raise SystemExit(f"layout: the MIM unit is {w} x {l} um, not square")
+    return w
+
+
+def slots(side):
+    """Active slots (column, row) of one side, the spares left out."""
+    return [(column, row) for column, letter in enumerate(SIDES) if letter == side for row in range(HEIGHT)
+            if (column, row) not in SPARE[side]]
+
+
+def placement(parts, side):
+    """Slot of every unit of one side: the trims nearest the centre, the fixed part around them."""
+    centre = ((len(SIDES) - 1) / 2, (HEIGHT - 1) / 2)
+    free = sorted(slots(side), key=lambda slot: ((slot[0] - centre[0]) ** 2 + (slot[1] - centre[1]) ** 2, slot))
+    names = [name for weight in WEIGHTS for name in parts[weight]] + parts["fixed"]
+    if len(names) != len(free):
+        raise SystemExit(f"layout: {len(names)} units of side {side} for {len(free)} slots")
+    return dict(zip(names, free))
+
+
+# RESISTOR ROW
+def resistor_order(devices):
+    """Each p and n pair as p1 n1 n2 p2, with a dummy between pairs and at both ends."""
+    pairs = []
+    for name in sorted(devices, key=natural):
+        device = devices[name]
+        if device.kind == "r" and name.endswith("_P_1"):
+            base = name[:-4]
+            pairs.append([f"{base}_P_1", f"{base}_N_1", f"{base}_N_2", f"{base}_P_2"])
+    order, dummies = [], {}
+    for index, pair in enumerate(pairs + [None]):
+        neighbours = [devices[name] for name in (pairs[index - 1][-1:] if index else []) + (pair[:1] if pair else [])]
+        dummy = Device(f"DUMMY_R{index}", "r", ("vss", "vss"), neighbours[0].w, max(device.l for device in neighbours))
+        dummies[dummy.name] = dummy
+        order.append(dummy.name)
+        order += pair or []
+    return order, dummies
+
+
+# MOS ROWS
+def mos_rows(devices):
+    """(kind, bulk, groups) bottom to top: trim buffers and hold devices, then one switch row per bank side."""
+    names = sorted(devices, key=natural)
+    buffers_n = [name for name in names if name.startswith("XBUF") and devices[name].kind == "n"]
+    buffers_p = [name for name in names if name.startswith("XBUF") and devices[name].kind == "p"]
+    holds = [name for name in names if name.startswith("XHOLD")]
+    rows = [("n", "vss", [buffers_n, holds]), ("p", "vdd", [buffers_p])]
+    for pair in BANKS:
+        for side in pair:
+            switches = [f"XSWITCH_{side.upper()}_{weight}" for weight in WEIGHTS]
+            bulk = devices[switches[0]].nets[2]
+            for name in switches:
+                if devices[name].nets[2] != bulk:
+                    raise SystemExit(f"layout: {name} has its source off {bulk}")
+            rows.append(("p", bulk, [[name] * devices[name].nf for name in switches]))
+    return rows
+
+
+# NETS AND TRUNKS
+def partner(net, nets):
+    for match in re.finditer("p", net):
+        other = net[:match.start()] + "n" + net[match.end():]
+        if other in nets:
+            return other
+    return None
+
+
+def net_order(devices):
+    nets = set(PORTS)
+    for device in devices.values():
+        nets.update(device.nets)
+    order = list(POWER)
+    for net in sorted(nets - set(POWER), key=natural):
+        if net in order:
+            continue
+        order.append(net)
+        other = partner(net, nets)
+        if other and other not in order:
+            order.append(other)
+    return order
+
+
+def pairs_of(nets):
+    return [(net, partner(net, nets)) for net in nets if partner(net, nets)]
+
+
+# MIM ARRAY
+def mim_unit(canvas, x, y, side, lines=()):
+    """One MIM unit, its top plate on met4. Magic refuses a via3 on capm under a met5
+    line, so the cuts keep clear of the lines at x in lines."""
+    canvas.box("capm", x, y, x + side, y + side)
+    canvas.box("met4", x + 0.2, y + 0.2, x + side - 0.2, y + side - 0.2)
+    for cx in frange(x + 0.6, x + side - 0.6, 2.0):
+        if any(abs(cx - lx) < TOP_LINE / 2 + 0.5 for lx in lines):
+            continue
+        for cy in frange(y + 0.6, y + side - 0.6, 2.0):
+            canvas.square("via3", cx, cy, 0.2)
+
+
+def short_to_strip(canvas, x, y, side):
+    """A dummy's top plate down to its column's bottom-plate strip in the gap below it."""
+    centre = x + side / 2
+    canvas.box("met4", centre - 1.0, y - UNIT_GAP / 2 - 0.3, centre + 1.0, y + 0.5)
+    row_of(canvas, "via3", 0.2, 0.4, centre - 1.0, centre + 1.0, y - UNIT_GAP / 2, 0.1)
+
+
+def via4_column(canvas, x, y0, y1):
+    for cy in frange(y0, y1, 2 * VIA4):
+        canvas.square("via4", x, cy, VIA4)
+
+
+def draw_bank(canvas, devices, pair, x0, y0, trunk_x, trunks):
+    """One bank's p and n sides in one array with a ring of dummies, top plates on met5 lines over the
+    columns and both buses left to the trunks: bottom plates below the array, top plates above it."""
+    side = unit_side(devices)
+    pitch = side + UNIT_GAP
+    columns, rows = len(SIDES) + 2, HEIGHT + 2
+    parts = {letter: bank_parts(devices, name) for letter, name in zip("pn", pair)}
+    where = {letter: placement(parts[letter], letter) for letter in "pn"}
+    bottom = {letter: devices[parts[letter]["fixed"][0]].nets[1] for letter in "pn"}
+    tops = {letter: [devices[parts[letter]["fixed"][0]].nets[0]] + [f"{name}_x{weight}" for weight in WEIGHTS]
+            for letter, name in zip("pn", pair)}
+    net_at = {}
+    for letter in "pn":
+        for name, (column, row) in where[letter].items():
+            net_at[(column + 1, row + 1)] = devices[name].nets[0]
+
+    # BOTTOM BUS, one line each for the two outputs and vss
+    bottom_nets = [bottom["p"], bottom["n"], "vss"]
+    bottom_y = {net: y0 - UNIT_GAP - LINE / 2 - index * LINE_PITCH for index, net in enumerate(bottom_nets)}
+
+    # UNITS AND STRIPS
+    top_edge = y0 + rows * pitch - UNIT_GAP
+    for column in range(columns):
+        x = x0 + column * pitch
+        letter = SIDES[column - 1] if 0 < column < columns - 1 else None
+        strip_net = bottom[letter] if letter else "vss"
+        low = bottom_y[strip_net] - LINE / 2
+        canvas.box("met3", x - STRIP, low, x + side + STRIP, top_edge + STRIP)
+        row_of(canvas, "via3", 0.2, 0.4, x, x + side, bottom_y[strip_net], 0.1)
+        lines = [x + side * (2 * index + 1) / 8 for index in range(len(tops[letter]))] if letter else []
+        for row in range(rows):
+            y = y0 + row * pitch
+            mim_unit(canvas, x, y, side, lines)
+            if (column, row) not in net_at:
+                short_to_strip(canvas, x, y, side)
+
+    # TOP PLATES ON MET5, one line a net over each active column
+    top_nets = tops["p"] + tops["n"]
+    top_y = {net: top_edge + UNIT_GAP + LINE / 2 + index * LINE_PITCH for index, net in enumerate(top_nets)}
+    right = {}
+    for column in range(1, columns - 1):
+        letter = SIDES[column - 1]
+        x = x0 + column * pitch
+        for index, net in enumerate(tops[letter]):
+            lx = x + side * (2 * index + 1) / 8
+            canvas.box("met5", lx - TOP_LINE / 2, y0 + pitch, lx + TOP_LINE / 2, top_y[net] + LINE / 2)
+            via4_column(canvas, lx, top_y[net] - 0.4, top_y[net] + 0.4)
+            right[net] = max(right.get(net, 0.0), lx + TOP_LINE / 2)
+            for row in range(1, rows - 1):
+                if net_at.get((column, row)) == net:
+                    y = y0 + row * pitch
+                    via4_column(canvas, lx, y + side / 2 - 4 * VIA4, y + side / 2 + 4 * VIA4)
+
+    # BUSES TO THE TRUNKS
+    for net, centre in list(bottom_y.items()) + list(top_y.items()):
+        end = right.get(net, x0 + columns * pitch)
+        canvas.box("met4", trunk_x[net] - 0.5, centre - LINE / 2, end, centre + LINE / 2)
+        for offset in (-0.5, 0.0, 0.5):
+            via3(canvas, trunk_x[net], centre + offset)
+        trunks.setdefault(net, []).append(centre)
+    return max(top_y.values()) + LINE / 2, x0 + columns * pitch
+
+
+# ASSEMBLY
+def label_only(canvas, net, x, y):
+    canvas.cell.shapes(canvas.index["met3_label"]).insert(db.Text(net, db.Trans(round(x * 1000), round(y * 1000))))
+
+
+def build(devices):
+    canvas = Canvas("gauvra_rc")
+    canvas.index["met5"] = canvas.layout.layer(72, 20)
+    canvas.index["via4"] = canvas.layout.layer(71, 44)
+    order = net_order(devices)
+    trunk_x, x = {}, 0.0
+    for net in order:
+        width = TRUNK_POWER if net in POWER else TRUNK
+        trunk_x[net] = x + width / 2
+        x += width + TRUNK_GAP
+    rows_x = x + 2.0
+    trunks, junctions, rows = {}, {}, []
+    level = 0.0
+
+    # DEVICE ROWS
+    order_r, dummies = resistor_order(devices)
+    everything = {**devices, **dummies}
+    content = [("r", "vss", order_r)] + mos_rows(devices)
+    for index, (kind, bulk, groups) in enumerate(content):
+        view = Canvas(f"row{index}", canvas)
+        row = Row(kind, bulk, x0=rows_x)
+        if kind == "r":
+            draw_resistor_row(view, row, groups, everything)
+        else:
+            draw_mos_row(view, row, groups, devices, junctions)
+        draw_tracks(view, row, trunk_x)
+        shift = level - row.bottom
+        canvas.cell.insert(db.CellInstArray(view.cell.cell_index(), db.Trans(0, round(grid(shift) * 1000))))
+        for (_, net), (centre, _) in row.tracks.items():
+            trunks.setdefault(net, []).append(centre + shift)
+        level = shift + row.top + ROW_GAP
+        rows.append((row, shift))
+
+    # BANKS
+    y = level + 12.0
+    width = max(row.x0 + row.width for row, _ in rows)
+    for pair in BANKS:
+        top, right = draw_bank(canvas, devices, pair, rows_x + 2.0, y + 12.0, trunk_x, trunks)
+        width = max(width, right)
+        y = top + 6.0
+
+    # LEAD CAPACITORS
+    leads = [device for device in devices.values() if device.kind == "c" and device.name.startswith("XCLEAD")]
+    cap_x = rows_x + 2.0
+    line = y + max(device.w for device in leads) + 5.0
+    for device in leads:
+        draw_capacitor(canvas, device, cap_x, y, (line, line + 3.0), trunk_x, trunks)
+        cap_x += device.l + 6.0
+        line += 6.0
+
+    # TRUNKS
+    for net in order:
+        if net not in trunks:
+            raise SystemExit(f"layout: net {net} reaches no trunk")
+        half = (TRUNK_POWER if net in POWER else TRUNK) / 2
+        low, high = min(trunks[net]) - 1.0, max(trunks[net]) + 1.0
+        canvas.box("met3", trunk_x[net] - half, low, trunk_x[net] + half, high)
+        for centre in trunks[net]:
+            via2(canvas, trunk_x[net], centre, 2 * half)
+        if net in PORTS:
+            canvas.label(net, trunk_x[net], (low + high) / 2)
+        else:
+            label_only(canvas, net, trunk_x[net], (low + high) / 2)
+    canvas.cell.flatten(True)
+    canvas.merge()
+    return canvas, junctions
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw gauvra_rc from its netlist.")
+    parser.add_argument("--out", type=Path, default=OUT)
+    parser.add_argument("--junctions", action="store_true", help="print the drawn ad, as, pd and ps of every MOS device")
+    args = parser.parse_args(argv)
+    devices = read_devices()
+    canvas, junctions = build(devices)
+    if args.junctions:
+        for name in sorted(junctions, key=natural):
+            entry = junctions[name]
+            print(f"{name} nf={devices[name].nf} " + " ".join(f"{key}={entry[key]:.6g}" for key in ("ad", "as", "pd", "ps")))
+    canvas.write(args.out)
+    box = canvas.cell.bbox()
+    print(f"wrote {args.out}: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
