@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from primitives import (POWER, ROW_GAP, TRUNK, TRUNK_GAP, TRUNK_POWER, Canvas, Device, Row, draw_capacitor,
-                        draw_mos_row, draw_resistor_row, draw_tracks, frange, grid, read_cards, row_of, via2, via3)
+                        draw_mos_row, draw_paired_tracks, draw_resistor_row, frange, grid, read_cards, row_of, via2, via3)
 
 ROOT = Path(__file__).resolve().parents[1]
 RC = ROOT / "circuits" / "rc.spice"
@@ -18,12 +18,16 @@ KINDS = {"nfet_01v8": "n", "pfet_01v8": "p", "res_high_po": "r", "cap_mim_m3_1":
 BANKS = (("c1p", "c1n"), ("c2p", "c2n"))
 WEIGHTS = (1, 2, 4)
 
+PAIR_GAP = 3.0  # between trunks of different pairs, um
+
 # MIM ARRAY, um
 UNIT_GAP = 3.0  # between units, room for the dummies' shorting via
 STRIP = 0.5  # met3 bottom-plate strip beyond the unit
 LINE = 2.0  # met4 bus line
 LINE_PITCH = 3.0
-TOP_LINE = 1.6  # met5 line over a column
+TOP_LINE = 1.6  # met5 line beside a column
+TAB = 3.0  # met4 from a unit's top plate to its line, two via4 high
+LINE_GAP = 21.0  # right of an active column, for its four met5 lines and 3 um to the next
 VIA4 = 0.8
 
 # Active columns of a bank array, ABAB BABA, five units high. Each side leaves
@@ -155,14 +159,10 @@ def pairs_of(nets):
 
 
 # MIM ARRAY
-def mim_unit(canvas, x, y, side, lines=()):
-    """One MIM unit, its top plate on met4. Magic refuses a via3 on capm under a met5
-    line, so the cuts keep clear of the lines at x in lines."""
+def mim_unit(canvas, x, y, side):
     canvas.box("capm", x, y, x + side, y + side)
     canvas.box("met4", x + 0.2, y + 0.2, x + side - 0.2, y + side - 0.2)
     for cx in frange(x + 0.6, x + side - 0.6, 2.0):
-        if any(abs(cx - lx) < TOP_LINE / 2 + 0.5 for lx in lines):
-            continue
         for cy in frange(y + 0.6, y + side - 0.6, 2.0):
             canvas.square("via3", cx, cy, 0.2)
 
@@ -179,16 +179,27 @@ def via4_column(canvas, x, y0, y1):
         canvas.square("via4", x, cy, VIA4)
 
 
+def column_x(x0, side):
+    """Left edge of every column of an array: ring, active columns each with its line gap, ring."""
+    edges, x = [], x0
+    for column in range(len(SIDES) + 2):
+        edges.append(x)
+        x += side + (LINE_GAP if 0 < column <= len(SIDES) else UNIT_GAP)
+    return edges, x - UNIT_GAP
+
+
 def draw_bank(canvas, devices, pair, x0, y0, trunk_x, trunks):
-    """One bank's p and n sides in one array with a ring of dummies, top plates on met5 lines over the
-    columns and both buses left to the trunks: bottom plates below the array, top plates above it."""
+    """One bank's p and n sides in one array with a ring of dummies, and both buses left to the
+    trunks: bottom plates below the array, top plates above it on met5 lines in the gap right of
+    each active column."""
     side = unit_side(devices)
     pitch = side + UNIT_GAP
     columns, rows = len(SIDES) + 2, HEIGHT + 2
+    edges, right_edge = column_x(x0, side)
     parts = {letter: bank_parts(devices, name) for letter, name in zip("pn", pair)}
     where = {letter: placement(parts[letter], letter) for letter in "pn"}
     bottom = {letter: devices[parts[letter]["fixed"][0]].nets[1] for letter in "pn"}
-    tops = {letter: [devices[parts[letter]["fixed"][0]].nets[0]] + [f"{name}_x{weight}" for weight in WEIGHTS]
+    tops = {letter: [f"{name}_x{weight}" for weight in WEIGHTS] + [devices[parts[letter]["fixed"][0]].nets[0]]
             for letter, name in zip("pn", pair)}
     net_at = {}
     for letter in "pn":
@@ -201,45 +212,46 @@ def draw_bank(canvas, devices, pair, x0, y0, trunk_x, trunks):
 
     # UNITS AND STRIPS
     top_edge = y0 + rows * pitch - UNIT_GAP
-    for column in range(columns):
-        x = x0 + column * pitch
+    for column, x in enumerate(edges):
         letter = SIDES[column - 1] if 0 < column < columns - 1 else None
         strip_net = bottom[letter] if letter else "vss"
         low = bottom_y[strip_net] - LINE / 2
         canvas.box("met3", x - STRIP, low, x + side + STRIP, top_edge + STRIP)
         row_of(canvas, "via3", 0.2, 0.4, x, x + side, bottom_y[strip_net], 0.1)
-        lines = [x + side * (2 * index + 1) / 8 for index in range(len(tops[letter]))] if letter else []
         for row in range(rows):
             y = y0 + row * pitch
-            mim_unit(canvas, x, y, side, lines)
+            mim_unit(canvas, x, y, side)
             if (column, row) not in net_at:
                 short_to_strip(canvas, x, y, side)
 
-    # TOP PLATES ON MET5, one line a net over each active column
-    top_nets = tops["p"] + tops["n"]
+    # TOP PLATES, a met4 tab from each unit to its net's met5 line beside the column
+    # mirrored, so that each p line has the same kind of neighbours as its n line
+    top_nets = tops["p"][::-1] + tops["n"]
     top_y = {net: top_edge + UNIT_GAP + LINE / 2 + index * LINE_PITCH for index, net in enumerate(top_nets)}
     right = {}
     for column in range(1, columns - 1):
         letter = SIDES[column - 1]
-        x = x0 + column * pitch
+        x = edges[column]
         for index, net in enumerate(tops[letter]):
-            lx = x + side * (2 * index + 1) / 8
+            lx = x + side + STRIP + 1.6 + index * 3 * TOP_LINE
+            # every line runs the whole column, so that p and n lines match whatever units they reach
             canvas.box("met5", lx - TOP_LINE / 2, y0 + pitch, lx + TOP_LINE / 2, top_y[net] + LINE / 2)
             via4_column(canvas, lx, top_y[net] - 0.4, top_y[net] + 0.4)
             right[net] = max(right.get(net, 0.0), lx + TOP_LINE / 2)
             for row in range(1, rows - 1):
                 if net_at.get((column, row)) == net:
-                    y = y0 + row * pitch
-                    via4_column(canvas, lx, y + side / 2 - 4 * VIA4, y + side / 2 + 4 * VIA4)
+                    centre = y0 + row * pitch + side / 2
+                    canvas.box("met4", x + side - 1.0, centre - TAB / 2, lx + TOP_LINE / 2, centre + TAB / 2)
+                    via4_column(canvas, lx, centre - VIA4, centre + VIA4)
 
     # BUSES TO THE TRUNKS
     for net, centre in list(bottom_y.items()) + list(top_y.items()):
-        end = right.get(net, x0 + columns * pitch)
+        end = right.get(net, right_edge)
         canvas.box("met4", trunk_x[net] - 0.5, centre - LINE / 2, end, centre + LINE / 2)
         for offset in (-0.5, 0.0, 0.5):
             via3(canvas, trunk_x[net], centre + offset)
         trunks.setdefault(net, []).append(centre)
-    return max(top_y.values()) + LINE / 2, x0 + columns * pitch
+    return max(top_y.values()) + LINE / 2, right_edge
 
 
 # ASSEMBLY
@@ -253,10 +265,13 @@ def build(devices):
     canvas.index["via4"] = canvas.layout.layer(71, 44)
     order = net_order(devices)
     trunk_x, x = {}, 0.0
-    for net in order:
+    nets = set(order)
+    for net, following in zip(order, order[1:] + [None]):
         width = TRUNK_POWER if net in POWER else TRUNK
         trunk_x[net] = x + width / 2
-        x += width + TRUNK_GAP
+        # a wide gap after each pair, so that its two trunks see the same neighbours
+        paired = following in (partner(net, nets), None) or net == partner(following, nets)
+        x += width + (TRUNK_GAP if paired else PAIR_GAP)
     rows_x = x + 2.0
     trunks, junctions, rows = {}, {}, []
     level = 0.0
@@ -272,7 +287,7 @@ def build(devices):
             draw_resistor_row(view, row, groups, everything)
         else:
             draw_mos_row(view, row, groups, devices, junctions)
-        draw_tracks(view, row, trunk_x)
+        draw_paired_tracks(view, row, trunk_x, lambda net: partner(net, nets))
         shift = level - row.bottom
         canvas.cell.insert(db.CellInstArray(view.cell.cell_index(), db.Trans(0, round(grid(shift) * 1000))))
         for (_, net), (centre, _) in row.tracks.items():
@@ -290,12 +305,11 @@ def build(devices):
 
     # LEAD CAPACITORS
     leads = [device for device in devices.values() if device.kind == "c" and device.name.startswith("XCLEAD")]
-    cap_x = rows_x + 2.0
-    line = y + max(device.w for device in leads) + 5.0
-    for device in leads:
-        draw_capacitor(canvas, device, cap_x, y, (line, line + 3.0), trunk_x, trunks)
-        cap_x += device.l + 6.0
-        line += 6.0
+    # one above the other, so that both pairs of lines to the trunks have one length
+    for device in sorted(leads, key=lambda device: natural(device.name)):
+        line = y + device.w + 5.0
+        draw_capacitor(canvas, device, rows_x + 2.0, y, (line, line + 3.0), trunk_x, trunks)
+        y = line + 8.0
 
     # TRUNKS
     for net in order:
