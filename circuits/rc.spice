@@ -70,9 +70,9 @@ xc1p_4_1 c1p_x4 out1p sky130_fd_pr__cap_mim_m3_1 w=26.78 l=26.78
 xc1p_4_2 c1p_x4 out1p sky130_fd_pr__cap_mim_m3_1 w=26.78 l=26.78
 xc1p_4_3 c1p_x4 out1p sky130_fd_pr__cap_mim_m3_1 w=26.78 l=26.78
 xc1p_4_4 c1p_x4 out1p sky130_fd_pr__cap_mim_m3_1 w=26.78 l=26.78
-xswitch_c1p_1 c1p_x1 gate0 vg1n vg1n sky130_fd_pr__pfet_01v8 W=92 L=0.2 nf=23 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ W/L 460 at the 0.2 um length that the drawn gate contacts need, 0.45 ns with its unit at ss -40 C 1.62 V
-xswitch_c1p_2 c1p_x2 gate1 vg1n vg1n sky130_fd_pr__pfet_01v8 W=184 L=0.2 nf=46 ad=26.68 as=27.84 pd=197.34 ps=205.92 $ scaled with its units
-xswitch_c1p_4 c1p_x4 gate2 vg1n vg1n sky130_fd_pr__pfet_01v8 W=368 L=0.2 nf=92 ad=53.36 as=54.52 pd=394.68 ps=403.26 $ scaled with its units
+xswitch_c1p_1 c1p_x1 gate0 vg1n vg1n sky130_fd_pr__pfet_01v8 W=112 L=0.2 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7 $ W/L 560 at the 0.2 um length that the drawn gate contacts need, 0.44 ns with its unit at ss -40 C 1.62 V
+xswitch_c1p_2 c1p_x2 gate1 vg1n vg1n sky130_fd_pr__pfet_01v8 W=224 L=0.2 nf=56 ad=32.48 as=33.64 pd=240.24 ps=248.82 $ scaled with its units
+xswitch_c1p_4 c1p_x4 gate2 vg1n vg1n sky130_fd_pr__pfet_01v8 W=448 L=0.2 nf=112 ad=64.96 as=66.12 pd=480.48 ps=489.06 $ scaled with its units
 xhold_c1p_1 c1p_x1 gate0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ holds an open plate at vss, leakage only
 xhold_c1p_2 c1p_x2 gate1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ holds an open plate at vss, leakage only
 xhold_c1p_4 c1p_x4 gate2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ holds an open plate at vss, leakage only
@@ -95,9 +95,9 @@ xc1n_4_1 c1n_x4 out1n sky130_fd_pr__cap_mim_m3_1 w=26.78 l=26.78
 xc1n_4_2 c1n_x4 out1n sky130_fd_pr__cap_mim_m3_1 w=26.78 l=26.78
 xc1n_4_3 c1n_x4 out1n sky130_fd_pr__cap_mim_m3_1 w=26.78 l=26.78
 xc1n_4_4 c1n_x4 out1n sky130_fd_pr__cap_mim_m3_1 w=26.78 l=26.78
-xswitch_c1n_1 c1n_x1 gate0 vg1p vg1p sky130_fd_pr__pfet_01v8 W=92 L=0.2 nf=23 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ as xswitch_c1p_1
-xswitch_c1n_2 c1n_x2 gate1 vg1p vg1p sky130_fd_pr__pfet_01v8 W=184 L=0.2 nf=46 ad=26.68 as=27.84 pd=197.34 ps=205.92 $ as xswitch_c1p_2
-xswitch_c1n_4 c1n_x4 gate2 vg1p vg1p sky130_fd_pr__pfet_01v8 W=368 L=0.2 nf=92 ad=53.36 as=54.52 pd=394.68 ps=403.26 $ as xswitch_c1p_4
+xswitch_c1n_1 c1n_x1 gate0 vg1p vg1p sky130_fd_pr__pfet_01v8 W=112 L=0.2 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7 $ as xswitch_c1p_1
+xswitch_c1n_2 c1n_x2 gate1 vg1p vg1p sky130_fd_pr__pfet_01v8 W=224 L=0.2 nf=56 ad=32.48 as=33.64 pd=240.24 ps=248.82 $ as xswitch_c1p_2
+xswitch_c1n_4 c1n_x4 gate2 vg1p vg1p sky130_fd_pr__pfet_01v8 W=448 L=0.2 nf=112 ad=64.96 as=66.12 pd=480.48 ps=489.06 $ as xswitch_c1p_4
 xhold_c1n_1 c1n_x1 gate0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ holds an open plate at vss, leakage only
 xhold_c1n_2 c1n_x2 gate1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ holds an open plate at vss, leakage only
 xhold_c1n_4 c1n_x4 gate2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ holds an open plate at vss, leakage only
@@ -120,9 +120,9 @@ xc2p_4_1 c2p_x4 outp sky130_fd_pr__cap_mim_m3_1 w=26.78 l=26.78
 xc2p_4_2 c2p_x4 outp sky130_fd_pr__cap_mim_m3_1 w=26.78 l=26.78
 xc2p_4_3 c2p_x4 outp sky130_fd_pr__cap_mim_m3_1 w=26.78 l=26.78
 xc2p_4_4 c2p_x4 outp sky130_fd_pr__cap_mim_m3_1 w=26.78 l=26.78
-xswitch_c2p_1 c2p_x1 gate0 vg2n vg2n sky130_fd_pr__pfet_01v8 W=92 L=0.2 nf=23 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ as xswitch_c1p_1
-xswitch_c2p_2 c2p_x2 gate1 vg2n vg2n sky130_fd_pr__pfet_01v8 W=184 L=0.2 nf=46 ad=26.68 as=27.84 pd=197.34 ps=205.92 $ as xswitch_c1p_2
-xswitch_c2p_4 c2p_x4 gate2 vg2n vg2n sky130_fd_pr__pfet_01v8 W=368 L=0.2 nf=92 ad=53.36 as=54.52 pd=394.68 ps=403.26 $ as xswitch_c1p_4
+xswitch_c2p_1 c2p_x1 gate0 vg2n vg2n sky130_fd_pr__pfet_01v8 W=112 L=0.2 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7 $ as xswitch_c1p_1
+xswitch_c2p_2 c2p_x2 gate1 vg2n vg2n sky130_fd_pr__pfet_01v8 W=224 L=0.2 nf=56 ad=32.48 as=33.64 pd=240.24 ps=248.82 $ as xswitch_c1p_2
+xswitch_c2p_4 c2p_x4 gate2 vg2n vg2n sky130_fd_pr__pfet_01v8 W=448 L=0.2 nf=112 ad=64.96 as=66.12 pd=480.48 ps=489.06 $ as xswitch_c1p_4
 xhold_c2p_1 c2p_x1 gate0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ holds an open plate at vss, leakage only
 xhold_c2p_2 c2p_x2 gate1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ holds an open plate at vss, leakage only
 xhold_c2p_4 c2p_x4 gate2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ holds an open plate at vss, leakage only
@@ -145,9 +145,9 @@ xc2n_4_1 c2n_x4 outn sky130_fd_pr__cap_mim_m3_1 w=26.78 l=26.78
 xc2n_4_2 c2n_x4 outn sky130_fd_pr__cap_mim_m3_1 w=26.78 l=26.78
 xc2n_4_3 c2n_x4 outn sky130_fd_pr__cap_mim_m3_1 w=26.78 l=26.78
 xc2n_4_4 c2n_x4 outn sky130_fd_pr__cap_mim_m3_1 w=26.78 l=26.78
-xswitch_c2n_1 c2n_x1 gate0 vg2p vg2p sky130_fd_pr__pfet_01v8 W=92 L=0.2 nf=23 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ as xswitch_c1p_1
-xswitch_c2n_2 c2n_x2 gate1 vg2p vg2p sky130_fd_pr__pfet_01v8 W=184 L=0.2 nf=46 ad=26.68 as=27.84 pd=197.34 ps=205.92 $ as xswitch_c1p_2
-xswitch_c2n_4 c2n_x4 gate2 vg2p vg2p sky130_fd_pr__pfet_01v8 W=368 L=0.2 nf=92 ad=53.36 as=54.52 pd=394.68 ps=403.26 $ as xswitch_c1p_4
+xswitch_c2n_1 c2n_x1 gate0 vg2p vg2p sky130_fd_pr__pfet_01v8 W=112 L=0.2 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7 $ as xswitch_c1p_1
+xswitch_c2n_2 c2n_x2 gate1 vg2p vg2p sky130_fd_pr__pfet_01v8 W=224 L=0.2 nf=56 ad=32.48 as=33.64 pd=240.24 ps=248.82 $ as xswitch_c1p_2
+xswitch_c2n_4 c2n_x4 gate2 vg2p vg2p sky130_fd_pr__pfet_01v8 W=448 L=0.2 nf=112 ad=64.96 as=66.12 pd=480.48 ps=489.06 $ as xswitch_c1p_4
 xhold_c2n_1 c2n_x1 gate0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ holds an open plate at vss, leakage only
 xhold_c2n_2 c2n_x2 gate1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ holds an open plate at vss, leakage only
 xhold_c2n_4 c2n_x4 gate2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ holds an open plate at vss, leakage only
