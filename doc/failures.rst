@@ -353,3 +353,43 @@ before it clips, and the model's HD3 was still -63.4 dBc at 12 dB over full
 scale, the top of the level sweep. The sweep now runs from 0 to 18 dB over
 full scale, and the dynamic range at ff_hot is 85.9 dB, with HD3 reaching
 -60 dBc at 12.4 dB.
+
+Gate contacts of minimum-length fingers broke poly spacing
+----------------------------------------------------------
+
+The first drawing of the RC network kept the switches, hold devices and trim
+buffers at L = 0.15 um. The row primitive gives every finger a 0.27 um poly pad
+for its gate contact, at a pitch of 0.44 um, so neighbouring pads were
+0.17 um apart (506 poly.2 errors in KLayout, 1,518 in Magic). The row geometry
+is shared with the OTA and stays as it is, so these devices went to
+L = 0.2 um, which gives 0.24 um between pads.
+
+The longer switches missed their time constant
+----------------------------------------------
+
+At L = 0.2 um and the old W/L the block deck (``tests/cases/rc_block.spice``)
+gave 0.54 ns for Ron times the unit at ss, -40 C and 1.62 V, over the 0.5 ns
+that we allow. The switches grew to W = 112, 224 and 448 um (W/L 560), which
+gives 0.44 ns.
+
+Magic refused a via3 on a MIM under a met5 line
+-----------------------------------------------
+
+With the top-plate lines drawn in met5 straight over the units, Magic flagged
+168 via3 cuts on capm as "MiM cap contact width < 0.32um" wherever a met5 line
+crossed them, while KLayout passed. The lines also coupled 100 fF from each
+switched plate to its neighbours. The lines now run in a gap beside each
+column, reached by a met4 tab from each unit, and the via3 grid is whole.
+
+Codes of the drawn network fall 1.1 % from the target
+-----------------------------------------------------
+
+On the schematic the ten fixed units and a unit of 27.31 um put the codes at
+-0.73 % (tt), +0.81 % (ss_cold) and +0.87 % (ff_hot) of the search's target.
+The drawn network adds 63 fF to every unit in Magic's extraction, and the
+switched plates' wiring, and after refitting the unit side on it the codes sit
+at -1.10 %, +1.12 % and -0.35 %. With ten fixed units, tt's process takes
+13 units where the kit's RC ratio of tt to ss asks for 12.7, which leaves tt
+and ss_cold about 1.6 % apart at best on the schematic. The drawn parasitics
+widen that to 2.2 %, so no unit side brings both within 1 %. Every bandwidth row still holds, with ss_cold's
+2.089 MHz the closest to its limit.

@@ -149,3 +149,273 @@ OTA bench found no operating point at tt on Magic's netlist of one device a
 finger (gmin stepping, source stepping and the transient fallback all failed),
 and converges on the merged one at all three corners. LVS and DRC still run on
 the GDS.
+
+Layout of the RC network
+========================
+
+The resistors, capacitor banks, trim switches and trim buffers of both
+integrators are drawn as one flat cell, ``gauvra_rc``, by
+``layout/gauvra_rc.py`` (``make layout``, written to
+``build/layout/gauvra_rc.gds``). The script reads every size from
+``circuits/rc.spice`` and draws with the OTA's primitives
+(``layout/primitives.py``), so the rows, tap rings, trunks and Magic's view of
+the devices are the ones already checked on the OTA. ``doc/layout_rc.png`` is
+drawn from the GDS by ``layout/picture.py --gds build/layout/gauvra_rc.gds
+--out doc/layout_rc.png --height 900`` (met5 is not shown).
+
+.. image:: layout_rc.png
+   :width: 45%
+
+Floorplan
+---------
+
+The trunk channel runs along the left side as in the OTA, one met3 trunk per
+net, with the two trunks of a differential pair side by side and 3 um to the
+next pair. From the bottom up the cell holds:
+
+* one resistor row with the ten resistor pairs (R1, RQ, R2, R3 and the lead
+  resistors, each of two series segments);
+* one NMOS row with the trim buffers' NMOS devices and the twelve hold devices;
+* one PMOS row with the trim buffers' PMOS devices, n-well on vdd;
+* four PMOS switch rows, one per bank side, each in its own n-well tied to
+  the side's virtual ground (vg1n for the c1p switches, vg1p for c1n, vg2n for
+  c2p, vg2p for c2n);
+* the C1 bank array, then the C2 bank array;
+* the two lead capacitors, one above the other.
+
+Each switch row sits below its bank and joins it through the trunks. Every
+row's tracks use the paired-track primitive: the two nets of a pair run on
+neighbouring met2 tracks between vss shields, both as long as the longer.
+
+Matching
+--------
+
+* Every resistor pair is drawn p1, n1, n2, p2 in one orientation, with a
+  dummy of the same length between pairs and at both ends (26 bodies, six of
+  them dummies shorted to vss). The segments of one side meet on a met2 track
+  below the row.
+* Each bank is an array of one MIM unit, 26.795 um square. The 34 units of a
+  bank sit in 8 columns by 5 rows, columns ordered p n p n n p n p, with one
+  met3 bottom-plate strip per column. Each side leaves three slots as dummies,
+  placed so that the p and n sides keep exactly one centroid. The trims lie
+  nearest the centre and the fixed units around them.
+* A ring of dummy units surrounds each array (36 per bank). A dummy has both
+  plates on its column's strip, so LVS drops it as shorted.
+* Each unit's top plate reaches its net by a met4 tab onto a met5 line in the
+  gap beside its column. Every line runs the whole column, and the top bus
+  orders the p lines mirrored to the n lines.
+
+Ports
+-----
+
+Every port is a met3 trunk labelled in the top cell with a met3 label and
+pin. Internal nets carry a label only, so the extracted netlist keeps their
+names (trim2_b, gate2, c1p_x4 and so on) for the benches' guides.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Use
+   * - vdd, vss
+     - supply of the trim buffers, ground of every tap ring and dummy
+   * - inp, inn
+     - filter inputs to R1
+   * - vg1p, vg1n, vg2p, vg2n
+     - virtual grounds, top plates of the fixed units, switch sources and
+       n-wells
+   * - out1p, out1n, outp, outn
+     - OTA outputs, bottom plates of the banks
+   * - trim2, trim1, trim0
+     - trim pins into the buffers
+
+Extraction in simulation
+------------------------
+
+``make extracted`` runs ``signoff extract`` on the RC network and
+``layout/name_rc.py``, which merges the parallel fingers as for the OTA and
+gives each merged MOS device its schematic name, so that the bandwidth bench
+still reads the switches' on-resistance. Every filter row of
+``signoff/gauvra.toml`` runs on this netlist.
+
+Magic puts 63.4 fF between the plates of one unit on top of the device
+itself (``signoff extract`` of a single unit cell), which adds 4.4 % to
+every unit. It counts the met4 plate over met3 across the capm area. We kept
+it, because signoff simulates that netlist, and the unit side was refitted
+on it.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Figure
+   * - Cell
+     - 579.5 um by 752.7 um, 436,190 um2
+   * - DRC, KLayout (one thread) and Magic (full rules)
+     - no violation
+   * - LVS (Magic and netgen)
+     - matched, 126 schematic devices
+   * - Extracted devices
+     - 838 MOS fingers with the dummies, 26 res_high_po, 142 cap_mim_m3_1
+   * - Extracted wiring capacitance
+     - 12,060 fF in 536 capacitors, no resistance
+   * - Planted fault (top active row of each bank left unconnected)
+     - caught by LVS
+   * - rc_bandwidth at tt, ss_cold, ff_hot
+     - 1.917, 2.089 and 1.932 MHz (1.9 to 2.1), open until the bias block
+       is drawn
+
+These come from ``signoff run signoff/gauvra_rc.toml -j 2`` (verdict SIGNOFF
+OPEN, 2026-12-25 15:41 UTC, commit 8b1f982). Its one row runs the bandwidth
+bench itself, trim search included, and signoff holds it on the schematic
+until every cell it simulates is drawn, which leaves it open on the bias
+block alone.
+
+The filter's rows of ``signoff/gauvra.toml`` on the drawn network and the
+extracted OTAs (``signoff sim signoff/gauvra.toml BENCH --corner C -j 2``,
+15:38 to 15:41 UTC on the same commit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+   * - bandwidth (MHz)
+     - 1.917
+     - 2.089
+     - 1.932
+   * - q
+     - 0.706
+     - 0.704
+     - 0.708
+   * - pm_ota1, pm_ota2 (deg)
+     - 82.7, 76.0
+     - 89.6, 82.1
+     - 67.5, 63.0
+   * - cm_ota1, cm_ota2 (deg)
+     - 77.8, 65.7
+     - 75.4, 64.2
+     - 79.1, 66.4
+   * - function (dB)
+     - 0.001
+     - 0.021
+     - -0.027
+   * - hd3 (dBc)
+     - -103.4
+     - -83.7
+     - -102.3
+   * - noise at 85 C (uVrms)
+     - 60.8
+     - 63.8
+     - 57.1
+
+Wiring capacitance of each differential pair, from
+``python -m gauvra.wiring`` on Magic's netlist of the same commit (each
+coupling capacitor counted on both of its nets):
+
+.. list-table::
+   :header-rows: 1
+
+   * - p net
+     - fF
+     - n net
+     - fF
+     - p over n
+   * - c1p_x1
+     - 363.2
+     - c1n_x1
+     - 380.5
+     - -4.55 %
+   * - c1p_x2
+     - 467.1
+     - c1n_x2
+     - 467.0
+     - +0.02 %
+   * - c1p_x4
+     - 671.7
+     - c1n_x4
+     - 675.0
+     - -0.49 %
+   * - c2p_x1
+     - 375.8
+     - c2n_x1
+     - 374.8
+     - +0.27 %
+   * - c2p_x2
+     - 479.1
+     - c2n_x2
+     - 478.6
+     - +0.09 %
+   * - c2p_x4
+     - 708.5
+     - c2n_x4
+     - 687.9
+     - +2.99 %
+   * - inp
+     - 15.6
+     - inn
+     - 15.8
+     - -1.56 %
+   * - lead_p
+     - 210.0
+     - lead_n
+     - 210.8
+     - -0.39 %
+   * - out1p
+     - 1667.7
+     - out1n
+     - 1698.4
+     - -1.81 %
+   * - outp
+     - 1839.6
+     - outn
+     - 1863.4
+     - -1.28 %
+   * - r1p_mid
+     - 15.1
+     - r1n_mid
+     - 15.2
+     - -0.56 %
+   * - r2p_mid
+     - 17.0
+     - r2n_mid
+     - 17.9
+     - -5.03 %
+   * - r3p_mid
+     - 20.0
+     - r3n_mid
+     - 20.8
+     - -3.92 %
+   * - rleadp_mid
+     - 23.0
+     - rleadn_mid
+     - 23.7
+     - -3.20 %
+   * - rqp_mid
+     - 25.9
+     - rqn_mid
+     - 26.6
+     - -2.67 %
+   * - vg1p
+     - 1280.1
+     - vg1n
+     - 1280.3
+     - -0.01 %
+   * - vg2p
+     - 1296.2
+     - vg2n
+     - 1293.3
+     - +0.22 %
+
+The signal nets (inputs, virtual grounds, outputs and the lead branch) keep
+within 1.9 % of their partners. Three pairs do not keep 3 %: c1p_x1 against
+c1n_x1 (-4.6 %, 17 fF, most of it to vss) and the middle nodes of R2 and R3
+(-5.0 % and -3.9 %, under 1 fF). A switched plate sits at its virtual ground
+through the switch or at vss through the hold device, so its wiring does not
+reach the differential response. The path of the 17 fF has not been found
+yet.

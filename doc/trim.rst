@@ -10,40 +10,43 @@ and temperature.
 Array
 -----
 
-The array is sized from the kit's own corner data, so that the slow process
-with res and cap high lands on code 7, the fast process with res and cap low
-lands on code 0 and typical falls in between. It spans the kit's RC spread
-and no more. The parts are:
+Every part of a bank is a whole number of one square MIM unit, so the kit's
+edge term keeps the binary ratios exactly. The array spans the kit's RC
+spread and no more: the slow process with res and cap high lands on code 7,
+the fast process with res and cap low on code 0, and typical falls in
+between. The parts of each bank side are:
 
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - Drawn (um)
-     - Capacitance at tt
+     - Units of 26.795 x 26.795 um
+     - Capacitance at tt, drawn
      - Switch
    * - fixed
-     - 86.79 x 86.79
-     - 15.12 pF
+     - 10
+     - 14.52 pF
      - none
-   * - unit 1
-     - 26.06 x 26.06
-     - 1.374 pF
-     - W/L 68/0.15
-   * - unit 2
-     - 26.06 x 52.27
-     - 2.748 pF
-     - W/L 136/0.15
-   * - unit 4
-     - 52.27 x 52.27
-     - 5.496 pF
-     - W/L 272/0.15
+   * - trim 1
+     - 1
+     - 1.452 pF
+     - W/L 112/0.2
+   * - trim 2
+     - 2
+     - 2.904 pF
+     - W/L 224/0.2
+   * - trim 4
+     - 4
+     - 5.808 pF
+     - W/L 448/0.2
 
-The long side of the larger units is twice the short side plus 0.15 um, the
-kit's edge term at tt. The binary ratios are exact at typical, and the
-four-unit part is 0.4 % off at the capacitor corners (0.1 % of the total). Code 4 gives 19.24 pF at tt. The switch on
-resistance times its unit's capacitance is 0.41 ns at ss, -40 C and 1.62 V
-(``tests/cases/rc_block.spice``), under the 0.5 ns that we allow.
+The capacitances are those of the extracted cell, which adds 63 fF (4.4 %) to
+each unit beside the kit's model (see the layout note, Extraction in
+simulation). Code 4 gives 18.9 pF at tt. The switch on-resistance times its
+unit's capacitance is 0.44 ns at ss, -40 C and 1.62 V
+(``tests/cases/rc_block.spice``), under the 0.5 ns that we allow. The
+switches are 0.2 um long, because the drawn gate contacts of shorter fingers
+break poly spacing.
 
 The kit's corner data give the RC product of the filter:
 
@@ -68,40 +71,32 @@ The kit's corner data give the RC product of the filter:
      - 0.763
 
 The ratios come from the kit's res_high_po and cap_mim_m3_1 models (body, head
-and poly width bias of a w = 2 um resistor, area and edge of the fixed part),
-and span 1.66 to 1. The drawn array spans 1.636 to 1 (code 0 against code 7),
-because the band edge does not scale exactly with 1/C once the OTAs load the
-integrators (the band edge times C rises by 1.9 % from code 0 to code 7).
+and poly width bias of a w = 2 um resistor, area and edge of a unit), and
+span 1.66 to 1. The drawn array spans 1.7 to 1 (code 0 against code 7 in
+units), and the band edge of code 7 is 1.685 times that of code 0 once the
+OTAs load the integrators.
 
-We sized the array in two passes. The eight codes of the first drawing were
-simulated at each corner, and ln(f3) was fitted as a quadratic in ln(C) for
-each process (fit error under 0.02 %). The fixed and unit sides were then
-swept on a 0.01 um grid, with the kit's area and edge terms giving C at each
-corner. The search's nearest-code rule picked the code, and we kept the pair
-with ss on code 7, ff on code 0, every chosen code within 1 % of the target,
-and the smallest band-edge error over -40 and 85 C. The second pass refitted
-on the new array and moved the sides by 0.08 um and 0.02 um. After the OTA
-was resized for its fold reference cascode and drawn, the chosen codes sat at
--0.50 % (tt), +1.00 % (ss) and +1.01 % (ff) of the target on the extracted
-OTAs. Every side then grew by 0.13 % (0.25 % of capacitance), the common scale
-that balances the three errors to first order. The sizer reads its loads from
-the RC block, and its committed result was made on the array before this
-scale. A rerun of ``python3 -m gauvra.sizer`` on the scaled array (run once,
-2026-12-25, not adopted) moves XMP13 and XMP14 from 47 to 48 fingers and
-XMP5 and XMP6 by -2.9 %; the same rerun on the array before the scale moved
-widths by up to 0.4 % against the committed result, so the sizer does not
-quite repeat itself. The OTA's sizes were kept, because they change only where
-a corner needs it, and the next sizing run comes with the sizer's loop model.
+The array was sized on the simulated codes. With the lead branch in place we
+ran the eight codes at each corner, fitted ln(f3) as a quadratic in the log of
+the number of units for each process, and swept the fixed count and a common
+scale of the unit, picking each code by the search's nearest-code rule. Eleven
+fixed units span too little (the best pair leaves ss_cold and ff_hot 2 % off)
+and nine too much, so the fixed part is ten units. On the schematic a unit of
+27.31 um put the codes at -0.73 % (tt), +0.81 % (ss_cold) and +0.87 % (ff_hot)
+of the target. The same fit on the extracted network moved the unit to
+26.795 um. The codes then sit at -1.10 %, +1.12 % and -0.35 %, the smallest
+largest error that whole units allow there (the failures note, Codes of the
+drawn network fall 1.1 % from the target).
 
 Target and chosen codes
 -----------------------
 
-The resistors' temperature coefficient moves the band edge by +3.1 to +3.3 %
-at -40 C and by -3.3 to -3.4 % at 85 C from its value at 27 C. The search's target is
+The resistors' temperature coefficient moves the band edge by +2.9 to +3.2 %
+at -40 C and by -3.2 to -3.3 % at 85 C from its value at 27 C. The search's target is
 therefore 2.002 MHz at 27 C, which centres that drift about 2 MHz.
 
 Band edge of each code at 27 C and 1.8 V, from the trim search inside
-``bandwidth``:
+``bandwidth`` on the drawn network:
 
 .. list-table::
    :header-rows: 1
@@ -111,39 +106,39 @@ Band edge of each code at 27 C and 1.8 V, from the trim search inside
      - ss_cold process
      - ff_hot process
    * - 0
-     - 1.533 MHz
-     - 1.210 MHz
-     - **2.017 MHz**
+     - 1.520 MHz
+     - 1.201 MHz
+     - **1.995 MHz**
    * - 1
-     - 1.626 MHz
-     - 1.283 MHz
-     - 2.139 MHz
+     - 1.614 MHz
+     - 1.275 MHz
+     - 2.119 MHz
    * - 2
-     - 1.730 MHz
-     - 1.365 MHz
-     - 2.277 MHz
+     - 1.719 MHz
+     - 1.357 MHz
+     - 2.257 MHz
    * - 3
-     - 1.849 MHz
-     - 1.460 MHz
-     - 2.433 MHz
-   * - 4
-     - **1.987 MHz**
-     - 1.567 MHz
-     - 2.616 MHz
-   * - 5
-     - 2.146 MHz
-     - 1.693 MHz
-     - 2.825 MHz
-   * - 6
-     - 2.333 MHz
      - 1.840 MHz
-     - 3.072 MHz
+     - 1.453 MHz
+     - 2.416 MHz
+   * - 4
+     - **1.980 MHz**
+     - 1.563 MHz
+     - 2.601 MHz
+   * - 5
+     - 2.144 MHz
+     - 1.692 MHz
+     - 2.819 MHz
+   * - 6
+     - 2.335 MHz
+     - 1.842 MHz
+     - 3.069 MHz
    * - 7
-     - 2.557 MHz
-     - **2.017 MHz**
-     - 3.366 MHz
+     - 2.567 MHz
+     - **2.024 MHz**
+     - 3.377 MHz
 
-Steps between codes run from 6.0 % (code 0 to 1) to 9.6 % (code 6 to 7) at
+Steps between codes run from 6.2 % (code 0 to 1) to 10.0 % (code 6 to 7) at
 every corner. The chosen codes and the row's figure, the band edge furthest
 from 2 MHz over the corner itself and -40 and 85 C at 1.62 and 1.98 V:
 
@@ -158,26 +153,26 @@ from 2 MHz over the corner itself and -40 and 85 C at 1.62 and 1.98 V:
      - Row figure
    * - tt
      - 4
-     - -0.76 %
-     - 2.049 MHz (-40 C, 1.62 V)
-     - 1.921 MHz (85 C, 1.98 V)
-     - 1.921 MHz
+     - -1.10 %
+     - 2.039 MHz (-40 C, 1.62 V)
+     - 1.917 MHz (85 C, 1.98 V)
+     - 1.917 MHz
    * - ss_cold
      - 7
-     - +0.74 %
-     - 2.083 MHz (-40 C, 1.62 V)
-     - 1.949 MHz (85 C, 1.98 V)
-     - 2.083 MHz
+     - +1.12 %
+     - 2.089 MHz (-40 C, 1.62 V)
+     - 1.958 MHz (85 C, 1.98 V)
+     - 2.089 MHz
    * - ff_hot
      - 0
-     - +0.76 %
-     - 2.079 MHz (-40 C, 1.62 V)
-     - 1.951 MHz (85 C, 1.98 V)
-     - 2.079 MHz
+     - -0.35 %
+     - 2.053 MHz (-40 C, 1.62 V)
+     - 1.932 MHz (85 C, 1.98 V)
+     - 1.932 MHz
 
-Every corner holds the specification's 5 %. tt and ff_hot keep 1.0 % or more
-to spare; ss_cold keeps 0.8 %, because its code sits 0.74 % high at 27 C and
-its drift to -40 C is the largest (+3.3 %). The supply moves the edge by 0.4 %
+Every corner holds the specification's 5 %. ff_hot keeps 1.6 % to spare, tt
+0.8 % and ss_cold 0.5 %, because ss_cold's code sits 1.12 % high at 27 C and
+its drift to -40 C is the largest (+3.2 %). The supply moves the edge by 0.4 %
 at most.
 
 Between the corners
@@ -197,15 +192,15 @@ above and the drift from each corner's own run:
      - Code error
      - Band edge, -40 to 85 C
    * - ss and tt (codes 4 to 7)
-     - 9.6 % (code 6 to 7)
-     - 4.58 %
-     - 1.846 to 2.163 MHz
+     - 10.0 % (code 6 to 7)
+     - 4.74 %
+     - 1.846 to 2.164 MHz
    * - tt and ff (codes 0 to 4)
-     - 7.5 % (code 3 to 4)
-     - 3.62 %
-     - 1.866 to 2.140 MHz
+     - 7.7 % (code 3 to 4)
+     - 3.70 %
+     - 1.866 to 2.138 MHz
 
-The worst case is therefore -7.7 % and +8.1 % of 2 MHz, for a process just
+The worst case is therefore -7.7 % and +8.2 % of 2 MHz, for a process just
 faster than ss with res and cap high. Three bits cannot hold 5 % there, and the
 datasheet must quote this range beside the signoff figures. The band edge range
 takes the code error about the 2.002 MHz target and the larger drift of the two
@@ -216,10 +211,14 @@ Q
 
 The first OTA's integrator is damped by RQ, which sets Q to RQ/R with ideal
 amplifiers. Each OTA adds phase lag at 2 MHz, which raised Q to 0.750 at tt
-with RQ = R/sqrt(2). RQ is now 2.659 kOhm (Q of 0.665 with ideal amplifiers).
-The bandwidth bench fits a second-order low-pass to the magnitude at the
-corner with its chosen code, using every point below three times the band
-edge, and prints ``q`` and ``f0_mhz``:
+with RQ = R/sqrt(2), and the lag grows as the OTAs' unity-gain frequency
+falls, which spread Q by 3.7 % over the corners with RQ alone. A lead branch
+across each R3 (``xclead_p`` and ``xrlead_p``, 1.82 pF of MIM in series with
+4.0 kOhm of res_high_po, a zero at 22 MHz) adds about 5 deg of lead to the R3
+feedback at 2 MHz and cancels most of that lag. RQ is now 2.89 kOhm, which
+puts Q at 0.707 at tt. The bandwidth bench fits a second-order low-pass to the
+magnitude at the corner with its chosen code, using every point below three
+times the band edge, and prints ``q`` and ``f0_mhz``:
 
 .. list-table::
    :header-rows: 1
@@ -230,36 +229,31 @@ edge, and prints ``q`` and ``f0_mhz``:
      - f0_mhz
    * - tt
      - 4
-     - 0.705
-     - 1.994
+     - 0.706
+     - 1.984
    * - ss_cold
      - 7
-     - 0.721
-     - 2.046
+     - 0.704
+     - 2.100
    * - ff_hot
      - 0
-     - 0.694
-     - 1.990
+     - 0.708
+     - 1.931
 
-The project row holds Q within 0.686 to 0.728 at every corner. The spread is
-3.7 % of the typical value, above the 3 % we aimed at. It comes from the OTAs'
-unity-gain frequency, which is lowest at ss_cold and highest at ff_hot, and RQ
-scales Q at every corner alike, so RQ alone cannot narrow it. With the
-extracted OTAs in both positions ss_cold keeps 0.007 below 0.728. At 27 C the
-same processes give 0.719 (ss, 1.62 V) and 0.695 (ff, 1.98 V).
-
-A lead branch across each R3 (a 1.82 pF MIM in series with 4.0 kOhm of
-res_high_po, array and RQ refitted) cancels most of the OTAs' lag and gave a
-Q spread of 0.15 % in a trial run of the same bench at the three corners. It
-was not adopted, because it adds a branch that the reviewed architecture does
-not have and the row holds without it.
+The project row holds Q within 0.700 to 0.714 at every corner. The spread is
+0.57 % of the typical value. The earlier trial of the same branch gave 0.15 %
+on the array of its day. Here RQ moves every corner alike (Q follows RQ within
+0.1 % over 2.78 to 3.14 kOhm), so the remaining spread is the branch's and the
+codes', not RQ's.
 
 Runs
 ----
 
-Every figure above comes from ``signoff sim signoff/gauvra.toml bandwidth
---corner C`` for tt, ss_cold and ff_hot, plus ``--at temp=27`` at ss_cold and
-ff_hot for the Q at 27 C, run on 2026-12-25 at about 10:00 UTC on the circuits
-of commit 7ee7310 with the extracted OTAs (``make extracted``). The first two
-passes of the sizing ran on the schematic of the OTA before its resize. The
-crossings are in the crossings note.
+The code table, the chosen codes and Q come from ``signoff sim
+signoff/gauvra.toml bandwidth --corner C`` for tt, ss_cold and ff_hot, run on
+2026-12-25 at 15:37 to 15:38 UTC on the drawn network of commit 8b1f982
+(``make extracted`` first). The schematic figures in the sizing paragraph come
+from the same bench on the circuits of commit 7e7654d with the unit at
+27.31 um, at about 15:18 UTC. Q at 27 C on the slow and fast processes was not
+rerun. The crossings are in the crossings note, and were not rerun on this
+array.
