@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 CONFIG := signoff/gauvra.toml
-CONFIGS := signoff/gauvra.toml signoff/gauvra_ota.toml signoff/gauvra_bias.toml
+CONFIGS := signoff/gauvra.toml signoff/gauvra_ota.toml signoff/gauvra_bias.toml signoff/gauvra_rc.toml
 CORNER ?= tt
 TYPICAL_BENCHES := function bandwidth stability hd3 noise offset startup power
 
@@ -29,10 +29,12 @@ resize:
 layout:
 	$(LAYOUT_PYTHON) layout/gauvra_ota.py
 	$(LAYOUT_PYTHON) layout/gauvra_bias.py
+	$(LAYOUT_PYTHON) layout/gauvra_rc.py
 
 picture: layout
 	$(LAYOUT_PYTHON) layout/picture.py
 	$(LAYOUT_PYTHON) layout/picture.py --gds build/layout/gauvra_bias.gds --out doc/layout_bias.png --height 700
+	$(LAYOUT_PYTHON) layout/picture.py --gds build/layout/gauvra_rc.gds --out doc/layout_rc.png --height 900
 
 # Every configuration simulates Magic's extraction with its parallel fingers
 # merged and named as in the schematic. On the OTA it runs about seven times
@@ -47,6 +49,9 @@ extracted: layout
 	sed '/^extracted *=/d' signoff/gauvra_bias.toml > build/extract_bias.toml
 	$(SIGNOFF) extract build/extract_bias.toml gauvra_bias
 	$(LAYOUT_PYTHON) layout/merge_fingers.py --cell gauvra_bias
+	sed '/^extracted *=/d' signoff/gauvra_rc.toml > build/extract_rc.toml
+	$(SIGNOFF) extract build/extract_rc.toml gauvra_rc
+	$(LAYOUT_PYTHON) layout/name_rc.py
 
 # OTA MODEL
 model: build/model/gauvra_ota.osdi

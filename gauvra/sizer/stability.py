@@ -55,10 +55,22 @@ def in_place(kit, corners):
         return float(card(name)["w"]), float(card(name)["l"])
 
     def resistor(name, passives):
-        width, length = size(name)
-        if abs(width - passives["resistor"]["width"]) > 1e-9:
-            raise SizerError(f"{RC.name}: {name} has W = {width:g}, the resistor fit holds for W = 2")
-        return poly(passives, length)
+        """A resistor and its series segments (name_1, name_2, ...), each with its own heads."""
+        segments = [key for key in rc if key.startswith(name.upper() + "_") and key[len(name) + 1:].isdigit()]
+        total = 0.0
+        for segment in segments or [name]:
+            width, length = size(segment)
+            if abs(width - passives["resistor"]["width"]) > 1e-9:
+                raise SizerError(f"{RC.name}: {segment} has W = {width:g}, the resistor fit holds for W = 2")
+            total += poly(passives, length)
+        return total
+
+    def bank_part(prefix, passives):
+        """Capacitance of every unit whose instance is the prefix, or the prefix and a number."""
+        names = [name for name in rc if name == prefix.upper() or name.rstrip("0123456789").rstrip("_") == prefix.upper()]
+        if not names:
+            raise SizerError(f"{RC.name}: no instance {prefix}")
+        return sum(mim(passives, *size(name)) for name in names)
 
     def wire(name):
         if name.upper() not in biquad:
@@ -82,8 +94,8 @@ def in_place(kit, corners):
                 else:
                     siemens = passives["switch_on_siemens_per_um"] * switch_width
                     vg_cap += passives["switch_on_farad_per_um"] * switch_width
-                units.append({"farad": mim(passives, *size(f"x{bank}_{weight}")), "on": not off, "siemens": siemens})
-            network = {"cf": mim(passives, *size(f"x{bank}_fixed")), "units": units, "cvg": vg_cap, "code": code}
+                units.append({"farad": bank_part(f"x{bank}_{weight}", passives), "on": not off, "siemens": siemens})
+            network = {"cf": bank_part(f"x{bank}_fixed", passives), "units": units, "cvg": vg_cap, "code": code}
             if ota == "ota1":
                 network.update({"gf": 1 / rq, "gin": 1 / r1 + 1 / r3, "gl": 1 / r2, "cl": wire(out)})
             else:
