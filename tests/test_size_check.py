@@ -109,13 +109,18 @@ def test_resize_sets_sizes_and_keeps_the_reason(tmp_path):
 
     path = tmp_path / "ota.spice"
     path.write_text("XMN7 firstn vbnc sinkp vss sky130_fd_pr__nfet_01v8 W=10.8 L=0.53 ad=3.132 as=3.132 pd=22.18 ps=22.18 $ sink headroom\n")
-    apply({"XMN7": {"W": "10.82", "L": "0.53"}}, (path,))
-    apply(junctions("XMN7 nf=1 ad=3.1378 as=3.1378 pd=22.22 ps=22.22\nwrote x.gds\n"), (path,))
+    bench = tmp_path / "bias.spice"
+    bench.write_text("* loads\nxmn7_1 vdd ibias_n1 0 0 sky130_fd_pr__nfet_01v8 W=10.8 L=0.53 ad=3.132 as=3.132 pd=22.18 ps=22.18\n"
+                     "xmnb2 vdd ibias_n2 0 0 sky130_fd_pr__nfet_01v8 W=16 L=3.3\n")
+    apply({"XMN7": {"W": "10.82", "L": "0.53"}}, (path,), bench)
+    apply(junctions("XMN7 nf=1 ad=3.1378 as=3.1378 pd=22.22 ps=22.22\nwrote x.gds\n"), (path,), bench)
     assert path.read_text() == ("XMN7 firstn vbnc sinkp vss sky130_fd_pr__nfet_01v8 W=10.82 L=0.53 ad=3.1378 "
                                 "as=3.1378 pd=22.22 ps=22.22 $ sink headroom\n")
+    assert bench.read_text() == ("* loads\nxmn7_1 vdd ibias_n1 0 0 sky130_fd_pr__nfet_01v8 W=10.82 L=0.53 ad=3.1378 "
+                                 "as=3.1378 pd=22.22 ps=22.22\nxmnb2 vdd ibias_n2 0 0 sky130_fd_pr__nfet_01v8 W=16 L=3.3\n")
     with pytest.raises(SizerError):
-        apply({"XMN8": {"W": "1"}}, (path,))
+        apply({"XMN8": {"W": "1"}}, (path,), None)
     with pytest.raises(SizerError):
-        apply({"XMN7": {"nf": "2"}}, (path,))
+        apply({"XMN7": {"nf": "2"}}, (path,), None)
     with pytest.raises(SizerError):
         junctions("wrote x.gds\n")
