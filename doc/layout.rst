@@ -32,8 +32,33 @@ rows are:
 * under one n-well, the PMOS cascodes (XMP5, XMP6, then XMPFC and XMPBC) beside
   the second-stage loads with XMPB and XMPC, and two rows of the fold sources
   with XMPF;
-* the two Miller capacitors side by side, each plate strapped in met4 to the
-  top of its trunk.
+* the two Miller capacitors, XCCN above XCCP, each plate strapped in met4 to
+  its trunk.
+
+Balanced pairs
+--------------
+
+The two nets of each differential pair (inp and inn, foldp and foldn, firstn
+and firstp, sinkp and sinkn, zp and zn, outp and outn, sensep and sensen, and
+the DDA's sa1 and sb1, sa2 and sb2) carry the same wiring.
+
+* Their trunks are neighbours, with a vss shield trunk on each side of the
+  pair, and both run over the union of the two nets' rows.
+* In every row where either net of a pair has a riser, both get a track, next
+  to each other between two vss shield tracks. Both run from the nearer of the
+  two trunks to the further riser of the pair. A net with no riser in that row
+  still gets its bare track, so that a dummy's gate track on one net does not
+  leave the other net's neighbour empty.
+* The shield trunks join every vss track that crosses them.
+* The Miller capacitors sit one above the other, so that the lines from each
+  plate to its trunk have one length.
+
+The first drawing, with one trunk per net in alphabetical order and each
+track as long as its own risers, left sinkp 29 % above sinkn and firstn, zn
+and sa2 5 to 10 % above their partners (design review, finding on the pairs'
+wiring). ``python3 -m gauvra.netcaps`` sums Magic's capacitors on each net of
+``build/extracted/gauvra_ota.spice``, counting a coupling capacitor on both of
+its nets, and fails when a pair differs by more than 3 % of the smaller net.
 
 Matching
 --------
@@ -45,9 +70,12 @@ Matching
 * XMP3 and XMP4, XMN9 and XMN10, XMP13 and XMP14, XMN11 and XMN12, and XMP5
   and XMP6 are interdigitated in the same way. The four DDA tails repeat
   ABCDDCBA and run the other way in the next row.
-* Each DDA half is drawn as XMA1, XMB1, XMA2P, XMB2N, XMB2P, XMA2N, XMB1,
-  XMA1, which puts every sense device and every vcm device on the same
-  centroid.
+* The DDA is drawn as XMA1, XMB1, XMA2P, XMB2N, XMA2N, XMB2P, XMA1, XMB1.
+  Read backwards it is the same row with A and B swapped, so both halves see
+  the same neighbours, and each half keeps its sense device and its vcm
+  devices on one centroid.
+* XMN9 and XMN10 go ABBA BAAB BAAB, which keeps their centroid and puts one
+  of them at each end of the group.
 * Every group of fingers has one dummy finger at each end. A dummy has its
   gate and both strips on the net of the strip it shares, so that LVS drops
   it as shorted.

@@ -5,8 +5,8 @@ from pathlib import Path
 import klayout.db as db
 
 from primitives import (POWER, ROW_GAP, TRUNK, TRUNK_GAP, TRUNK_POWER, Canvas, Device, Row, centroid,
-                        draw_capacitor, draw_mos_row, draw_resistor_row, draw_tracks, grid, read_cards, split,
-                        units, via2)
+                        draw_capacitor, draw_mos_row, draw_resistor_row, draw_shielded_tracks, grid, read_cards,
+                        split, units, via2)
 
 ROOT = Path(__file__).resolve().parents[1]
 OTA = ROOT / "circuits" / "ota.spice"
@@ -14,6 +14,11 @@ CMFB = ROOT / "circuits" / "cmfb.spice"
 OUT = ROOT / "build" / "layout" / "gauvra_ota.gds"
 
 PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "sensep", "sensen", "vcm", "ibias_n", "ibias_p")
+
+# Differential pairs of nets, each drawn on neighbouring trunks and tracks between vss shields
+PAIRS = (("inp", "inn"), ("foldp", "foldn"), ("firstn", "firstp"), ("sinkp", "sinkn"), ("zp", "zn"),
+         ("outp", "outn"), ("sensep", "sensen"), ("sa1", "sb1"), ("sa2", "sb2"))
+PARTNER = {**dict(PAIRS), **{second: first for first, second in PAIRS}}
 
 
 def read_devices():
@@ -53,7 +58,7 @@ def finger_rows(devices):
     target = (nf["XMT"] + sum(others)) / 4
     tail_fingers = [max(0, round((target - other) / 2) * 2) for other in others]
     tail_fingers[1] += nf["XMT"] - sum(tail_fingers)
-    middles = [centroid("XMN9", "XMN10", nf["XMN9"]),
+    middles = [centroid("XMN9", "XMN10", nf["XMN9"], ends=True),
                units("XMNB", nf["XMNB"]) + units("XMNF", nf["XMNF"]),
                [name for name in tails_low for _ in range(2)],
                [name for name in tails_high for _ in range(2)]]
@@ -74,8 +79,10 @@ def finger_rows(devices):
         cascodes_n += units(name, nf[name])
 
     # DDA pairs and start-up helpers
+    # Read backwards the DDA row is the same row with A and B swapped, so that both halves
+    # see one set of neighbours. Each half keeps its sense and vcm sides on one centroid.
     dda = []
-    for name in ("XMA1", "XMB1", "XMA2P", "XMB2N", "XMB2P", "XMA2N", "XMB1", "XMA1"):
+    for name in ("XMA1", "XMB1", "XMA2P", "XMB2N", "XMA2N", "XMB2P", "XMA1", "XMB1"):
         share = nf[name] // 2 if name in ("XMA1", "XMB1") else nf[name]
         dda += units(name, share)
     helpers = centroid("XM1H", "XM2H", nf["XM1H"])
@@ -99,23 +106,36 @@ def finger_rows(devices):
 
 
 # ASSEMBLY
-def nets_of(devices):
+def trunk_plan(devices):
+    """x of every net's met3 trunk and of the vss shields: power, single nets, then the pairs,
+    each pair between two shields."""
     nets = set(PORTS)
     for device in devices.values():
         nets.update(device.nets)
-    capacitor_nets = [net for device in devices.values() if device.kind == "c" for net in device.nets]
-    order = list(POWER) + sorted(nets - set(POWER) - set(capacitor_nets)) + capacitor_nets
-    return order
+    missing = sorted(net for pair in PAIRS for net in pair if net not in nets)
+    if missing:
+        raise SystemExit(f"layout: no device on {', '.join(missing)}")
+    singles = sorted(nets - set(POWER) - set(PARTNER))
+    trunk_x, shields, x = {}, [], 0.0
+    for net in list(POWER) + singles:
+        width = TRUNK_POWER if net in POWER else TRUNK
+        trunk_x[net] = x + width / 2
+        x += width + TRUNK_GAP
+    for pair in PAIRS:
+        for net in (None, *pair):
+            if net is None:
+                shields.append(x + TRUNK / 2)
+            else:
+                trunk_x[net] = x + TRUNK / 2
+            x += TRUNK + TRUNK_GAP
+    shields.append(x + TRUNK / 2)
+    x += TRUNK + TRUNK_GAP
+    return list(POWER) + singles + [net for pair in PAIRS for net in pair], trunk_x, shields, x
 
 
 def build(devices):
     canvas = Canvas("gauvra_ota")
-    order = nets_of(devices)
-    trunk_x, x = {}, 0.0
-    for net in order:
-        width = TRUNK_POWER if net in POWER else TRUNK
-        trunk_x[net] = x + width / 2
-        x += width + TRUNK_GAP
+    order, trunk_x, shields, x = trunk_plan(devices)
     rows_x = x + 2.0
     trunks = {}
     junctions = {}
@@ -128,14 +148,13 @@ def build(devices):
             draw_resistor_row(view, row, content, devices)
         else:
             draw_mos_row(view, row, content, devices, junctions)
-        draw_tracks(view, row, trunk_x)
+        draw_shielded_tracks(view, row, trunk_x, PARTNER)
         shift = level - row.bottom
         canvas.cell.insert(db.CellInstArray(view.cell.cell_index(), db.Trans(0, round(grid(shift) * 1000))))
         for (_, net), (centre, _) in row.tracks.items():
             trunks.setdefault(net, []).append(centre + shift)
         level = shift + row.top + ROW_GAP
         rows.append((row, shift))
-    width = max(row.x0 + row.width for row, _ in rows)
 
     # NWELL OVER THE PMOS ROWS
     pmos = [(row, shift) for row, shift in rows if row.kind == "p"]
@@ -144,26 +163,39 @@ def build(devices):
     canvas.box("nwell", rows_x - 0.2, low, max(row.x0 + row.width for row, _ in pmos) + 0.2, high)
 
     # MILLER CAPACITORS
-    capacitors = [device for device in devices.values() if device.kind == "c"]
-    cap_y = level + 2.0
-    cap_x = rows_x + 1.0
-    line = cap_y + max(device.w for device in capacitors) + 5.0
-    for device in capacitors:
-        draw_capacitor(canvas, device, cap_x, cap_y, (line, line + 3.0), trunk_x, trunks)
-        cap_x += device.l + 6.0
-        line += 6.0
+    # One above the other, so that both pairs of lines to the trunks have one length
+    y = level + 2.0
+    for device in sorted((device for device in devices.values() if device.kind == "c"), key=lambda device: device.name,
+                         reverse=True):
+        line = y + device.w + 5.0
+        draw_capacitor(canvas, device, rows_x + 1.0, y, (line, line + 3.0), trunk_x, trunks)
+        y = line + 3.0 + 6.0
 
     # TRUNKS
+    # The two trunks of a pair span the same rows
+    span = {net: (min(trunks[net]) - 1.0, max(trunks[net]) + 1.0) for net in order if net in trunks}
+    for first, second in PAIRS:
+        if first in span and second in span:
+            span[first] = span[second] = (min(span[first][0], span[second][0]), max(span[first][1], span[second][1]))
     for net in order:
         if net not in trunks:
             continue
         half = (TRUNK_POWER if net in POWER else TRUNK) / 2
-        low, high = min(trunks[net]) - 1.0, max(trunks[net]) + 1.0
+        low, high = span[net]
         canvas.box("met3", trunk_x[net] - half, low, trunk_x[net] + half, high)
         for centre in trunks[net]:
             via2(canvas, trunk_x[net], centre, 2 * half)
         if net in PORTS:
             canvas.label(net, trunk_x[net], (low + high) / 2)
+
+    # SHIELDS
+    # Joined to every vss track that crosses them
+    low = min(low for low, _ in span.values())
+    high = max(high for _, high in span.values())
+    for shield in shields:
+        canvas.box("met3", shield - TRUNK / 2, low, shield + TRUNK / 2, high)
+        for centre in trunks["vss"]:
+            via2(canvas, shield, centre, TRUNK)
     canvas.cell.flatten(True)
     canvas.merge()
     return canvas, junctions

@@ -362,6 +362,47 @@ def draw_tracks(canvas, row, trunk_x):
     row.tracks[("ring", row.bulk)] = (cy, 0.6)
 
 
+def draw_shielded_tracks(canvas, row, trunk_x, partner, shield="vss"):
+    """As draw_tracks, but each differential pair (partner maps each net to the other) runs on
+    two neighbouring tracks between shield tracks, both from the nearer of its trunks to its
+    further riser, so that the two nets see one length and the same neighbours."""
+    for side, risers, step in (("up", row.up, 1), ("down", row.down, -1)):
+        # a pair is drawn whole wherever one of its nets rises, the other's track then bare
+        pairs = sorted({tuple(sorted((net, partner[net]), key=lambda name: trunk_x[name]))
+                        for net in risers if net in partner}, key=lambda pair: trunk_x[pair[0]])
+        paired = {net for pair in pairs for net in pair}
+        tracks = []  # net, width, left end, right end, shield
+        if pairs:
+            right = max(rx for pair in pairs for net in pair for rx, _ in risers.get(net, [])) + 0.16
+            tracks.append((shield, TRACK, trunk_x[shield] - 0.2, right, True))
+            for pair in pairs:
+                left = min(trunk_x[net] for net in pair) - 0.2
+                end = max(rx for net in pair for rx, _ in risers.get(net, [])) + 0.16
+                tracks += [(net, TRACK, left, end, False) for net in pair]
+                tracks.append((shield, TRACK, trunk_x[shield] - 0.2, right, True))
+        for net in sorted(set(risers) - paired, key=lambda net: (net in POWER, net)):
+            width = TRACK_POWER if net in POWER else TRACK
+            tracks.append((net, width, trunk_x[net] - 0.2, max(rx for rx, _ in risers[net]) + 0.16, False))
+        level = row.y0 + row.height + TRACK_GAP + 0.2 if step > 0 else row.y0 - TRACK_GAP - 0.2
+        for index, (net, width, left, right, is_shield) in enumerate(tracks):
+            centre = level + step * width / 2
+            if not is_shield:
+                for rx, ry in risers.get(net, []):
+                    low, high = sorted((ry, centre + step * 0.16))
+                    canvas.box("met1", rx - 0.13, low, rx + 0.13, high)
+                    via1(canvas, rx, centre)
+            canvas.box("met2", left, centre - width / 2, right, centre + width / 2)
+            row.tracks[(f"{side}{index}", net) if is_shield else (side, net)] = (centre, width)
+            level += step * (width + TRACK_GAP)
+        if step > 0:
+            row.top = level
+        else:
+            row.bottom = level
+    cx, cy = row.ring_contact
+    canvas.box("met2", trunk_x[row.bulk] - 0.2, cy - 0.3, cx + 0.16, cy + 0.3)
+    row.tracks[("ring", row.bulk)] = (cy, 0.6)
+
+
 # MIM CAPACITORS
 def draw_capacitor(canvas, device, x, y, levels, trunk_x, trunks):
     """A MIM square at (x, y), both plates brought up in met4 to their lines and left to the trunks."""
@@ -401,11 +442,15 @@ def units(name, count):
     return [name] * count
 
 
-def centroid(first, second, count, reverse=False):
-    """count fingers each of two devices in two-finger units, ABBA..., odd fingers at the ends."""
+def centroid(first, second, count, reverse=False, ends=False):
+    """count fingers each of two devices in two-finger units, ABBA..., odd fingers at the ends.
+    With ends, a count of eight or more in whole ABBA blocks goes ABBA BAAB BAAB..., which keeps
+    the centroid and puts one device at each end, so that both see one outer neighbour."""
     pattern = []
+    flip = ends and count >= 8 and count % 4 == 0
     for index in range(count // 2 * 2):
-        pattern += units(first if (index % 4 in (0, 3)) != reverse else second, 2)
+        block_flip = flip and index >= 4
+        pattern += units(first if ((index % 4 in (0, 3)) != reverse) != block_flip else second, 2)
     if count % 2:
         pattern = [first if not reverse else second] + pattern + [second if not reverse else first]
     return pattern

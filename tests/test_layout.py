@@ -75,6 +75,20 @@ def test_pair_rows_have_a_common_centroid():
     assert centroid("A", "B", 20, True)[:4] == ["B", "B", "A", "A"]
 
 
+def test_balanced_ends_keep_the_centroid():
+    pytest.importorskip("klayout.db")
+    from primitives import centroid
+
+    for count in (8, 12, 16):
+        row = centroid("A", "B", count, ends=True)
+        first = [index for index, name in enumerate(row) if name == "A"]
+        second = [index for index, name in enumerate(row) if name == "B"]
+        assert len(first) == len(second) == count
+        assert sum(first) == sum(second)
+        assert (row[0], row[-1]) == ("A", "B")
+    assert centroid("A", "B", 4, ends=True) == centroid("A", "B", 4)
+
+
 def test_odd_counts_put_the_single_fingers_at_the_ends():
     pytest.importorskip("klayout.db")
     from primitives import centroid

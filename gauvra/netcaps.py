@@ -1,0 +1,85 @@
+import argparse
+import re
+import sys
+from collections import Counter
+from pathlib import Path
+
+from gauvra.errors import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+EXTRACTED = ROOT / "build" / "extracted" / "gauvra_ota.spice"
+LIMIT_PCT = 3.0  # largest spread of a pair's wiring capacitance
+
+# Each pair as (p half, n half): inp drives foldp, firstn, zp and outp
+OTA_PAIRS = (("inp", "inn"), ("foldp", "foldn"), ("firstn", "firstp"), ("sinkp", "sinkn"), ("zp", "zn"),
+             ("outp", "outn"), ("sensep", "sensen"), ("xcmfb_sa1", "xcmfb_sb1"), ("xcmfb_sa2", "xcmfb_sb2"))
+VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnu]?)$", re.IGNORECASE)
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+def capacitance(text):
+    """Wiring capacitance of every net in F: each capacitor of a flat extracted netlist counted on both its nets."""
+    total = Counter()
+    found = 0
+    for number, line in enumerate(text.split("\n"), start=1):
+        words = line.split()
+        if not words or words[0][0] not in "Cc":
+            continue
+        if len(words) < 4:
+            raise MeasureError(f"line {number}: '{line.strip()}' is not a capacitor card")
+        match = VALUE.match(words[3])
+        if not match:
+            raise MeasureError(f"line {number}: capacitance '{words[3]}' is not a number")
+        value = float(match[1]) * SCALE[match[2].lower()]
+        if value < 0:
+            raise MeasureError(f"line {number}: negative capacitance {words[3]}")
+        total[words[1]] += value
+        total[words[2]] += value
+        found += 1
+    if not found:
+        raise MeasureError("no capacitor in the extracted netlist")
+    return total
+
+
+def spread(first, second):
+    """Difference of the two nets' capacitance over the smaller, in percent."""
+    return 100 * (first - second) / min(first, second)
+
+
+def pair_table(total, pairs):
+    rows = []
+    for first, second in pairs:
+        missing = [net for net in (first, second) if net not in total]
+        if missing:
+            raise MeasureError(f"no wiring on {', '.join(missing)}")
+        rows.append((first, second, total[first] * 1e15, total[second] * 1e15, spread(total[first], total[second])))
+    return rows
+
+
+def rst(rows):
+    header = ("Pair", "p half (fF)", "n half (fF)", "Spread (%)")
+    body = [(f"{first} / {second}", f"{a:.1f}", f"{b:.1f}", f"{value:+.2f}") for first, second, a, b, value in rows]
+    widths = [max(len(row[index]) for row in (header, *body)) for index in range(4)]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda row: "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
+    return "\n".join([rule, line(header), rule, *map(line, body), rule])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gauvra.netcaps",
+                                     description="Wiring capacitance of each differential pair of nets of an extraction.")
+    parser.add_argument("netlist", type=Path, nargs="?", default=EXTRACTED)
+    args = parser.parse_args(argv)
+    try:
+        rows = pair_table(capacitance(args.netlist.read_text()), OTA_PAIRS)
+    except (OSError, MeasureError) as error:
+        print(f"netcaps: {error}", file=sys.stderr)
+        return 1
+    print(rst(rows))
+    worst = max(rows, key=lambda row: abs(row[4]))
+    print(f"largest spread {worst[4]:+.2f} % on {worst[0]} / {worst[1]}, limit {LIMIT_PCT:g} %")
+    return 0 if abs(worst[4]) <= LIMIT_PCT else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
