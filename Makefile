@@ -6,7 +6,7 @@ CONFIGS := signoff/gauvra.toml signoff/gauvra_ota.toml signoff/gauvra_bias.toml 
 CORNER ?= tt
 TYPICAL_BENCHES := function bandwidth stability hd3 noise offset startup power
 
-.PHONY: all size-check resize layout picture extracted model typical sim test pytest signoff clean
+.PHONY: all size-check resize wiring layout picture extracted model typical sim test pytest signoff clean
 
 all: size-check typical
 
@@ -24,6 +24,12 @@ resize:
 	mkdir -p build/layout
 	$(LAYOUT_PYTHON) layout/gauvra_ota.py --junctions > build/layout/junctions.txt
 	$(PYTHON) -m gauvra.sizer.resize junctions build/layout/junctions.txt
+
+# The sizer's wiring estimates from the drawn OTA and RC network. Only this
+# target rewrites them: run it, then make resize, when a drawing has changed.
+wiring: extracted
+	$(PYTHON) -m gauvra.sizer.wiring --drawing "Magic's extraction of the OTA drawn at commit $$(git describe --always --dirty), fingers merged"
+	$(PYTHON) -m gauvra.sizer.wiring --rc --drawing "Magic's extraction of the RC network drawn at commit $$(git describe --always --dirty)"
 
 # LAYOUT
 layout:

@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from gauvra.sizer import SizerError
+from gauvra.sizer import SizerError, wiring
 from gauvra.sizer.netlist import RC, ROOT, cards
 
 BIQUAD = ROOT / "circuits" / "biquad.spice"
@@ -72,10 +72,13 @@ def in_place(kit, corners):
             raise SizerError(f"{RC.name}: no instance {prefix}")
         return sum(mim(passives, *size(name)) for name in names)
 
-    def wire(name):
+    drawn = wiring.load_rc()
+
+    def wire(name, node):
+        """A wire between blocks from biquad.spice, and the drawn network's own wiring on that node."""
         if name.upper() not in biquad:
-            raise SizerError(f"{BIQUAD.name}: no wire estimate {name}")
-        return _number(biquad[name.upper()]["model"])
+            raise SizerError(f"{BIQUAD.name}: no wire {name}")
+        return _number(biquad[name.upper()]["model"]) + drawn[node]
 
     switch_c = kit["switch_off_farad_per_um"]
     cases = {}
@@ -83,8 +86,9 @@ def in_place(kit, corners):
         passives = corners[corner]
         r1 = resistor("xr1_p", passives) + SOURCE_RESISTANCE
         rq, r2, r3 = (resistor(name, passives) for name in ("xrq_p", "xr2_p", "xr3_p"))
-        for ota, bank, vg, out in (("ota1", "c1p", "CW1P", "CWO1P"), ("ota2", "c2p", "CW2P", "CWOP")):
-            units, vg_cap = [], wire(vg)
+        for ota, bank, vg, out in (("ota1", "c1p", ("CW1P", "vg1"), ("CWO1P", "out1")),
+                                   ("ota2", "c2p", ("CW2P", "vg2"), ("CWOP", "out2"))):
+            units, vg_cap = [], wire(*vg)
             for bit, weight in enumerate((1, 2, 4)):
                 off = bool(code >> bit & 1)
                 switch_width = float(card(f"xswitch_{bank}_{weight}")["w"])
@@ -97,10 +101,10 @@ def in_place(kit, corners):
                 units.append({"farad": bank_part(f"x{bank}_{weight}", passives), "on": not off, "siemens": siemens})
             network = {"cf": bank_part(f"x{bank}_fixed", passives), "units": units, "cvg": vg_cap, "code": code}
             if ota == "ota1":
-                network.update({"gf": 1 / rq, "gin": 1 / r1 + 1 / r3, "gl": 1 / r2, "cl": wire(out)})
+                network.update({"gf": 1 / rq, "gin": 1 / r1 + 1 / r3, "gl": 1 / r2, "cl": wire(*out)})
             else:
                 network.update({"gf": 0.0, "gin": 1 / r2, "gl": 1 / r3 + 1 / NEXT_STAGE[0],
-                                "cl": wire(out) + NEXT_STAGE[1]})
+                                "cl": wire(*out) + NEXT_STAGE[1]})
             cases[(ota, corner)] = network
     return cases
 
