@@ -2,21 +2,48 @@ OTA sizing
 ==========
 
 The OTA and its CMFB are sized by sequential geometric programming
-(``make size``). Each iteration runs one ngspice operating point of the OTA in
-an inverting unity-gain stage at its in-place bias, fits k_p, k_v, lambda_d,
-the body factor alpha, the mirror ratios and the capacitance factors of every
-device at that point (Yu, Sections III.3 to III.6), and solves the log-convex
-program again with cvxpy and a damped update (Maghami and others, Section
-IV.B). The objective is the supply current. A first phase has every size free.
-A second phase holds whole finger counts and shrinks its steps until no size
-moves by more than 0.01 %. The result, with the constraint that binds each
-size, is ``sizing/ota_result.toml``, and ``circuits/ota.spice`` and
-``circuits/cmfb.spice`` carry the same W, L and nf.
+(``make resize``). Each iteration runs one ngspice operating point of the OTA
+in an inverting unity-gain stage at its in-place bias, fits k_p, k_v,
+lambda_d, the body factor alpha, the mirror ratios and the capacitance factors
+of every device at that point (Yu, Sections III.3 to III.6), and solves the
+log-convex program again with cvxpy and a damped update (Maghami and others,
+Section IV.B). The objective is the supply current. A first phase has every
+size free. A second phase holds whole finger counts and keeps every size on
+the kit's grid, and it stops when the grid sizes of one iteration repeat those
+of the last and the loop budgets are met. The result, with the constraint that
+binds each size, is ``sizing/ota_result.toml``, and ``circuits/ota.spice`` and
+``circuits/cmfb.spice`` carry the same W, L and nf with the drawn junctions.
+The loop model loads each OTA with the drawn OTA's own wiring
+(``sizing/ota_wiring.toml``) and with the drawn RC network's wiring to AC
+ground on the virtual grounds and outputs (``sizing/rc_wiring.toml``), both
+written from Magic's extraction by ``make wiring``, and with the wires between
+blocks that ``circuits/biquad.spice`` holds.
 
-CI sizes the OTA again (``make size-check``, about 75 s) and fails when any
+CI sizes the OTA again (``make size-check``, about 90 s) and fails when any
 W, L, nf, Rz or Cc that it writes differs from the committed result or from
 the netlists. The Python packages are pinned in ``requirements.txt`` for this
-reason.
+reason. ``make`` sizes into ``build/`` as well, and only ``make resize``
+rewrites the result and the netlists.
+
+End game
+~~~~~~~~
+
+Every width per finger, length, lead-resistor length and Miller capacitor side
+is drawn on a grid of 0.01 um (XMPF's trimmed length on 0.005 um). Two answers that differ in their last floating-point digits
+can snap to neighbouring grid points when the size lies near the middle of
+two of them, so the second phase runs on the snapped sizes themselves. Each
+iteration solves the program from the grid point, snaps the answer, and
+stops only when the snapped sizes come back unchanged. A size that lands
+within 5 % of a step of the boundary between two grid points is not decided
+by its last digits. The sizer simulates the lower of the two, solves the program again
+around it with a trust region of 1e-4, and keeps it when no design row of the
+devices that own the size has to be relaxed, else it takes the upper one. A length at the edge of its BSIM4 bin is
+rounded into the bin. The result also keeps the final point (``[point]``) and
+trust, so that ``python3 -m gauvra.sizer --end-game sizing/ota_result.toml
+--perturb=REL`` reruns the second phase alone from that point with every free
+size moved by REL, up and down in turn. The test of the size check does so at
++1e-4 with one BLAS thread and at -1e-4 with eight, and must get the committed
+sizes back.
 
 Budgets
 -------
@@ -178,4 +205,4 @@ program's model and the operating point simulated at its answer. The jump at
 iteration 13 is the start of the whole-finger phase, when finger counts are
 rounded up and the fold balance goes onto its grid. The history of the
 committed run is in the ``[[iteration]]`` tables of the result and in
-``build/sizer/history.csv`` after ``make size``.
+``build/sizer/history.csv`` after ``make resize``.

@@ -92,16 +92,18 @@ The crossings, the mismatch record and the trim array's figures are in
 
 | Command | What it does |
 |---|---|
-| `make` | sizes the OTA from scratch and runs the typical-corner benches, printing each results table |
+| `make` | sizes the OTA again into `build/size_check`, compares with the committed result, then runs the typical-corner benches, printing each results table; it rewrites no tracked file |
+| `make resize` | the only target that rewrites `sizing/ota_result.toml` and the sizes and junctions in `circuits/ota.spice`, `circuits/cmfb.spice` and the bias bench's copies |
+| `make wiring` | rewrites the sizer's wiring estimates `sizing/ota_wiring.toml` and `sizing/rc_wiring.toml` from the drawn OTA and RC network; run it before `make resize` when a drawing has changed |
 | `make test` | runs the Python tests and `signoff run` on every configuration in `signoff/` |
 | `make signoff` | the whole `signoff run` of every configuration, with its start time and commit in `build/whole_run.txt`; prints `signoff/pending` |
 | `make sim BENCH=hd3 CORNER=ss_cold` | one bench at one corner while designing |
-| `make layout` | draws the OTA and the bias block into `build/layout/gauvra_ota.gds` and `build/layout/gauvra_bias.gds` from the sizes in `circuits/` |
-| `make extracted` | draws, extracts with Magic and merges the parallel fingers into `build/extracted/gauvra_ota_merged.spice` and `build/extracted/gauvra_bias_merged.spice`, which every configuration simulates |
-| `make picture` | redraws `doc/layout.png` and `doc/layout_bias.png` from the GDS |
+| `make layout` | draws the OTA, the bias block and the RC network into `build/layout/` from the sizes in `circuits/` |
+| `make extracted` | draws and extracts the three blocks with Magic, merges the parallel fingers and names the devices as in the schematics (`build/extracted/gauvra_ota_merged.spice`, `gauvra_bias_merged.spice`, `gauvra_rc_named.spice`), which every configuration simulates |
+| `make picture` | redraws `doc/layout.png`, `doc/layout_bias.png` and `doc/layout_rc.png` from the GDS |
 | `make crossings` | runs each block's shortest bench at the crossings, outside CI, and rewrites the crossings note's tables |
 | `make model` | compiles the Verilog-A OTA model `model/gauvra_ota.va` with OpenVAF into `build/model/gauvra_ota.osdi` |
-| `make size-check` | sizes the OTA again into `build/size_check` (about 75 s, part of `make test`) and fails when a size differs from `sizing/ota_result.toml` or the netlists |
+| `make size-check` | sizes the OTA again into `build/size_check` (about 90 s, part of `make test`) and fails when a size differs from `sizing/ota_result.toml` or the netlists |
 | `make twotone` | fits the model at each corner and runs two tones at 450 and 550 kHz on it (IM3), outside CI, into `build/model/records` |
 | `make dr` | fits the model at each corner and sweeps one tone from -60 to +3 dB of full scale on it (HD3, SNDR, dynamic range), outside CI |
 | `make datasheet` | runs the response bench at each corner and draws the datasheet's tables and curves from it, the last whole run (`make signoff`) and the records of `make dr` and `make twotone` |
@@ -127,9 +129,9 @@ into a virtual environment. All of them are served as named.
 | `circuits/` | one block a file: `bias.spice`, `ota.spice`, `cmfb.spice`, `rc.spice`, and the top level `biquad.spice` |
 | `benches/` | one ngspice deck a figure, with the shared trim-code search and operating-point guides |
 | `gauvra/` | the sizer (`gauvra/sizer`) and the measurement code that the benches' post scripts call |
-| `sizing/` | the sizer's generated result |
-| `layout/` | the layout scripts of the OTA and the bias block, their shared drawing primitives, the finger merge of their extractions and the layout picture's script |
-| `signoff/` | the filter's configuration (`gauvra.toml`), the drawn OTA's (`gauvra_ota.toml`) and the drawn bias block's (`gauvra_bias.toml`), the locked limits and the pending list |
+| `sizing/` | the sizer's generated result and the wiring estimates that it reads |
+| `layout/` | the layout scripts of the OTA, the bias block and the RC network, their shared drawing primitives, the finger merge and naming of their extractions and the layout picture's script |
+| `signoff/` | the filter's configuration (`gauvra.toml`), those of the drawn OTA (`gauvra_ota.toml`), bias block (`gauvra_bias.toml`) and RC network (`gauvra_rc.toml`), the locked limits and the pending list |
 | `model/` | the Verilog-A OTA model, fitted at each corner by the model bench (`gauvra/model`) |
 | `doc/` | the datasheet, the sizing report, the model note, design review, design failures and the notes behind the figures |
 | `tests/` | Python tests; `tests/cases/` holds test inputs written here, `tests/faults/` the planted faults that the configurations' fault checks apply to a copy |
