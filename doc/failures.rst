@@ -427,3 +427,66 @@ at -1.10 %, +1.12 % and -0.35 %. With ten fixed units, tt's process takes
 and ss_cold about 1.6 % apart at best on the schematic. The drawn parasitics
 widen that to 2.2 %, so no unit side brings both within 1 %. Every bandwidth row still holds, with ss_cold's
 2.089 MHz the closest to its limit.
+
+The sizer's rerun moved five sizes on a fresh machine
+-----------------------------------------------------
+
+A clean clone of commit 46a48d3 on another machine of the same kind stopped
+at the size check. Its rerun ended after 23 iterations against the committed
+24, and XMN7 and XMN8, XMP3 and XMP4 and XMPF each moved by one grid step
+(XMN7 10.8 to 10.78 um), with one BLAS thread as with eight. The whole-finger
+phase shrank its trust region until no continuous size moved by more than
+0.01 %, and only then snapped. A size that lay near the middle of two grid
+points went to one or the other with the solver's last digits, and the stop
+itself was decided on a move of about 1e-4. The second phase now runs on the
+snapped sizes and stops when they repeat, and a size within 5 % of a step of
+a boundary is settled by simulating its lower candidate (sizing report,
+section End game). Rerun from the committed point with every size moved by
+1e-4 up and down, the sizer gives the committed sizes back with one and with
+eight BLAS threads (``tests/test_size_check.py``).
+
+Snapping a length at the edge of its bin broke the bin
+------------------------------------------------------
+
+The first snapped second phase rounded the L of the NMOS mirrors, which the
+sizer held at the upper edge of its BSIM4 bin less the margin, to the next
+grid point above it. The next program then found that bound broken at its
+starting point and the elastic form was infeasible. A size held at a bin edge
+is now rounded into the bin, and the infeasible program's message lists the
+bounds that its point breaks.
+
+The first balanced drawing of the OTA was less balanced
+-------------------------------------------------------
+
+The OTA as landed had one trunk a net in alphabetical order, and each track
+ran from its trunk to its own last riser, so sinkp carried 29 % more wiring
+than sinkn and firstn, zn and the DDA's sa2 5 to 10 % more than their
+partners (``python3 -m gauvra.netcaps`` on Magic's extraction). Our first
+redraw placed the trunks mirrored about the middle of the channel, p nets on
+the vss side and n nets on the vdd side, with partners' tracks of one length.
+It made inp 17 % lighter than inn, because each net of a pair now had other
+neighbours, and the n nets lay next to the vdd trunk. The drawing that holds
+puts the two trunks of a pair side by side between vss shield trunks and
+their tracks side by side between vss shield tracks. What was left came from
+two places. A dummy's gate takes the net of its strip, so a dummy beside
+XMN7 put a lone sinkp track in the gate-track stack, right next to a lone
+outn track (7.7 fF). Every pair is now drawn whole where either of its nets
+rises. The DDA row had XMB1 next to XMA2P and XMA2N but no XMA1 next to a
+B-side device (sa2 6.5 fF to sb1, sb2 0.7 fF to sa1); its order now reads
+the same backwards with A and B swapped. The largest spread is 2.0 %, on
+foldp and foldn (layout note, section Balanced pairs).
+
+Two planted faults no longer applied
+------------------------------------
+
+``signoff run signoff/gauvra_ota.toml`` failed its fault check after the
+drawing primitives moved into their own module, because the lead-resistor
+patch still edited the OTA script. The filter's two patches stopped applying
+once the bias block and the RC network were drawn and their netlists changed.
+The bias block's slip also needs a drawing now: W=4 for its 40 um output
+mirrors cannot be drawn in its interdigitated row, and a schematic-only edit
+no longer reaches the filter, which simulates the extraction. The
+lead-resistor patch now edits the resistor row in the primitives, and the
+bias fault gives the output mirrors L=20 and rebuilds the extraction (Q at tt
+1.186 with it, ``signoff sim signoff/gauvra.toml bandwidth --corner tt`` in a
+patched clone of commit dabe174, 2026-12-25 16:00 UTC).
