@@ -66,14 +66,12 @@ def natural(name):
     return [int(text) if text.isdigit() else text for text in re.split(r"(\d+)", name)]
 
 
-def unit_side(devices):
-    sides = {(device.w, device.l) for device in devices.values() if device.kind == "c" and not device.name.startswith("XCLEAD")}
-    if len(sides) != 1:
-        raise SystemExit(f"layout: the banks use {len(sides)} MIM sizes, not one unit")
-    w, l = sides.pop()
-    if w != l:
-        raise SystemExit(f"layout: the MIM unit is {w} x {l} um, not square")
-    return w
+def unit_size(devices):
+    """Width (along x, as Magic extracts it) and length (along y) of the one MIM unit of every bank."""
+    sizes = {(device.w, device.l) for device in devices.values() if device.kind == "c" and not device.name.startswith("XCLEAD")}
+    if len(sizes) != 1:
+        raise SystemExit(f"layout: the banks use {len(sizes)} MIM sizes, not one unit")
+    return sizes.pop()
 
 
 def slots(side):
@@ -159,17 +157,17 @@ def pairs_of(nets):
 
 
 # MIM ARRAY
-def mim_unit(canvas, x, y, side):
-    canvas.box("capm", x, y, x + side, y + side)
-    canvas.box("met4", x + 0.2, y + 0.2, x + side - 0.2, y + side - 0.2)
-    for cx in frange(x + 0.6, x + side - 0.6, 2.0):
-        for cy in frange(y + 0.6, y + side - 0.6, 2.0):
+def mim_unit(canvas, x, y, width, length):
+    canvas.box("capm", x, y, x + width, y + length)
+    canvas.box("met4", x + 0.2, y + 0.2, x + width - 0.2, y + length - 0.2)
+    for cx in frange(x + 0.6, x + width - 0.6, 2.0):
+        for cy in frange(y + 0.6, y + length - 0.6, 2.0):
             canvas.square("via3", cx, cy, 0.2)
 
 
-def short_to_strip(canvas, x, y, side):
+def short_to_strip(canvas, x, y, width):
     """A dummy's top plate down to its column's bottom-plate strip in the gap below it."""
-    centre = x + side / 2
+    centre = x + width / 2
     canvas.box("met4", centre - 1.0, y - UNIT_GAP / 2 - 0.3, centre + 1.0, y + 0.5)
     row_of(canvas, "via3", 0.2, 0.4, centre - 1.0, centre + 1.0, y - UNIT_GAP / 2, 0.1)
 
@@ -179,12 +177,12 @@ def via4_column(canvas, x, y0, y1):
         canvas.square("via4", x, cy, VIA4)
 
 
-def column_x(x0, side):
+def column_x(x0, width):
     """Left edge of every column of an array: ring, active columns each with its line gap, ring."""
     edges, x = [], x0
     for column in range(len(SIDES) + 2):
         edges.append(x)
-        x += side + (LINE_GAP if 0 < column <= len(SIDES) else UNIT_GAP)
+        x += width + (LINE_GAP if 0 < column <= len(SIDES) else UNIT_GAP)
     return edges, x - UNIT_GAP
 
 
@@ -192,10 +190,10 @@ def draw_bank(canvas, devices, pair, x0, y0, trunk_x, trunks):
     """One bank's p and n sides in one array with a ring of dummies, and both buses left to the
     trunks: bottom plates below the array, top plates above it on met5 lines in the gap right of
     each active column."""
-    side = unit_side(devices)
-    pitch = side + UNIT_GAP
+    width, length = unit_size(devices)
+    pitch = length + UNIT_GAP
     columns, rows = len(SIDES) + 2, HEIGHT + 2
-    edges, right_edge = column_x(x0, side)
+    edges, right_edge = column_x(x0, width)
     parts = {letter: bank_parts(devices, name) for letter, name in zip("pn", pair)}
     where = {letter: placement(parts[letter], letter) for letter in "pn"}
     bottom = {letter: devices[parts[letter]["fixed"][0]].nets[1] for letter in "pn"}
@@ -206,9 +204,11 @@ def draw_bank(canvas, devices, pair, x0, y0, trunk_x, trunks):
         for name, (column, row) in where[letter].items():
             net_at[(column + 1, row + 1)] = devices[name].nets[0]
 
-    # BOTTOM BUS, one line each for the two outputs and vss
-    bottom_nets = [bottom["p"], bottom["n"], "vss"]
-    bottom_y = {net: y0 - UNIT_GAP - LINE / 2 - index * LINE_PITCH for index, net in enumerate(bottom_nets)}
+    # BOTTOM BUS
+    # The two outputs run between two vss lines, so that each has vss beside it along the whole array.
+    bottom_nets = ["vss", bottom["p"], bottom["n"], "vss"]
+    bottom_lines = [(net, y0 - UNIT_GAP - LINE / 2 - index * LINE_PITCH) for index, net in enumerate(bottom_nets)]
+    bottom_y = dict(bottom_lines[:-1])
 
     # UNITS AND STRIPS
     top_edge = y0 + rows * pitch - UNIT_GAP
@@ -216,13 +216,13 @@ def draw_bank(canvas, devices, pair, x0, y0, trunk_x, trunks):
         letter = SIDES[column - 1] if 0 < column < columns - 1 else None
         strip_net = bottom[letter] if letter else "vss"
         low = bottom_y[strip_net] - LINE / 2
-        canvas.box("met3", x - STRIP, low, x + side + STRIP, top_edge + STRIP)
-        row_of(canvas, "via3", 0.2, 0.4, x, x + side, bottom_y[strip_net], 0.1)
+        canvas.box("met3", x - STRIP, low, x + width + STRIP, top_edge + STRIP)
+        row_of(canvas, "via3", 0.2, 0.4, x, x + width, bottom_y[strip_net], 0.1)
         for row in range(rows):
             y = y0 + row * pitch
-            mim_unit(canvas, x, y, side)
+            mim_unit(canvas, x, y, width, length)
             if (column, row) not in net_at:
-                short_to_strip(canvas, x, y, side)
+                short_to_strip(canvas, x, y, width)
 
     # TOP PLATES, a met4 tab from each unit to its net's met5 line beside the column
     # mirrored, so that each p line has the same kind of neighbours as its n line
@@ -233,19 +233,19 @@ def draw_bank(canvas, devices, pair, x0, y0, trunk_x, trunks):
         letter = SIDES[column - 1]
         x = edges[column]
         for index, net in enumerate(tops[letter]):
-            lx = x + side + STRIP + 1.6 + index * 3 * TOP_LINE
+            lx = x + width + STRIP + 1.6 + index * 3 * TOP_LINE
             # every line runs the whole column, so that p and n lines match whatever units they reach
             canvas.box("met5", lx - TOP_LINE / 2, y0 + pitch, lx + TOP_LINE / 2, top_y[net] + LINE / 2)
             via4_column(canvas, lx, top_y[net] - 0.4, top_y[net] + 0.4)
             right[net] = max(right.get(net, 0.0), lx + TOP_LINE / 2)
             for row in range(1, rows - 1):
                 if net_at.get((column, row)) == net:
-                    centre = y0 + row * pitch + side / 2
-                    canvas.box("met4", x + side - 1.0, centre - TAB / 2, lx + TOP_LINE / 2, centre + TAB / 2)
+                    centre = y0 + row * pitch + length / 2
+                    canvas.box("met4", x + width - 1.0, centre - TAB / 2, lx + TOP_LINE / 2, centre + TAB / 2)
                     via4_column(canvas, lx, centre - VIA4, centre + VIA4)
 
     # BUSES TO THE TRUNKS
-    for net, centre in list(bottom_y.items()) + list(top_y.items()):
+    for net, centre in bottom_lines + list(top_y.items()):
         end = right.get(net, right_edge)
         canvas.box("met4", trunk_x[net] - 0.5, centre - LINE / 2, end, centre + LINE / 2)
         for offset in (-0.5, 0.0, 0.5):
@@ -295,21 +295,22 @@ def build(devices):
         level = shift + row.top + ROW_GAP
         rows.append((row, shift))
 
-    # BANKS
-    y = level + 12.0
-    width = max(row.x0 + row.width for row, _ in rows)
-    for pair in BANKS:
-        top, right = draw_bank(canvas, devices, pair, rows_x + 2.0, y + 12.0, trunk_x, trunks)
-        width = max(width, right)
-        y = top + 6.0
-
     # LEAD CAPACITORS
+    # side by side right of the device rows, with their four lines to the trunks stacked just above
+    # the rows, so that both pairs of lines cross the same trunks
     leads = [device for device in devices.values() if device.kind == "c" and device.name.startswith("XCLEAD")]
-    # one above the other, so that both pairs of lines to the trunks have one length
+    x = max(row.x0 + row.width for row, _ in rows) + 10.0
+    line = level + 2.0
     for device in sorted(leads, key=lambda device: natural(device.name)):
-        line = y + device.w + 5.0
-        draw_capacitor(canvas, device, rows_x + 2.0, y, (line, line + 3.0), trunk_x, trunks)
-        y = line + 8.0
+        draw_capacitor(canvas, device, x, line - 5.0 - device.w, (line, line + 3.0), trunk_x, trunks)
+        x += device.l + 10.0
+        line += 10.0
+
+    # BANKS
+    y = line + 12.0
+    for pair in BANKS:
+        top, _ = draw_bank(canvas, devices, pair, rows_x + 2.0, y + 12.0, trunk_x, trunks)
+        y = top + 6.0
 
     # TRUNKS
     for net in order:

@@ -32,19 +32,20 @@ def drawn(rc):
 # BANKS
 def test_every_bank_side_is_ten_fixed_units_and_binary_trims(rc):
     devices = rc.read_devices()
-    side = rc.unit_side(devices)
+    size = rc.unit_size(devices)
     for name in SIDES:
         parts = rc.bank_parts(devices, name)
         assert [len(parts[key]) for key in ("fixed", 1, 2, 4)] == [10, 1, 2, 4]
         for names in parts.values():
-            assert all(devices[unit].w == devices[unit].l == side for unit in names)
+            assert all((devices[unit].w, devices[unit].l) == size for unit in names)
 
 
 def test_a_unit_of_another_size_is_refused(rc):
-    devices = rc.read_devices()
-    devices["XC1P_2_1"].w += 0.01
-    with pytest.raises(SystemExit):
-        rc.unit_side(devices)
+    for key in ("w", "l"):
+        devices = rc.read_devices()
+        setattr(devices["XC1P_2_1"], key, getattr(devices["XC1P_2_1"], key) + 0.01)
+        with pytest.raises(SystemExit):
+            rc.unit_size(devices)
 
 
 def test_p_and_n_sides_of_a_bank_share_one_centroid(rc):
@@ -86,18 +87,21 @@ def test_every_mim_is_drawn_at_its_netlist_size(drawn):
     for shape in canvas.cell.shapes(canvas.index["capm"]).each():
         box = shape.box
         sizes[(round(box.width() / 1000, 3), round(box.height() / 1000, 3))] += 1
-    side = next(device.w for name, device in devices.items() if name.startswith("XC1P_FIXED"))
+    unit = devices["XC1P_FIXED1"]
     lead = devices["XCLEAD_P"]
     # both banks as 8 by 5 active units in a ring of dummies, and the two lead capacitors
-    assert sizes == {(side, side): 2 * 10 * 7, (lead.l, lead.w): 2}
+    assert sizes == {(unit.w, unit.l): 2 * 10 * 7, (lead.l, lead.w): 2}
 
 
 def test_every_resistor_segment_is_drawn_at_its_netlist_size(drawn):
     devices, canvas, _ = drawn
     bodies = Counter()
+    widths = {device.w for device in devices.values() if device.kind == "r"}
+    assert len(widths) == 1
+    width = widths.pop()
     for shape in canvas.cell.shapes(canvas.index["polyres"]).each():
         box = shape.box
-        assert box.width() == 2000
+        assert box.width() == round(1000 * width)
         bodies[round(box.height() / 1000, 3)] += 1
     segments = Counter(device.l for device in devices.values() if device.kind == "r")
     for length, count in segments.items():

@@ -134,7 +134,7 @@ foreach k 1 2
 
     * CHECKS
     if $value_checks[$k] = 1
-      let expected = (17 - $code)*1.4505
+      let expected = (17 - $code)*1.4437
       let ratio = $c_c1p/expected
       echo $corner code $code: C1 is $&ratio of its drawn $&expected pF
       if abs($r1_p/3900 - 1) > 0.005 | abs($r1_n/3900 - 1) > 0.005
