@@ -415,15 +415,67 @@ crossed them, while KLayout passed. The lines also coupled 100 fF from each
 switched plate to its neighbours. The lines now run in a gap beside each
 column, reached by a met4 tab from each unit, and the via3 grid is whole.
 
-Codes of the drawn network fall 1.1 % from the target
+Codes of the drawn network fell 1.1 % from the target
 -----------------------------------------------------
 
 On the schematic the ten fixed units and a unit of 27.31 um put the codes at
 -0.73 % (tt), +0.81 % (ss_cold) and +0.87 % (ff_hot) of the search's target.
 The drawn network adds 63 fF to every unit in Magic's extraction, and the
-switched plates' wiring, and after refitting the unit side on it the codes sit
-at -1.10 %, +1.12 % and -0.35 %. With ten fixed units, tt's process takes
-13 units where the kit's RC ratio of tt to ss asks for 12.7, which leaves tt
-and ss_cold about 1.6 % apart at best on the schematic. The drawn parasitics
-widen that to 2.2 %, so no unit side brings both within 1 %. Every bandwidth row still holds, with ss_cold's
-2.089 MHz the closest to its limit.
+switched plates' wiring, and after refitting the unit side on it the codes sat
+at -1.10 %, +1.12 % and -0.35 % (-1.08 %, +1.17 % and -0.34 % with the drawn
+bias block, commit 833176e). With ten fixed units, tt's process takes 13 units
+where the kit's RC ratio of tt to ss asks for 12.7, which leaves tt and
+ss_cold about 1.6 % apart at best on the schematic. The drawn parasitics widen
+that to 2.2 %, so no side of a square unit brings both within 1 %.
+
+Two effects of the kit move ss and ff against tt while every part stays a
+whole number of units: the poly width bias of res_high_po, which weighs half
+as much at 4 um as at 2 um, and the MIM edge term, which weighs more on a
+strip than on a square. Both shift the ss and ff codes in opposite directions
+by about the same amount. We tried them on the extracted network with
+``signoff sim signoff/gauvra.toml bandwidth --corner tt,ss_cold,ff_hot -j 2``
+on 2026-12-25 (codes at tt, ss_cold and ff_hot against the target):
+
+* Resistors at 4 um, sizes edited in the netlists of commit 833176e
+  (15:53 UTC): -1.05 %, +0.88 %, +0.02 %. tt and ss_cold are still 1.9 % apart.
+* With that, a unit of 53.6 x 13.4 um (15:54 UTC, edited as above): -1.34 %,
+  +0.42 %, -0.11 %. ss_cold and ff_hot come within 1.8 % of tt.
+* A unit of 79.8 x 9 um (15:53 UTC, edited as above): -1.75 %, -0.25 %,
+  -0.26 %. ss_cold and ff_hot sit together, 1.5 % above tt, so a common scale
+  of the unit centres all three within 0.75 %.
+* The 79 x 9 um unit drawn and extracted (15:56 UTC, uncommitted): -1.06 %,
+  +0.43 %, +0.37 %, and 8.97 um for its length to take off the 0.3 %.
+
+The drawn network of commit 55a9885 has the 4 um resistors and the
+79 x 8.97 um unit, and puts the codes at -0.78 %, +0.69 % and +0.66 % (16:05
+UTC). The wide strips make each bank array about twice as wide and half as
+tall, and the cell grew from 436,190 to 495,053 um2. Every bandwidth row holds,
+with ss_cold's 2.082 MHz the closest to its limit.
+
+Lead capacitor lines met a row's track
+--------------------------------------
+
+The lead capacitors were first moved to the lower right of the cell, beside
+the device rows, and their met4 lines ran left through the rows to the
+trunks. The trunk loop puts a via2 wherever a line meets its trunk, and its
+met2 pad landed on a row's track, so LVS found c1p_x2 joined to outp. The
+capacitors now stand right of the rows with their lines just above the top
+row, where no track runs.
+
+Lead lines coupled to the other side's output
+---------------------------------------------
+
+With the two lead capacitors side by side and their lines stacked at 3 um
+pitch, the lead_p line ran between the outn and outp lines and took 16 fF from
+outn, and lead_p carried 4.3 % more wiring than lead_n. The second pair of
+lines now sits 10 um above the first, which gives each lead line only its own
+output line beside it, and the pair is within 0.2 %.
+
+Output lines grew apart on the wider array
+------------------------------------------
+
+Below each bank the p output, n output and vss lines run the width of the
+array. On the 1,000 um wide array of strip units the n output's line took
+74 fF more from the vss line beside it than the p output's, -3.7 % between
+out1p and out1n. Both outputs now run between two vss lines, and the pairs are
+within 1.2 %.

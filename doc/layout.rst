@@ -312,7 +312,7 @@ drawn from the GDS by ``layout/picture.py --gds build/layout/gauvra_rc.gds
 --out doc/layout_rc.png --height 900`` (met5 is not shown).
 
 .. image:: layout_rc.png
-   :width: 45%
+   :width: 90%
 
 Floorplan
 ---------
@@ -322,14 +322,18 @@ net, with the two trunks of a differential pair side by side and 3 um to the
 next pair. From the bottom up the cell holds:
 
 * one resistor row with the ten resistor pairs (R1, RQ, R2, R3 and the lead
-  resistors, each of two series segments);
+  resistors, each of two series segments, 4 um wide);
 * one NMOS row with the trim buffers' NMOS devices and the twelve hold devices;
 * one PMOS row with the trim buffers' PMOS devices, n-well on vdd;
 * four PMOS switch rows, one per bank side, each in its own n-well tied to
   the side's virtual ground (vg1n for the c1p switches, vg1p for c1n, vg2n for
   c2p, vg2p for c2n);
-* the C1 bank array, then the C2 bank array;
-* the two lead capacitors, one above the other.
+* the C1 bank array, then the C2 bank array.
+
+The bank arrays are about 1,000 um wide and reach well past the rows, so the
+two lead capacitors stand side by side to the right of the rows. Their four
+lines to the trunks run just above the top row, each lead line with its own
+output line above it and 10 um between the two pairs.
 
 Each switch row sits below its bank and joins it through the trunks. Every
 row's tracks use the paired-track primitive: the two nets of a pair run on
@@ -342,16 +346,20 @@ Matching
   dummy of the same length between pairs and at both ends (26 bodies, six of
   them dummies shorted to vss). The segments of one side meet on a met2 track
   below the row.
-* Each bank is an array of one MIM unit, 26.795 um square. The 34 units of a
-  bank sit in 8 columns by 5 rows, columns ordered p n p n n p n p, with one
-  met3 bottom-plate strip per column. Each side leaves three slots as dummies,
-  placed so that the p and n sides keep exactly one centroid. The trims lie
-  nearest the centre and the fixed units around them.
+* Each bank is an array of one MIM unit, a strip 79 um wide and 8.97 um long
+  whose shape sets the process spread of C (see the trim note, Sizing of the
+  array). The 34 units of a bank sit in 8 columns by 5 rows, columns ordered
+  p n p n n p n p, with one met3 bottom-plate strip per column. Each side
+  leaves three slots as dummies, placed so that the p and n sides keep exactly
+  one centroid. The trims lie nearest the centre and the fixed units around
+  them.
 * A ring of dummy units surrounds each array (36 per bank). A dummy has both
   plates on its column's strip, so LVS drops it as shorted.
 * Each unit's top plate reaches its net by a met4 tab onto a met5 line in the
   gap beside its column. Every line runs the whole column, and the top bus
   orders the p lines mirrored to the n lines.
+* Below each array the two output lines run between two vss lines, so that
+  each has vss on one side and the other output on the other.
 
 Ports
 -----
@@ -386,11 +394,11 @@ gives each merged MOS device its schematic name, so that the bandwidth bench
 still reads the switches' on-resistance. Every filter row of
 ``signoff/gauvra.toml`` runs on this netlist.
 
-Magic puts 63.4 fF between the plates of one unit on top of the device
-itself (``signoff extract`` of a single unit cell), which adds 4.4 % to
-every unit. It counts the met4 plate over met3 across the capm area. We kept
-it, because signoff simulates that netlist, and the unit side was refitted
-on it.
+Magic puts 69 to 70 fF between the plates of each unit on top of the device
+itself (the coupling between a part's two nets over its number of units),
+which adds 4.8 % to every unit. It counts the met4 plate over met3 across the
+capm area, and the strip's edges add to it. We kept it, because signoff
+simulates that netlist, and the unit was sized on it.
 
 Figures
 -------
@@ -401,7 +409,7 @@ Figures
    * - Item
      - Figure
    * - Cell
-     - 579.5 um by 752.7 um, 436,190 um2
+     - 1101.5 um by 449.4 um, 495,053 um2
    * - DRC, KLayout (one thread) and Magic (full rules)
      - no violation
    * - LVS (Magic and netgen)
@@ -409,22 +417,20 @@ Figures
    * - Extracted devices
      - 838 MOS fingers with the dummies, 26 res_high_po, 142 cap_mim_m3_1
    * - Extracted wiring capacitance
-     - 12,060 fF in 536 capacitors, no resistance
+     - 12,966 fF in 533 capacitors, no resistance
    * - Planted fault (top active row of each bank left unconnected)
      - caught by LVS
    * - rc_bandwidth at tt, ss_cold, ff_hot
-     - 1.917, 2.089 and 1.932 MHz (1.9 to 2.1), open until the bias block
-       is drawn
+     - 1.921, 2.082 and 2.076 MHz (1.9 to 2.1)
 
 These come from ``signoff run signoff/gauvra_rc.toml -j 2`` (verdict SIGNOFF
-OPEN, 2026-12-25 15:41 UTC, commit 8b1f982). Its one row runs the bandwidth
-bench itself, trim search included, and signoff holds it on the schematic
-until every cell it simulates is drawn, which leaves it open on the bias
-block alone.
+PASS, 2026-12-25 16:04 to 16:05 UTC, commit 55a9885, after ``make
+extracted``). Its one row runs the bandwidth bench itself, trim search
+included, on the extracted RC network, OTAs and bias block.
 
-The filter's rows of ``signoff/gauvra.toml`` on the drawn network and the
-extracted OTAs (``signoff sim signoff/gauvra.toml BENCH --corner C -j 2``,
-15:38 to 15:41 UTC on the same commit):
+The filter's rows of ``signoff/gauvra.toml`` on the drawn network, the
+extracted OTAs and the drawn bias block (``signoff sim signoff/gauvra.toml
+BENCH --corner C -j 2``, 16:05 to 16:07 UTC on the same commit):
 
 .. list-table::
    :header-rows: 1
@@ -434,32 +440,36 @@ extracted OTAs (``signoff sim signoff/gauvra.toml BENCH --corner C -j 2``,
      - ss_cold
      - ff_hot
    * - bandwidth (MHz)
-     - 1.917
-     - 2.089
-     - 1.932
+     - 1.921
+     - 2.082
+     - 2.076
    * - q
      - 0.706
-     - 0.704
+     - 0.703
      - 0.708
+   * - trim code, error at 27 C
+     - 4, -0.78 %
+     - 7, +0.69 %
+     - 0, +0.66 %
    * - pm_ota1, pm_ota2 (deg)
-     - 82.7, 76.0
-     - 89.6, 82.1
-     - 67.5, 63.0
+     - 82.2, 75.9
+     - 88.4, 81.4
+     - 67.4, 63.1
    * - cm_ota1, cm_ota2 (deg)
-     - 77.8, 65.7
-     - 75.4, 64.2
-     - 79.1, 66.4
+     - 77.5, 65.5
+     - 75.0, 63.8
+     - 78.8, 66.1
    * - function (dB)
      - 0.001
      - 0.021
      - -0.027
    * - hd3 (dBc)
-     - -103.4
-     - -83.7
-     - -102.3
+     - -102.7
+     - -83.5
+     - -102.6
    * - noise at 85 C (uVrms)
      - 60.8
-     - 63.8
+     - 63.9
      - 57.1
 
 Wiring capacitance of each differential pair, from
@@ -475,95 +485,95 @@ coupling capacitor counted on both of its nets):
      - fF
      - p over n
    * - c1p_x1
-     - 363.2
+     - 372.1
      - c1n_x1
-     - 380.5
-     - -4.55 %
+     - 383.3
+     - -2.91 %
    * - c1p_x2
-     - 467.1
+     - 484.6
      - c1n_x2
-     - 467.0
-     - +0.02 %
+     - 474.5
+     - +2.13 %
    * - c1p_x4
-     - 671.7
+     - 698.3
      - c1n_x4
-     - 675.0
-     - -0.49 %
+     - 693.3
+     - +0.72 %
    * - c2p_x1
-     - 375.8
+     - 373.9
      - c2n_x1
-     - 374.8
-     - +0.27 %
+     - 366.6
+     - +2.00 %
    * - c2p_x2
-     - 479.1
+     - 485.9
      - c2n_x2
-     - 478.6
-     - +0.09 %
+     - 475.7
+     - +2.15 %
    * - c2p_x4
-     - 708.5
+     - 723.8
      - c2n_x4
-     - 687.9
-     - +2.99 %
+     - 696.6
+     - +3.90 %
    * - inp
-     - 15.6
+     - 16.9
      - inn
-     - 15.8
-     - -1.56 %
+     - 17.1
+     - -1.41 %
    * - lead_p
-     - 210.0
+     - 166.1
      - lead_n
-     - 210.8
-     - -0.39 %
+     - 166.5
+     - -0.20 %
    * - out1p
-     - 1667.7
+     - 1996.0
      - out1n
-     - 1698.4
-     - -1.81 %
+     - 2019.8
+     - -1.18 %
    * - outp
-     - 1839.6
+     - 2132.1
      - outn
-     - 1863.4
-     - -1.28 %
+     - 2149.2
+     - -0.80 %
    * - r1p_mid
-     - 15.1
+     - 17.5
      - r1n_mid
-     - 15.2
-     - -0.56 %
+     - 17.6
+     - -0.64 %
    * - r2p_mid
-     - 17.0
+     - 20.6
      - r2n_mid
-     - 17.9
-     - -5.03 %
+     - 22.0
+     - -6.40 %
    * - r3p_mid
-     - 20.0
+     - 25.2
      - r3n_mid
-     - 20.8
-     - -3.92 %
+     - 26.5
+     - -4.89 %
    * - rleadp_mid
-     - 23.0
+     - 29.8
      - rleadn_mid
-     - 23.7
-     - -3.20 %
+     - 31.1
+     - -4.02 %
    * - rqp_mid
-     - 25.9
+     - 34.4
      - rqn_mid
-     - 26.6
-     - -2.67 %
+     - 35.7
+     - -3.42 %
    * - vg1p
-     - 1280.1
+     - 1306.9
      - vg1n
-     - 1280.3
-     - -0.01 %
+     - 1310.9
+     - -0.31 %
    * - vg2p
-     - 1296.2
+     - 1304.3
      - vg2n
-     - 1293.3
-     - +0.22 %
+     - 1302.0
+     - +0.18 %
 
 The signal nets (inputs, virtual grounds, outputs and the lead branch) keep
-within 1.9 % of their partners. Three pairs do not keep 3 %: c1p_x1 against
-c1n_x1 (-4.6 %, 17 fF, most of it to vss) and the middle nodes of R2 and R3
-(-5.0 % and -3.9 %, under 1 fF). A switched plate sits at its virtual ground
-through the switch or at vss through the hold device, so its wiring does not
-reach the differential response. The path of the 17 fF has not been found
-yet.
+within 1.5 % of their partners. Five pairs do not keep 3 %: c2p_x4 against
+c2n_x4 (+3.9 %, 27 fF, most of it to gate0, c1n_x1 and vss) and the middle
+nodes of R2, R3, the lead resistors and RQ (-3.4 to -6.4 %, under 1.5 fF). A
+switched plate sits at its virtual ground through the switch or at vss
+through the hold device, so its wiring does not reach the differential
+response.

@@ -10,43 +10,42 @@ and temperature.
 Array
 -----
 
-Every part of a bank is a whole number of one square MIM unit, so the kit's
-edge term keeps the binary ratios exactly. The array spans the kit's RC
-spread and no more: the slow process with res and cap high lands on code 7,
-the fast process with res and cap low on code 0, and typical falls in
-between. The parts of each bank side are:
+Every part of a bank is a whole number of one MIM unit, so the kit's edge term
+keeps the binary ratios exactly. The array spans the kit's RC spread and no
+more: the slow process with res and cap high lands on code 7, the fast process
+with res and cap low on code 0, and typical falls in between. The unit is a
+strip, 79 um wide and 8.97 um long, and the parts of each bank side are:
 
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - Units of 26.795 x 26.795 um
-     - Capacitance at tt, drawn
+     - Units of 79 x 8.97 um
+     - Capacitance at tt, kit model
      - Switch
    * - fixed
      - 10
-     - 14.52 pF
+     - 14.44 pF
      - none
    * - trim 1
      - 1
-     - 1.452 pF
+     - 1.444 pF
      - W/L 112/0.2
    * - trim 2
      - 2
-     - 2.904 pF
+     - 2.887 pF
      - W/L 224/0.2
    * - trim 4
      - 4
-     - 5.808 pF
+     - 5.775 pF
      - W/L 448/0.2
 
-The capacitances are those of the extracted cell, which adds 63 fF (4.4 %) to
-each unit beside the kit's model (see the layout note, Extraction in
-simulation). Code 4 gives 18.9 pF at tt. The switch on-resistance times its
-unit's capacitance is 0.44 ns at ss, -40 C and 1.62 V
-(``tests/cases/rc_block.spice``), under the 0.5 ns that we allow. The
-switches are 0.2 um long, because the drawn gate contacts of shorter fingers
-break poly spacing.
+Magic's netlist of the drawn array adds 69 to 70 fF between the plates of
+each unit (4.8 %, see the layout note, Extraction in simulation). Code 4 gives
+18.8 pF at tt from the model. The switch on-resistance times its unit's
+capacitance is 0.44 ns at ss, -40 C and 1.62 V (``tests/cases/rc_block.spice``),
+under the 0.5 ns that we allow. The switches are 0.2 um long, because the drawn
+gate contacts of shorter fingers break poly spacing.
 
 The kit's corner data give the RC product of the filter:
 
@@ -54,7 +53,7 @@ The kit's corner data give the RC product of the filter:
    :header-rows: 1
 
    * - Process
-     - res_high_po sheet
+     - res_high_po
      - MIM
      - RC against tt
    * - tt, res and cap typical
@@ -62,38 +61,99 @@ The kit's corner data give the RC product of the filter:
      - 2.00 fF/um2, edge 0.15 um
      - 1
    * - ss, res and cap high
-     - 370 Ohm/sq, head 1.125 of typical
+     - 370 Ohm/sq, head 1.125 of typical, width +11 nm
      - 2.23 fF/um2, edge 0.245 um
-     - 1.266
+     - 1.280
    * - ff, res and cap low
-     - 277 Ohm/sq, head 0.875 of typical
+     - 277 Ohm/sq, head 0.875 of typical, width -11 nm
      - 1.78 fF/um2, edge 0.055 um
-     - 0.763
+     - 0.753
 
-The ratios come from the kit's res_high_po and cap_mim_m3_1 models (body, head
-and poly width bias of a w = 2 um resistor, area and edge of a unit), and
-span 1.66 to 1. The drawn array spans 1.7 to 1 (code 0 against code 7 in
-units), and the band edge of code 7 is 1.685 times that of code 0 once the
-OTAs load the integrators.
+The ratios come from the kit's res_high_po and cap_mim_m3_1 models for the
+drawn sizes (body, head and poly width bias of a 4 um resistor segment, area
+and edge of the unit) and span 1.70 to 1. Magic's 70 fF per unit does not
+follow the process and brings them to 1.273 and 0.757. The drawn array spans
+1.7 to 1 (code 0 against code 7 in units), and the band edge of code 7 is
+1.686 to 1.693 times that of code 0 once the OTAs load the integrators.
+
+Sizing of the array
+-------------------
 
 The array was sized on the simulated codes. With the lead branch in place we
 ran the eight codes at each corner, fitted ln(f3) as a quadratic in the log of
 the number of units for each process, and swept the fixed count and a common
-scale of the unit, picking each code by the search's nearest-code rule. Eleven
-fixed units span too little (the best pair leaves ss_cold and ff_hot 2 % off)
-and nine too much, so the fixed part is ten units. On the schematic a unit of
-27.31 um put the codes at -0.73 % (tt), +0.81 % (ss_cold) and +0.87 % (ff_hot)
-of the target. The same fit on the extracted network moved the unit to
-26.795 um. The codes then sit at -1.10 %, +1.12 % and -0.35 %, the smallest
-largest error that whole units allow there (the failures note, Codes of the
-drawn network fall 1.1 % from the target).
+scale of a square unit, picking each code by the search's nearest-code rule.
+Eleven fixed units span too little (the best pair leaves ss_cold and ff_hot
+2 % off) and nine too much, so the fixed part is ten units. With ten fixed
+units tt lands on 13 units and ss on 10, a ratio of 1.300 against the kit's
+1.27, so with 2 um resistors and a square unit the drawn network could not
+bring tt and ss_cold within 1 % together (the failures note, Codes of the drawn network
+fell 1.1 % from the target).
+
+Two effects of the kit move the slow and fast processes against tt without
+breaking the whole units:
+
+* The poly width bias of res_high_po (+11 nm at ss, -11 nm at ff) lowers R at
+  ss and raises it at ff against the sheet spread. At 4 um it costs half what
+  it does at 2 um, which lowers the ss band edge and raises the ff band edge
+  by about 0.3 % each against tt.
+* The MIM edge term adds to every side of a unit, more at ss and less at ff.
+  A strip has more edge for its area than a square, so C rises at ss and falls
+  at ff against tt. The 79 x 8.97 um unit moves each by 1.2 % against tt,
+  where a square of the same area moves them 0.7 %.
+
+Both shift ss and ff in opposite directions by about the same amount, so the
+sum of the ss and ff errors, each taken against tt, stays near 3 %, and the
+best we can reach is about 0.75 % either way with the two balanced. We took
+the steps on the extracted network, each run with ``signoff sim signoff/gauvra.toml bandwidth --corner
+tt,ss_cold,ff_hot -j 2``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Network
+     - tt
+     - ss_cold
+     - ff_hot
+   * - drawn, 2 um resistors, 26.795 um square unit
+     - -1.08 %
+     - +1.17 %
+     - -0.34 %
+   * - same, 4 um resistors
+     - -1.05 %
+     - +0.88 %
+     - +0.02 %
+   * - 4 um resistors, unit 53.6 x 13.4 um
+     - -1.34 %
+     - +0.42 %
+     - -0.11 %
+   * - 4 um resistors, unit 79.8 x 9 um
+     - -1.75 %
+     - -0.25 %
+     - -0.26 %
+   * - drawn, 4 um resistors, unit 79 x 9 um
+     - -1.06 %
+     - +0.43 %
+     - +0.37 %
+   * - drawn, 4 um resistors, unit 79 x 8.97 um
+     - -0.78 %
+     - +0.69 %
+     - +0.66 %
+
+The first row is the drawn network of commit 833176e. The next three are its
+extracted netlist with the resistor and unit sizes edited in both netlists
+and the plate coupling of each unit scaled with its area, not a drawing. These
+four were run at 15:52 to 15:54 UTC on 2026-12-25. The 79 x 9 um unit was then
+drawn and extracted (15:56 UTC, uncommitted), and the 0.3 % that it left was
+taken off its length. The last row is the committed drawing, and its figures
+are those of the tables below.
 
 Target and chosen codes
 -----------------------
 
-The resistors' temperature coefficient moves the band edge by +2.9 to +3.2 %
-at -40 C and by -3.2 to -3.3 % at 85 C from its value at 27 C. The search's target is
-therefore 2.002 MHz at 27 C, which centres that drift about 2 MHz.
+The resistors' temperature coefficient moves the band edge by +2.8 to +3.3 %
+at -40 C and by -3.1 to -3.4 % at 85 C from its value at 27 C. The search's
+target is therefore 2.002 MHz at 27 C, which centres that drift about 2 MHz.
 
 Band edge of each code at 27 C and 1.8 V, from the trim search inside
 ``bandwidth`` on the drawn network:
@@ -106,39 +166,39 @@ Band edge of each code at 27 C and 1.8 V, from the trim search inside
      - ss_cold process
      - ff_hot process
    * - 0
-     - 1.520 MHz
-     - 1.201 MHz
-     - **1.995 MHz**
+     - 1.524 MHz
+     - 1.196 MHz
+     - **2.015 MHz**
    * - 1
-     - 1.614 MHz
-     - 1.275 MHz
-     - 2.119 MHz
+     - 1.618 MHz
+     - 1.269 MHz
+     - 2.139 MHz
    * - 2
-     - 1.719 MHz
-     - 1.357 MHz
-     - 2.257 MHz
+     - 1.724 MHz
+     - 1.352 MHz
+     - 2.280 MHz
    * - 3
-     - 1.840 MHz
-     - 1.453 MHz
-     - 2.416 MHz
+     - 1.844 MHz
+     - 1.446 MHz
+     - 2.440 MHz
    * - 4
-     - **1.980 MHz**
-     - 1.563 MHz
-     - 2.601 MHz
+     - **1.986 MHz**
+     - 1.557 MHz
+     - 2.629 MHz
    * - 5
-     - 2.144 MHz
-     - 1.692 MHz
-     - 2.819 MHz
+     - 2.151 MHz
+     - 1.685 MHz
+     - 2.847 MHz
    * - 6
-     - 2.335 MHz
-     - 1.842 MHz
-     - 3.069 MHz
+     - 2.343 MHz
+     - 1.835 MHz
+     - 3.103 MHz
    * - 7
-     - 2.567 MHz
-     - **2.024 MHz**
-     - 3.377 MHz
+     - 2.574 MHz
+     - **2.016 MHz**
+     - 3.411 MHz
 
-Steps between codes run from 6.2 % (code 0 to 1) to 10.0 % (code 6 to 7) at
+Steps between codes run from 6.1 % (code 0 to 1) to 9.9 % (code 6 to 7) at
 every corner. The chosen codes and the row's figure, the band edge furthest
 from 2 MHz over the corner itself and -40 and 85 C at 1.62 and 1.98 V:
 
@@ -153,27 +213,27 @@ from 2 MHz over the corner itself and -40 and 85 C at 1.62 and 1.98 V:
      - Row figure
    * - tt
      - 4
-     - -1.10 %
-     - 2.039 MHz (-40 C, 1.62 V)
-     - 1.917 MHz (85 C, 1.98 V)
-     - 1.917 MHz
+     - -0.78 %
+     - 2.048 MHz (-40 C, 1.62 V)
+     - 1.921 MHz (85 C, 1.98 V)
+     - 1.921 MHz
    * - ss_cold
      - 7
-     - +1.12 %
-     - 2.089 MHz (-40 C, 1.62 V)
-     - 1.958 MHz (85 C, 1.98 V)
-     - 2.089 MHz
+     - +0.69 %
+     - 2.082 MHz (-40 C, 1.62 V)
+     - 1.948 MHz (85 C, 1.98 V)
+     - 2.082 MHz
    * - ff_hot
      - 0
-     - -0.35 %
-     - 2.053 MHz (-40 C, 1.62 V)
-     - 1.932 MHz (85 C, 1.98 V)
-     - 1.932 MHz
+     - +0.66 %
+     - 2.076 MHz (-40 C, 1.62 V)
+     - 1.950 MHz (85 C, 1.98 V)
+     - 2.076 MHz
 
-Every corner holds the specification's 5 %. ff_hot keeps 1.6 % to spare, tt
-0.8 % and ss_cold 0.5 %, because ss_cold's code sits 1.12 % high at 27 C and
-its drift to -40 C is the largest (+3.2 %). The supply moves the edge by 0.4 %
-at most.
+Every code is within 0.8 % of the target and every corner holds the
+specification's 5 %. tt keeps 1.1 % to spare, ff_hot 1.2 % and ss_cold 0.8 %,
+because ss_cold's drift to -40 C is the largest (+3.3 %). The supply moves the
+edge by 0.4 % at most.
 
 Between the corners
 -------------------
@@ -192,15 +252,15 @@ above and the drift from each corner's own run:
      - Code error
      - Band edge, -40 to 85 C
    * - ss and tt (codes 4 to 7)
-     - 10.0 % (code 6 to 7)
-     - 4.74 %
-     - 1.846 to 2.164 MHz
+     - 9.9 % (code 6 to 7)
+     - 4.71 %
+     - 1.844 to 2.165 MHz
    * - tt and ff (codes 0 to 4)
-     - 7.7 % (code 3 to 4)
-     - 3.70 %
-     - 1.866 to 2.138 MHz
+     - 7.8 % (code 3 to 4)
+     - 3.74 %
+     - 1.864 to 2.141 MHz
 
-The worst case is therefore -7.7 % and +8.2 % of 2 MHz, for a process just
+The worst case is therefore -7.8 % and +8.3 % of 2 MHz, for a process just
 faster than ss with res and cap high. Three bits cannot hold 5 % there, and the
 datasheet must quote this range beside the signoff figures. The band edge range
 takes the code error about the 2.002 MHz target and the larger drift of the two
@@ -230,30 +290,31 @@ times the band edge, and prints ``q`` and ``f0_mhz``:
    * - tt
      - 4
      - 0.706
-     - 1.984
+     - 1.991
    * - ss_cold
      - 7
-     - 0.704
-     - 2.100
+     - 0.703
+     - 2.094
    * - ff_hot
      - 0
      - 0.708
-     - 1.931
+     - 1.950
 
 The project row holds Q within 0.700 to 0.714 at every corner. The spread is
-0.57 % of the typical value. The earlier trial of the same branch gave 0.15 %
+0.63 % of the typical value. The earlier trial of the same branch gave 0.15 %
 on the array of its day. Here RQ moves every corner alike (Q follows RQ within
 0.1 % over 2.78 to 3.14 kOhm), so the remaining spread is the branch's and the
-codes', not RQ's.
+codes', not RQ's. The 4 um resistors keep every value of the 2 um ones, and Q
+moved by less than 0.001 at each corner.
 
 Runs
 ----
 
 The code table, the chosen codes and Q come from ``signoff sim
-signoff/gauvra.toml bandwidth --corner C`` for tt, ss_cold and ff_hot, run on
-2026-12-25 at 15:37 to 15:38 UTC on the drawn network of commit 8b1f982
-(``make extracted`` first). The schematic figures in the sizing paragraph come
-from the same bench on the circuits of commit 7e7654d with the unit at
-27.31 um, at about 15:18 UTC. Q at 27 C on the slow and fast processes was not
-rerun. The crossings are in the crossings note, and were not rerun on this
-array.
+signoff/gauvra.toml bandwidth --corner C -j 2`` for tt, ss_cold and ff_hot, run
+on 2026-12-25 at 16:05 UTC on the drawn network of commit 55a9885
+(``make extracted`` first). The steps of the sizing table are named beside it.
+The schematic figures of the earlier sizing, with the unit at 27.31 um, come
+from the same bench on the circuits of commit 7e7654d at about 15:18 UTC. Q at
+27 C on the slow and fast processes was not rerun. The crossings are in the
+crossings note, and were not rerun on this array.
