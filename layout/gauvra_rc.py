@@ -296,8 +296,8 @@ def build(devices):
         rows.append((row, shift))
 
     # LEAD CAPACITORS
-    # side by side right of the device rows, with their four lines to the trunks stacked just above
-    # the rows, so that both pairs of lines cross the same trunks
+    # Side by side right of the device rows, with both pairs of lines to the trunks just above the
+    # rows. The pairs sit 10 um apart, so that each lead line has only its own output line beside it.
     leads = [device for device in devices.values() if device.kind == "c" and device.name.startswith("XCLEAD")]
     x = max(row.x0 + row.width for row, _ in rows) + 10.0
     line = level + 2.0
