@@ -11,7 +11,8 @@ LIMITS = ROOT / "signoff" / "gauvra.limits.toml"
 BIAS = ROOT / "circuits" / "bias.spice"
 COMBINED = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
 TIMEOUT = 120  # s
-RESISTOR_LENGTHS = (5.0, 20.0)  # um at W = 2, as in the kit run
+RESISTOR_LENGTHS = (5.0, 20.0)  # um
+RESISTOR_WIDTH = 4.0  # um, the filter resistors' width
 MIM_SIDES = (20.0, 40.0)
 RESCAP = {"nom": "typical", "high": "high", "low": "low"}
 # Node guides of the first stage and the bias block at each corner, from the
@@ -127,7 +128,7 @@ def deck(corner, folder, parameters, probes, output, corner_guides):
              *_stage("_b", "X2"),
              "",
              "* PASSIVES AND TRIM SWITCHES",
-             *(f"Ir{index} 0 r{index} 10u\nXR{index} r{index} 0 0 sky130_fd_pr__res_high_po W=2 L={length:g}"
+             *(f"Ir{index} 0 r{index} 10u\nXR{index} r{index} 0 0 sky130_fd_pr__res_high_po W={RESISTOR_WIDTH:g} L={length:g}"
                for index, length in enumerate(RESISTOR_LENGTHS)),
              *(f"XC{index} c{index} 0 sky130_fd_pr__cap_mim_m3_1 W={side:g} L={side:g}\nRc{index} c{index} 0 1k"
                for index, side in enumerate(MIM_SIDES)),
@@ -162,7 +163,7 @@ def passives(values):
     first, second = (math.sqrt(values[f"@c.xc{index}.c1[capacitance]"]) for index in range(2))
     root_area = (second - first) / (MIM_SIDES[1] - MIM_SIDES[0])
     figures = {
-        "resistor": {"width": 2.0, "ohm_per_um": per_um, "ohm_at_zero_length": short - per_um * RESISTOR_LENGTHS[0]},
+        "resistor": {"width": RESISTOR_WIDTH, "ohm_per_um": per_um, "ohm_at_zero_length": short - per_um * RESISTOR_LENGTHS[0]},
         "mim": {"farad_per_um2": root_area ** 2, "side_offset": first / root_area - MIM_SIDES[0]},
         "switch_on_siemens_per_um": values["@m.xswon.msky130_fd_pr__pfet_01v8[gds]"] / switch_w,
         "switch_on_farad_per_um": values["@m.xswon.msky130_fd_pr__pfet_01v8[cgg]"] / switch_w,

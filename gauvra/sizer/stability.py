@@ -61,7 +61,7 @@ def in_place(kit, corners):
         for segment in segments or [name]:
             width, length = size(segment)
             if abs(width - passives["resistor"]["width"]) > 1e-9:
-                raise SizerError(f"{RC.name}: {segment} has W = {width:g}, the resistor fit holds for W = 2")
+                raise SizerError(f"{RC.name}: {segment} has W = {width:g}, the resistor fit holds for W = {passives['resistor']['width']:g}")
             total += poly(passives, length)
         return total
 
