@@ -1,6 +1,4 @@
 Gauvra ota: differential loop of the OTA alone in the second integrator's network
-.include circuits/bias.spice
-.include circuits/rc.spice
 
 * SUPPLY AND COMMON MODE
 Vdd vdd 0 DC {vdd}
@@ -25,10 +23,11 @@ Rspare_p vdd ibp_spare 119k
 * The first OTA's outputs and virtual grounds, and the filter input, are held at
 * vcm, so the OTA sees R2, the C2 bank, R3 and the next stage as in the biquad.
 XRC vdd 0 vcmsrc vcmsrc vcmsrc vcmsrc vcmsrc vcmsrc vg2p vg2n outp outn trim2 trim1 trim0 gauvra_rc
-CW2P vg2p 0 50f
-CW2N vg2n 0 50f
-CWOP outp 0 100f
-CWON outn 0 100f
+* wires between the blocks, as in the biquad
+CW2P vg2p 0 25f
+CW2N vg2n 0 25f
+CWOP outp 0 25f
+CWON outn 0 25f
 
 * NEXT STAGE
 Rlp outp vcm 10k
