@@ -501,7 +501,7 @@ BENCH --corner C -j 2``, 16:05 to 16:07 UTC on the same commit):
      - 57.1
 
 Wiring capacitance of each differential pair, from
-``python -m gauvra.wiring`` on Magic's netlist of the same commit (each
+``python3 -m gauvra.netcaps --rc`` on Magic's netlist of the same commit (each
 coupling capacitor counted on both of its nets):
 
 .. list-table::

@@ -8,6 +8,7 @@ from gauvra.errors import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted" / "gauvra_ota.spice"
+RC_EXTRACTED = ROOT / "build" / "extracted" / "gauvra_rc.spice"
 LIMIT_PCT = 3.0  # largest spread of a pair's wiring capacitance
 
 # Each pair as (p half, n half): inp drives foldp, firstn, zp and outp
@@ -46,6 +47,19 @@ def spread(first, second):
     return 100 * (first - second) / min(first, second)
 
 
+def partner(net, nets):
+    """The net that differs from net in one p for n, if there is one."""
+    for index, letter in enumerate(net):
+        if letter == "p" and net[:index] + "n" + net[index + 1:] in nets:
+            return net[:index] + "n" + net[index + 1:]
+    return None
+
+
+def named_pairs(total):
+    """Every pair of nets whose names differ in one p for n, as the RC network names them."""
+    return tuple((net, partner(net, total)) for net in sorted(total) if partner(net, total))
+
+
 def pair_table(total, pairs):
     rows = []
     for first, second in pairs:
@@ -68,10 +82,16 @@ def rst(rows):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gauvra.netcaps",
                                      description="Wiring capacitance of each differential pair of nets of an extraction.")
-    parser.add_argument("netlist", type=Path, nargs="?", default=EXTRACTED)
+    parser.add_argument("netlist", type=Path, nargs="?")
+    parser.add_argument("--rc", action="store_true",
+                        help="the RC network, its pairs found by name (default the OTA and its own pairs)")
     args = parser.parse_args(argv)
+    netlist = args.netlist or (RC_EXTRACTED if args.rc else EXTRACTED)
     try:
-        rows = pair_table(capacitance(args.netlist.read_text()), OTA_PAIRS)
+        total = capacitance(netlist.read_text())
+        rows = pair_table(total, named_pairs(total) if args.rc else OTA_PAIRS)
+        if not rows:
+            raise MeasureError("no pair of nets")
     except (OSError, MeasureError) as error:
         print(f"netcaps: {error}", file=sys.stderr)
         return 1

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 
 from gauvra.errors import MeasureError  # noqa: E402
-from gauvra.wiring import capacitance, pairs  # noqa: E402
+from gauvra.netcaps import capacitance, named_pairs, pair_table  # noqa: E402
 
 SIDES = ("c1p", "c1n", "c2p", "c2n")
 
@@ -146,14 +146,14 @@ def test_wiring_capacitance_counts_a_coupling_on_both_nets():
     assert total["inp"] == pytest.approx(4e-15)
     assert total["inn"] == pytest.approx(4e-15)
     assert total["vss"] == pytest.approx(5e-15)
-    rows = pairs(total)
-    assert [(row[0], row[2]) for row in rows] == [("inp", "inn")]
+    rows = pair_table(total, named_pairs(total))
+    assert [(row[0], row[1]) for row in rows] == [("inp", "inn")]
     assert rows[0][4] == pytest.approx(0.0)
 
 
 def test_wiring_imbalance_has_its_sign():
     total = capacitance(EXTRACTED.replace("Cw1 inp vss 3.0e-15", "Cw1 inp vss 5f"))
-    assert pairs(total)[0][4] == pytest.approx(6 / 4 - 1)
+    assert pair_table(total, named_pairs(total))[0][4] == pytest.approx(100 * (6 / 4 - 1))
 
 
 def test_a_garbled_or_missing_capacitance_fails():
