@@ -1,11 +1,10 @@
-import argparse
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 from primitives import (POWER, ROW_GAP, TRUNK, TRUNK_GAP, TRUNK_POWER, Canvas, Device, Row, draw_mos_row,
-                        draw_resistor_across, draw_tracks, grid, read_cards, units, via2)
+                        draw_resistor_across, draw_tracks, draw_trunks, grid, read_cards, run, units)
 
 ROOT = Path(__file__).resolve().parents[1]
 BIAS = ROOT / "circuits" / "bias.spice"
@@ -105,42 +104,14 @@ def build(devices):
     canvas.box("nwell", rows_x - 0.2, low, max(row.x0 + row.width for row, _ in pmos) + 0.2, high)
 
     # TRUNKS
-    for net in order:
-        if net not in trunks:
-            raise SystemExit(f"layout: net {net} reaches no row")
-        half = (TRUNK_POWER if net in POWER else TRUNK) / 2
-        low, high = min(trunks[net]) - 1.0, max(trunks[net]) + 1.0
-        canvas.box("met3", trunk_x[net] - half, low, trunk_x[net] + half, high)
-        for centre in trunks[net]:
-            via2(canvas, trunk_x[net], centre, 2 * half)
-        if net in PORTS:
-            canvas.label(net, trunk_x[net], (low + high) / 2)
+    draw_trunks(canvas, order, trunk_x, trunks, PORTS)
     canvas.cell.flatten(True)
     canvas.merge()
     return canvas, junctions
 
 
-def junction_cards(devices, junctions):
-    lines = []
-    for name in sorted(junctions):
-        entry = junctions[name]
-        lines.append(f"{name} nf={devices[name].nf} " + " ".join(f"{key}={entry[key]:.6g}" for key in ("ad", "as", "pd", "ps")))
-    return lines
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw gauvra_bias from its netlist.")
-    parser.add_argument("--out", type=Path, default=OUT)
-    parser.add_argument("--junctions", action="store_true", help="print the drawn ad, as, pd and ps of every MOS device")
-    args = parser.parse_args(argv)
-    devices = read_devices()
-    canvas, junctions = build(devices)
-    if args.junctions:
-        print("\n".join(junction_cards(devices, junctions)))
-    canvas.write(args.out)
-    box = canvas.cell.bbox()
-    print(f"wrote {args.out}: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
-    return 0
+    return run(argv, "gauvra_bias", OUT, read_devices, build)
 
 
 if __name__ == "__main__":

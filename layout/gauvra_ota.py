@@ -1,12 +1,11 @@
-import argparse
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 from primitives import (POWER, ROW_GAP, TRUNK, TRUNK_GAP, TRUNK_POWER, Canvas, Device, Row, centroid,
-                        draw_capacitor, draw_mos_row, draw_resistor_row, draw_shielded_tracks, grid, read_cards,
-                        split, units, via2)
+                        draw_capacitor, draw_mos_row, draw_resistor_row, draw_shielded_tracks, draw_trunks,
+                        grid, read_cards, run, split, units, via2)
 
 ROOT = Path(__file__).resolve().parents[1]
 OTA = ROOT / "circuits" / "ota.spice"
@@ -177,16 +176,7 @@ def build(devices):
     for first, second in PAIRS:
         if first in span and second in span:
             span[first] = span[second] = (min(span[first][0], span[second][0]), max(span[first][1], span[second][1]))
-    for net in order:
-        if net not in trunks:
-            continue
-        half = (TRUNK_POWER if net in POWER else TRUNK) / 2
-        low, high = span[net]
-        canvas.box("met3", trunk_x[net] - half, low, trunk_x[net] + half, high)
-        for centre in trunks[net]:
-            via2(canvas, trunk_x[net], centre, 2 * half)
-        if net in PORTS:
-            canvas.label(net, trunk_x[net], (low + high) / 2)
+    draw_trunks(canvas, [net for net in order if net in trunks], trunk_x, trunks, PORTS, span)
 
     # SHIELDS
     # Joined to every vss track that crosses them
@@ -201,27 +191,8 @@ def build(devices):
     return canvas, junctions
 
 
-def junction_cards(devices, junctions):
-    lines = []
-    for name in sorted(junctions):
-        entry = junctions[name]
-        lines.append(f"{name} nf={devices[name].nf} " + " ".join(f"{key}={entry[key]:.6g}" for key in ("ad", "as", "pd", "ps")))
-    return lines
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw gauvra_ota from its netlists.")
-    parser.add_argument("--out", type=Path, default=OUT)
-    parser.add_argument("--junctions", action="store_true", help="print the drawn ad, as, pd and ps of every MOS device")
-    args = parser.parse_args(argv)
-    devices = read_devices()
-    canvas, junctions = build(devices)
-    if args.junctions:
-        print("\n".join(junction_cards(devices, junctions)))
-    canvas.write(args.out)
-    box = canvas.cell.bbox()
-    print(f"wrote {args.out}: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
-    return 0
+    return run(argv, "gauvra_ota", OUT, read_devices, build)
 
 
 if __name__ == "__main__":

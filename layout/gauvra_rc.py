@@ -1,4 +1,3 @@
-import argparse
 import re
 import sys
 from pathlib import Path
@@ -6,7 +5,8 @@ from pathlib import Path
 import klayout.db as db
 
 from primitives import (POWER, ROW_GAP, TRUNK, TRUNK_GAP, TRUNK_POWER, Canvas, Device, Row, draw_capacitor,
-                        draw_mos_row, draw_paired_tracks, draw_resistor_row, frange, grid, read_cards, row_of, via2, via3)
+                        draw_mos_row, draw_paired_tracks, draw_resistor_row, draw_trunks, frange, grid,
+                        read_cards, row_of, run, via3)
 
 ROOT = Path(__file__).resolve().parents[1]
 RC = ROOT / "circuits" / "rc.spice"
@@ -255,10 +255,6 @@ def draw_bank(canvas, devices, pair, x0, y0, trunk_x, trunks):
 
 
 # ASSEMBLY
-def label_only(canvas, net, x, y):
-    canvas.cell.shapes(canvas.index["met3_label"]).insert(db.Text(net, db.Trans(round(x * 1000), round(y * 1000))))
-
-
 def build(devices):
     canvas = Canvas("gauvra_rc")
     canvas.index["met5"] = canvas.layout.layer(72, 20)
@@ -313,38 +309,14 @@ def build(devices):
         y = top + 6.0
 
     # TRUNKS
-    for net in order:
-        if net not in trunks:
-            raise SystemExit(f"layout: net {net} reaches no trunk")
-        half = (TRUNK_POWER if net in POWER else TRUNK) / 2
-        low, high = min(trunks[net]) - 1.0, max(trunks[net]) + 1.0
-        canvas.box("met3", trunk_x[net] - half, low, trunk_x[net] + half, high)
-        for centre in trunks[net]:
-            via2(canvas, trunk_x[net], centre, 2 * half)
-        if net in PORTS:
-            canvas.label(net, trunk_x[net], (low + high) / 2)
-        else:
-            label_only(canvas, net, trunk_x[net], (low + high) / 2)
+    draw_trunks(canvas, order, trunk_x, trunks, PORTS, name_all=True)
     canvas.cell.flatten(True)
     canvas.merge()
     return canvas, junctions
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw gauvra_rc from its netlist.")
-    parser.add_argument("--out", type=Path, default=OUT)
-    parser.add_argument("--junctions", action="store_true", help="print the drawn ad, as, pd and ps of every MOS device")
-    args = parser.parse_args(argv)
-    devices = read_devices()
-    canvas, junctions = build(devices)
-    if args.junctions:
-        for name in sorted(junctions, key=natural):
-            entry = junctions[name]
-            print(f"{name} nf={devices[name].nf} " + " ".join(f"{key}={entry[key]:.6g}" for key in ("ad", "as", "pd", "ps")))
-    canvas.write(args.out)
-    box = canvas.cell.bbox()
-    print(f"wrote {args.out}: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
-    return 0
+    return run(argv, "gauvra_rc", OUT, read_devices, build, key=natural)
 
 
 if __name__ == "__main__":

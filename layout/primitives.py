@@ -1,5 +1,7 @@
+import argparse
 import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as db
 
@@ -533,3 +535,47 @@ def draw_paired_tracks(canvas, row, trunk_x, partner):
     cx, cy = row.ring_contact
     canvas.box("met2", trunk_x[row.bulk] - 0.2, cy - 0.3, cx + 0.16, cy + 0.3)
     row.tracks[("ring", row.bulk)] = (cy, 0.6)
+
+
+# TRUNKS
+def draw_trunks(canvas, order, trunk_x, trunks, ports, span=None, name_all=False):
+    """A met3 trunk for every net, over its tracks (or span[net]), with a via2 on each track.
+    Ports get a label and pin, and with name_all every other net a label alone."""
+    for net in order:
+        if net not in trunks:
+            raise SystemExit(f"layout: net {net} reaches no row")
+        half = (TRUNK_POWER if net in POWER else TRUNK) / 2
+        low, high = (span or {}).get(net, (min(trunks[net]) - 1.0, max(trunks[net]) + 1.0))
+        canvas.box("met3", trunk_x[net] - half, low, trunk_x[net] + half, high)
+        for centre in trunks[net]:
+            via2(canvas, trunk_x[net], centre, 2 * half)
+        if net in ports:
+            canvas.label(net, trunk_x[net], (low + high) / 2)
+        elif name_all:
+            canvas.cell.shapes(canvas.index["met3_label"]).insert(
+                db.Text(net, db.Trans(round(trunk_x[net] * 1000), round((low + high) / 2 * 1000))))
+
+
+# SCRIPT
+def junction_cards(devices, junctions, key=None):
+    lines = []
+    for name in sorted(junctions, key=key):
+        entry = junctions[name]
+        lines.append(f"{name} nf={devices[name].nf} " + " ".join(f"{key}={entry[key]:.6g}" for key in ("ad", "as", "pd", "ps")))
+    return lines
+
+
+def run(argv, cell, out, read_devices, build, key=None):
+    """Draw a cell from its netlists into out, printing the drawn junctions on request."""
+    parser = argparse.ArgumentParser(description=f"Draw {cell} from its netlists.")
+    parser.add_argument("--out", type=Path, default=out)
+    parser.add_argument("--junctions", action="store_true", help="print the drawn ad, as, pd and ps of every MOS device")
+    args = parser.parse_args(argv)
+    devices = read_devices()
+    canvas, junctions = build(devices)
+    if args.junctions:
+        print("\n".join(junction_cards(devices, junctions, key)))
+    canvas.write(args.out)
+    box = canvas.cell.bbox()
+    print(f"wrote {args.out}: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
+    return 0
