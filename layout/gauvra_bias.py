@@ -1,10 +1,8 @@
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
-from primitives import (POWER, ROW_GAP, TRUNK, TRUNK_GAP, TRUNK_POWER, Canvas, Device, Row, draw_mos_row,
-                        draw_resistor_across, draw_tracks, draw_trunks, grid, read_cards, run, units)
+from primitives import (POWER, TRUNK, TRUNK_GAP, TRUNK_POWER, Canvas, Device, draw_resistor_across,
+                        draw_tracks, draw_trunks, nwell_over, read_cards, run, stack_rows, units)
 
 ROOT = Path(__file__).resolve().parents[1]
 BIAS = ROOT / "circuits" / "bias.spice"
@@ -80,28 +78,10 @@ def build(devices):
         trunk_x[net] = x + width / 2
         x += width + TRUNK_GAP
     rows_x = x + 2.0
-    trunks, junctions, rows = {}, {}, []
-    level = 0.0
-    for index, (kind, bulk, content) in enumerate(finger_rows(devices)):
-        view = Canvas(f"row{index}", canvas)
-        row = Row(kind, bulk, x0=rows_x)
-        if kind == "r":
-            draw_resistor_across(view, row, content, devices)
-        else:
-            draw_mos_row(view, row, content, devices, junctions)
-        draw_tracks(view, row, trunk_x)
-        shift = level - row.bottom
-        canvas.cell.insert(db.CellInstArray(view.cell.cell_index(), db.Trans(0, round(grid(shift) * 1000))))
-        for (_, net), (centre, _) in row.tracks.items():
-            trunks.setdefault(net, []).append(centre + shift)
-        level = shift + row.top + ROW_GAP
-        rows.append((row, shift))
-
-    # NWELL OVER THE PMOS ROWS
-    pmos = [(row, shift) for row, shift in rows if row.kind == "p"]
-    low = min(row.y0 + shift for row, shift in pmos) - 0.2
-    high = max(row.y0 + row.height + shift for row, shift in pmos) + 0.2
-    canvas.box("nwell", rows_x - 0.2, low, max(row.x0 + row.width for row, _ in pmos) + 0.2, high)
+    trunks, junctions = {}, {}
+    rows, _ = stack_rows(canvas, finger_rows(devices), rows_x, draw_resistor_across,
+                         lambda view, row: draw_tracks(view, row, trunk_x), devices, junctions, trunks)
+    nwell_over(canvas, rows, rows_x)
 
     # TRUNKS
     draw_trunks(canvas, order, trunk_x, trunks, PORTS)

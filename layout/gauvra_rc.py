@@ -2,11 +2,9 @@ import re
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
-from primitives import (POWER, ROW_GAP, TRUNK, TRUNK_GAP, TRUNK_POWER, Canvas, Device, Row, draw_capacitor,
-                        draw_mos_row, draw_paired_tracks, draw_resistor_row, draw_trunks, frange, grid,
-                        read_cards, row_of, run, via3)
+from primitives import (POWER, TRUNK, TRUNK_GAP, TRUNK_POWER, Canvas, Device, draw_capacitor,
+                        draw_paired_tracks, draw_resistor_row, draw_trunks, frange, read_cards, row_of, run,
+                        stack_rows, via3)
 
 ROOT = Path(__file__).resolve().parents[1]
 RC = ROOT / "circuits" / "rc.spice"
@@ -269,27 +267,16 @@ def build(devices):
         paired = following in (partner(net, nets), None) or net == partner(following, nets)
         x += width + (TRUNK_GAP if paired else PAIR_GAP)
     rows_x = x + 2.0
-    trunks, junctions, rows = {}, {}, []
-    level = 0.0
+    trunks, junctions = {}, {}
 
     # DEVICE ROWS
     order_r, dummies = resistor_order(devices)
     everything = {**devices, **dummies}
     content = [("r", "vss", order_r)] + mos_rows(devices)
-    for index, (kind, bulk, groups) in enumerate(content):
-        view = Canvas(f"row{index}", canvas)
-        row = Row(kind, bulk, x0=rows_x)
-        if kind == "r":
-            draw_resistor_row(view, row, groups, everything)
-        else:
-            draw_mos_row(view, row, groups, devices, junctions)
-        draw_paired_tracks(view, row, trunk_x, lambda net: partner(net, nets))
-        shift = level - row.bottom
-        canvas.cell.insert(db.CellInstArray(view.cell.cell_index(), db.Trans(0, round(grid(shift) * 1000))))
-        for (_, net), (centre, _) in row.tracks.items():
-            trunks.setdefault(net, []).append(centre + shift)
-        level = shift + row.top + ROW_GAP
-        rows.append((row, shift))
+    rows, level = stack_rows(canvas, content, rows_x,
+                             lambda view, row, groups, _: draw_resistor_row(view, row, groups, everything),
+                             lambda view, row: draw_paired_tracks(view, row, trunk_x, lambda net: partner(net, nets)),
+                             devices, junctions, trunks)
 
     # LEAD CAPACITORS
     # Side by side right of the device rows, with both pairs of lines to the trunks just above the

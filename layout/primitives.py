@@ -537,6 +537,37 @@ def draw_paired_tracks(canvas, row, trunk_x, partner):
     row.tracks[("ring", row.bulk)] = (cy, 0.6)
 
 
+# ROW STACK
+def stack_rows(canvas, content, rows_x, draw_resistors, draw_row_tracks, devices, junctions, trunks):
+    """Draw each (kind, bulk, content) row in its own cell, its tracks by draw_row_tracks(view, row),
+    and stack the rows upwards from 0; every track's height goes into trunks. Returns the rows
+    with their shifts and the level above the last."""
+    level, rows = 0.0, []
+    for index, (kind, bulk, groups) in enumerate(content):
+        view = Canvas(f"row{index}", canvas)
+        row = Row(kind, bulk, x0=rows_x)
+        if kind == "r":
+            draw_resistors(view, row, groups, devices)
+        else:
+            draw_mos_row(view, row, groups, devices, junctions)
+        draw_row_tracks(view, row)
+        shift = level - row.bottom
+        canvas.cell.insert(db.CellInstArray(view.cell.cell_index(), db.Trans(0, round(grid(shift) * 1000))))
+        for (_, net), (centre, _) in row.tracks.items():
+            trunks.setdefault(net, []).append(centre + shift)
+        level = shift + row.top + ROW_GAP
+        rows.append((row, shift))
+    return rows, level
+
+
+def nwell_over(canvas, rows, rows_x):
+    """One n-well over every PMOS row."""
+    pmos = [(row, shift) for row, shift in rows if row.kind == "p"]
+    low = min(row.y0 + shift for row, shift in pmos) - 0.2
+    high = max(row.y0 + row.height + shift for row, shift in pmos) + 0.2
+    canvas.box("nwell", rows_x - 0.2, low, max(row.x0 + row.width for row, _ in pmos) + 0.2, high)
+
+
 # TRUNKS
 def draw_trunks(canvas, order, trunk_x, trunks, ports, span=None, name_all=False):
     """A met3 trunk for every net, over its tracks (or span[net]), with a via2 on each track.
