@@ -364,8 +364,10 @@ lines to the trunks run just above the top row, each lead line with its own
 output line above it and 10 um between the two pairs.
 
 Each switch row sits below its bank and joins it through the trunks. Every
-row's tracks use the paired-track primitive: the two nets of a pair run on
-neighbouring met2 tracks between vss shields, both as long as the longer.
+row's tracks are drawn as in the OTA (section Balanced pairs): the two nets
+of a pair run on neighbouring met2 tracks between vss shields, from the nearer
+of their trunks to the further riser, and a net whose partner has no riser in
+the row still has the partner's bare track beside it.
 
 Matching
 --------

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from primitives import (POWER, TRUNK, TRUNK_GAP, TRUNK_POWER, Canvas, Device, draw_capacitor,
-                        draw_paired_tracks, draw_resistor_row, draw_trunks, frange, read_cards, row_of, run,
+                        draw_shielded_tracks, draw_resistor_row, draw_trunks, frange, read_cards, row_of, run,
                         stack_rows, via3)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -270,12 +270,14 @@ def build(devices):
     trunks, junctions = {}, {}
 
     # DEVICE ROWS
+    pairs = {net: partner(net, nets) for net in nets if partner(net, nets)}
+    pairs.update({other: net for net, other in pairs.items()})
     order_r, dummies = resistor_order(devices)
     everything = {**devices, **dummies}
     content = [("r", "vss", order_r)] + mos_rows(devices)
     rows, level = stack_rows(canvas, content, rows_x,
                              lambda view, row, groups, _: draw_resistor_row(view, row, groups, everything),
-                             lambda view, row: draw_paired_tracks(view, row, trunk_x, lambda net: partner(net, nets)),
+                             lambda view, row: draw_shielded_tracks(view, row, trunk_x, pairs),
                              devices, junctions, trunks)
 
     # LEAD CAPACITORS

@@ -500,42 +500,6 @@ def draw_resistor_across(canvas, row, names, devices):
     row.height = 2 * RING + 2.0 + widest
     tap_ring(canvas, row)
 
-# PAIRED TRACKS
-def draw_paired_tracks(canvas, row, trunk_x, partner):
-    """As draw_tracks, but each differential pair of nets (partner gives a p net's n net) runs
-    on two neighbouring tracks between vss shields, both as long as the longer, so that the
-    two nets of a pair see the same wiring. Other nets follow as draw_tracks orders them."""
-    for side, risers, step in (("up", row.up, 1), ("down", row.down, -1)):
-        pairs = [(net, partner(net)) for net in sorted(risers) if partner(net) in risers]
-        paired = {net for pair in pairs for net in pair}
-        tracks = []  # (net, width, right end, shield)
-        for pair in pairs:
-            right = max(rx for net in pair for rx, _ in risers[net]) + 0.16
-            if not tracks:
-                tracks.append(("vss", TRACK, right, True))
-            tracks += [(pair[0], TRACK, right, False), (pair[1], TRACK, right, False), ("vss", TRACK, right, True)]
-        for net in sorted(set(risers) - paired, key=lambda net: (net in POWER, net)):
-            width = TRACK_POWER if net in POWER else TRACK
-            tracks.append((net, width, max(rx for rx, _ in risers[net]) + 0.16, False))
-        level = row.y0 + row.height + TRACK_GAP + 0.2 if step > 0 else row.y0 - TRACK_GAP - 0.2
-        for index, (net, width, right, shield) in enumerate(tracks):
-            centre = level + step * width / 2
-            if not shield:
-                for rx, ry in risers[net]:
-                    low, high = sorted((ry, centre + step * 0.16))
-                    canvas.box("met1", rx - 0.13, low, rx + 0.13, high)
-                    via1(canvas, rx, centre)
-            canvas.box("met2", trunk_x[net] - 0.2, centre - width / 2, right, centre + width / 2)
-            row.tracks[(f"{side}{index}", net) if shield else (side, net)] = (centre, width)
-            level += step * (width + TRACK_GAP)
-        if step > 0:
-            row.top = level
-        else:
-            row.bottom = level
-    cx, cy = row.ring_contact
-    canvas.box("met2", trunk_x[row.bulk] - 0.2, cy - 0.3, cx + 0.16, cy + 0.3)
-    row.tracks[("ring", row.bulk)] = (cy, 0.6)
-
 
 # ROW STACK
 def stack_rows(canvas, content, rows_x, draw_resistors, draw_row_tracks, devices, junctions, trunks):
