@@ -8,7 +8,7 @@ from pathlib import Path
 from gauvra.errors import MeasureError
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-DRAWN = "gauvra_ota"
+DRAWN = {"gauvra_ota": "OTA", "gauvra_bias": "bias", "gauvra_rc": "RC"}  # drawn cells, as the table names them
 MODEL_BENCH = "model"  # its figures come from the Verilog-A model, held against the transistors
 EXTRACTED = re.compile(r"^\* (\w+), extracted by ", re.M)
 
@@ -64,7 +64,8 @@ def read_values(path):
 
 
 def source(spec_folder, bench, corner, label):
-    """'extracted' where every run of the bench at the corner simulated the drawn OTA's extraction.
+    """The drawn blocks that every run of the bench at the corner simulated from their
+    extraction ('OTA, bias, RC extracted'), or label where it simulated none.
 
     signoff labels a run 'schematic' as soon as one cell in it is, so the cells
     that each run simulated are read from its own cells.spice.
@@ -72,12 +73,12 @@ def source(spec_folder, bench, corner, label):
     runs = sorted(Path(spec_folder, bench).glob(f"{corner}*/cells.spice"))
     if not runs:
         return label
-    drawn = [DRAWN in EXTRACTED.findall(run.read_text(errors="replace")) for run in runs]
-    if all(drawn):
-        return "extracted"
-    if any(drawn):
-        raise MeasureError(f"{bench} at {corner}: some runs simulated the extracted {DRAWN}, some not")
-    return label
+    drawn = {tuple(name for name in DRAWN if name in EXTRACTED.findall(run.read_text(errors="replace")))
+             for run in runs}
+    if len(drawn) > 1:
+        raise MeasureError(f"{bench} at {corner}: its runs simulated different extracted cells")
+    names = drawn.pop()
+    return ", ".join(DRAWN[name] for name in names) + " extracted" if names else label
 
 
 def table(config, values_path):

@@ -78,24 +78,35 @@ min = 55
 name = "dda"
 figure = "cmfb_headroom.min_mv"
 min = 0
+[[spec]]
+name = "bw"
+figure = "bandwidth.f3db_mhz"
+min = 1.9
+max = 2.1
 """)
     config = write(tmp_path / "config.toml", f'include = "{limits}"\n')
     values = write(tmp_path / "values.csv", "row,where,value,unit,netlist\n"
                    "pm,tt,70,deg,schematic\npm,ss_cold,58,deg,schematic\npm,ff_hot,62,deg,schematic\n"
-                   "dda,tt,200,mV,schematic\ndda,ss_cold,190,mV,schematic\ndda,ff_hot,210,mV,schematic\n")
+                   "dda,tt,200,mV,schematic\ndda,ss_cold,190,mV,schematic\ndda,ff_hot,210,mV,schematic\n"
+                   "bw,tt,2.0,MHz,layout\nbw,ss_cold,2.05,MHz,layout\nbw,ff_hot,1.95,MHz,layout\n")
     for corner in ("tt", "ss_cold", "ff_hot"):
         folder = tmp_path / "stability" / corner
         folder.mkdir(parents=True)
         write(folder / "cells.spice", "* The cells\n* gauvra_ota, extracted by the project\n* gauvra_bias\n")
+        folder = tmp_path / "bandwidth" / corner
+        folder.mkdir(parents=True)
+        write(folder / "cells.spice", "* The cells\n* gauvra_bias, extracted by the project\n"
+                                      "* gauvra_rc, extracted by the project\n* gauvra_ota, extracted by the project\n")
         folder = tmp_path / "cmfb_headroom" / corner
         folder.mkdir(parents=True)
         write(folder / "cells.spice", "* The cells\n* gauvra_cmfb\n")
     text = markdown(config, values)
-    assert "| pm | at least 55 |  | 70 | 58 | 62 | extracted |" in text
+    assert "| pm | at least 55 |  | 70 | 58 | 62 | OTA extracted |" in text
     assert "| dda | at least 0 |  | 200 | 190 | 210 | schematic |" in text
+    assert "| bw | 1.9 to 2.1 |  | 2 | 2.05 | 1.95 | OTA, bias, RC extracted |" in text
 
     sample = tmp_path / "stability" / "ff_hot_sample_1"
     sample.mkdir()
     write(sample / "cells.spice", "* gauvra_ota\n")
-    with pytest.raises(MeasureError, match="some runs"):
+    with pytest.raises(MeasureError, match="different extracted cells"):
         markdown(config, values)
