@@ -249,12 +249,15 @@ def test_faster_ff_input_pair_costs_current(point, monkeypatch):
 def test_corner_passives_from_known_values():
     (switch_width, _), _ = corners.switch_sizes()
     values = {"v(r0)": 10e-6 * (200 + 160 * 5), "v(r1)": 10e-6 * (200 + 160 * 20),
+              "v(r2)": 10e-6 * (100 + 80 * 5), "v(r3)": 10e-6 * (100 + 80 * 20),
               "@c.xc0.c1[capacitance]": 2e-15 * 20.15 ** 2, "@c.xc1.c1[capacitance]": 2e-15 * 40.15 ** 2,
               "@m.xswon.msky130_fd_pr__pfet_01v8[gds]": 7.5e-3, "@m.xswon.msky130_fd_pr__pfet_01v8[cgg]": 7.7e-14,
               "@m.xhold.msky130_fd_pr__nfet_01v8[gds]": 1.5e-3}
     figures = corners.passives(values)
     assert figures["resistor"]["ohm_per_um"] == pytest.approx(160)
     assert figures["resistor"]["ohm_at_zero_length"] == pytest.approx(200)
+    assert figures["filter_resistor"]["ohm_per_um"] == pytest.approx(80)
+    assert figures["filter_resistor"]["width"] == 4.0
     assert figures["mim"]["farad_per_um2"] == pytest.approx(2e-15)
     assert figures["mim"]["side_offset"] == pytest.approx(0.15)
     assert figures["switch_on_siemens_per_um"] * switch_width == pytest.approx(7.5e-3)

@@ -12,7 +12,9 @@ BIAS = ROOT / "circuits" / "bias.spice"
 COMBINED = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
 TIMEOUT = 120  # s
 RESISTOR_LENGTHS = (5.0, 20.0)  # um
-RESISTOR_WIDTH = 4.0  # um, the filter resistors' width
+# The OTA's lead resistor and the filter's resistors differ in width, and the
+# head and width bias make their fits differ too
+RESISTOR_WIDTHS = {"resistor": 2.0, "filter_resistor": 4.0}  # um
 MIM_SIDES = (20.0, 40.0)
 RESCAP = {"nom": "typical", "high": "high", "low": "low"}
 # Node guides of the first stage and the bias block at each corner, from the
@@ -128,8 +130,9 @@ def deck(corner, folder, parameters, probes, output, corner_guides):
              *_stage("_b", "X2"),
              "",
              "* PASSIVES AND TRIM SWITCHES",
-             *(f"Ir{index} 0 r{index} 10u\nXR{index} r{index} 0 0 sky130_fd_pr__res_high_po W={RESISTOR_WIDTH:g} L={length:g}"
-               for index, length in enumerate(RESISTOR_LENGTHS)),
+             *(f"Ir{index} 0 r{index} 10u\nXR{index} r{index} 0 0 sky130_fd_pr__res_high_po W={width:g} L={length:g}"
+               for index, (width, length) in enumerate((width, length) for width in RESISTOR_WIDTHS.values()
+                                                       for length in RESISTOR_LENGTHS)),
              *(f"XC{index} c{index} 0 sky130_fd_pr__cap_mim_m3_1 W={side:g} L={side:g}\nRc{index} c{index} 0 1k"
                for index, side in enumerate(MIM_SIDES)),
              "Vsw sw 0 1.1",
@@ -150,7 +153,7 @@ def deck(corner, folder, parameters, probes, output, corner_guides):
     return "\n".join(lines) + "\n"
 
 
-PASSIVE_PROBES = ("v(r0)", "v(r1)", "@c.xc0.c1[capacitance]", "@c.xc1.c1[capacitance]",
+PASSIVE_PROBES = ("v(r0)", "v(r1)", "v(r2)", "v(r3)", "@c.xc0.c1[capacitance]", "@c.xc1.c1[capacitance]",
                   "@m.xswon.msky130_fd_pr__pfet_01v8[gds]", "@m.xswon.msky130_fd_pr__pfet_01v8[cgg]",
                   "@m.xhold.msky130_fd_pr__nfet_01v8[gds]")
 
@@ -158,18 +161,21 @@ PASSIVE_PROBES = ("v(r0)", "v(r1)", "@c.xc0.c1[capacitance]", "@c.xc1.c1[capacit
 def passives(values):
     """Resistor and MIM fits and switch figures of one corner, as the kit gives them at tt."""
     (switch_w, _), _ = switch_sizes()
-    short, long_ = (values[f"v(r{index})"] / 10e-6 for index in range(2))
-    per_um = (long_ - short) / (RESISTOR_LENGTHS[1] - RESISTOR_LENGTHS[0])
+    fits = {}
+    for number, (name, width) in enumerate(RESISTOR_WIDTHS.items()):
+        short, long_ = (values[f"v(r{2 * number + index})"] / 10e-6 for index in range(2))
+        per_um = (long_ - short) / (RESISTOR_LENGTHS[1] - RESISTOR_LENGTHS[0])
+        fits[name] = {"width": width, "ohm_per_um": per_um, "ohm_at_zero_length": short - per_um * RESISTOR_LENGTHS[0]}
     first, second = (math.sqrt(values[f"@c.xc{index}.c1[capacitance]"]) for index in range(2))
     root_area = (second - first) / (MIM_SIDES[1] - MIM_SIDES[0])
     figures = {
-        "resistor": {"width": RESISTOR_WIDTH, "ohm_per_um": per_um, "ohm_at_zero_length": short - per_um * RESISTOR_LENGTHS[0]},
+        **fits,
         "mim": {"farad_per_um2": root_area ** 2, "side_offset": first / root_area - MIM_SIDES[0]},
         "switch_on_siemens_per_um": values["@m.xswon.msky130_fd_pr__pfet_01v8[gds]"] / switch_w,
         "switch_on_farad_per_um": values["@m.xswon.msky130_fd_pr__pfet_01v8[cgg]"] / switch_w,
         "hold_siemens": values["@m.xhold.msky130_fd_pr__nfet_01v8[gds]"],
     }
-    if not (per_um > 0 and root_area > 0 and figures["switch_on_siemens_per_um"] > 0 and figures["hold_siemens"] > 0):
+    if not (all(fit["ohm_per_um"] > 0 for fit in fits.values()) and root_area > 0 and figures["switch_on_siemens_per_um"] > 0 and figures["hold_siemens"] > 0):
         raise SizerError(f"corner passives out of range: {figures}")
     return figures
 

@@ -60,9 +60,10 @@ def in_place(kit, corners):
         total = 0.0
         for segment in segments or [name]:
             width, length = size(segment)
-            if abs(width - passives["resistor"]["width"]) > 1e-9:
-                raise SizerError(f"{RC.name}: {segment} has W = {width:g}, the resistor fit holds for W = {passives['resistor']['width']:g}")
-            total += poly(passives, length)
+            fit = passives["filter_resistor"]
+            if abs(width - fit["width"]) > 1e-9:
+                raise SizerError(f"{RC.name}: {segment} has W = {width:g}, the resistor fit holds for W = {fit['width']:g}")
+            total += poly({"resistor": fit}, length)
         return total
 
     def bank_part(prefix, passives):
