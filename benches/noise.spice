@@ -33,10 +33,13 @@ XDUT vdd 0 inp inn outp outn vcm trim2 trim1 trim0 gauvra_biquad
 * The noise source is the differential input. Vinp carries the whole
 * differential input for .noise, so its AC amplitude is doubled there. The
 * common-mode check only catches a dead operating point; the stability bench
-* holds the common mode to 10 mV.
+* holds the common mode to 10 mV. cm_error_mv is the larger error of the two
+* OTAs, which row cm_error_mismatch judges over the mismatch samples.
 .control
 op
-let cm_error = abs((v(outp) + v(outn)) / 2 - 1.1)
+let cm_error1 = abs((v(xdut.out1p) + v(xdut.out1n)) / 2 - 1.1)
+let cm_error2 = abs((v(outp) + v(outn)) / 2 - 1.1)
+let cm_error = (cm_error1 + cm_error2 + abs(cm_error1 - cm_error2)) / 2
 let cm_error_mv = cm_error * 1e3
 echo "cm_error_mv = $&cm_error_mv"
 if cm_error > 50m
