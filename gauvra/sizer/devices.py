@@ -51,8 +51,8 @@ GROUPS = {
     "xmpbc": Group(("XMPBC",), "p", "wpbc", "lpbc", 1),
     "xmpfc": Group(("XMPFC",), "p", "wpfc", "lpfc", 16),
     "xmnc": Group(("XMNC",), "n", "wc", "lc", 1),
-    "xma2": Group(("XMA2P", "XMA2N", "XMB2P", "XMB2N"), "n", "wa", "la", 4),
-    "xma1": Group(("XMA1", "XMB1"), "n", "wa", "la", 8),  # DDA sense side, twice the vcm side
+    "xma2": Group(("XMA2P", "XMA2N", "XMB2P", "XMB2N"), "n", "wa", "la", 6),
+    "xma1": Group(("XMA1", "XMB1"), "n", "wa", "la", 12),  # DDA sense side, twice the vcm side
 }
 
 # Fixed finger counts: the references, the fold reference branch and the CMFB tails.
@@ -84,7 +84,7 @@ START = {
     "w1": 10.0, "l1": 0.8, "w5": 10.0, "l5": 0.35, "w7": 24.0, "l7": 0.6,
     "w11": 8.0, "l11": 0.35, "wnbc": 8.0, "lnbc": 1.2, "wnfc": 8.0, "lnfc": 1.2,
     "wpbc": 10.0, "lpbc": 0.6, "wpfc": 10.0, "lpfc": 0.6, "wc": 0.6, "lc": 2.5,
-    "wa": 31.25, "la": 1.5, "cc": 2.9e-12, "rz": 800.0,
+    "wa": 20.8, "la": 1.5, "cc": 2.9e-12, "rz": 800.0,
 }
 
 

@@ -45,10 +45,10 @@ CMFB_VOV_MIN = 0.09  # V, keeps the DDA's sensed error over the full swing under
 # Any current that the fold sources give a folding node beyond what the pair,
 # the sink and the DDA draw is taken up by the DDA's vcm-side halves, at the
 # cost of an input difference on the DDA. The row holds one sigma of that
-# error under threshold mismatch. The estimate reads about 10 % under the
-# simulated sigma, and ss_cold keeps about 3 mV of systematic error, so 2 mV
+# error under threshold mismatch. The estimate reads about 15 % under the
+# simulated sigma, and ss_cold keeps about 3.3 mV of systematic error, so 2 mV
 # here keeps 30 samples inside the stability bench's 10 mV guard.
-CM_MISMATCH_MAX = 2.03e-3  # V
+CM_MISMATCH_MAX = 2.0e-3  # V
 PELGROM = {"n": 3.356e-3, "p": 5.856e-3}  # V um, vth0 matching of nfet_01v8 and pfet_01v8 in the kit
 
 # BOUNDS AND WEIGHTS
