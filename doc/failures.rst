@@ -427,3 +427,106 @@ at -1.10 %, +1.12 % and -0.35 %. With ten fixed units, tt's process takes
 and ss_cold about 1.6 % apart at best on the schematic. The drawn parasitics
 widen that to 2.2 %, so no unit side brings both within 1 %. Every bandwidth row still holds, with ss_cold's
 2.089 MHz the closest to its limit.
+
+Output common mode outside the stability guard under mismatch
+-------------------------------------------------------------
+
+The mismatch record at ss_cold (mismatch note, run of 11:42 UTC on commit
+3e4e64b) stopped 27 of 30 stability runs at the bench's 10 mV common-mode
+guard, with a sigma of 14.6 and 16.4 mV and 8.0 mV in the nominal run. The
+fold sources copy the fold reference (XMNF into the diode XMPF) into both
+folding nodes, 32 times over, and only the DDA's vcm-side halves can take up
+what the pair, the sink and the DDA do not draw. They do it at the cost of an
+input difference on the DDA, about the current error over gm of one half. A
+threshold estimate put 98 % of the variance on XMNF and XMPF, and an
+operating-point deck of the biquad outside the project agreed: eight times the
+fold reference area cut the sigma from 14.0 to 5.3 mV on the schematic (30
+samples at ss_cold, ``signoff sim`` with ``--schematic``, 15:52 and 15:53 UTC,
+on the tree of commit 120d7b1 with the fold reference drawn eight times
+larger).
+
+The sizer now has a design row for this error (sizing note, "Output common
+mode under mismatch"). Three attempts were recorded on the same deck and
+schematic, at ss_cold over the same 30 samples, before the OTA was resized:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Sigma (mV)
+     - Nominal (mV)
+     - Largest (mV)
+     - Power at tt (mW)
+   * - Fold reference at 8 reference currents, DDA tails at 80 uA, row at 2.7 mV
+     - 3.1
+     - 4.1
+     - 11.5
+     - 5.58
+   * - Fold reference at 16 reference currents, row at 2.3 mV
+     - 2.7
+     - 3.7
+     - 9.45
+     - 5.79
+   * - As the second, with the DDA in the 1 to 2 um bin and the row at 2.0 mV
+     - 2.4
+     - 3.3
+     - 8.6
+     - 5.90
+
+Each attempt was the sizer's own answer (``python3 -m gauvra.sizer`` into
+``build/``, 15:50 to 16:12 UTC, on the tree of commit 120d7b1 with the sizer
+changes of that attempt). The first left the largest sample past the guard, and
+the second within 0.6 mV of it, because the corners leave a systematic error of
+about 3.5 mV at ss_cold on top of the samples. The tails XMT and XMTA drain
+one gate drop below vcm, while XMNB's drain follows vbnc, which moves 155 mV
+between ss_cold and ff_hot, so the tails' share of the folding-node current
+drifts by about 2 % between the corners. The balance trim centres ss_cold
+against ff_hot, and only more transconductance in the halves narrows that
+drift in millivolts. In the 1 to 2 um bin the halves reach it with less
+capacitance on the folding nodes, which the loop rows price. The third
+attempt, with more and narrower fingers in the DDA (below), is the committed one.
+
+Whole fingers broke the top width bin
+-------------------------------------
+
+With the common-mode row at 2.2 mV and below, the first phase drove XMP3 to
+the 959.5 um top of its width bin, rounding its fingers up took it past, and
+the whole-finger program was infeasible at its own point. Before the fingers
+are whole, each fingered device now keeps 3 % below the top of its bin
+(``FINGER_RESERVE``), which covers two fingers of a mirror of 70.
+
+The end game moved the DDA by one grid step
+-------------------------------------------
+
+The end-game test (``tests/test_size_check.py``) came back with the DDA's
+per-finger width one 0.01 um step up with one BLAS thread and one step down
+with eight (sizer with the row at 2.0 mV and two fingers a vcm-side half,
+16:20 UTC). At 68 um a finger, the test's relative move of 1e-4 is 0.7 of a
+grid step, so the start already sat on the next step, and the last programs,
+which hold the common-mode row a few parts in 10,000 past its margin, gave no
+reason to move it back. With twice the fingers (34 um each) and the row at
+2.03 mV, both end-game runs returned the sizer's own sizes (16:30 UTC), but that
+drawing broke the latch-up rule (below). At six fingers a half (24 um each),
+the row at 2.03 mV ended with the solver failing on the elastic program, and at
+2.0 and 2.06 mV both end-game runs return the sizer's own sizes (16:42 UTC).
+The row stays at 2.0 mV, and a move of 1e-4 is now a quarter of a grid step.
+
+The DDA's widest fingers broke the latch-up rule
+------------------------------------------------
+
+With four fingers a vcm-side half, the first drawing of the resized OTA failed
+Magic's LU.2 (N-diff distance to P-tap must be < 15.0 um) at 57 points in the
+DDA row (``signoff run signoff/gauvra_ota.toml``, 16:35 UTC, commit
+c24d3cb). Each finger was 31.3 um wide, and with the tap ring at both ends of
+the fingers its middle sat 15.7 um from a tap. The halves now have six fingers
+and the sense devices twelve, 24.3 um each.
+
+The model's HD3 drifted to the edge of its row at ff_hot
+--------------------------------------------------------
+
+On the OTA of commit c24d3cb, ``model_hd3`` missed at ff_hot with 4.02 dB
+(transistors -99.5 dBc, model -103.5 dBc, whole run of 16:34 UTC), where it
+had been 1.14 dB. The committed sizes give 3.58 dB (transistors -97.6 dBc,
+model -101.2 dBc, whole run of 16:50 UTC on commit b2bd297). Both tones sit
+about 40 dB under the hd3 row. The cause in the model's fit has not been
+traced, and the row holds with 0.4 dB to spare.

@@ -1,9 +1,11 @@
 Mismatch
 ========
 
-The locked rows take mismatch only on the offset. We also run the stability
-and OTA headroom benches over 30 mismatch samples at ss_cold, once, outside
-CI, and read the offset of every locked sample at each corner.
+The locked rows take mismatch only on the offset, and the project row
+``cm_error_mismatch`` takes it on the output common mode at ss_cold, on the
+noise bench. We also run the stability and OTA headroom benches over 30
+mismatch samples at ss_cold, once, outside CI, and read the offset of every
+locked sample at each corner.
 
 signoff draws sample N with the kit's mismatch models switched on
 (``MC_MM_SWITCH=1``) and ngspice's ``seed`` set to N, so sample N is the same
@@ -20,31 +22,32 @@ run is left out).
 Findings
 --------
 
-The tables below come from ``python3 -m gauvra.mismatch run`` on 2026-12-25
-from 11:42 to 11:52 UTC, on the circuits and layout script of commit 3e4e64b
-(the OTA resized on the sizer's mended loop model) with the extracted OTA in
-both positions (``make extracted``).
+The tables below come from ``make mismatch`` (``python3 -m gauvra.mismatch
+run``, then ``record``) on 2026-12-25 from 17:00 to 17:04 UTC, on the circuits
+and layout script of commit b2bd297 (the OTA resized with the sizer's row for
+the common mode under mismatch) with the extracted OTA in both positions.
 
-- The output common mode moves far more under mismatch than between corners.
-  At ss_cold the error of the first OTA has a mean of 8.5 mV and a sigma of
-  14.6 mV over the 30 samples (8.0 mV in the nominal run), and that of the
-  second OTA 10.6 mV and 16.4 mV (8.0 mV). The stability bench stops when
-  either error passes 10 mV, so 27 of the 30 samples give no loop figures, and
-  its common-mode margins below come from the other 3. The guard stays,
-  because the bench holds the common mode to 10 mV. The largest error,
-  49.2 mV in sample 5, is just inside the 50 mV that the other benches accept.
-  The resize made this worse: the run before, on commit 4a91954, gave sigmas
-  of 12.0 and 14.4 mV, a largest error of 33.4 mV and 20 samples stopped, and
-  the nominal ss_cold error rose from 5.9 to 8.0 mV. Its cause has not been
-  traced to a device yet (design review, L8).
-- The common-mode margins of the samples that ran stay within 0.4 deg of the
-  nominal run (76.5 and 65.6 deg).
-- Every device keeps its headroom in every sample. The smallest is 51.0 mV in
-  sample 22, on the sink XMN9 of the first OTA, against 69.4 mV on the sinks
-  in the nominal run, with a mean of 63.0 mV and a sigma of 5.5 mV over the
-  samples.
+- Every one of the 30 samples stays within the stability bench's 10 mV
+  common-mode guard, so both loops' margins are recorded for every sample. At
+  ss_cold the error of the first OTA has a mean of 3.8 mV and a sigma of
+  2.3 mV (3.5 mV in the nominal run), and that of the second OTA 2.6 mV and
+  2.2 mV (3.6 mV). The largest, 9.55 mV in sample 17, leaves 0.45 mV to the
+  guard, and the next largest is 7.4 mV. The noise bench draws the same
+  samples and gives the same 9.55 mV for row ``cm_error_mismatch``.
+- Before the resize (run of 11:42 UTC on commit 3e4e64b) the sigmas were 14.6
+  and 16.4 mV, the largest error 49.2 mV and 27 samples were stopped. The fold
+  reference (XMNF and XMPF) carried nearly all of that variance, and now
+  carries 16 reference currents on 16 times the area, with more transconductance
+  in the DDA's vcm-side halves (sizing note, "Output common mode under
+  mismatch").
+- The common-mode margins stay within 1.5 deg of the nominal run (72.7 and
+  62.8 deg), with 71.2 and 61.6 deg the smallest. The differential margins
+  have a sigma of about 1.1 deg.
+- Every device keeps its headroom in every sample. The smallest is 54.4 mV in
+  sample 3, against 69.6 mV in the nominal run, with a mean of 65.2 mV and a
+  sigma of 6.6 mV over the samples.
 - The offset sigma is 1.3 to 1.4 mV at the output at every corner, against the
-  budget of 3.7 mV, and the largest sample is 2.6 mV against the 15 mV row.
+  budget of 3.7 mV, and the largest sample is 3.1 mV against the 15 mV row.
 
 .. Everything below this line is written by python3 -m gauvra.mismatch record.
 
@@ -54,26 +57,26 @@ Worst sample at ss_cold
 ================  =====  ======  =======  =======================================================================================
 Figure            Worst  Sample  Samples  Command
 ================  =====  ======  =======  =======================================================================================
-cm_pm_ota1_deg    76.33  26      3        ``signoff sim build/mismatch/mismatch.toml stability --corner ss_cold --samples 30``
-cm_pm_ota2_deg    65.85  30      3        ``signoff sim build/mismatch/mismatch.toml stability --corner ss_cold --samples 30``
-cm_error_ota1_mv  34.86  22      30       ``signoff sim build/mismatch/mismatch.toml stability --corner ss_cold --samples 30``
-cm_error_ota2_mv  49.23  5       30       ``signoff sim build/mismatch/mismatch.toml stability --corner ss_cold --samples 30``
-min_headroom_mv   50.99  22      30       ``signoff sim build/mismatch/mismatch.toml ota_headroom --corner ss_cold --samples 30``
+cm_pm_ota1_deg    71.21  2       30       ``signoff sim build/mismatch/mismatch.toml stability --corner ss_cold --samples 30``
+cm_pm_ota2_deg    61.62  4       30       ``signoff sim build/mismatch/mismatch.toml stability --corner ss_cold --samples 30``
+cm_error_ota1_mv  9.55   17      30       ``signoff sim build/mismatch/mismatch.toml stability --corner ss_cold --samples 30``
+cm_error_ota2_mv  6.372  25      30       ``signoff sim build/mismatch/mismatch.toml stability --corner ss_cold --samples 30``
+min_headroom_mv   54.44  3       30       ``signoff sim build/mismatch/mismatch.toml ota_headroom --corner ss_cold --samples 30``
 ================  =====  ======  =======  =======================================================================================
 
-Samples of stability stopped by its 10 mV common-mode guard: 27 (1, 2, 3, 4, 5, 6, 7, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 21, 22, 23, 24, 25, 27, 28, 29).
+Samples of stability stopped by its 10 mV common-mode guard: 0 (none).
 
 Offset over the locked samples
 ------------------------------
 
 Signed differential output offset in mV. The budget is a sigma of 3.7 mV.
 
-=======  =======  =====  =====  =================  ===========================================================
-Corner   Samples  Mean   Sigma  Largest magnitude  Command
-=======  =======  =====  =====  =================  ===========================================================
-tt       30       0.117  1.29   2.4                ``signoff sim signoff/gauvra.toml offset --corner tt``
-ss_cold  30       0.139  1.37   2.57               ``signoff sim signoff/gauvra.toml offset --corner ss_cold``
-ff_hot   30       0.101  1.25   2.3                ``signoff sim signoff/gauvra.toml offset --corner ff_hot``
-=======  =======  =====  =====  =================  ===========================================================
+=======  =======  ======  =====  =================  ===========================================================
+Corner   Samples  Mean    Sigma  Largest magnitude  Command
+=======  =======  ======  =====  =================  ===========================================================
+tt       30       -0.217  1.28   2.82               ``signoff sim signoff/gauvra.toml offset --corner tt``
+ss_cold  30       -0.236  1.35   3.06               ``signoff sim signoff/gauvra.toml offset --corner ss_cold``
+ff_hot   30       -0.209  1.25   2.69               ``signoff sim signoff/gauvra.toml offset --corner ff_hot``
+=======  =======  ======  =====  =================  ===========================================================
 
 Operating points from the transient fallback over every run above: 0.

@@ -38,6 +38,78 @@ Budgets
      - twice the steepest slope of a 0.5 Vpp tone at 2 MHz per side
    * - Headroom
      - every device saturated at ss (1.62 V) and ff with fixed threshold shifts and margins
+   * - Output common-mode error under threshold mismatch, one sigma
+     - 2.0 mV
+
+Output common mode under mismatch
+---------------------------------
+
+The fold sources copy the fold reference (XMNF into the diode XMPF) into both
+folding nodes, and the pair, the sink and the DDA's vcm-side halves draw the
+current out again. Whatever mismatch leaves over is taken up by the halves, at
+the cost of an input difference on the DDA, so the output common mode moves by
+about the current error over gm of one half. The design row ``common mode
+under mismatch`` holds one sigma of that error at 2.0 mV. It takes each
+device's threshold sigma from the kit's vth0 matching (3.356 mV um for
+nfet_01v8 and 5.856 mV um for pfet_01v8) over the root of its area, turns it
+into a current with the device's gm, and sums in quadrature over gm of one
+half:
+
+- XMPF and XMNF, times the fold gain, on both nodes at once
+- XMT, with half of its error on each node
+- XMP3 and XMN9, of which half the variance is common mode.
+
+Against 30 samples at ss_cold the estimate reads about 15 % under the simulated
+sigma. The corners leave about 3.3 mV of systematic error at ss_cold, so
+2.0 mV keeps the largest sample under the stability bench's 10 mV guard (row
+``cm_error_mismatch``).
+
+The row would cost most if it were met by the halves alone, whose noise the
+input pair must buy back. Two fixed choices make it cheaper. The fold
+reference carries 16 reference currents on 32 fingers, which costs 150 uA an
+OTA and no noise, because its error is common to both folding nodes. Each DDA
+tail carries 80 uA, and the DDA sits in the 1 to 2 um length bin, where the
+halves reach their transconductance with less capacitance on the folding
+nodes. At the committed sizes the row binds XMNF, XMPF and the CMFB tails. The attempts
+that led here are in the design failures note, "Output common mode outside the
+stability guard under mismatch".
+
+The OTA resized with the row (commit b2bd297) draws 1.632 mA in the sizer's
+stage, against 1.320 mA before. The whole run of 2026-12-25 16:50 UTC on that
+commit (``signoff run signoff/gauvra.toml``) gives the figures below, with
+every row met. Several now sit close to their limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Before (13:08 UTC, a322d10)
+     - Now (16:50 UTC, b2bd297)
+   * - cm_error_mismatch, largest of 30 samples at ss_cold
+     - at most 10 mV
+     - not run
+     - 9.55 mV (sample 17)
+   * - power at tt
+     - at most 6 mW
+     - 4.802 mW
+     - 5.899 mW
+   * - q, smallest
+     - at least 0.700
+     - 0.6886 (limit 0.686 then)
+     - 0.7018 at ss_cold
+   * - model_hd3
+     - at most 4 dB
+     - 1.21 dB
+     - 3.58 dB at ff_hot
+   * - noise at 85 C
+     - at most 70 uVrms
+     - 66.21 uVrms
+     - 63.71 uVrms
+
+The drawn OTA covers 88,219 um2 against 64,996 um2 (``signoff run
+signoff/gauvra_ota.toml``, 16:50 UTC, commit b2bd297), mostly for the fold
+reference, the DDA and a Miller capacitor of 7.78 pF.
 
 The sizer's loop model against the stability bench
 ---------------------------------------------------
@@ -50,8 +122,9 @@ bias block at each corner (the mend is described in the design failures note,
 "The sizer's loop model read the margin 15 deg low"). The predictions are the
 ``[prediction]`` table of the sizing result. The measured figures are the
 stability bench's, on the extracted OTA, from the whole run of 2026-12-25
-13:08 UTC on commit a322d10 (``make signoff``), which gave the same figures as
-the whole run of 11:28 UTC on commit dbc1b14, the first on these circuits. The budget for the match is 5 deg and 10 %.
+16:50 UTC on commit b2bd297 (``signoff run signoff/gauvra.toml``), the first
+on the OTA resized for the common mode under mismatch. The budget for the
+match is 5 deg and 10 %.
 
 .. list-table::
    :header-rows: 1
@@ -66,54 +139,61 @@ the whole run of 11:28 UTC on commit dbc1b14, the first on these circuits. The b
      - Sizer less bench
    * - OTA1
      - tt
-     - 83.44
-     - 84.04
-     - +0.60
-     - 81.6
-     - 88.76
-     - +8.1 %
+     - 80.93
+     - 80.30
+     - -0.63
+     - 79.3
+     - 72.69
+     - +9.1 %
    * - OTA1
      - ss_cold
-     - 84.62
-     - 87.82
-     - +3.20
-     - 44.9
-     - 46.89
-     - +4.2 %
+     - 84.07
+     - 85.96
+     - +1.89
+     - 43.3
+     - 40.36
+     - +7.2 %
    * - OTA1
      - ff_hot
-     - 65.99
-     - 66.29
-     - +0.30
-     - 144.0
-     - 149.59
-     - +3.7 %
+     - 65.39
+     - 66.61
+     - +1.22
+     - 128.5
+     - 111.89
+     - +14.8 %
    * - OTA2
      - tt
-     - 76.96
-     - 77.46
-     - +0.50
-     - 76.5
-     - 82.37
-     - +7.1 %
+     - 74.65
+     - 73.44
+     - -1.21
+     - 74.2
+     - 67.58
+     - +9.8 %
    * - OTA2
      - ss_cold
-     - 79.14
-     - 82.02
-     - +2.88
-     - 43.7
-     - 45.59
-     - +4.1 %
+     - 78.54
+     - 78.56
+     - +0.02
+     - 42.1
+     - 39.70
+     - +6.2 %
    * - OTA2
      - ff_hot
-     - 60.59
-     - 61.34
-     - +0.75
-     - 127.2
-     - 130.91
-     - +2.8 %
+     - 60.30
+     - 61.48
+     - +1.18
+     - 114.9
+     - 99.82
+     - +15.1 %
 
-Every margin agrees within 3.2 deg and every unity-gain frequency within 8 %.
+Every margin agrees within 1.9 deg. The unity-gain frequencies run 6 to 15 %
+high, over the budget at ff_hot. The wiring table (``sizing/ota_wiring.toml``)
+still holds the extraction of the drawing at commit d8b82c9, which covered
+about 65,000 um2, while the OTA now covers 88,219 um2, so the wiring on the
+folding nodes and outputs is likely short in the loop model. That has not been
+checked. On the sizes before this resize (whole run of 13:08 UTC on commit
+a322d10) every margin agreed within 3.2 deg and every unity-gain frequency
+within 8 %.
 Before the mend the sizer gave the second OTA 67.1, 65.5 and 58.6 deg at tt,
 ss and ff, where the bench measured 89.2, 93.1 and 70.4 deg (run of
 2026-12-25 07:08 UTC, commit f93bec1). The mended model, run on those older
