@@ -7,6 +7,10 @@ from gauvra.sizer import SizerError
 from gauvra.sizer.check import RESULT, result_sizes
 from gauvra.sizer.netlist import CMFB, OTA
 
+# The bias bench loads each bias output with copies of the OTA's devices,
+# named after the device with the OTA's number (xmn9_1, xmnb2)
+BIAS_BENCH = Path(__file__).resolve().parents[2] / "benches" / "bias.spice"
+
 JUNCTION = re.compile(r"^(X\S+) nf=(\d+) ad=(\S+) as=(\S+) pd=(\S+) ps=(\S+)$")
 
 
@@ -34,8 +38,23 @@ def rewrite(text, values):
     return "\n".join(lines), seen
 
 
-def apply(values, paths=(OTA, CMFB)):
-    """Write values {instance: {parameter: text}} into the netlists; every instance must be found."""
+def copies(text, values):
+    """values for the bench's copies of the OTA's devices, keyed by the copies' names."""
+    found = {}
+    for line in text.split("\n"):
+        words = line.split()
+        if not words or not words[0].upper().startswith("XM"):
+            continue
+        name = words[0].upper()
+        base = name.rsplit("_", 1)[0] if "_" in name else name[:-1]
+        if base in values:
+            found[name] = values[base]
+    return found
+
+
+def apply(values, paths=(OTA, CMFB), bench=BIAS_BENCH):
+    """Write values {instance: {parameter: text}} into the netlists and the bias bench's copies;
+    every instance must be found in the netlists."""
     found = set()
     for path in paths:
         text, seen = rewrite(path.read_text(), values)
@@ -44,6 +63,9 @@ def apply(values, paths=(OTA, CMFB)):
     missing = sorted(set(values) - found)
     if missing:
         raise SizerError(f"no card for {', '.join(missing)} in the netlists")
+    if bench is not None:
+        text = bench.read_text()
+        bench.write_text(rewrite(text, copies(text, values))[0])
 
 
 def sizes(result_text):
