@@ -489,9 +489,10 @@ attempt, with more and narrower fingers in the DDA (below), is the committed one
 Whole fingers broke the top width bin
 -------------------------------------
 
-With the common-mode row at 2.2 mV and below, the first phase drove XMP3 to
-the 959.5 um top of its width bin, rounding its fingers up took it past, and
-the whole-finger program was infeasible at its own point. Before the fingers
+With the common-mode row at 2.2 mV and below, the first phase drove the widest
+devices to the 959.5 um top of their width bin (XMP3 stood at 958.3 um with
+the row at 2.1 mV), rounding their fingers up took them past, and the
+whole-finger program was infeasible at its own point. Before the fingers
 are whole, each fingered device now keeps 3 % below the top of its bin
 (``FINGER_RESERVE``), which covers two fingers of a mirror of 70.
 

@@ -57,7 +57,7 @@ half:
 
 - XMPF and XMNF, times the fold gain, on both nodes at once
 - XMT, with half of its error on each node
-- XMP3 and XMN9, of which half the variance is common mode.
+- XMP3 and XMN9, of which half the variance is common mode
 
 Against 30 samples at ss_cold the estimate reads about 15 % under the simulated
 sigma. The corners leave about 3.3 mV of systematic error at ss_cold, so
@@ -70,9 +70,9 @@ reference carries 16 reference currents on 32 fingers, which costs 150 uA an
 OTA and no noise, because its error is common to both folding nodes. Each DDA
 tail carries 80 uA, and the DDA sits in the 1 to 2 um length bin, where the
 halves reach their transconductance with less capacitance on the folding
-nodes. At the committed sizes the row binds XMNF, XMPF and the CMFB tails. The attempts
-that led here are in the design failures note, "Output common mode outside the
-stability guard under mismatch".
+nodes. At the committed sizes the row binds XMNF, XMPF and the CMFB tails.
+The attempts that led here are in the design failures note, "Output common
+mode outside the stability guard under mismatch".
 
 The OTA resized with the row (commit b2bd297) draws 1.632 mA in the sizer's
 stage, against 1.320 mA before. The whole run of 2026-12-25 16:50 UTC on that
@@ -88,7 +88,7 @@ every row met. Several now sit close to their limits.
      - Now (16:50 UTC, b2bd297)
    * - cm_error_mismatch, largest of 30 samples at ss_cold
      - at most 10 mV
-     - not run
+     - not a row then
      - 9.55 mV (sample 17)
    * - power at tt
      - at most 6 mW
@@ -109,7 +109,7 @@ every row met. Several now sit close to their limits.
 
 The drawn OTA covers 88,219 um2 against 64,996 um2 (``signoff run
 signoff/gauvra_ota.toml``, 16:50 UTC, commit b2bd297), mostly for the fold
-reference, the DDA and a Miller capacitor of 7.78 pF.
+reference, the DDA, the wider fold sources and a Miller capacitor of 7.78 pF.
 
 The sizer's loop model against the stability bench
 ---------------------------------------------------
