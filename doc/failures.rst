@@ -567,7 +567,7 @@ samples at ss_cold, ``signoff sim`` with ``--schematic``, 15:52 and 15:53 UTC,
 on the tree of commit 120d7b1 with the fold reference drawn eight times
 larger).
 
-The sizer now has a design row for this error (sizing note, "Output common
+The sizer was given a design row for this error (sizing note, "Output common
 mode under mismatch"). Three attempts were recorded on the same deck and
 schematic, at ss_cold over the same 30 samples, before the OTA was resized:
 
@@ -606,7 +606,11 @@ drifts by about 2 % between the corners. The balance trim centres ss_cold
 against ff_hot, and only more transconductance in the halves narrows that
 drift in millivolts. In the 1 to 2 um bin the halves reach it with less
 capacitance on the folding nodes, which the loop rows price. The third
-attempt, with more and narrower fingers in the DDA (below), is the committed one.
+attempt, with more and narrower fingers in the DDA (below), met the row at
+9.55 mV on the extracted OTA of that day. It is not in the committed design:
+on the drawn RC network and the balanced OTA the same rows sized the OTA at
+1.692 mA, and the power bench read 6.113 mW against the 6 mW row (sizing
+note). The row cm_error_mismatch stands in ``signoff/pending``.
 
 Whole fingers broke the top width bin
 -------------------------------------
@@ -615,8 +619,9 @@ With the common-mode row at 2.2 mV and below, the first phase drove the widest
 devices to the 959.5 um top of their width bin (XMP3 stood at 958.3 um with
 the row at 2.1 mV), rounding their fingers up took them past, and the
 whole-finger program was infeasible at its own point. Before the fingers
-are whole, each fingered device now keeps 3 % below the top of its bin
-(``FINGER_RESERVE``), which covers two fingers of a mirror of 70.
+are whole, each fingered device then kept 3 % below the top of its bin,
+which covers two fingers of a mirror of 70. That reserve went with the
+common-mode row, since without the row no size reaches the top of its bin.
 
 The end game moved the DDA by one grid step
 -------------------------------------------
@@ -632,7 +637,7 @@ reason to move it back. With twice the fingers (34 um each) and the row at
 drawing broke the latch-up rule (below). At six fingers a half (24 um each),
 the row at 2.03 mV ended with the solver failing on the elastic program, and at
 2.0 and 2.06 mV both end-game runs return the sizer's own sizes (16:42 UTC).
-The row stays at 2.0 mV, and a move of 1e-4 is now a quarter of a grid step.
+The row stayed at 2.0 mV, and a move of 1e-4 was then a quarter of a grid step.
 
 The DDA's widest fingers broke the latch-up rule
 ------------------------------------------------
@@ -641,15 +646,16 @@ With four fingers a vcm-side half, the first drawing of the resized OTA failed
 Magic's LU.2 (N-diff distance to P-tap must be < 15.0 um) at 57 points in the
 DDA row (``signoff run signoff/gauvra_ota.toml``, 16:35 UTC, commit
 c24d3cb). Each finger was 31.3 um wide, and with the tap ring at both ends of
-the fingers its middle sat 15.7 um from a tap. The halves now have six fingers
-and the sense devices twelve, 24.3 um each.
+the fingers its middle sat 15.7 um from a tap. The halves then took six
+fingers and the sense devices twelve, 24.3 um each.
 
 The model's HD3 drifted to the edge of its row at ff_hot
 --------------------------------------------------------
 
 On the OTA of commit c24d3cb, ``model_hd3`` missed at ff_hot with 4.02 dB
 (transistors -99.5 dBc, model -103.5 dBc, whole run of 16:34 UTC), where it
-had been 1.14 dB. The committed sizes give 3.58 dB (transistors -97.6 dBc,
-model -101.2 dBc, whole run of 16:50 UTC on commit b2bd297). Both tones sit
-about 40 dB under the hd3 row. The cause in the model's fit has not been
-traced, and the row holds with 0.4 dB to spare.
+had been 1.14 dB. The sizes of commit b2bd297 gave 3.58 dB (transistors
+-97.6 dBc, model -101.2 dBc, whole run of 16:50 UTC). Both tones sit about
+40 dB under the hd3 row. The cause in the model's fit was not traced, and
+those sizes are not the committed ones (sizing note, Output common mode under
+mismatch).

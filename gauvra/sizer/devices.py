@@ -47,20 +47,16 @@ GROUPS = {
     "xmn7": Group(("XMN7", "XMN8"), "n", "w7", "l7", 1),
     "xmn11": Group(("XMN11", "XMN12"), "n", "w11", "l11", 5),
     "xmnbc": Group(("XMNBC",), "n", "wnbc", "lnbc", 1),
-    "xmnfc": Group(("XMNFC",), "n", "wnfc", "lnfc", 16),  # a finger for each reference current in the branch
+    "xmnfc": Group(("XMNFC",), "n", "wnfc", "lnfc", 1),
     "xmpbc": Group(("XMPBC",), "p", "wpbc", "lpbc", 1),
-    "xmpfc": Group(("XMPFC",), "p", "wpfc", "lpfc", 16),
+    "xmpfc": Group(("XMPFC",), "p", "wpfc", "lpfc", 1),
     "xmnc": Group(("XMNC",), "n", "wc", "lc", 1),
-    "xma2": Group(("XMA2P", "XMA2N", "XMB2P", "XMB2N"), "n", "wa", "la", 6),
-    "xma1": Group(("XMA1", "XMB1"), "n", "wa", "la", 12),  # DDA sense side, twice the vcm side
+    "xma2": Group(("XMA2P", "XMA2N", "XMB2P", "XMB2N"), "n", "wa", "la", 2),
+    "xma1": Group(("XMA1", "XMB1"), "n", "wa", "la", 4),  # DDA sense side, twice the vcm side
 }
 
-# Fixed finger counts: the references, the fold reference branch and the CMFB tails.
-# The fold sources copy any error of XMNF and XMPF into both folding nodes, where
-# only the DDA can take it up, so the output common mode under mismatch follows
-# the fold reference most. It carries 16 times the reference current on 16
-# times the area, and each DDA tail 8 times.
-FIXED_FINGERS = {"nb": 2, "nr": 32, "pr": 32, "pb": 2, "pc": 2, "ncm": 16}
+# Fixed finger counts: the references, the fold reference branch and the CMFB tails
+FIXED_FINGERS = {"nb": 2, "nr": 2, "pr": 2, "pb": 2, "pc": 2, "ncm": 12}
 MIRROR_FINGERS = ("nt", "n9", "n3", "n13")
 
 # XMPF may take a length a little off its mirrors' once the fingers are whole,
@@ -74,17 +70,14 @@ TRIM_GRID = 0.005  # um, the manufacturing grid
 # per finger, and the folded devices start at their hand-sized totals. The bin of
 # each length is kept for the whole run. The input pair sits in the 0.5 to
 # 1 um bin because its transcapacitance zero, near its own f_T, costs more
-# phase margin at 2 um than the flicker noise that the shorter device adds. The
-# DDA starts in the 1 to 2 um bin for the same reason: its halves reach the
-# transconductance that the common mode under mismatch asks for with less
-# capacitance on the folding nodes.
+# phase margin at 2 um than the flicker noise that the shorter device adds.
 START = {
     "wn": 8.0, "ln": 3.0, "wr": 8.0, "lr": 1.8, "lf": 1.8, "wp": 8.0, "lp": 0.8,
-    "nt": 60.0, "n9": 12.0, "n3": 58.0, "n13": 50.0,
+    "nt": 60.0, "n9": 12.0, "n3": 54.0, "n13": 50.0,
     "w1": 10.0, "l1": 0.8, "w5": 10.0, "l5": 0.35, "w7": 24.0, "l7": 0.6,
     "w11": 8.0, "l11": 0.35, "wnbc": 8.0, "lnbc": 1.2, "wnfc": 8.0, "lnfc": 1.2,
     "wpbc": 10.0, "lpbc": 0.6, "wpfc": 10.0, "lpfc": 0.6, "wc": 0.6, "lc": 2.5,
-    "wa": 20.8, "la": 1.5, "cc": 2.9e-12, "rz": 800.0,
+    "wa": 62.5, "la": 2.5, "cc": 2.9e-12, "rz": 800.0,
 }
 
 

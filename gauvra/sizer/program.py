@@ -41,15 +41,7 @@ SINK_MARGIN = 0.04  # V
 
 # CMFB
 CMFB_GM_MIN = 0.4e-3  # S a folding node
-CMFB_VOV_MIN = 0.09  # V, keeps the DDA's sensed error over the full swing under half its row
-# Any current that the fold sources give a folding node beyond what the pair,
-# the sink and the DDA draw is taken up by the DDA's vcm-side halves, at the
-# cost of an input difference on the DDA. The row holds one sigma of that
-# error under threshold mismatch. The estimate reads about 15 % under the
-# simulated sigma, and ss_cold keeps about 3.3 mV of systematic error, so 2 mV
-# here keeps 30 samples inside the stability bench's 10 mV guard.
-CM_MISMATCH_MAX = 2.0e-3  # V
-PELGROM = {"n": 3.356e-3, "p": 5.856e-3}  # V um, vth0 matching of nfet_01v8 and pfet_01v8 in the kit
+CMFB_VOV_MIN = 0.13  # V, the hand design's overdrive, which sets its linear range
 
 # BOUNDS AND WEIGHTS
 CC_MIN = 0.3e-12
@@ -57,9 +49,6 @@ RZ_MIN_LENGTH = 1.0  # um of res_high_po
 AREA_WEIGHT = 1e-10  # A per um2, a tie-breaker only
 TRUST = 1.3  # largest change of any variable in one iteration
 ROUNDING_SHARE = 0.02
-# Whole fingers can add two fingers to a mirror of 70 to 90, so before then the
-# widest devices keep this much below the top of their width bin.
-FINGER_RESERVE = 0.03
 ROUNDING_DEGREES = 1.0
 FINAL_SHARE = 0.005
 FINAL_DEGREES = 0.3
@@ -186,25 +175,6 @@ def first_stage_conductance(dev, helper):
     return up + down
 
 
-def common_mode_mismatch(dev):
-    """Variance of the output common-mode error from threshold mismatch.
-
-    Each device's current error at a folding node is taken over the DDA's
-    common-mode transconductance there, which is gm of one vcm-side half. The
-    fold reference reaches both nodes through the fold gain, and the tail half
-    of its error each. One fold source and one sink sit on each node, so half
-    of their variance is common mode.
-    """
-    def error(group, gain):
-        width, length, _ = dev.size[group]
-        return gain * dev.gm(group) * PELGROM[dev.fits[group].kind] / (width * length) ** 0.5 / dev.gm("xma2")
-
-    fold_gain = dev.current["xmp3"] / dev.current["xmpf"]
-    terms = [error("xmpf", fold_gain), error("xmnf", fold_gain), error("xmt", 0.5),
-             error("xmp3", 0.5 ** 0.5), error("xmn9", 0.5 ** 0.5)]
-    return sum(term ** 2 for term in terms)
-
-
 def noise_power(dev, helper, kit):
     """Input-referred differential noise power from 1 kHz to 2 MHz at 85 C (Yu, Section III.5)."""
     low, high = NOISE_BAND
@@ -329,16 +299,14 @@ class Program:
             noise_power(dev, helper, kit) <= (NOISE_MAX / (1 + share)) ** 2)
 
         # HEADROOM AT THE SLOW AND FAST CORNERS
-        self._headroom(dev, dev0, add, rounding)
+        self._headroom(dev, dev0, add)
 
         # CMFB
         add("cmfb transconductance", "design", ("xma2", "xmtcm"), CMFB_GM_MIN / dev.gm("xma2") <= 1)
         add("cmfb linear range", "design", ("xma2",), CMFB_VOV_MIN / dev.vov("xma2") <= 1)
-        add("common mode under mismatch", "design", ("xma2", "xmtcm", "xmpf", "xmnf"),
-            common_mode_mismatch(dev) <= (CM_MISMATCH_MAX / (1 + share)) ** 2)
 
         # BOUNDS
-        self._bounds(x, dev, bins, kit, add, rounding)
+        self._bounds(x, dev, bins, kit, add)
         for name, variable in self.variables.items():
             add(f"trust {name}", "trust", self.owners(name), variable <= trust * point[name])
             add(f"trust {name}", "trust", self.owners(name), point[name] / trust <= variable)
@@ -355,7 +323,7 @@ class Program:
         owners = tuple(group for group, spec in GROUPS.items() if name in (spec.width, spec.length, spec.fingers))
         return owners or (name,)
 
-    def _headroom(self, dev, dev0, add, rounding=False):
+    def _headroom(self, dev, dev0, add):
         def below(name, groups, small, large, large0=None):
             """sum(small) <= large, with large condensed at x0 where it is a sum (large0 its terms there)."""
             if large0 is None:
@@ -410,14 +378,11 @@ class Program:
         # XMNFC drop below vbnc on its source. Its margin follows the supply
         # one for one, so it is held at 1.62 V. The NMOS shifts of vbnc and
         # of XMNFC cancel.
-        # The balance trim lengthens XMPF after the fingers are whole, so its
-        # overdrive keeps the rounding share in reserve until then.
-        reserve = 1 + ROUNDING_SHARE if rounding else 1
         for corner, factor in FOLD_OVERDRIVE.items():
             fixed = (self.threshold(dev0, "xmpf", corner) + self.threshold(dev0, "xmnc", corner)
                      - self.threshold(dev0, "xmnfc", corner) + FOLD_CASCODE_MARGIN)
             below(f"fold reference cascode vds {corner}", ("xmnfc", "xmpf", "xmnc"),
-                  [fixed, reserve * factor * dev.vov("xmpf"), factor * dev.vov("xmnc")], ss + BIAS_SLACK)
+                  [fixed, factor * dev.vov("xmpf"), factor * dev.vov("xmnc")], ss + BIAS_SLACK)
         below("cmfb tail vds ss", ("xma2", "xmtcm"), vgs(dev, "xma2", "ss") + [dev.vov("xmtcm")], VCM)
 
     @staticmethod
@@ -426,7 +391,7 @@ class Program:
         fit = dev.fits[group]
         return fit.vt + SHIFT[corner][fit.kind]
 
-    def _bounds(self, x, dev, bins, kit, add, rounding=False):
+    def _bounds(self, x, dev, bins, kit, add):
         margin_low, margin_high = 1 + BIN_MARGIN, 1 - BIN_MARGIN
         done = set()
         for name, group in GROUPS.items():
@@ -445,8 +410,7 @@ class Program:
             total = dev.size[name][0]
             if not isinstance(total, (int, float)):
                 high = bins[(name, "w")][1]
-                reserve = 1 + FINGER_RESERVE if rounding else 1
-                add(f"total W under {high:g} um", "bound", (name,), reserve * total <= high * margin_high)
+                add(f"total W under {high:g} um", "bound", (name,), total <= high * margin_high)
             if group.family:
                 if isinstance(total, (int, float)):
                     if total < MIN_MIRROR_WIDTH - 1e-9:
