@@ -3,10 +3,10 @@
 * BIAS
 XMNB nbias ibias_n vss vss sky130_fd_pr__nfet_01v8 W=16 L=3.52 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 um mirror minimum
 XMNBC ibias_n vbnc nbias vss sky130_fd_pr__nfet_01v8 W=7.35 L=1.05 ad=2.1315 as=2.1315 pd=15.28 ps=15.28 $ shortest length in its BSIM4 bin
-XMNF nfold ibias_n vss vss sky130_fd_pr__nfet_01v8 W=16 L=3.52 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 reference currents, output common mode under mismatch
-XMNFC pfold vbnc nfold vss sky130_fd_pr__nfet_01v8 W=7.35 L=1.05 nf=16 ad=1.0672 as=1.2006 pd=12 ps=13.5 $ fold reference cascode headroom at ff and 1.62 V, a finger a reference current
-XMPF pfx pfold vdd vdd sky130_fd_pr__pfet_01v8 W=22.94 L=1.225 nf=2 ad=3.3263 as=4.98945 pd=23.52 ps=35.28 $ 16 reference currents, output common mode under mismatch
-XMPFC pfold vss pfx vdd sky130_fd_pr__pfet_01v8 W=7.35 L=0.53 nf=16 ad=1.0672 as=1.2006 pd=12 ps=13.5 $ shortest length in its BSIM4 bin, a finger a reference current
+XMNF nfold ibias_n vss vss sky130_fd_pr__nfet_01v8 W=16 L=3.52 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 um mirror minimum
+XMNFC pfold vbnc nfold vss sky130_fd_pr__nfet_01v8 W=7.35 L=1.05 ad=2.1315 as=2.1315 pd=15.28 ps=15.28 $ fold reference cascode headroom at ff and 1.62 V
+XMPF pfx pfold vdd vdd sky130_fd_pr__pfet_01v8 W=22.94 L=1.225 nf=2 ad=3.3263 as=4.98945 pd=23.52 ps=35.28 $ fold reference cascode headroom at ff and 1.62 V
+XMPFC pfold vss pfx vdd sky130_fd_pr__pfet_01v8 W=7.35 L=0.53 ad=2.1315 as=2.1315 pd=15.28 ps=15.28 $ shortest length in its BSIM4 bin
 XMPB pbias ibias_p vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.76 nf=2 ad=2.32 as=3.48 pd=16.58 ps=24.87 $ reference cascode headroom at ff
 XMPBC ibias_p vss pbias vdd sky130_fd_pr__pfet_01v8 W=7.35 L=0.53 ad=2.1315 as=2.1315 pd=15.28 ps=15.28 $ reference cascode headroom at ff
 XMPC vbnc ibias_p vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.76 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 um mirror minimum

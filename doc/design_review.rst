@@ -291,3 +291,70 @@ without a named run come from the whole run named in the README.
        so the sized point is the drawn one (commit dbc1b14). 0.373 % in the
        whole run of 11:28 UTC, met.
      - ``gm_match``.
+
+Review of the specification's landing
+-------------------------------------
+
+The landing of commit 46a48d3 was checked again on a clean clone on another
+machine of the same kind, with an empty HOME. The figures of the fixes come
+from the whole run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - ``.ci/run`` stopped at the size check after 156 s. The sizer's rerun
+       ended after 23 iterations against the committed 24, and five
+       instances moved by one grid step, with one BLAS thread as with eight.
+       ``make`` also rewrote the committed ``sizing/ota_result.toml``.
+     - major
+     - The whole-finger phase runs on the snapped sizes and stops when they
+       repeat, and a size near a rounding boundary is settled by simulating
+       its lower candidate (sizing report, section End game). ``make`` sizes
+       into ``build/`` and compares; only ``make resize`` rewrites the result
+       and the netlists.
+     - The end-game test in ``tests/test_size_check.py`` (1e-4 moves, one and
+       eight BLAS threads); ``make size-check``; ``.ci/run`` on a clean clone.
+   * - F2
+     - At ss_cold the output common mode moved with a sigma of 14.6 and
+       16.4 mV over 30 samples, up to 49.2 mV, so the stability bench's
+       10 mV guard stopped 27 of them and neither loop's margin under
+       mismatch was known.
+     - major
+     - A sizer row on the error, with the fold reference at 16 reference
+       currents and 80 uA DDA tails, met it at 9.55 mV and 5.9 mW on the
+       schematic RC network. On the drawn network it costs 6.11 mW against
+       the 6 mW row, so it is not in the committed OTA (sizing report, Output
+       common mode under mismatch).
+     - Row ``cm_error_mismatch``, open in ``signoff/pending``; ``make
+       mismatch`` (mismatch note).
+   * - F3
+     - ``gauvra/noise_check.py`` passed on ngspice's exit status alone.
+     - minor
+     - It reads the log through the measurement code's batch runner and
+       fails on ngspice's error lines, a missing noise analysis or an
+       unparsed total.
+     - ``tests/test_noise_check.py`` (a truncated log and an erroring log).
+   * - F4
+     - The drawn OTA's differential nets were loaded unequally: sinkp 84.0
+       against sinkn 62.8 fF, firstn 85.5 against firstp 94.4 fF, zp 339.8
+       against zn 356.6 fF.
+     - major
+     - Each pair on neighbouring trunks and tracks between vss shields, a
+       bare track for a net whose partner rises alone, the Miller capacitors
+       stacked, and the DDA and sink orders balanced at their ends (layout
+       note, Balanced pairs).
+     - ``python3 -m gauvra.netcaps`` on the extraction; the layout note's
+       table.
+   * - F5
+     - The same clone confirmed that the extracted OTA, the trim codes, Q
+       and large-signal recovery held at the three corners.
+     - none
+     - None needed.
+     - The whole run named in the README.

@@ -59,6 +59,22 @@ and sa2 5 to 10 % above their partners (design review, finding on the pairs'
 wiring). ``python3 -m gauvra.netcaps`` sums Magic's capacitors on each net of
 ``build/extracted/gauvra_ota.spice``, counting a coupling capacitor on both of
 its nets, and fails when a pair differs by more than 3 % of the smaller net.
+On the committed OTA (``make extracted`` and ``python3 -m gauvra.netcaps``,
+2026-12-25 17:45 UTC, commit 096e7d0) every pair is within 1.9 %:
+
+=====================  ===========  ===========  ==========
+Pair                   p half (fF)  n half (fF)  Spread (%)
+=====================  ===========  ===========  ==========
+inp / inn              123.7        125.0        -1.04
+foldp / foldn          523.0        533.0        -1.90
+firstn / firstp        102.5        103.1        -0.61
+sinkp / sinkn          101.1        99.4         +1.67
+zp / zn                437.7        437.3        +0.07
+outp / outn            732.1        743.3        -1.54
+sensep / sensen        46.9         47.1         -0.46
+xcmfb_sa1 / xcmfb_sb1  187.5        186.3        +0.68
+xcmfb_sa2 / xcmfb_sb2  160.6        160.9        -0.22
+=====================  ===========  ===========  ==========
 
 Matching
 --------
@@ -458,152 +474,45 @@ PASS, 2026-12-25 16:04 to 16:05 UTC, commit 55a9885, after ``make
 extracted``). Its one row runs the bandwidth bench itself, trim search
 included, on the extracted RC network, OTAs and bias block.
 
-The filter's rows of ``signoff/gauvra.toml`` on the drawn network, the
-extracted OTAs and the drawn bias block (``signoff sim signoff/gauvra.toml
-BENCH --corner C -j 2``, 16:05 to 16:07 UTC on the same commit):
+The filter's rows on the drawn network are in the README's table, and the
+trim codes on it in the trim note.
 
-.. list-table::
-   :header-rows: 1
+Wiring capacitance of each differential pair, from ``python3 -m gauvra.netcaps
+--rc`` on Magic's netlist of the committed network (``make extracted``,
+2026-12-25 17:45 UTC, commit 096e7d0, each coupling capacitor counted on both
+of its nets):
 
-   * - Row
-     - tt
-     - ss_cold
-     - ff_hot
-   * - bandwidth (MHz)
-     - 1.921
-     - 2.082
-     - 2.076
-   * - q
-     - 0.706
-     - 0.703
-     - 0.708
-   * - trim code, error at 27 C
-     - 4, -0.78 %
-     - 7, +0.69 %
-     - 0, +0.66 %
-   * - pm_ota1, pm_ota2 (deg)
-     - 82.2, 75.9
-     - 88.4, 81.4
-     - 67.4, 63.1
-   * - cm_ota1, cm_ota2 (deg)
-     - 77.5, 65.5
-     - 75.0, 63.8
-     - 78.8, 66.1
-   * - function (dB)
-     - 0.001
-     - 0.021
-     - -0.027
-   * - hd3 (dBc)
-     - -102.7
-     - -83.5
-     - -102.6
-   * - noise at 85 C (uVrms)
-     - 60.8
-     - 63.9
-     - 57.1
+=======================  ===========  ===========  ==========
+Pair                     p half (fF)  n half (fF)  Spread (%)
+=======================  ===========  ===========  ==========
+c1p_x1 / c1n_x1          445.4        432.7        +2.94
+c1p_x2 / c1n_x2          549.7        531.1        +3.50
+c1p_x4 / c1n_x4          821.7        804.1        +2.19
+c2p_x1 / c2n_x1          417.1        404.1        +3.22
+c2p_x2 / c2n_x2          547.1        528.5        +3.52
+c2p_x4 / c2n_x4          846.7        827.4        +2.34
+inp / inn                17.2         17.2         +0.27
+lead_p / lead_n          178.5        174.7        +2.21
+out1p / out1n            2006.1       2028.5       -1.11
+outp / outn              2140.6       2157.7       -0.80
+r1p_mid / r1n_mid        17.9         17.5         +1.97
+r2p_mid / r2n_mid        22.6         22.2         +1.69
+r3p_mid / r3n_mid        27.4         27.0         +1.52
+rleadp_mid / rleadn_mid  32.1         31.7         +1.42
+rqp_mid / rqn_mid        36.8         36.4         +1.06
+vg1p / vg1n              1487.4       1495.8       -0.56
+vg2p / vg2n              1477.6       1484.2       -0.45
+=======================  ===========  ===========  ==========
 
-Wiring capacitance of each differential pair, from
-``python3 -m gauvra.netcaps --rc`` on Magic's netlist of the same commit (each
-coupling capacitor counted on both of its nets):
-
-.. list-table::
-   :header-rows: 1
-
-   * - p net
-     - fF
-     - n net
-     - fF
-     - p over n
-   * - c1p_x1
-     - 372.1
-     - c1n_x1
-     - 383.3
-     - -2.91 %
-   * - c1p_x2
-     - 484.6
-     - c1n_x2
-     - 474.5
-     - +2.13 %
-   * - c1p_x4
-     - 698.3
-     - c1n_x4
-     - 693.3
-     - +0.72 %
-   * - c2p_x1
-     - 373.9
-     - c2n_x1
-     - 366.6
-     - +2.00 %
-   * - c2p_x2
-     - 485.9
-     - c2n_x2
-     - 475.7
-     - +2.15 %
-   * - c2p_x4
-     - 723.8
-     - c2n_x4
-     - 696.6
-     - +3.90 %
-   * - inp
-     - 16.9
-     - inn
-     - 17.1
-     - -1.41 %
-   * - lead_p
-     - 166.1
-     - lead_n
-     - 166.5
-     - -0.20 %
-   * - out1p
-     - 1996.0
-     - out1n
-     - 2019.8
-     - -1.18 %
-   * - outp
-     - 2132.1
-     - outn
-     - 2149.2
-     - -0.80 %
-   * - r1p_mid
-     - 17.5
-     - r1n_mid
-     - 17.6
-     - -0.64 %
-   * - r2p_mid
-     - 20.6
-     - r2n_mid
-     - 22.0
-     - -6.40 %
-   * - r3p_mid
-     - 25.2
-     - r3n_mid
-     - 26.5
-     - -4.89 %
-   * - rleadp_mid
-     - 29.8
-     - rleadn_mid
-     - 31.1
-     - -4.02 %
-   * - rqp_mid
-     - 34.4
-     - rqn_mid
-     - 35.7
-     - -3.42 %
-   * - vg1p
-     - 1306.9
-     - vg1n
-     - 1310.9
-     - -0.31 %
-   * - vg2p
-     - 1304.3
-     - vg2n
-     - 1302.0
-     - +0.18 %
-
-The signal nets (inputs, virtual grounds, outputs and the lead branch) keep
-within 1.5 % of their partners. Five pairs do not keep 3 %: c2p_x4 against
-c2n_x4 (+3.9 %, 27 fF, most of it to gate0, c1n_x1 and vss) and the middle
-nodes of R2, R3, the lead resistors and RQ (-3.4 to -6.4 %, under 1.5 fF). A
-switched plate sits at its virtual ground through the switch or at vss
-through the hold device, so its wiring does not reach the differential
-response.
+The signal nets (inputs, virtual grounds, outputs and the lead branch) and
+the resistors' middle nodes keep within 2.3 % of their partners, since the
+rows' tracks are drawn as in the OTA. Three switched plates do not keep 3 %:
+c1p_x2, c2p_x1 and c2p_x2 differ from their partners by 3.2 to 3.5 % (19 fF at
+most), almost all of it inside the bank array, where the p and n columns do
+not see the same neighbours (to the other plates, the opposite virtual ground
+and the bank's output). A switched plate sits at its virtual ground through
+the switch or at vss through the hold device, so its wiring does not reach
+the differential response. A column order that reads the same backwards with
+p and n swapped, as the OTA's DDA row does, cannot also keep both sides on one
+centroid with three spare slots a side, and the array has not been redrawn
+for it.

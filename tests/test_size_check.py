@@ -121,6 +121,12 @@ def test_resize_sets_sizes_and_keeps_the_reason(tmp_path):
     with pytest.raises(SizerError):
         apply({"XMN8": {"W": "1"}}, (path,), None)
     with pytest.raises(SizerError):
-        apply({"XMN7": {"nf": "2"}}, (path,), None)
+        apply({"XMN7": {"mult": "2"}}, (path,), None)
+
+    # fingers come and go with the sizes
+    apply({"XMN7": {"nf": "2"}}, (path,), None)
+    assert " L=0.53 nf=2 ad=3.1378 " in path.read_text()
+    apply({"XMN7": {"nf": None}}, (path,), None)
+    assert " L=0.53 ad=3.1378 " in path.read_text()
     with pytest.raises(SizerError):
         junctions("wrote x.gds\n")

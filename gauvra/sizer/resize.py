@@ -30,7 +30,14 @@ def rewrite(text, values):
             seen.add(name)
             for key, value in values[name].items():
                 pattern = re.compile(rf"(?<=\s){key}=\S+", re.IGNORECASE)
+                if value is None:
+                    body = re.sub(rf"\s{key}=\S+", "", body, flags=re.IGNORECASE)
+                    continue
                 if not pattern.search(body):
+                    if key.lower() == "nf":
+                        body = re.sub(r"(?<=\s)(L=\S+)", lambda match: f"{match[1]} nf={value}", body, count=1,
+                                      flags=re.IGNORECASE)
+                        continue
                     raise SizerError(f"{name}: no {key}= to set")
                 body = pattern.sub(lambda match: match[0].split("=")[0] + "=" + value, body, count=1)
             line = body + marker + comment
@@ -69,7 +76,8 @@ def apply(values, paths=(OTA, CMFB), bench=BIAS_BENCH):
 
 
 def sizes(result_text):
-    return {name: {"W": number(width), "L": number(length), **({"nf": str(fingers)} if fingers > 1 else {})}
+    # a single finger carries no nf
+    return {name: {"W": number(width), "L": number(length), "nf": str(fingers) if fingers > 1 else None}
             for name, (width, length, fingers) in result_sizes(result_text).items()}
 
 
