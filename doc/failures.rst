@@ -659,3 +659,24 @@ had been 1.14 dB. The sizes of commit b2bd297 gave 3.58 dB (transistors
 40 dB under the hd3 row. The cause in the model's fit was not traced, and
 those sizes are not the committed ones (sizing note, Output common mode under
 mismatch).
+
+The sizer read the margins at ss and ff 13 to 25 deg low
+--------------------------------------------------------
+
+Once the RC network's resistors were 4 um wide, the sizer fitted res_high_po
+at 4 um in its corner runs and used that fit for the OTA's 2 um lead resistor
+as well. Rz at ss and ff came out at about half its drawn value, and at the
+committed sizes of the time the loop model gave the second OTA 54.1 deg at
+ss_cold and 48.1 deg at ff_hot, where the stability bench read 79.7 deg at
+ss_cold (``signoff sim signoff/gauvra.toml stability --corner ss_cold``,
+2026-12-25 17:16 UTC, commit 7e1b7f1). Every check of the model against an
+older tree pointed at the corner passives alone. The corner runs now fit the
+two widths apart, and the model gives 79.4 deg at ss_cold on the same sizes.
+
+A device back at one finger kept its nf
+---------------------------------------
+
+``make resize`` wrote nf only for a device with more than one finger, so when
+XMNFC and XMPFC went back from 16 fingers to one, the netlists kept nf=16 on
+a 7.35 um device, and the size check failed on them. A single finger now
+takes nf out of the card, and a device that gains fingers gets nf beside L.

@@ -60,17 +60,17 @@ wiring). ``python3 -m gauvra.netcaps`` sums Magic's capacitors on each net of
 ``build/extracted/gauvra_ota.spice``, counting a coupling capacitor on both of
 its nets, and fails when a pair differs by more than 3 % of the smaller net.
 On the committed OTA (``make extracted`` and ``python3 -m gauvra.netcaps``,
-2026-12-25 17:45 UTC, commit 096e7d0) every pair is within 1.9 %:
+2026-12-25 17:49 UTC, commit ea38466) every pair is within 2 %:
 
 =====================  ===========  ===========  ==========
 Pair                   p half (fF)  n half (fF)  Spread (%)
 =====================  ===========  ===========  ==========
 inp / inn              123.7        125.0        -1.04
-foldp / foldn          523.0        533.0        -1.90
+foldp / foldn          518.8        528.8        -1.93
 firstn / firstp        102.5        103.1        -0.61
 sinkp / sinkn          101.1        99.4         +1.67
 zp / zn                437.7        437.3        +0.07
-outp / outn            732.1        743.3        -1.54
+outp / outn            726.5        737.7        -1.55
 sensep / sensen        46.9         47.1         -0.46
 xcmfb_sa1 / xcmfb_sb1  187.5        186.3        +0.68
 xcmfb_sa2 / xcmfb_sb2  160.6        160.9        -0.22
@@ -479,7 +479,7 @@ trim codes on it in the trim note.
 
 Wiring capacitance of each differential pair, from ``python3 -m gauvra.netcaps
 --rc`` on Magic's netlist of the committed network (``make extracted``,
-2026-12-25 17:45 UTC, commit 096e7d0, each coupling capacitor counted on both
+2026-12-25 17:49 UTC, commit ea38466, each coupling capacitor counted on both
 of its nets):
 
 =======================  ===========  ===========  ==========

@@ -22,32 +22,32 @@ run is left out).
 Findings
 --------
 
-The tables below come from ``make mismatch`` (``python3 -m gauvra.mismatch
-run``, then ``record``) on 2026-12-25 from 17:00 to 17:04 UTC, on the circuits
-and layout script of commit b2bd297 (the OTA resized with the sizer's row for
-the common mode under mismatch) with the extracted OTA in both positions.
+The tables below come from ``python3 -m gauvra.mismatch run`` and ``record``
+on 2026-12-25 from 17:49 to 17:52 UTC, on the circuits and layout scripts of
+commit ea38466 (the OTA sized without the common-mode mismatch row, the drawn
+bias block and RC network) with every block extracted (``make extracted`` just
+before).
 
-- Every one of the 30 samples stays within the stability bench's 10 mV
-  common-mode guard, so both loops' margins are recorded for every sample. At
-  ss_cold the error of the first OTA has a mean of 3.8 mV and a sigma of
-  2.3 mV (3.5 mV in the nominal run), and that of the second OTA 2.6 mV and
-  2.2 mV (3.6 mV). The largest, 9.55 mV in sample 17, leaves 0.45 mV to the
-  guard, and the next largest is 7.4 mV. The noise bench draws the same
-  samples and gives the same 9.55 mV for row ``cm_error_mismatch``.
-- Before the resize (run of 11:42 UTC on commit 3e4e64b) the sigmas were 14.6
-  and 16.4 mV, the largest error 49.2 mV and 27 samples were stopped. The fold
-  reference (XMNF and XMPF) carried nearly all of that variance, and now
-  carries 16 reference currents on 16 times the area, with more transconductance
-  in the DDA's vcm-side halves (sizing note, "Output common mode under
-  mismatch").
-- The common-mode margins stay within 1.5 deg of the nominal run (72.7 and
-  62.8 deg), with 71.2 and 61.6 deg the smallest. The differential margins
-  have a sigma of about 1.1 deg.
-- Every device keeps its headroom in every sample. The smallest is 54.4 mV in
-  sample 3, against 69.6 mV in the nominal run, with a mean of 65.2 mV and a
-  sigma of 6.6 mV over the samples.
-- The offset sigma is 1.3 to 1.4 mV at the output at every corner, against the
-  budget of 3.7 mV, and the largest sample is 3.1 mV against the 15 mV row.
+- The output common mode still moves far more under mismatch than between
+  corners. At ss_cold the error of the first OTA has a mean of 8.4 mV and a
+  sigma of 10.8 mV over the 30 samples (6.6 mV in the nominal run), and that
+  of the second OTA 4.3 mV and 13.6 mV (6.6 mV). The largest is 43.5 mV, in
+  sample 22. The stability bench stops 22 of the 30 samples at its 10 mV
+  guard, so the loop margins below come from the other 8. Row
+  ``cm_error_mismatch`` stands in ``signoff/pending``.
+- A sizer row on this error, with the fold reference at 16 reference currents
+  and 80 uA DDA tails, kept every sample within the guard on the schematic RC
+  network of its day (run of 17:00 to 17:04 UTC on commit b2bd297: sigmas of
+  2.3 and 2.2 mV, largest 9.55 mV, every margin recorded, power 5.9 mW). On
+  the drawn network it costs 6.11 mW against the 6 mW row, and it is not in
+  the committed OTA (sizing note, "Output common mode under mismatch").
+- The common-mode margins of the samples that ran stay within 0.8 deg of the
+  nominal run (77.3 and 66.7 deg), with 76.9 and 66.7 deg the smallest.
+- Every device keeps its headroom in every sample. The smallest is 52.9 mV in
+  sample 16, against 69.4 mV in the nominal run, with a mean of 64.2 mV and a
+  sigma of 7.1 mV over the samples.
+- The offset sigma is 1.4 to 1.5 mV at the output at every corner, against the
+  budget of 3.7 mV, and the largest sample is 4.0 mV against the 15 mV row.
 
 .. Everything below this line is written by python3 -m gauvra.mismatch record.
 
@@ -57,14 +57,14 @@ Worst sample at ss_cold
 ================  =====  ======  =======  =======================================================================================
 Figure            Worst  Sample  Samples  Command
 ================  =====  ======  =======  =======================================================================================
-cm_pm_ota1_deg    71.21  2       30       ``signoff sim build/mismatch/mismatch.toml stability --corner ss_cold --samples 30``
-cm_pm_ota2_deg    61.62  4       30       ``signoff sim build/mismatch/mismatch.toml stability --corner ss_cold --samples 30``
-cm_error_ota1_mv  9.55   17      30       ``signoff sim build/mismatch/mismatch.toml stability --corner ss_cold --samples 30``
-cm_error_ota2_mv  6.372  25      30       ``signoff sim build/mismatch/mismatch.toml stability --corner ss_cold --samples 30``
-min_headroom_mv   54.44  3       30       ``signoff sim build/mismatch/mismatch.toml ota_headroom --corner ss_cold --samples 30``
+cm_pm_ota1_deg    76.93  25      8        ``signoff sim build/mismatch/mismatch.toml stability --corner ss_cold --samples 30``
+cm_pm_ota2_deg    66.7   1       8        ``signoff sim build/mismatch/mismatch.toml stability --corner ss_cold --samples 30``
+cm_error_ota1_mv  28.61  22      30       ``signoff sim build/mismatch/mismatch.toml stability --corner ss_cold --samples 30``
+cm_error_ota2_mv  43.52  22      30       ``signoff sim build/mismatch/mismatch.toml stability --corner ss_cold --samples 30``
+min_headroom_mv   52.9   16      30       ``signoff sim build/mismatch/mismatch.toml ota_headroom --corner ss_cold --samples 30``
 ================  =====  ======  =======  =======================================================================================
 
-Samples of stability stopped by its 10 mV common-mode guard: 0 (none).
+Samples of stability stopped by its 10 mV common-mode guard: 22 (2, 4, 5, 8, 9, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 22, 23, 24, 26, 28, 29, 30).
 
 Offset over the locked samples
 ------------------------------
@@ -74,9 +74,9 @@ Signed differential output offset in mV. The budget is a sigma of 3.7 mV.
 =======  =======  ======  =====  =================  ===========================================================
 Corner   Samples  Mean    Sigma  Largest magnitude  Command
 =======  =======  ======  =====  =================  ===========================================================
-tt       30       -0.217  1.28   2.82               ``signoff sim signoff/gauvra.toml offset --corner tt``
-ss_cold  30       -0.236  1.35   3.06               ``signoff sim signoff/gauvra.toml offset --corner ss_cold``
-ff_hot   30       -0.209  1.25   2.69               ``signoff sim signoff/gauvra.toml offset --corner ff_hot``
+tt       30       -0.181  1.47   3.84               ``signoff sim signoff/gauvra.toml offset --corner tt``
+ss_cold  30       -0.178  1.54   4.02               ``signoff sim signoff/gauvra.toml offset --corner ss_cold``
+ff_hot   30       -0.182  1.44   3.75               ``signoff sim signoff/gauvra.toml offset --corner ff_hot``
 =======  =======  ======  =====  =================  ===========================================================
 
 Operating points from the transient fallback over every run above: 0.

@@ -90,7 +90,7 @@ OTA drew 1.632 mA in the sizer's stage against 1.320 mA, the whole run of
 and power at 5.899 mW. On the drawn RC network and the balanced OTA, with
 their wiring in the loop model, the same rows sized the OTA at 1.692 mA and
 the power bench read 6.113 mW against the 6 mW row (``make resize`` and
-``signoff sim signoff/gauvra.toml power --corner tt``, 2026-12-25 17:45 UTC,
+``signoff sim signoff/gauvra.toml power --corner tt``, 2026-12-25 17:23 UTC,
 commit ceae25a). Cheaper variants (the sigma at 2.3 and 2.6 mV, 60 uA DDA
 tails, the fold reference at 10 or 12 reference currents, or 58 deg at ff)
 either stayed above 1.66 mA or left the program infeasible on the total-width

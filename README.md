@@ -9,9 +9,10 @@ second stage, Miller capacitors with lead resistors, and a differential
 difference pair for common-mode feedback. The OTA is sized by the project's own
 sequential geometric programming sizer (`gauvra/sizer`), and the OTA with its
 CMFB, Miller capacitors and lead resistors is drawn by one klayout.db script
-(`layout/gauvra_ota.py`), the bias block by another (`layout/gauvra_bias.py`).
-Every filter row runs with the extracted OTA in both positions and the
-extracted bias block. Every device is an nfet_01v8, pfet_01v8, res_high_po or
+(`layout/gauvra_ota.py`), the bias block and the RC network by their own
+scripts (`layout/gauvra_bias.py`, `layout/gauvra_rc.py`) with the same
+primitives. Every filter row runs on the extracted OTA in both positions, the
+extracted bias block and the extracted RC network. Every device is an nfet_01v8, pfet_01v8, res_high_po or
 cap_mim_m3_1 of the kit.
 
 ```
@@ -33,10 +34,10 @@ Every row of the specification at every signoff corner, from the whole
 1.8 V), ss_cold (-40 C, 1.62 V, res and cap high) and ff_hot (85 C, 1.98 V,
 res and cap low); noise is taken at 85 C at each corner, and each cell holds
 the worst figure over the mismatch samples, supply ramps and `at` points of
-that corner. "extracted" marks a row whose every run simulated Magic's
-extraction of the drawn OTA in both positions; the DDA rows are on the
-schematic, because their bench drives the CMFB alone, which is not drawn as a
-cell of its own.
+that corner. The last column names the drawn blocks (OTA, bias block, RC
+network) that every run of the row simulated from Magic's extraction; the DDA
+rows are on the schematic, because their bench drives the CMFB alone, which is
+not drawn as a cell of its own.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
