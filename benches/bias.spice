@@ -11,44 +11,44 @@ XDUT vdd 0 ibias_n1 ibias_p1 ibias_n2 ibias_p2 gauvra_bias
 * OTA1 BIAS BRANCHES
 * Sizes as in gauvra_ota. The cascode gate vbnc comes from ibias_p through
 * the OTA's own XMPC and XMNC.
-xmnb1 nbias1 ibias_n1 0 0 sky130_fd_pr__nfet_01v8 W=16 L=3.52 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnb1 nbias1 ibias_n1 0 0 sky130_fd_pr__nfet_01v8 W=16 L=3.64 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmnbc1 ibias_n1 vbnc1 nbias1 0 sky130_fd_pr__nfet_01v8 W=7.35 L=1.05 ad=2.1315 as=2.1315 pd=15.28 ps=15.28
 xmpb1 pbias1 ibias_p1 vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.76 nf=2 ad=2.32 as=3.48 pd=16.58 ps=24.87
 xmpbc1 ibias_p1 0 pbias1 vdd sky130_fd_pr__pfet_01v8 W=7.35 L=0.53 ad=2.1315 as=2.1315 pd=15.28 ps=15.28
 xmpc1 vbnc1 ibias_p1 vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.76 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmnc1 vbnc1 vbnc1 0 0 sky130_fd_pr__nfet_01v8 W=0.95 L=2.1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+xmnc1 vbnc1 vbnc1 0 0 sky130_fd_pr__nfet_01v8 W=0.93 L=2.1 ad=0.2697 as=0.2697 pd=2.44 ps=2.44
 
 * OTA1 MIRROR GATES
 * Every other device on the two diode gates, with its drain on the far rail,
 * so that the outputs charge the gate capacitance that they see in the filter.
-xmnf1 vdd ibias_n1 0 0 sky130_fd_pr__nfet_01v8 W=16 L=3.52 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmt1 vdd ibias_n1 0 0 sky130_fd_pr__nfet_01v8 W=688 L=3.52 nf=86 ad=99.76 as=109.04 pd=712.94 ps=779.26
-xmn9_1 vdd ibias_n1 0 0 sky130_fd_pr__nfet_01v8 W=112 L=3.52 nf=14 ad=16.24 as=16.24 pd=116.06 ps=116.06
-xmn10_1 vdd ibias_n1 0 0 sky130_fd_pr__nfet_01v8 W=112 L=3.52 nf=14 ad=16.24 as=16.24 pd=116.06 ps=116.06
-xmta1_1 vdd ibias_n1 0 0 sky130_fd_pr__nfet_01v8 W=96 L=3.52 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48
-xmta2_1 vdd ibias_n1 0 0 sky130_fd_pr__nfet_01v8 W=96 L=3.52 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48
-xmtb1_1 vdd ibias_n1 0 0 sky130_fd_pr__nfet_01v8 W=96 L=3.52 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48
-xmtb2_1 vdd ibias_n1 0 0 sky130_fd_pr__nfet_01v8 W=96 L=3.52 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48
+xmnf1 vdd ibias_n1 0 0 sky130_fd_pr__nfet_01v8 W=16 L=3.64 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt1 vdd ibias_n1 0 0 sky130_fd_pr__nfet_01v8 W=688 L=3.64 nf=86 ad=99.76 as=109.04 pd=712.94 ps=779.26
+xmn9_1 vdd ibias_n1 0 0 sky130_fd_pr__nfet_01v8 W=112 L=3.64 nf=14 ad=16.24 as=16.24 pd=116.06 ps=116.06
+xmn10_1 vdd ibias_n1 0 0 sky130_fd_pr__nfet_01v8 W=112 L=3.64 nf=14 ad=16.24 as=16.24 pd=116.06 ps=116.06
+xmta1_1 vdd ibias_n1 0 0 sky130_fd_pr__nfet_01v8 W=96 L=3.64 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48
+xmta2_1 vdd ibias_n1 0 0 sky130_fd_pr__nfet_01v8 W=96 L=3.64 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48
+xmtb1_1 vdd ibias_n1 0 0 sky130_fd_pr__nfet_01v8 W=96 L=3.64 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48
+xmtb2_1 vdd ibias_n1 0 0 sky130_fd_pr__nfet_01v8 W=96 L=3.64 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48
 xmp13_1 0 ibias_p1 vdd vdd sky130_fd_pr__pfet_01v8 W=424 L=0.76 nf=53 ad=62.64 as=63.8 pd=447.66 ps=455.95
 xmp14_1 0 ibias_p1 vdd vdd sky130_fd_pr__pfet_01v8 W=424 L=0.76 nf=53 ad=64.96 as=62.64 pd=464.24 ps=447.66
 
 * OTA2 BIAS BRANCHES
-xmnb2 nbias2 ibias_n2 0 0 sky130_fd_pr__nfet_01v8 W=16 L=3.52 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnb2 nbias2 ibias_n2 0 0 sky130_fd_pr__nfet_01v8 W=16 L=3.64 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmnbc2 ibias_n2 vbnc2 nbias2 0 sky130_fd_pr__nfet_01v8 W=7.35 L=1.05 ad=2.1315 as=2.1315 pd=15.28 ps=15.28
 xmpb2 pbias2 ibias_p2 vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.76 nf=2 ad=2.32 as=3.48 pd=16.58 ps=24.87
 xmpbc2 ibias_p2 0 pbias2 vdd sky130_fd_pr__pfet_01v8 W=7.35 L=0.53 ad=2.1315 as=2.1315 pd=15.28 ps=15.28
 xmpc2 vbnc2 ibias_p2 vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.76 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmnc2 vbnc2 vbnc2 0 0 sky130_fd_pr__nfet_01v8 W=0.95 L=2.1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+xmnc2 vbnc2 vbnc2 0 0 sky130_fd_pr__nfet_01v8 W=0.93 L=2.1 ad=0.2697 as=0.2697 pd=2.44 ps=2.44
 
 * OTA2 MIRROR GATES
-xmnf2 vdd ibias_n2 0 0 sky130_fd_pr__nfet_01v8 W=16 L=3.52 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmt2 vdd ibias_n2 0 0 sky130_fd_pr__nfet_01v8 W=688 L=3.52 nf=86 ad=99.76 as=109.04 pd=712.94 ps=779.26
-xmn9_2 vdd ibias_n2 0 0 sky130_fd_pr__nfet_01v8 W=112 L=3.52 nf=14 ad=16.24 as=16.24 pd=116.06 ps=116.06
-xmn10_2 vdd ibias_n2 0 0 sky130_fd_pr__nfet_01v8 W=112 L=3.52 nf=14 ad=16.24 as=16.24 pd=116.06 ps=116.06
-xmta1_2 vdd ibias_n2 0 0 sky130_fd_pr__nfet_01v8 W=96 L=3.52 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48
-xmta2_2 vdd ibias_n2 0 0 sky130_fd_pr__nfet_01v8 W=96 L=3.52 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48
-xmtb1_2 vdd ibias_n2 0 0 sky130_fd_pr__nfet_01v8 W=96 L=3.52 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48
-xmtb2_2 vdd ibias_n2 0 0 sky130_fd_pr__nfet_01v8 W=96 L=3.52 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48
+xmnf2 vdd ibias_n2 0 0 sky130_fd_pr__nfet_01v8 W=16 L=3.64 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt2 vdd ibias_n2 0 0 sky130_fd_pr__nfet_01v8 W=688 L=3.64 nf=86 ad=99.76 as=109.04 pd=712.94 ps=779.26
+xmn9_2 vdd ibias_n2 0 0 sky130_fd_pr__nfet_01v8 W=112 L=3.64 nf=14 ad=16.24 as=16.24 pd=116.06 ps=116.06
+xmn10_2 vdd ibias_n2 0 0 sky130_fd_pr__nfet_01v8 W=112 L=3.64 nf=14 ad=16.24 as=16.24 pd=116.06 ps=116.06
+xmta1_2 vdd ibias_n2 0 0 sky130_fd_pr__nfet_01v8 W=96 L=3.64 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48
+xmta2_2 vdd ibias_n2 0 0 sky130_fd_pr__nfet_01v8 W=96 L=3.64 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48
+xmtb1_2 vdd ibias_n2 0 0 sky130_fd_pr__nfet_01v8 W=96 L=3.64 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48
+xmtb2_2 vdd ibias_n2 0 0 sky130_fd_pr__nfet_01v8 W=96 L=3.64 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48
 xmp13_2 0 ibias_p2 vdd vdd sky130_fd_pr__pfet_01v8 W=424 L=0.76 nf=53 ad=62.64 as=63.8 pd=447.66 ps=455.95
 xmp14_2 0 ibias_p2 vdd vdd sky130_fd_pr__pfet_01v8 W=424 L=0.76 nf=53 ad=64.96 as=62.64 pd=464.24 ps=447.66
 

@@ -11,10 +11,10 @@ xr1_p_1 inp r1p_mid vss sky130_fd_pr__res_high_po w=4 l=22.755 $ 3.9 kOhm with x
 xr1_p_2 vg1n r1p_mid vss sky130_fd_pr__res_high_po w=4 l=22.755
 xr1_n_1 inn r1n_mid vss sky130_fd_pr__res_high_po w=4 l=22.755 $ as xr1_p_1
 xr1_n_2 vg1p r1n_mid vss sky130_fd_pr__res_high_po w=4 l=22.755
-xrq_p_1 out1p rqp_mid vss sky130_fd_pr__res_high_po w=4 l=16.53 $ 2.89 kOhm with xrq_p_2, Q = 0.707 at every corner with the lead branch
-xrq_p_2 vg1n rqp_mid vss sky130_fd_pr__res_high_po w=4 l=16.53
-xrq_n_1 out1n rqn_mid vss sky130_fd_pr__res_high_po w=4 l=16.53 $ as xrq_p_1
-xrq_n_2 vg1p rqn_mid vss sky130_fd_pr__res_high_po w=4 l=16.53
+xrq_p_1 out1p rqp_mid vss sky130_fd_pr__res_high_po w=4 l=16.245 $ 2.84 kOhm with xrq_p_2, Q = 0.707 with the lead branch
+xrq_p_2 vg1n rqp_mid vss sky130_fd_pr__res_high_po w=4 l=16.245
+xrq_n_1 out1n rqn_mid vss sky130_fd_pr__res_high_po w=4 l=16.245 $ as xrq_p_1
+xrq_n_2 vg1p rqn_mid vss sky130_fd_pr__res_high_po w=4 l=16.245
 xr2_p_1 out1p r2p_mid vss sky130_fd_pr__res_high_po w=4 l=23.375 $ 4.0 kOhm with xr2_p_2
 xr2_p_2 vg2n r2p_mid vss sky130_fd_pr__res_high_po w=4 l=23.375
 xr2_n_1 out1n r2n_mid vss sky130_fd_pr__res_high_po w=4 l=23.375 $ as xr2_p_1
@@ -51,7 +51,7 @@ xbuf2_n2 gate2 trim2_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.14
 * C1 BANK, OUT1P SIDE
 * Every part is a whole number of one MIM unit, the fixed part ten and the trims
 * 1, 2 and 4, so the kit's edge term keeps the binary ratios. The unit is a 79 by
-* 8.97 um strip rather than a square, because the edge term (0.245 um at ss,
+* 8.845 um strip rather than a square, because the edge term (0.245 um at ss,
 * 0.15 um at tt, 0.055 um at ff) then adds 1.2 % to C at ss and takes 1.2 % off at
 * ff against tt, where a square of the same area moves them 0.7 %. That puts the
 * codes of all three corners within 1 % of the trim target. The bottom
@@ -60,23 +60,23 @@ xbuf2_n2 gate2 trim2_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.14
 * plate, so code 7 gives the smallest C. Each PMOS switch has its n-well on its
 * virtual-ground terminal, which cuts its on-resistance at 1.1 V to 0.4 of the
 * value with the n-well on vdd.
-xc1p_fixed1 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97 $ unit, ten fixed put ss with res and cap high on code 7
-xc1p_fixed2 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1p_fixed3 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1p_fixed4 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1p_fixed5 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1p_fixed6 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1p_fixed7 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1p_fixed8 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1p_fixed9 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1p_fixed10 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1p_1 c1p_x1 out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97 $ seven trim units put ff with res and cap low on code 0
-xc1p_2_1 c1p_x2 out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1p_2_2 c1p_x2 out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1p_4_1 c1p_x4 out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1p_4_2 c1p_x4 out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1p_4_3 c1p_x4 out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1p_4_4 c1p_x4 out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
+xc1p_fixed1 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845 $ unit, ten fixed put ss with res and cap high on code 7
+xc1p_fixed2 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1p_fixed3 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1p_fixed4 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1p_fixed5 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1p_fixed6 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1p_fixed7 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1p_fixed8 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1p_fixed9 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1p_fixed10 vg1n out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1p_1 c1p_x1 out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845 $ seven trim units put ff with res and cap low on code 0
+xc1p_2_1 c1p_x2 out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1p_2_2 c1p_x2 out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1p_4_1 c1p_x4 out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1p_4_2 c1p_x4 out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1p_4_3 c1p_x4 out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1p_4_4 c1p_x4 out1p sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
 xswitch_c1p_1 c1p_x1 gate0 vg1n vg1n sky130_fd_pr__pfet_01v8 W=112 L=0.2 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7 $ W/L 560 at the 0.2 um length that the drawn gate contacts need, 0.44 ns with its unit at ss -40 C 1.62 V
 xswitch_c1p_2 c1p_x2 gate1 vg1n vg1n sky130_fd_pr__pfet_01v8 W=224 L=0.2 nf=56 ad=32.48 as=33.64 pd=240.24 ps=248.82 $ scaled with its units
 xswitch_c1p_4 c1p_x4 gate2 vg1n vg1n sky130_fd_pr__pfet_01v8 W=448 L=0.2 nf=112 ad=64.96 as=66.12 pd=480.48 ps=489.06 $ scaled with its units
@@ -85,23 +85,23 @@ xhold_c1p_2 c1p_x2 gate1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.
 xhold_c1p_4 c1p_x4 gate2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ holds an open plate at vss, leakage only
 
 * C1 BANK, OUT1N SIDE
-xc1n_fixed1 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97 $ as xc1p_fixed1
-xc1n_fixed2 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1n_fixed3 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1n_fixed4 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1n_fixed5 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1n_fixed6 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1n_fixed7 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1n_fixed8 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1n_fixed9 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1n_fixed10 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1n_1 c1n_x1 out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1n_2_1 c1n_x2 out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1n_2_2 c1n_x2 out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1n_4_1 c1n_x4 out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1n_4_2 c1n_x4 out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1n_4_3 c1n_x4 out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc1n_4_4 c1n_x4 out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
+xc1n_fixed1 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845 $ as xc1p_fixed1
+xc1n_fixed2 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1n_fixed3 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1n_fixed4 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1n_fixed5 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1n_fixed6 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1n_fixed7 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1n_fixed8 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1n_fixed9 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1n_fixed10 vg1p out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1n_1 c1n_x1 out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1n_2_1 c1n_x2 out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1n_2_2 c1n_x2 out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1n_4_1 c1n_x4 out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1n_4_2 c1n_x4 out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1n_4_3 c1n_x4 out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc1n_4_4 c1n_x4 out1n sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
 xswitch_c1n_1 c1n_x1 gate0 vg1p vg1p sky130_fd_pr__pfet_01v8 W=112 L=0.2 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7 $ as xswitch_c1p_1
 xswitch_c1n_2 c1n_x2 gate1 vg1p vg1p sky130_fd_pr__pfet_01v8 W=224 L=0.2 nf=56 ad=32.48 as=33.64 pd=240.24 ps=248.82 $ as xswitch_c1p_2
 xswitch_c1n_4 c1n_x4 gate2 vg1p vg1p sky130_fd_pr__pfet_01v8 W=448 L=0.2 nf=112 ad=64.96 as=66.12 pd=480.48 ps=489.06 $ as xswitch_c1p_4
@@ -110,23 +110,23 @@ xhold_c1n_2 c1n_x2 gate1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.
 xhold_c1n_4 c1n_x4 gate2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ holds an open plate at vss, leakage only
 
 * C2 BANK, OUTP SIDE
-xc2p_fixed1 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97 $ as xc1p_fixed1
-xc2p_fixed2 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2p_fixed3 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2p_fixed4 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2p_fixed5 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2p_fixed6 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2p_fixed7 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2p_fixed8 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2p_fixed9 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2p_fixed10 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2p_1 c2p_x1 outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2p_2_1 c2p_x2 outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2p_2_2 c2p_x2 outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2p_4_1 c2p_x4 outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2p_4_2 c2p_x4 outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2p_4_3 c2p_x4 outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2p_4_4 c2p_x4 outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
+xc2p_fixed1 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845 $ as xc1p_fixed1
+xc2p_fixed2 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2p_fixed3 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2p_fixed4 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2p_fixed5 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2p_fixed6 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2p_fixed7 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2p_fixed8 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2p_fixed9 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2p_fixed10 vg2n outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2p_1 c2p_x1 outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2p_2_1 c2p_x2 outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2p_2_2 c2p_x2 outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2p_4_1 c2p_x4 outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2p_4_2 c2p_x4 outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2p_4_3 c2p_x4 outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2p_4_4 c2p_x4 outp sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
 xswitch_c2p_1 c2p_x1 gate0 vg2n vg2n sky130_fd_pr__pfet_01v8 W=112 L=0.2 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7 $ as xswitch_c1p_1
 xswitch_c2p_2 c2p_x2 gate1 vg2n vg2n sky130_fd_pr__pfet_01v8 W=224 L=0.2 nf=56 ad=32.48 as=33.64 pd=240.24 ps=248.82 $ as xswitch_c1p_2
 xswitch_c2p_4 c2p_x4 gate2 vg2n vg2n sky130_fd_pr__pfet_01v8 W=448 L=0.2 nf=112 ad=64.96 as=66.12 pd=480.48 ps=489.06 $ as xswitch_c1p_4
@@ -135,23 +135,23 @@ xhold_c2p_2 c2p_x2 gate1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.
 xhold_c2p_4 c2p_x4 gate2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ holds an open plate at vss, leakage only
 
 * C2 BANK, OUTN SIDE
-xc2n_fixed1 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97 $ as xc1p_fixed1
-xc2n_fixed2 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2n_fixed3 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2n_fixed4 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2n_fixed5 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2n_fixed6 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2n_fixed7 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2n_fixed8 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2n_fixed9 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2n_fixed10 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2n_1 c2n_x1 outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2n_2_1 c2n_x2 outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2n_2_2 c2n_x2 outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2n_4_1 c2n_x4 outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2n_4_2 c2n_x4 outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2n_4_3 c2n_x4 outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
-xc2n_4_4 c2n_x4 outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.97
+xc2n_fixed1 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845 $ as xc1p_fixed1
+xc2n_fixed2 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2n_fixed3 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2n_fixed4 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2n_fixed5 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2n_fixed6 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2n_fixed7 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2n_fixed8 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2n_fixed9 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2n_fixed10 vg2p outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2n_1 c2n_x1 outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2n_2_1 c2n_x2 outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2n_2_2 c2n_x2 outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2n_4_1 c2n_x4 outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2n_4_2 c2n_x4 outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2n_4_3 c2n_x4 outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
+xc2n_4_4 c2n_x4 outn sky130_fd_pr__cap_mim_m3_1 w=79 l=8.845
 xswitch_c2n_1 c2n_x1 gate0 vg2p vg2p sky130_fd_pr__pfet_01v8 W=112 L=0.2 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7 $ as xswitch_c1p_1
 xswitch_c2n_2 c2n_x2 gate1 vg2p vg2p sky130_fd_pr__pfet_01v8 W=224 L=0.2 nf=56 ad=32.48 as=33.64 pd=240.24 ps=248.82 $ as xswitch_c1p_2
 xswitch_c2n_4 c2n_x4 gate2 vg2p vg2p sky130_fd_pr__pfet_01v8 W=448 L=0.2 nf=112 ad=64.96 as=66.12 pd=480.48 ps=489.06 $ as xswitch_c1p_4

@@ -51,8 +51,9 @@ GROUPS = {
     "xmpbc": Group(("XMPBC",), "p", "wpbc", "lpbc", 1),
     "xmpfc": Group(("XMPFC",), "p", "wpfc", "lpfc", 1),
     "xmnc": Group(("XMNC",), "n", "wc", "lc", 1),
-    "xma2": Group(("XMA2P", "XMA2N", "XMB2P", "XMB2N"), "n", "wa", "la", 2),
-    "xma1": Group(("XMA1", "XMB1"), "n", "wa", "la", 4),  # DDA sense side, twice the vcm side
+    # four fingers a vcm-side half keep each finger within the latch-up tap distance
+    "xma2": Group(("XMA2P", "XMA2N", "XMB2P", "XMB2N"), "n", "wa", "la", 4),
+    "xma1": Group(("XMA1", "XMB1"), "n", "wa", "la", 8),  # DDA sense side, twice the vcm side
 }
 
 # Fixed finger counts: the references, the fold reference branch and the CMFB tails

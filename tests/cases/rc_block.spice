@@ -134,15 +134,15 @@ foreach k 1 2
 
     * CHECKS
     if $value_checks[$k] = 1
-      let expected = (17 - $code)*1.4437
+      let expected = (17 - $code)*1.4239
       let ratio = $c_c1p/expected
       echo $corner code $code: C1 is $&ratio of its drawn $&expected pF
       if abs($r1_p/3900 - 1) > 0.005 | abs($r1_n/3900 - 1) > 0.005
         echo FAIL $corner code $code: R1 is off 3.9 kOhm by more than 0.5%
         set failures = 1
       end
-      if abs($rq_p/2890 - 1) > 0.005 | abs($rq_n/2890 - 1) > 0.005
-        echo FAIL $corner code $code: RQ is off 2.89 kOhm by more than 0.5%
+      if abs($rq_p/2843 - 1) > 0.005 | abs($rq_n/2843 - 1) > 0.005
+        echo FAIL $corner code $code: RQ is off 2.84 kOhm by more than 0.5%
         set failures = 1
       end
       if abs($r2_p/4000 - 1) > 0.005 | abs($r2_n/4000 - 1) > 0.005 | abs($r3_p/4000 - 1) > 0.005 | abs($r3_n/4000 - 1) > 0.005
