@@ -50,6 +50,19 @@ Vbn pinn vg2n DC 0 AC 0 180
 Ibp 0 vg2p DC 0 AC 0
 Ibn 0 vg2n DC 0 AC 0 180
 
+* OPERATING POINT GUIDE
+* From the working point at tt, as in the filter benches' guide. Without it
+* Newton's method, gmin and source stepping all fail at ff_hot on the drawn
+* network. Code 7 holds every switched plate at vss.
+.nodeset v(outp)=1.1 v(outn)=1.1 v(vg2p)=1.1 v(vg2n)=1.1 v(pinp)=1.1 v(pinn)=1.1
++ v(ibn)=0.67 v(ibp)={vdd-1.1} v(xbias.ngate)=0.63 v(xbias.pgate)={vdd-1.13} v(xbias.degen)=0.056
+.nodeset v(xdut.tail)=0.44 v(xdut.foldp)=1.10 v(xdut.foldn)=1.10
++ v(xdut.firstn)=0.71 v(xdut.firstp)=0.71 v(xdut.zn)=0.71 v(xdut.zp)=0.71
++ v(xdut.sinkn)=0.22 v(xdut.sinkp)=0.22 v(xdut.nbias)=0.29 v(xdut.nfold)=0.29 v(xdut.vbnc)=1.02
++ v(xdut.pbias)=1.24 v(xdut.pfx)=1.23 v(xdut.pfold)={vdd-1.12}
+.nodeset v(xrc.trim2_b)=0 v(xrc.gate2)={vdd} v(xrc.trim1_b)=0 v(xrc.gate1)={vdd} v(xrc.trim0_b)=0 v(xrc.gate0)={vdd}
++ v(xrc.c2p_x4)=0 v(xrc.c2n_x4)=0 v(xrc.c2p_x2)=0 v(xrc.c2n_x2)=0 v(xrc.c2p_x1)=0 v(xrc.c2n_x1)=0
+
 * The sweep starts at 100 kHz, above the OTA's dominant pole and the servo,
 * where the integrator's loop gain is already flat.
 .control

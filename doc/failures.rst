@@ -680,3 +680,43 @@ A device back at one finger kept its nf
 XMNFC and XMPFC went back from 16 fingers to one, the netlists kept nf=16 on
 a 7.35 um device, and the size check failed on them. A single finger now
 takes nf out of the card, and a device that gains fingers gets nf beside L.
+
+The resized OTA moved Q and the typical code
+--------------------------------------------
+
+The OTA sized on the drawn network, without the common-mode row, put Q at
+0.714 to 0.716 over the corners (whole run of 17:49 UTC on commit ea38466,
+``q`` missed at ss_cold), and with its DDA in more fingers (below) the typical
+code fell to 1.37 % under the trim target, where the drawn network had left
+it at 0.78 % (``signoff sim signoff/gauvra.toml bandwidth --corner C``,
+17:53 UTC). Q follows the OTAs' lag, which the lead branch cancels only in
+part, and the codes follow their loading of the integrators. RQ went from
+2.89 to 2.84 kOhm, which puts Q at 0.705 to 0.710, and the MIM unit from
+8.97 to 8.845 um long, which moves every code up by 1.3 % and leaves them at
+-0.63 %, +0.84 % and +0.77 % (same benches, 18:02 UTC, commit 76ecbb3). A
+length of 8.905 um on the way left the typical code at -1.27 %, because the
+resized OTA had moved it by another 0.6 %.
+
+The DDA's fingers broke the latch-up rule again
+-----------------------------------------------
+
+Sized without the common-mode row, on the drawn network, the DDA's sense
+devices came out 151 um wide in four fingers, 37.8 um each, and Magic's LU.2
+failed at 45 points of the DDA row (whole run of 17:49 UTC on commit ea38466).
+The vcm-side halves now have four fingers and the sense devices eight, which
+keeps each finger under 20 um.
+
+The model missed HD3 at ff_hot on the committed OTA
+---------------------------------------------------
+
+On the committed OTA the model bench puts the biquad's HD3 at -102.7 dBc on
+the Verilog-A model and at -108.0 dBc on the transistors at ff_hot, 5.28 dB
+apart against the 4 dB row (whole run of 18:02 UTC, commit 76ecbb3). tt and
+ss_cold agree within 2.8 and 1.6 dB, and the OTA in its own loop agrees
+within 1.9 dB at ff_hot (-94.4 against -92.5 dBc). The transistors' biquad
+HD3 at ff_hot lies 14 dB under the OTA's own, so the two OTAs' cubic terms
+nearly cancel there, and the model's residue decides the figure. The row has
+moved with every resize of the day: 3.18 dB on commit ea38466 (whose DDA
+fingers broke latch-up), 3.58 dB on b2bd297 and 4.02 dB on c24d3cb. It is
+open in ``signoff/pending`` until the model's fit of the sense pairs and the
+second stage is taken up again.
