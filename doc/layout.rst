@@ -152,25 +152,26 @@ Figures
    * - Item
      - Figure
    * - Cell
-     - 201.4 um by 358.4 um, 72,163 um2
+     - 228.0 um by 466.1 um, 106,266 um2
    * - DRC, KLayout (one thread) and Magic (full rules)
      - no violation
    * - LVS (Magic and netgen)
      - 43 devices and 11 ports match
    * - Extracted devices
-     - 553 MOS fingers with the dummies, 4 res_high_po, 2 cap_mim_m3_1
+     - 597 MOS fingers with the dummies, 4 res_high_po, 2 cap_mim_m3_1
    * - Extracted wiring capacitance
-     - 5,203 fF in 339 capacitors, no resistance
+     - 6,532 fF in 334 capacitors, no resistance
    * - ota_pm at tt, ss_cold, ff_hot
-     - 83.4, 82.4 and 82.7 deg (at least 55)
+     - 87.8, 90.5 and 84.5 deg (at least 55)
    * - Planted fault (lead resistors drawn shorted)
      - caught by LVS
 
-These come from ``signoff run signoff/gauvra_ota.toml`` (verdict SIGNOFF PASS,
-2026-12-25 09:35 UTC) on the OTA resized for the fold reference cascode and
-the layout script of commit f878d36. On the schematic the same bench gives
-92.0 deg at tt (``signoff sim signoff/gauvra_ota.toml ota --corner
-tt --schematic``).
+These come from ``signoff run signoff/gauvra_ota.toml`` in the whole run of
+2026-12-25 18:10 to 18:15 UTC (verdict SIGNOFF PASS, commit edbb8ae). The
+bench closes the OTA's loop in the drawn second integrator network with the
+drawn bias block. The balanced pairs cost area: the shields, the bare tracks
+and the stacked Miller capacitors, with the OTA as sized now, take the cell
+from 194 by 335 um to 228 by 466 um.
 
 Extracted netlist in simulation
 -------------------------------
@@ -312,18 +313,21 @@ Figures
    * - Extracted wiring capacitance
      - 381.2 fF, no resistance (31 fF on the start net)
    * - bias_startup at tt, ss_cold, ff_hot (worst ramp)
-     - 1.59, 4.21 and 1.11 us (at most 10)
+     - 1.86, 4.54 and 1.33 us (at most 10)
    * - Same bench on the schematic
      - 1.47, 2.21 and 1.03 us
    * - Output currents at tt, ss_cold, ff_hot (ibias_n, ibias_p)
      - 9.95 and 10.03, 6.92 and 6.71, 13.89 and 14.27 uA
 
-These come from ``signoff run signoff/gauvra_bias.toml -j 2`` (verdict SIGNOFF
-PASS, 2026-12-25 15:35 UTC, commit c0061b8). The schematic figures come from
-``signoff sim signoff/gauvra_bias.toml bias --corner CORNER --schematic`` at
-15:31 UTC on the same netlist. The worst case is at ss_cold after a 1 us ramp
-(3.13 us after a 30 us ramp), and every corner settles within the ramp when it
-takes 1 ms.
+The drawn figures come from ``signoff run signoff/gauvra_bias.toml`` in the
+whole run of 2026-12-25 18:10 to 18:15 UTC (verdict SIGNOFF PASS, commit
+edbb8ae), with the bench loaded by the committed OTA's bias branches. The
+schematic figures and the output currents come from ``signoff sim
+signoff/gauvra_bias.toml bias --corner CORNER --schematic`` and ``signoff run
+signoff/gauvra_bias.toml -j 2`` at 15:31 and 15:35 UTC on commit c0061b8, with
+the bias loads of that day's OTA, and were not rerun. The worst case is at
+ss_cold after a 1 us ramp (3.47 us after a 30 us ramp), and every corner
+settles within the ramp when it takes 1 ms.
 
 Extracted netlist in simulation
 -------------------------------
@@ -392,7 +396,7 @@ Matching
   dummy of the same length between pairs and at both ends (26 bodies, six of
   them dummies shorted to vss). The segments of one side meet on a met2 track
   below the row.
-* Each bank is an array of one MIM unit, a strip 79 um wide and 8.97 um long
+* Each bank is an array of one MIM unit, a strip 79 um wide and 8.845 um long
   whose shape sets the process spread of C (see the trim note, Sizing of the
   array). The 34 units of a bank sit in 8 columns by 5 rows, columns ordered
   p n p n n p n p, with one met3 bottom-plate strip per column. Each side
@@ -455,7 +459,7 @@ Figures
    * - Item
      - Figure
    * - Cell
-     - 1101.5 um by 449.4 um, 495,053 um2
+     - 1101.5 um by 488.0 um, 537,532 um2
    * - DRC, KLayout (one thread) and Magic (full rules)
      - no violation
    * - LVS (Magic and netgen)
@@ -463,15 +467,14 @@ Figures
    * - Extracted devices
      - 838 MOS fingers with the dummies, 26 res_high_po, 142 cap_mim_m3_1
    * - Extracted wiring capacitance
-     - 12,966 fF in 533 capacitors, no resistance
+     - 14,350 fF in 533 capacitors, no resistance
    * - Planted fault (top active row of each bank left unconnected)
      - caught by LVS
    * - rc_bandwidth at tt, ss_cold, ff_hot
-     - 1.921, 2.082 and 2.076 MHz (1.9 to 2.1)
+     - 1.924, 2.087 and 2.079 MHz (1.9 to 2.1)
 
-These come from ``signoff run signoff/gauvra_rc.toml -j 2`` (verdict SIGNOFF
-PASS, 2026-12-25 16:04 to 16:05 UTC, commit 55a9885, after ``make
-extracted``). Its one row runs the bandwidth bench itself, trim search
+These come from ``signoff run signoff/gauvra_rc.toml`` in the whole run of
+2026-12-25 18:10 to 18:15 UTC (verdict SIGNOFF PASS, commit edbb8ae). Its one row runs the bandwidth bench itself, trim search
 included, on the extracted RC network, OTAs and bias block.
 
 The filter's rows on the drawn network are in the README's table, and the

@@ -109,10 +109,9 @@ output through their switches, the drawn wiring, and ss and ff taken from the
 bias block at each corner (the mend is described in the design failures note,
 "The sizer's loop model read the margin 15 deg low"). The predictions are the
 ``[prediction]`` table of the sizing result. The measured figures are the
-stability bench's, on the extracted OTA, from the whole run of 2026-12-25
-16:50 UTC on commit b2bd297 (``signoff run signoff/gauvra.toml``), the first
-on the OTA resized for the common mode under mismatch. The budget for the
-match is 5 deg and 10 %.
+stability bench's, on the extracted OTA, bias block and RC network, from the
+whole run named in the README (2026-12-25 18:10 UTC, commit edbb8ae). The
+budget for the match is 5 deg and 10 %.
 
 .. list-table::
    :header-rows: 1
@@ -127,61 +126,61 @@ match is 5 deg and 10 %.
      - Sizer less bench
    * - OTA1
      - tt
-     - 80.93
-     - 80.30
-     - -0.63
-     - 79.3
-     - 72.69
+     - 82.35
+     - 83.73
+     - +1.38
+     - 93.9
+     - 81.31
+     - +15.5 %
+   * - OTA1
+     - ss_cold
+     - 95.57
+     - 97.37
+     - +1.80
+     - 45.6
+     - 41.78
      - +9.1 %
    * - OTA1
-     - ss_cold
-     - 84.07
-     - 85.96
-     - +1.89
-     - 43.3
-     - 40.36
-     - +7.2 %
-   * - OTA1
      - ff_hot
-     - 65.39
-     - 66.61
-     - +1.22
-     - 128.5
-     - 111.89
-     - +14.8 %
+     - 62.12
+     - 67.31
+     - +5.19
+     - 146.9
+     - 121.69
+     - +20.7 %
    * - OTA2
      - tt
-     - 74.65
-     - 73.44
-     - -1.21
-     - 74.2
-     - 67.58
-     - +9.8 %
+     - 78.84
+     - 79.51
+     - +0.67
+     - 84.1
+     - 74.07
+     - +13.6 %
    * - OTA2
      - ss_cold
-     - 78.54
-     - 78.56
-     - +0.02
-     - 42.1
-     - 39.70
-     - +6.2 %
+     - 90.46
+     - 90.60
+     - +0.14
+     - 43.6
+     - 40.87
+     - +6.8 %
    * - OTA2
      - ff_hot
-     - 60.30
-     - 61.48
-     - +1.18
-     - 114.9
-     - 99.82
-     - +15.1 %
+     - 61.15
+     - 65.52
+     - +4.37
+     - 127.4
+     - 107.51
+     - +18.5 %
 
-Every margin agrees within 1.9 deg. The unity-gain frequencies run 6 to 15 %
-high, over the budget at ff_hot. The wiring table (``sizing/ota_wiring.toml``)
-still holds the extraction of the drawing at commit d8b82c9, which covered
-about 65,000 um2, while the OTA now covers 88,219 um2, so the wiring on the
-folding nodes and outputs is likely short in the loop model. That has not been
-checked. On the sizes before this resize (whole run of 13:08 UTC on commit
-a322d10) every margin agreed within 3.2 deg and every unity-gain frequency
-within 8 %.
+Every margin agrees within 5.2 deg, and the sizer's margins are the lower
+ones. The unity-gain frequencies run 7 to 21 % high, over the budget at tt and
+ff_hot. The loop model leaves out the lead branch across R3, which loads the
+second OTA's output with 4.0 kOhm to the first virtual ground above 22 MHz,
+and takes the drawn network's wiring as capacitance to ground. Neither has been
+checked as the cause. On the sizes of the specification's landing (whole run
+of 13:08 UTC on commit a322d10, schematic RC network) every margin agreed
+within 3.2 deg and every unity-gain frequency within 8 %.
 Before the mend the sizer gave the second OTA 67.1, 65.5 and 58.6 deg at tt,
 ss and ff, where the bench measured 89.2, 93.1 and 70.4 deg (run of
 2026-12-25 07:08 UTC, commit f93bec1). The mended model, run on those older
@@ -242,8 +241,10 @@ Convergence
 
 The objective is the supply current that the program predicts, and the gm
 error is the largest difference, over every device, between the previous
-program's model and the operating point simulated at its answer. The jump at
-iteration 13 is the start of the whole-finger phase, when finger counts are
-rounded up and the fold balance goes onto its grid. The history of the
-committed run is in the ``[[iteration]]`` tables of the result and in
-``build/sizer/history.csv`` after ``make resize``.
+program's model and the operating point simulated at its answer. The jump
+marks the start of the whole-finger phase, when finger counts are rounded up
+and the fold balance goes onto its grid. The plot is of the run that ``make
+sizing-report`` made last, on the sizes before this issue's resize, and was
+not redrawn. The committed run took 28 iterations, the whole-finger phase from
+iteration 20; its history is in the ``[[iteration]]`` tables of the result and
+in ``build/sizer/history.csv`` after ``make resize``.

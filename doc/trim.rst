@@ -14,35 +14,35 @@ Every part of a bank is a whole number of one MIM unit, so the kit's edge term
 keeps the binary ratios exactly. The array spans the kit's RC spread and no
 more: the slow process with res and cap high lands on code 7, the fast process
 with res and cap low on code 0, and typical falls in between. The unit is a
-strip, 79 um wide and 8.97 um long, and the parts of each bank side are:
+strip, 79 um wide and 8.845 um long, and the parts of each bank side are:
 
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - Units of 79 x 8.97 um
+     - Units of 79 x 8.845 um
      - Capacitance at tt, kit model
      - Switch
    * - fixed
      - 10
-     - 14.44 pF
+     - 14.24 pF
      - none
    * - trim 1
      - 1
-     - 1.444 pF
+     - 1.424 pF
      - W/L 112/0.2
    * - trim 2
      - 2
-     - 2.887 pF
+     - 2.848 pF
      - W/L 224/0.2
    * - trim 4
      - 4
-     - 5.775 pF
+     - 5.696 pF
      - W/L 448/0.2
 
 Magic's netlist of the drawn array adds 69 to 70 fF between the plates of
-each unit (4.8 %, see the layout note, Extraction in simulation). Code 4 gives
-18.8 pF at tt from the model. The switch on-resistance times its unit's
+each unit (about 4.9 %, see the layout note, Extraction in simulation). Code 4
+gives 18.5 pF at tt from the model. The switch on-resistance times its unit's
 capacitance is 0.44 ns at ss, -40 C and 1.62 V (``tests/cases/rc_block.spice``),
 under the 0.5 ns that we allow. The switches are 0.2 um long, because the drawn
 gate contacts of shorter fingers break poly spacing.
@@ -99,7 +99,7 @@ breaking the whole units:
   by about 0.3 % each against tt.
 * The MIM edge term adds to every side of a unit, more at ss and less at ff.
   A strip has more edge for its area than a square, so C rises at ss and falls
-  at ff against tt. The 79 x 8.97 um unit moves each by 1.2 % against tt,
+  at ff against tt. The 79 x 8.845 um unit moves each by 1.2 % against tt,
   where a square of the same area moves them 0.7 %.
 
 Both shift ss and ff in opposite directions by about the same amount, so the
@@ -139,24 +139,39 @@ tt,ss_cold,ff_hot -j 2``:
      - -0.78 %
      - +0.69 %
      - +0.66 %
+   * - same, OTA resized on the drawn network
+     - -1.95 %
+     - not run
+     - not run
+   * - drawn, unit 79 x 8.905 um, same OTA
+     - -1.27 %
+     - +0.20 %
+     - +0.12 %
+   * - drawn, unit 79 x 8.845 um, same OTA
+     - -0.63 %
+     - +0.84 %
+     - +0.77 %
 
 The first row is the drawn network of commit 833176e. The next three are its
 extracted netlist with the resistor and unit sizes edited in both netlists
 and the plate coupling of each unit scaled with its area, not a drawing. These
 four were run at 15:52 to 15:54 UTC on 2026-12-25. The 79 x 9 um unit was then
 drawn and extracted (15:56 UTC, uncommitted), and the 0.3 % that it left was
-taken off its length. The last row is the committed drawing, and its figures
-are those of the tables below.
+taken off its length, which gave the 8.97 um row (16:05 UTC, commit 55a9885).
+The OTA was then sized on the drawn network, which moved every code down by
+about 1.3 %, and the unit's length came down to 8.845 um (17:59 to 18:02 UTC,
+the last row on commit 76ecbb3). The tables below come from the whole run
+named in the README, on the committed drawing.
 
 Target and chosen codes
 -----------------------
 
-The resistors' temperature coefficient moves the band edge by +2.8 to +3.3 %
+The resistors' temperature coefficient moves the band edge by +2.8 to +3.4 %
 at -40 C and by -3.1 to -3.4 % at 85 C from its value at 27 C. The search's
 target is therefore 2.002 MHz at 27 C, which centres that drift about 2 MHz.
 
 Band edge of each code at 27 C and 1.8 V, from the trim search inside
-``bandwidth`` on the drawn network:
+``bandwidth`` on the drawn network, in the whole run named in the README:
 
 .. list-table::
    :header-rows: 1
@@ -166,39 +181,39 @@ Band edge of each code at 27 C and 1.8 V, from the trim search inside
      - ss_cold process
      - ff_hot process
    * - 0
-     - 1.524 MHz
+     - 1.525 MHz
      - 1.196 MHz
-     - **2.015 MHz**
+     - **2.017 MHz**
    * - 1
-     - 1.618 MHz
+     - 1.619 MHz
      - 1.269 MHz
-     - 2.139 MHz
+     - 2.142 MHz
    * - 2
-     - 1.724 MHz
-     - 1.352 MHz
-     - 2.280 MHz
+     - 1.725 MHz
+     - 1.353 MHz
+     - 2.283 MHz
    * - 3
-     - 1.844 MHz
-     - 1.446 MHz
-     - 2.440 MHz
+     - 1.846 MHz
+     - 1.447 MHz
+     - 2.444 MHz
    * - 4
-     - **1.986 MHz**
-     - 1.557 MHz
-     - 2.629 MHz
+     - **1.989 MHz**
+     - 1.559 MHz
+     - 2.635 MHz
    * - 5
-     - 2.151 MHz
-     - 1.685 MHz
-     - 2.847 MHz
+     - 2.154 MHz
+     - 1.687 MHz
+     - 2.854 MHz
    * - 6
-     - 2.343 MHz
-     - 1.835 MHz
-     - 3.103 MHz
+     - 2.348 MHz
+     - 1.838 MHz
+     - 3.112 MHz
    * - 7
-     - 2.574 MHz
-     - **2.016 MHz**
-     - 3.411 MHz
+     - 2.580 MHz
+     - **2.019 MHz**
+     - 3.423 MHz
 
-Steps between codes run from 6.1 % (code 0 to 1) to 9.9 % (code 6 to 7) at
+Steps between codes run from 6.1 % (code 0 to 1) to 10.0 % (code 6 to 7) at
 every corner. The chosen codes and the row's figure, the band edge furthest
 from 2 MHz over the corner itself and -40 and 85 C at 1.62 and 1.98 V:
 
@@ -213,27 +228,27 @@ from 2 MHz over the corner itself and -40 and 85 C at 1.62 and 1.98 V:
      - Row figure
    * - tt
      - 4
-     - -0.78 %
-     - 2.048 MHz (-40 C, 1.62 V)
-     - 1.921 MHz (85 C, 1.98 V)
-     - 1.921 MHz
+     - -0.63 %
+     - 2.052 MHz (-40 C, 1.62 V)
+     - 1.924 MHz (85 C, 1.98 V)
+     - 1.924 MHz
    * - ss_cold
      - 7
-     - +0.69 %
-     - 2.082 MHz (-40 C, 1.62 V)
-     - 1.948 MHz (85 C, 1.98 V)
-     - 2.082 MHz
+     - +0.84 %
+     - 2.087 MHz (-40 C, 1.62 V)
+     - 1.951 MHz (85 C, 1.98 V)
+     - 2.087 MHz
    * - ff_hot
      - 0
-     - +0.66 %
-     - 2.076 MHz (-40 C, 1.62 V)
-     - 1.950 MHz (85 C, 1.98 V)
-     - 2.076 MHz
+     - +0.77 %
+     - 2.079 MHz (-40 C, 1.62 V)
+     - 1.952 MHz (85 C, 1.98 V)
+     - 2.079 MHz
 
-Every code is within 0.8 % of the target and every corner holds the
-specification's 5 %. tt keeps 1.1 % to spare, ff_hot 1.2 % and ss_cold 0.8 %,
-because ss_cold's drift to -40 C is the largest (+3.3 %). The supply moves the
-edge by 0.4 % at most.
+Every code is within 0.9 % of the target and every corner holds the
+specification's 5 %. tt keeps 1.2 % to spare, ff_hot 1.0 % and ss_cold 0.6 %,
+because ss_cold's drift to -40 C is the largest (+3.4 %). The supply moves the
+edge by 0.5 % at most.
 
 Between the corners
 -------------------
@@ -252,15 +267,15 @@ above and the drift from each corner's own run:
      - Code error
      - Band edge, -40 to 85 C
    * - ss and tt (codes 4 to 7)
-     - 9.9 % (code 6 to 7)
-     - 4.71 %
-     - 1.844 to 2.165 MHz
+     - 10.0 % (code 6 to 7)
+     - 4.76 %
+     - 1.842 to 2.169 MHz
    * - tt and ff (codes 0 to 4)
      - 7.8 % (code 3 to 4)
-     - 3.74 %
+     - 3.73 %
      - 1.864 to 2.141 MHz
 
-The worst case is therefore -7.8 % and +8.3 % of 2 MHz, for a process just
+The worst case is therefore -7.9 % and +8.4 % of 2 MHz, for a process just
 faster than ss with res and cap high. Three bits cannot hold 5 % there, and the
 datasheet must quote this range beside the signoff figures. The band edge range
 takes the code error about the 2.002 MHz target and the larger drift of the two
@@ -275,7 +290,7 @@ with RQ = R/sqrt(2), and the lag grows as the OTAs' unity-gain frequency
 falls, which spread Q by 3.7 % over the corners with RQ alone. A lead branch
 across each R3 (``xclead_p`` and ``xrlead_p``, 1.82 pF of MIM in series with
 4.0 kOhm of res_high_po, a zero at 22 MHz) adds about 5 deg of lead to the R3
-feedback at 2 MHz and cancels most of that lag. RQ is now 2.89 kOhm, which
+feedback at 2 MHz and cancels most of that lag. RQ is now 2.84 kOhm, which
 puts Q at 0.707 at tt. The bandwidth bench fits a second-order low-pass to the
 magnitude at the corner with its chosen code, using every point below three
 times the band edge, and prints ``q`` and ``f0_mhz``:
@@ -289,31 +304,32 @@ times the band edge, and prints ``q`` and ``f0_mhz``:
      - f0_mhz
    * - tt
      - 4
-     - 0.706
-     - 1.991
+     - 0.707
+     - 1.994
    * - ss_cold
      - 7
-     - 0.703
-     - 2.094
+     - 0.710
+     - 2.080
    * - ff_hot
      - 0
-     - 0.708
-     - 1.950
+     - 0.705
+     - 1.961
 
-The project row holds Q within 0.700 to 0.714 at every corner. The spread is
-0.63 % of the typical value. The earlier trial of the same branch gave 0.15 %
-on the array of its day. Here RQ moves every corner alike (Q follows RQ within
-0.1 % over 2.78 to 3.14 kOhm), so the remaining spread is the branch's and the
-codes', not RQ's. The 4 um resistors keep every value of the 2 um ones, and Q
-moved by less than 0.001 at each corner.
+These come from the whole run named in the README. The project row holds Q
+within 0.700 to 0.714 at every corner. The spread is 0.81 % of the typical
+value. The earlier trial of the same branch gave 0.15 % on the array of its
+day. RQ moves every corner alike (Q follows RQ within 0.1 % over 2.78 to
+3.14 kOhm), so the remaining spread is the branch's and the codes', not RQ's.
+The OTA sized on the drawn network raised Q by about 1 % at every corner, and
+RQ came down from 2.89 to 2.84 kOhm to centre it again (design failures note,
+The resized OTA moved Q and the typical code).
 
 Runs
 ----
 
-The code table, the chosen codes and Q come from ``signoff sim
-signoff/gauvra.toml bandwidth --corner C -j 2`` for tt, ss_cold and ff_hot, run
-on 2026-12-25 at 16:05 UTC on the drawn network of commit 55a9885
-(``make extracted`` first). The steps of the sizing table are named beside it.
+The code table, the chosen codes and Q come from the bandwidth bench in the
+whole run of 2026-12-25 18:10 to 18:15 UTC (``make signoff``) on the drawn
+network of commit edbb8ae. The steps of the sizing table are named beside it.
 The schematic figures of the earlier sizing, with the unit at 27.31 um, come
 from the same bench on the circuits of commit 7e7654d at about 15:18 UTC. Q at
 27 C on the slow and fast processes was not rerun. The crossings are in the

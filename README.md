@@ -41,45 +41,54 @@ not drawn as a cell of its own.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
-| function_typical | -0.5 to 0.5 | dB | -0.002988 | - | - | extracted |
-| function | -0.5 to 0.5 | dB | -0.002988 | 0.0208 | -0.0338 | extracted |
-| bandwidth | 1.9 to 2.1 | MHz | 1.914 | 2.072 | 2.072 | extracted |
-| pm_ota1 | at least 55 | deg | 84.04 | 87.82 | 66.29 | extracted |
-| pm_ota2 | at least 55 | deg | 77.46 | 82.02 | 61.34 | extracted |
-| cm_ota1 | at least 45 | deg | 78.93 | 76.55 | 80.36 | extracted |
-| cm_ota2 | at least 45 | deg | 67.09 | 65.56 | 67.79 | extracted |
-| hd3 | at most -60 | dBc | -100.1 | -81.05 | -102.4 | extracted |
-| noise | at most 70 | uVrms | 62.95 | 66.21 | 59.13 | extracted |
-| offset | at most 15 | mV | 2.398 | 2.574 | 2.302 | extracted |
-| startup | at most 10 | us | 0.1657 | 0.5209 | 0 | extracted |
-| power | at most 6 | mW | 4.802 | - | - | extracted |
-| model_hd3 | at most 4 | dB | 0.6999 | 1.205 | 1.138 | model against extracted |
-| dynamic_range stretch | at least 74 | dB | 81.35 | 76.55 | 85.91 | model against extracted |
-| gm_match stretch | at most 0.5 | % | 0.3728 | - | - | extracted |
-| q | 0.686 to 0.728 |  | 0.6972 | 0.7097 | 0.6886 | extracted |
-| startup_vcm_last | 1.05 to 1.15 | V | 1.102 | 1.108 | 1.094 | extracted |
-| dda_headroom | at least 0 | mV | 223.8 | 205.1 | 240.7 | schematic |
-| dda_cm_error | at most 10 | mV | 1.676 | 0.9411 | 2.287 | schematic |
-| ota_headroom | at least 0 | mV | 93.6 | 69.43 | 57.76 | extracted |
-| ota_headroom_1v62 | at least 0 | mV | 68.33 | 69.43 | 69.39 | extracted |
-| ota_noise_model | -10 to 10 | % | 1.83 | - | - | extracted |
+| function_typical | -0.5 to 0.5 | dB | 0.0003209 | - | - | OTA, bias, RC extracted |
+| function | -0.5 to 0.5 | dB | 0.0003209 | 0.02143 | -0.0287 | OTA, bias, RC extracted |
+| bandwidth | 1.9 to 2.1 | MHz | 1.924 | 2.087 | 2.079 | OTA, bias, RC extracted |
+| pm_ota1 | at least 55 | deg | 83.73 | 97.37 | 67.31 | OTA, bias, RC extracted |
+| pm_ota2 | at least 55 | deg | 79.51 | 90.6 | 65.52 | OTA, bias, RC extracted |
+| cm_ota1 | at least 45 | deg | 82.13 | 79.47 | 83.88 | OTA, bias, RC extracted |
+| cm_ota2 | at least 45 | deg | 70.87 | 68.97 | 72.07 | OTA, bias, RC extracted |
+| hd3 | at most -60 | dBc | -86.53 | -78.17 | -108 | OTA, bias, RC extracted |
+| noise | at most 70 | uVrms | 61.26 | 64.37 | 57.54 | OTA, bias, RC extracted |
+| offset | at most 15 | mV | 2.805 | 3.005 | 2.69 | OTA, bias, RC extracted |
+| startup | at most 10 | us | 0.2708 | 2.515 | 0.0253 | OTA, bias, RC extracted |
+| power | at most 6 | mW | 5.033 | - | - | OTA, bias, RC extracted |
+| model_hd3 | at most 4 | dB | 2.763 | 1.618 | 5.277 | model against OTA extracted |
+| dynamic_range stretch | at least 74 | dB | 81.53 | 76.91 | 85.85 | model against OTA extracted |
+| gm_match stretch | at most 0.5 | % | 0.0004499 | - | - | OTA extracted |
+| q | 0.7 to 0.714 |  | 0.7066 | 0.7104 | 0.7047 | OTA, bias, RC extracted |
+| startup_vcm_last | 1.05 to 1.15 | V | 1.102 | 1.106 | 1.096 | OTA, bias, RC extracted |
+| dda_headroom | at least 0 | mV | 272.8 | 247 | 295.6 | schematic |
+| dda_cm_error | at most 10 | mV | 2.229 | 1.277 | 3.104 | schematic |
+| cm_error_mismatch | at most 10 | mV | - | 38.22 | - | OTA, bias, RC extracted |
+| ota_headroom | at least 0 | mV | 93.53 | 70.03 | 57.47 | OTA extracted |
+| ota_headroom_1v62 | at least 0 | mV | 68.61 | 70.03 | 69.34 | OTA extracted |
+| ota_noise_model | -10 to 10 | % | 1.728 | - | - | OTA extracted |
 
-Run: `make signoff` (`signoff run` on both configurations) in the working
-tree, 2026-12-25 13:08 to 13:14 UTC, commit a322d10, verdict SIGNOFF PASS. The
-table is written by `python3 -m gauvra.results signoff/gauvra.toml
-build/signoff/gauvra/spec/values.csv` from that run. "model against extracted"
-marks the two rows of the model bench, which compares the fitted Verilog-A
-model with the extracted OTA in the same biquad; the dynamic range is taken on
-the model. Every locked row passes at all three corners, and both stretch
-rows are met. No log of the run holds an operating point from ngspice's
-transient fallback.
+Run: `make signoff` (`signoff run` on every configuration) in the working
+tree, 2026-12-25 18:10 to 18:15 UTC, commit edbb8ae. The table is written by
+`python3 -m gauvra.results signoff/gauvra.toml
+build/signoff/gauvra/spec/values.csv` from that run. "model against OTA
+extracted" marks the two rows of the model bench, which compares the fitted
+Verilog-A model with the extracted OTA in the same biquad; the dynamic range is
+taken on the model. `signoff/gauvra.toml` gives SIGNOFF OPEN: every row is met
+at all three corners except two, which stand in `signoff/pending` with their
+reasons. `cm_error_mismatch` reads 38.2 mV, because the repair that met it
+costs more than the 6 mW power row on the drawn network (sizing report, Output
+common mode under mismatch), and `model_hd3` reads 5.28 dB at ff_hot, where the
+transistors' HD3 sits at -108 dBc (design failures note). Both stretch rows are
+met. No log of the run holds an operating point from ngspice's transient
+fallback.
 
-The drawn OTA's own configuration, `signoff run signoff/gauvra_ota.toml`, in
-the same run: SIGNOFF PASS, with DRC clean in KLayout and Magic, LVS matched
-by netgen, capacitance-only extraction, and 64,996 um2. Each configuration's
-planted faults are caught: R1 drawn at the 1 um unit width (`function`), the
-bias mirror's slip that moves the model's GBW and supply current (`q`), and the
-lead resistors drawn shorted (LVS).
+The drawn blocks' own configurations in the same run give SIGNOFF PASS:
+`signoff/gauvra_ota.toml` (the OTA's loop alone in the drawn second integrator
+network), `signoff/gauvra_bias.toml` (start-up of the drawn bias block) and
+`signoff/gauvra_rc.toml` (the bandwidth on the drawn network), each with DRC
+clean in KLayout and Magic, LVS matched by netgen and capacitance-only
+extraction. Each configuration's planted faults are caught: R1 drawn at half
+its width (`function`), the bias block's output mirrors drawn ten times too
+long (`q`), the lead resistors drawn shorted (LVS) and the top row of each
+bank left unconnected (LVS).
 
 The OTA model, its fit and the steps that brought it within 1.3 dB of the
 transistors are in the model note; the long records on the model (`make dr`,
