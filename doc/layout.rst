@@ -79,7 +79,7 @@ xcmfb_sa2 / xcmfb_sb2  160.6        160.9        -0.22
 Matching
 --------
 
-* The input pair is folded into 40 fingers of 23.95 um each. Each row holds
+* The input pair is folded into 40 fingers of 23.17 um each. Each row holds
   20 fingers of each device in two-finger units ordered ABBA, and the second
   row takes the opposite order, so the pair has a common centroid in both
   directions.
@@ -96,7 +96,7 @@ Matching
   gate and both strips on the net of the strip it shares, so that LVS drops
   it as shorted.
 
-A finger is at most 29.6 um wide (XMP5 and XMP6), with the row's tap ring at
+A finger is at most 23.17 um wide (XM1 and XM2), with the row's tap ring at
 both of its ends, so no diffusion lies more than 15 um from a tap contact (the
 latch-up rule in Magic's deck).
 
