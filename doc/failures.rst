@@ -720,3 +720,15 @@ moved with every resize of the day: 3.18 dB on commit ea38466 (whose DDA
 fingers broke latch-up), 3.58 dB on b2bd297 and 4.02 dB on c24d3cb. It is
 open in ``signoff/pending`` until the model's fit of the sense pairs and the
 second stage is taken up again.
+
+Magic crashed once in the OTA's DRC
+-----------------------------------
+
+The first ``.ci/run`` on a clean clone of commit 9d25e1d (2026-12-25 18:34 to
+18:43 UTC, empty HOME) failed ``signoff/gauvra_ota.toml`` because Magic
+exited with signal 11 right after "Loading DRC CIF style." in its DRC of the
+OTA. Six reruns of that DRC in the same clone (``signoff run
+signoff/gauvra_ota.toml --only drc``, with and without ``-j 2``) and a second
+``.ci/run`` on a fresh clone of the same commit (18:49 to 18:58 UTC) passed,
+so the crash is intermittent and was not traced. Magic's issue "Segfault
+setting DRC style" describes a crash at the same step.
