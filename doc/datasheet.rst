@@ -94,10 +94,9 @@ Operating conditions
      - chosen once per wafer at 27 C, held over supply and temperature
      -
 
-Every figure below is taken with the extracted layout of the OTA in both
-positions, unless it is marked otherwise. The bias block and the resistor and
-capacitor network are simulated from their schematics with the kit's devices
-and estimated wire loads.
+Every figure below is taken with the extracted layouts of the OTA in both
+positions, the bias block and the resistor and capacitor network, unless it is
+marked otherwise, with estimated loads only on the wires between the blocks.
 
 Normal operation
 ----------------
@@ -113,11 +112,11 @@ with res and cap low on code 0.
 
 .. include:: datasheet_tables.rst
 
-Each figure in the tables is marked by what was simulated. "extracted" is a
-run with Magic's extraction of the drawn OTA in both positions, "schematic"
-a run on the schematic netlist (the CMFB's own rows, whose bench drives the
-CMFB alone), and "model" a run with the fitted Verilog-A model of the OTA in
-both positions (the linearity records). ``model_hd3`` compares the model with
+Each figure in the tables is marked by what was simulated. A run marked with
+blocks took Magic's extraction of each block named ("OTA, bias, RC extracted"
+for the whole filter), "schematic" a run on the schematic netlist (the CMFB's
+own rows, whose bench drives the CMFB alone), and "model" a run with the
+fitted Verilog-A model of the OTA in both positions (the linearity records). ``model_hd3`` compares the model with
 the extracted OTA in the same biquad.
 
 Bandwidth between the corners
@@ -155,10 +154,17 @@ OTA model"):
 
 .. image:: datasheet_twotone.png
 
-The drawn OTA with its CMFB, Miller capacitors and lead resistors
-(``make picture``):
+The drawn OTA with its CMFB, Miller capacitors and lead resistors, the bias
+block and the resistor and capacitor network (``make picture``):
 
 .. image:: layout.png
+   :width: 30%
+
+.. image:: layout_bias.png
+   :width: 20%
+
+.. image:: layout_rc.png
+   :width: 45%
 
 The curves and the generated tables come from ``make datasheet``
 (``python3 -m gauvra.datasheet``), which runs the response bench at each
