@@ -730,5 +730,10 @@ exited with signal 11 right after "Loading DRC CIF style." in its DRC of the
 OTA. Six reruns of that DRC in the same clone (``signoff run
 signoff/gauvra_ota.toml --only drc``, with and without ``-j 2``) and a second
 ``.ci/run`` on a fresh clone of the same commit (18:49 to 18:58 UTC) passed,
-so the crash is intermittent and was not traced. Magic's issue "Segfault
-setting DRC style" describes a crash at the same step.
+so the crash is intermittent. The third ``.ci/run`` (commit f0a2ab1, 19:29 to
+19:38 UTC) lost the RC network's DRC the same way. In that clone ``signoff
+run signoff/gauvra_rc.toml`` crashed once in four runs with signoff's default
+cores, where the three blocks' DRC run side by side, and passed five runs of
+five with ``-j 1`` (19:40 to 19:45 UTC). ``make signoff`` now runs every
+configuration on one core. The crash itself was not traced; Magic's issue
+"Segfault setting DRC style" describes one at the same step.
