@@ -735,5 +735,8 @@ so the crash is intermittent. The third ``.ci/run`` (commit f0a2ab1, 19:29 to
 run signoff/gauvra_rc.toml`` crashed once in four runs with signoff's default
 cores, where the three blocks' DRC run side by side, and passed five runs of
 five with ``-j 1`` (19:40 to 19:45 UTC). ``make signoff`` now runs every
-configuration on one core. The crash itself was not traced; Magic's issue
+configuration on one core. That did not prevent it: the landing run of
+``.ci/run`` on commit 3288636 (20:14 to 20:36 UTC, ../shared beside the clone)
+lost the DRC of both the OTA and the RC network the same way on one core. The
+crash itself was not traced; Magic's issue
 "Segfault setting DRC style" describes one at the same step.
