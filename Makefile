@@ -82,12 +82,9 @@ test: pytest size-check extracted model signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# One core: Magic crashed with signal 11 in about one run in four when the
-# three blocks' DRC ran side by side. It crashed on one core too, in the
-# landing run of 20:14 UTC, so this does not prevent it
 signoff:
 	@mkdir -p build && echo "$$(date -u '+%Y-%m-%d %H:%M') UTC, commit $$(git describe --always --dirty 2>/dev/null || echo unknown)" > build/whole_run.txt
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j 1 || status=1; done; \
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	cat signoff/pending; exit $$status
 
 clean:

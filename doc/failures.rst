@@ -721,22 +721,49 @@ fingers broke latch-up), 3.58 dB on b2bd297 and 4.02 dB on c24d3cb. It is
 open in ``signoff/pending`` until the model's fit of the sense pairs and the
 second stage is taken up again.
 
-Magic crashed once in the OTA's DRC
------------------------------------
+Magic crashed in the DRC of the blocks with the RC network
+-----------------------------------------------------------
 
-The first ``.ci/run`` on a clean clone of commit 9d25e1d (2026-12-25 18:34 to
-18:43 UTC, empty HOME) failed ``signoff/gauvra_ota.toml`` because Magic
-exited with signal 11 right after "Loading DRC CIF style." in its DRC of the
-OTA. Six reruns of that DRC in the same clone (``signoff run
-signoff/gauvra_ota.toml --only drc``, with and without ``-j 2``) and a second
-``.ci/run`` on a fresh clone of the same commit (18:49 to 18:58 UTC) passed,
-so the crash is intermittent. The third ``.ci/run`` (commit f0a2ab1, 19:29 to
-19:38 UTC) lost the RC network's DRC the same way. In that clone ``signoff
-run signoff/gauvra_rc.toml`` crashed once in four runs with signoff's default
-cores, where the three blocks' DRC run side by side, and passed five runs of
-five with ``-j 1`` (19:40 to 19:45 UTC). ``make signoff`` now runs every
-configuration on one core. That did not prevent it: the landing run of
-``.ci/run`` on commit 3288636 (20:14 to 20:36 UTC, ../shared beside the clone)
-lost the DRC of both the OTA and the RC network the same way on one core. The
-crash itself was not traced; Magic's issue
-"Segfault setting DRC style" describes one at the same step.
+Magic exited with signal 11 right after "Loading DRC CIF style." in the DRC
+of ``signoff/gauvra_ota.toml`` or ``signoff/gauvra_rc.toml``, both of which
+check the OTA, the bias block and the RC network in one flat layout. It
+happened in ``.ci/run`` on clean clones of commits 9d25e1d (18:34 to 18:43
+UTC, the OTA's configuration), f0a2ab1 (19:29 to 19:38 UTC, the RC network's)
+and 3288636 (20:14 to 20:36 UTC, both, with ``make signoff`` on one core),
+and once in four runs of ``signoff run signoff/gauvra_rc.toml`` in a clone,
+while other runs of the same commits passed. The project's CI of 3288636
+failed in ``make signoff`` too; the part of its output on record does not
+show which check.
+``signoff/gauvra_bias.toml``, whose layout holds no MIM capacitor, never
+crashed. Running one core did not prevent it, and the Makefile no longer
+asks for it.
+
+Cause, traced on the flat layout that Magic had crashed on in the run of
+20:14 UTC: Magic run directly on it with the DRC script that signoff had
+written, 31 times, and 60 times on the same layout built in the working
+tree, did not crash, so the crash needs a particular heap. Under valgrind's
+memcheck (one run) Magic read 16 and 24 bytes past the end of a 128-byte
+block in ``drcTile`` (DRCbasic.c line 961), and used uninitialised values in
+18 places after it. A gdb breakpoint there showed what reads it: on a
+metal3 edge, Magic's wide-metal3 spacing rule (met3.3d) leaves its list of
+wide rectangles behind, and the capm.11 rule that follows on the same edge
+(``spacing *metal3 *mimcap 1340 surround_ok``) then reads one entry of that
+list for each capacitor tile that it finds on the plate, although the list
+holds a single rectangle in room for eight. Each column of the RC network's
+bank arrays had one met3 bottom plate under all seven units, so the rule
+found up to 13 tiles on it (1811 reads beyond the one rectangle, 179 of
+them past the block). In test layouts of the same unit, the rule read up to
+15 entries for a column of seven units under one plate, and at most 3 with a
+plate for each unit, as for a single capacitor.
+
+Fix: each unit of the arrays has its own bottom plate, joined to the next by
+a met3 neck 2.4 um wide, narrower than the 3 um at which metal3 counts as
+wide; the dummies' shorting vias land on the necks. On the new layout
+(21:30 UTC) the rule reads at most 3 entries, memcheck finds no read past
+the list, and DRC, LVS and extraction pass. ``tests/test_layout_rc.py``
+checks that no wide met3 plate holds two capacitors. What is left is Magic's
+own: 11 places still use uninitialised entries of the list, as under any
+single MIM capacitor of this kit, the OTA's among them; Magic is not ours
+to mend, so whether the crash is gone for good is known only from runs. The
+plates of the redraw took about 3.3 fF of coupling off each unit (layout
+note, Extraction in simulation).

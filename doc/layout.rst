@@ -399,12 +399,16 @@ Matching
 * Each bank is an array of one MIM unit, a strip 79 um wide and 8.845 um long
   whose shape sets the process spread of C (see the trim note, Sizing of the
   array). The 34 units of a bank sit in 8 columns by 5 rows, columns ordered
-  p n p n n p n p, with one met3 bottom-plate strip per column. Each side
+  p n p n n p n p. Each unit has its own met3 bottom plate, joined to the
+  next in its column by a met3 neck 2.4 um wide, under 3 um so that no wide
+  metal3 holds two capacitors (design failures note, Magic crashed in the DRC
+  of the blocks with the RC network). Each side
   leaves three slots as dummies, placed so that the p and n sides keep exactly
   one centroid. The trims lie nearest the centre and the fixed units around
   them.
 * A ring of dummy units surrounds each array (36 per bank). A dummy has both
-  plates on its column's strip, so LVS drops it as shorted.
+  plates on its column's bottom plates, through a via3 row on the neck below
+  it, so LVS drops it as shorted.
 * Each unit's top plate reaches its net by a met4 tab onto a met5 line in the
   gap beside its column. Every line runs the whole column, and the top bus
   orders the p lines mirrored to the n lines.
@@ -444,10 +448,13 @@ gives each merged MOS device its schematic name, so that the bandwidth bench
 still reads the switches' on-resistance. Every filter row of
 ``signoff/gauvra.toml`` runs on this netlist.
 
-Magic puts 69 to 70 fF between the plates of each unit on top of the device
-itself (the coupling between a part's two nets over its number of units),
-which adds 4.8 % to every unit. It counts the met4 plate over met3 across the
-capm area, and the strip's edges add to it. We kept it, because signoff
+Magic puts 64 to 66 fF between the plates of each unit on top of the device
+itself (the coupling between a part's two nets over its number of units;
+72 fF on the single unit of each x1 trim), which adds about 4.5 % to a unit
+of 1.43 pF at tt. It counts the met4 plate over met3 across the capm area,
+and the plate's edges add to it. A plate for each unit took 3.3 fF off each
+unit (5 fF off an x1 unit) against one plate for a whole column
+(``make extracted`` on the layouts before and after the redraw, 21:25 UTC). We kept it, because signoff
 simulates that netlist, and the unit was sized on it.
 
 Figures

@@ -20,7 +20,15 @@ PAIR_GAP = 3.0  # between trunks of different pairs, um
 
 # MIM ARRAY, um
 UNIT_GAP = 3.0  # between units, room for the dummies' shorting via
-STRIP = 0.5  # met3 bottom-plate strip beyond the unit
+STRIP = 0.5  # met3 bottom plate beyond the unit
+# Each unit's bottom plate joins the next through a met3 neck narrower than the
+# 3 um at which metal3 counts as wide. Magic's capm.11 check, run after the
+# wide-metal3 spacing on the same edge, reads as many rectangles of the wide
+# list as it found capacitor tiles; one plate for a whole column gave it up to
+# 13 tiles against a list of 8, and Magic crashed now and then (design
+# failures note, Magic crashed in the DRC of the blocks with the RC network).
+# With a plate for each unit it finds at most 3.
+NECK = 2.4  # the dummies' 2 um via3 row and its enclosure
 LINE = 2.0  # met4 bus line
 LINE_PITCH = 3.0
 TOP_LINE = 1.6  # met5 line beside a column
@@ -214,10 +222,14 @@ def draw_bank(canvas, devices, pair, x0, y0, trunk_x, trunks):
         letter = SIDES[column - 1] if 0 < column < columns - 1 else None
         strip_net = bottom[letter] if letter else "vss"
         low = bottom_y[strip_net] - LINE / 2
-        canvas.box("met3", x - STRIP, low, x + width + STRIP, top_edge + STRIP)
+        canvas.box("met3", x - STRIP, low, x + width + STRIP, y0 + length + STRIP)
         row_of(canvas, "via3", 0.2, 0.4, x, x + width, bottom_y[strip_net], 0.1)
         for row in range(rows):
             y = y0 + row * pitch
+            if row:
+                centre = x + width / 2
+                canvas.box("met3", centre - NECK / 2, y - pitch + length, centre + NECK / 2, y)
+                canvas.box("met3", x - STRIP, y - STRIP, x + width + STRIP, y + length + STRIP)
             mim_unit(canvas, x, y, width, length)
             if (column, row) not in net_at:
                 short_to_strip(canvas, x, y, width)

@@ -93,6 +93,22 @@ def test_every_mim_is_drawn_at_its_netlist_size(drawn):
     assert sizes == {(unit.w, unit.l): 2 * 10 * 7, (lead.l, lead.w): 2}
 
 
+def test_no_wide_met3_plate_holds_two_capacitors(drawn):
+    # Magic's capm.11 check reads one rectangle of its wide-metal3 list for every
+    # capacitor tile that it finds on a wide plate, where the list holds only the
+    # plate's own rectangles
+    # (design failures note, Magic crashed in the DRC of the blocks with the RC network)
+    import klayout.db as db
+
+    _, canvas, _ = drawn
+    met3 = db.Region(canvas.cell.shapes(canvas.index["met3"])).merged()
+    wide = met3.sized(-1502).sized(1502).merged()  # the parts 3.005 um across or more
+    capm = db.Region(canvas.cell.shapes(canvas.index["capm"]))
+    counts = Counter(len(capm.interacting(db.Region(piece))) for piece in wide.each())
+    assert max(counts) == 1
+    assert sum(count * pieces for count, pieces in counts.items()) == len(capm)
+
+
 def test_every_resistor_segment_is_drawn_at_its_netlist_size(drawn):
     devices, canvas, _ = drawn
     bodies = Counter()
