@@ -2,7 +2,7 @@ Bench notes
 ===========
 
 Notes behind the figures that the benches print besides their rows, all from
-the whole signoff run named in the README unless another run is named.
+the whole signoff run of 2026-12-25 18:10 to 18:15 UTC (commit edbb8ae) unless another run is named.
 
 Trim code at each corner
 ------------------------

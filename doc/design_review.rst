@@ -38,7 +38,7 @@ First review
      - Middlebrook's double injection, differential, at the OTA inputs.
      - ``stability`` prints the single-injection margin beside the double
        one at every corner (95.9 deg double against 120.9 deg single for the
-       first OTA at tt, in the run named in the README).
+       first OTA at tt, in the whole run of 2026-12-25 18:10 to 18:15 UTC (commit edbb8ae)).
    * - R3
      - Opening the sense pins at DC leaves the common mode uncontrolled, so
        its margin is taken at a dead point.
@@ -152,7 +152,7 @@ Review of the first landed circuit
 The first whole circuit was measured again by decks written apart from the
 project's benches. The table keeps what that review found, and what the
 crossings, the mismatch runs and the drawn OTA showed afterwards. Figures
-without a named run come from the whole run named in the README.
+without a named run come from the whole run of 2026-12-25 18:10 to 18:15 UTC (commit edbb8ae).
 
 .. list-table::
    :header-rows: 1
@@ -297,7 +297,7 @@ Review of the specification's landing
 
 The landing of commit 46a48d3 was checked again on a clean clone on another
 machine of the same kind, with an empty HOME. The figures of the fixes come
-from the whole run named in the README.
+from the whole run of 2026-12-25 18:10 to 18:15 UTC (commit edbb8ae).
 
 .. list-table::
    :header-rows: 1
@@ -357,4 +357,4 @@ from the whole run named in the README.
        and large-signal recovery held at the three corners.
      - none
      - None needed.
-     - The whole run named in the README.
+     - The whole run of 2026-12-25 18:10 to 18:15 UTC (commit edbb8ae).

@@ -162,12 +162,12 @@ Figures
    * - Extracted wiring capacitance
      - 6,532 fF in 334 capacitors, no resistance
    * - ota_pm at tt, ss_cold, ff_hot
-     - 87.8, 90.5 and 84.5 deg (at least 55)
+     - 87.7, 90.4 and 84.5 deg (at least 55)
    * - Planted fault (lead resistors drawn shorted)
      - caught by LVS
 
 These come from ``signoff run signoff/gauvra_ota.toml`` in the whole run of
-2026-12-25 18:10 to 18:15 UTC (verdict SIGNOFF PASS, commit edbb8ae). The
+2026-12-25 21:42 to 21:47 UTC (verdict SIGNOFF PASS, commit 38694dd). The
 bench closes the OTA's loop in the drawn second integrator network with the
 drawn bias block. The balanced pairs cost area: the shields, the bare tracks
 and the stacked Miller capacitors, with the OTA as sized now, take the cell
@@ -320,8 +320,8 @@ Figures
      - 9.95 and 10.03, 6.92 and 6.71, 13.89 and 14.27 uA
 
 The drawn figures come from ``signoff run signoff/gauvra_bias.toml`` in the
-whole run of 2026-12-25 18:10 to 18:15 UTC (verdict SIGNOFF PASS, commit
-edbb8ae), with the bench loaded by the committed OTA's bias branches. The
+whole run of 2026-12-25 21:42 to 21:47 UTC (verdict SIGNOFF PASS, commit
+38694dd), with the bench loaded by the committed OTA's bias branches. The
 schematic figures and the output currents come from ``signoff sim
 signoff/gauvra_bias.toml bias --corner CORNER --schematic`` and ``signoff run
 signoff/gauvra_bias.toml -j 2`` at 15:31 and 15:35 UTC on commit c0061b8, with
@@ -474,50 +474,51 @@ Figures
    * - Extracted devices
      - 838 MOS fingers with the dummies, 26 res_high_po, 142 cap_mim_m3_1
    * - Extracted wiring capacitance
-     - 14,350 fF in 533 capacitors, no resistance
+     - 14,223 fF in 533 capacitors, no resistance
    * - Planted fault (top active row of each bank left unconnected)
      - caught by LVS
    * - rc_bandwidth at tt, ss_cold, ff_hot
-     - 1.924, 2.087 and 2.079 MHz (1.9 to 2.1)
+     - 1.928, 2.091 and 2.084 MHz (1.9 to 2.1)
 
 These come from ``signoff run signoff/gauvra_rc.toml`` in the whole run of
-2026-12-25 18:10 to 18:15 UTC (verdict SIGNOFF PASS, commit edbb8ae). Its one row runs the bandwidth bench itself, trim search
-included, on the extracted RC network, OTAs and bias block.
+2026-12-25 21:42 to 21:47 UTC (verdict SIGNOFF PASS, commit 38694dd). Its one
+row runs the bandwidth bench itself, trim search included, on the extracted
+RC network, OTAs and bias block.
 
 The filter's rows on the drawn network are in the README's table, and the
 trim codes on it in the trim note.
 
 Wiring capacitance of each differential pair, from ``python3 -m gauvra.netcaps
 --rc`` on Magic's netlist of the committed network (``make extracted``,
-2026-12-25 17:49 UTC, commit ea38466, each coupling capacitor counted on both
-of its nets):
+2026-12-25 21:25 UTC, the layout of commit 38694dd, each coupling capacitor
+counted on both of its nets):
 
 =======================  ===========  ===========  ==========
 Pair                     p half (fF)  n half (fF)  Spread (%)
 =======================  ===========  ===========  ==========
-c1p_x1 / c1n_x1          445.4        432.7        +2.94
-c1p_x2 / c1n_x2          549.7        531.1        +3.50
-c1p_x4 / c1n_x4          821.7        804.1        +2.19
-c2p_x1 / c2n_x1          417.1        404.1        +3.22
-c2p_x2 / c2n_x2          547.1        528.5        +3.52
-c2p_x4 / c2n_x4          846.7        827.4        +2.34
+c1p_x1 / c1n_x1          440.9        428.2        +2.97
+c1p_x2 / c1n_x2          543.1        524.5        +3.54
+c1p_x4 / c1n_x4          809.0        791.3        +2.23
+c2p_x1 / c2n_x1          412.6        399.6        +3.26
+c2p_x2 / c2n_x2          540.4        521.8        +3.56
+c2p_x4 / c2n_x4          833.9        814.6        +2.37
 inp / inn                17.2         17.2         +0.27
 lead_p / lead_n          178.5        174.7        +2.21
-out1p / out1n            2006.1       2028.5       -1.11
-outp / outn              2140.6       2157.7       -0.80
+out1p / out1n            1935.7       1957.9       -1.15
+outp / outn              2070.1       2087.0       -0.82
 r1p_mid / r1n_mid        17.9         17.5         +1.97
 r2p_mid / r2n_mid        22.6         22.2         +1.69
 r3p_mid / r3n_mid        27.4         27.0         +1.52
 rleadp_mid / rleadn_mid  32.1         31.7         +1.42
 rqp_mid / rqn_mid        36.8         36.4         +1.06
-vg1p / vg1n              1487.4       1495.8       -0.56
-vg2p / vg2n              1477.6       1484.2       -0.45
+vg1p / vg1n              1456.0       1464.4       -0.58
+vg2p / vg2n              1446.1       1452.6       -0.45
 =======================  ===========  ===========  ==========
 
 The signal nets (inputs, virtual grounds, outputs and the lead branch) and
 the resistors' middle nodes keep within 2.3 % of their partners, since the
 rows' tracks are drawn as in the OTA. Three switched plates do not keep 3 %:
-c1p_x2, c2p_x1 and c2p_x2 differ from their partners by 3.2 to 3.5 % (19 fF at
+c1p_x2, c2p_x1 and c2p_x2 differ from their partners by 3.3 to 3.6 % (19 fF at
 most), almost all of it inside the bank array, where the p and n columns do
 not see the same neighbours (to the other plates, the opposite virtual ground
 and the bank's output). A switched plate sits at its virtual ground through

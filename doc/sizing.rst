@@ -110,7 +110,7 @@ bias block at each corner (the mend is described in the design failures note,
 "The sizer's loop model read the margin 15 deg low"). The predictions are the
 ``[prediction]`` table of the sizing result. The measured figures are the
 stability bench's, on the extracted OTA, bias block and RC network, from the
-whole run named in the README (2026-12-25 18:10 UTC, commit edbb8ae). The
+whole run of 2026-12-25 18:10 UTC (commit edbb8ae). The
 budget for the match is 5 deg and 10 %.
 
 .. list-table::

@@ -161,7 +161,7 @@ taken off its length, which gave the 8.97 um row (16:05 UTC, commit 55a9885).
 The OTA was then sized on the drawn network, which moved every code down by
 about 1.3 %, and the unit's length came down to 8.845 um (17:59 to 18:02 UTC,
 the last row on commit 76ecbb3). The tables below come from the whole run
-named in the README, on the committed drawing.
+of 2026-12-25 18:10 to 18:15 UTC (commit edbb8ae), on the drawing of that commit.
 
 Target and chosen codes
 -----------------------
@@ -171,7 +171,7 @@ at -40 C and by -3.1 to -3.4 % at 85 C from its value at 27 C. The search's
 target is therefore 2.002 MHz at 27 C, which centres that drift about 2 MHz.
 
 Band edge of each code at 27 C and 1.8 V, from the trim search inside
-``bandwidth`` on the drawn network, in the whole run named in the README:
+``bandwidth`` on the drawn network, in the whole run of 2026-12-25 18:10 to 18:15 UTC (commit edbb8ae):
 
 .. list-table::
    :header-rows: 1
@@ -315,7 +315,7 @@ times the band edge, and prints ``q`` and ``f0_mhz``:
      - 0.705
      - 1.961
 
-These come from the whole run named in the README. The project row holds Q
+These come from the whole run of 2026-12-25 18:10 to 18:15 UTC (commit edbb8ae). The project row holds Q
 within 0.700 to 0.714 at every corner. The spread is 0.81 % of the typical
 value. The earlier trial of the same branch gave 0.15 % on the array of its
 day. RQ moves every corner alike (Q follows RQ within 0.1 % over 2.78 to

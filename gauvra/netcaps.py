@@ -1,10 +1,11 @@
 import argparse
-import re
 import sys
 from collections import Counter
 from pathlib import Path
 
 from gauvra.errors import MeasureError
+from gauvra.sizer import SizerError
+from gauvra.sizer.wiring import read_capacitors
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted" / "gauvra_ota.spice"
@@ -14,31 +15,20 @@ LIMIT_PCT = 3.0  # largest spread of a pair's wiring capacitance
 # Each pair as (p half, n half): inp drives foldp, firstn, zp and outp
 OTA_PAIRS = (("inp", "inn"), ("foldp", "foldn"), ("firstn", "firstp"), ("sinkp", "sinkn"), ("zp", "zn"),
              ("outp", "outn"), ("sensep", "sensen"), ("xcmfb_sa1", "xcmfb_sb1"), ("xcmfb_sa2", "xcmfb_sb2"))
-VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnu]?)$", re.IGNORECASE)
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
 
 def capacitance(text):
     """Wiring capacitance of every net in F: each capacitor of a flat extracted netlist counted on both its nets."""
+    try:
+        capacitors = read_capacitors(text)
+    except SizerError as error:
+        raise MeasureError(str(error)) from None
     total = Counter()
-    found = 0
-    for number, line in enumerate(text.split("\n"), start=1):
-        words = line.split()
-        if not words or words[0][0] not in "Cc":
-            continue
-        if len(words) < 4:
-            raise MeasureError(f"line {number}: '{line.strip()}' is not a capacitor card")
-        match = VALUE.match(words[3])
-        if not match:
-            raise MeasureError(f"line {number}: capacitance '{words[3]}' is not a number")
-        value = float(match[1]) * SCALE[match[2].lower()]
+    for first, second, value in capacitors:
         if value < 0:
-            raise MeasureError(f"line {number}: negative capacitance {words[3]}")
-        total[words[1]] += value
-        total[words[2]] += value
-        found += 1
-    if not found:
-        raise MeasureError("no capacitor in the extracted netlist")
+            raise MeasureError(f"negative capacitance {value:g} F between {first} and {second}")
+        total[first] += value
+        total[second] += value
     return total
 
 

@@ -334,34 +334,7 @@ def draw_resistor_row(canvas, row, names, devices):
 
 def draw_tracks(canvas, row, trunk_x):
     """Met2 tracks above (risers up) and below (risers down), each run left to its trunk."""
-    level = row.y0 + row.height + TRACK_GAP + 0.2
-    for net in sorted(row.up, key=lambda net: (net in POWER, net)):
-        width = TRACK_POWER if net in POWER else TRACK
-        centre = level + width / 2
-        for rx, ry in row.up[net]:
-            canvas.box("met1", rx - 0.13, ry, rx + 0.13, centre + 0.16)
-            via1(canvas, rx, centre)
-        right = max(rx for rx, _ in row.up[net]) + 0.16
-        canvas.box("met2", trunk_x[net] - 0.2, centre - width / 2, right, centre + width / 2)
-        row.tracks[("up", net)] = (centre, width)
-        level += width + TRACK_GAP
-    row.top = level
-    level = row.y0 - TRACK_GAP - 0.2
-    for net in sorted(row.down, key=lambda net: (net in POWER, net)):
-        width = TRACK_POWER if net in POWER else TRACK
-        centre = level - width / 2
-        for rx, ry in row.down[net]:
-            canvas.box("met1", rx - 0.13, centre - 0.16, rx + 0.13, ry)
-            via1(canvas, rx, centre)
-        right = max(rx for rx, _ in row.down[net]) + 0.16
-        canvas.box("met2", trunk_x[net] - 0.2, centre - width / 2, right, centre + width / 2)
-        row.tracks[("down", net)] = (centre, width)
-        level -= width + TRACK_GAP
-    row.bottom = level
-    # bulk stub
-    cx, cy = row.ring_contact
-    canvas.box("met2", trunk_x[row.bulk] - 0.2, cy - 0.3, cx + 0.16, cy + 0.3)
-    row.tracks[("ring", row.bulk)] = (cy, 0.6)
+    draw_shielded_tracks(canvas, row, trunk_x, {})
 
 
 def draw_shielded_tracks(canvas, row, trunk_x, partner, shield="vss"):

@@ -33,7 +33,7 @@ def test_exit_status_follows_the_limit(tmp_path, capsys):
 
 def test_a_garbled_value_fails():
     text = CASE.read_text().replace("C4 outn vss 0.0215p", "C4 outn vss 21.5ff")
-    with pytest.raises(MeasureError, match="line 9"):
+    with pytest.raises(MeasureError, match=":9:"):
         capacitance(text)
 
 

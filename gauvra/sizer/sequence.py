@@ -205,7 +205,7 @@ def at_corner(signal, points, corner, kit):
     if corner == "tt":
         scaled.update({"cc": signal["cc"], "rz": signal["rz"]})
     else:
-        scaled.update({"cc": stability.mim(passives, side, side), "rz": stability.poly(passives, length)})
+        scaled.update({"cc": stability.mim(passives, side, side), "rz": stability.poly(passives["resistor"], length)})
     return scaled
 
 

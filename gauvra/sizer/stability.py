@@ -30,9 +30,9 @@ def mim(passives, width, length):
     return figures["farad_per_um2"] * (width + figures["side_offset"]) * (length + figures["side_offset"])
 
 
-def poly(passives, length):
-    figures = passives["resistor"]
-    return figures["ohm_at_zero_length"] + figures["ohm_per_um"] * length
+def poly(fit, length):
+    """A res_high_po body of the given length from a resistor fit, in ohm."""
+    return fit["ohm_at_zero_length"] + fit["ohm_per_um"] * length
 
 
 def in_place(kit, corners):
@@ -63,7 +63,7 @@ def in_place(kit, corners):
             fit = passives["filter_resistor"]
             if abs(width - fit["width"]) > 1e-9:
                 raise SizerError(f"{RC.name}: {segment} has W = {width:g}, the resistor fit holds for W = {fit['width']:g}")
-            total += poly({"resistor": fit}, length)
+            total += poly(fit, length)
         return total
 
     def bank_part(prefix, passives):

@@ -43,31 +43,38 @@ def half(net):
     return None, 0
 
 
-def read_extraction(text, source="extracted netlist"):
-    """Capacitors and shorted dummies of an extracted OTA netlist."""
-    capacitors, dummies = [], []
+def read_capacitors(text, source="extracted netlist"):
+    """Every capacitor card of a flat extracted netlist as (net, net, F)."""
+    capacitors = []
     for number, line in enumerate(text.split("\n"), start=1):
         words = line.split()
-        if not words or words[0][0] in "*.+":
+        if not words or words[0][0] not in "Cc":
             continue
-        name = words[0]
-        if name[0] in "Cc":
-            if len(words) < 4:
-                raise SizerError(f"{source}:{number}: capacitor card '{line[:60]}' is cut short")
-            match = VALUE.match(words[3])
-            if not match:
-                raise SizerError(f"{source}:{number}: capacitance '{words[3]}' is not a number")
-            capacitors.append((words[1], words[2], float(match[1]) * SUFFIX[match[2].lower()]))
-        elif name[0] in "Xx" and len(words) > 5 and "fet_01v8" in words[5]:
-            drain, gate, source_net, bulk = words[1:5]
-            if drain == gate == source_net and half(drain)[0] is not None:
-                sizes = {key.lower(): float(value) for key, value in ASSIGNMENT.findall(line)}
-                missing = [key for key in ("w", "l", "nf", "ad", "as", "pd", "ps") if key not in sizes]
-                if missing:
-                    raise SizerError(f"{source}:{number}: dummy {name} has no {', '.join(missing)}")
-                dummies.append({"name": name, "net": drain, "bulk": bulk, "model": words[5], **sizes})
+        if len(words) < 4:
+            raise SizerError(f"{source}:{number}: capacitor card '{line[:60]}' is cut short")
+        match = VALUE.match(words[3])
+        if not match:
+            raise SizerError(f"{source}:{number}: capacitance '{words[3]}' is not a number")
+        capacitors.append((words[1], words[2], float(match[1]) * SUFFIX[match[2].lower()]))
     if not capacitors:
         raise SizerError(f"{source}: no capacitor, not a capacitance extraction")
+    return capacitors
+
+
+def read_extraction(text, source="extracted netlist"):
+    """Capacitors and shorted dummies of an extracted OTA netlist."""
+    capacitors, dummies = read_capacitors(text, source), []
+    for number, line in enumerate(text.split("\n"), start=1):
+        words = line.split()
+        if not words or words[0][0] not in "Xx" or len(words) <= 5 or "fet_01v8" not in words[5]:
+            continue
+        drain, gate, source_net, bulk = words[1:5]
+        if drain == gate == source_net and half(drain)[0] is not None:
+            sizes = {key.lower(): float(value) for key, value in ASSIGNMENT.findall(line)}
+            missing = [key for key in ("w", "l", "nf", "ad", "as", "pd", "ps") if key not in sizes]
+            if missing:
+                raise SizerError(f"{source}:{number}: dummy {words[0]} has no {', '.join(missing)}")
+            dummies.append({"name": words[0], "net": drain, "bulk": bulk, "model": words[5], **sizes})
     return capacitors, dummies
 
 

@@ -41,17 +41,17 @@ not drawn as a cell of its own.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
-| function_typical | -0.5 to 0.5 | dB | 0.0003209 | - | - | OTA, bias, RC extracted |
-| function | -0.5 to 0.5 | dB | 0.0003209 | 0.02143 | -0.0287 | OTA, bias, RC extracted |
-| bandwidth | 1.9 to 2.1 | MHz | 1.924 | 2.087 | 2.079 | OTA, bias, RC extracted |
-| pm_ota1 | at least 55 | deg | 83.73 | 97.37 | 67.31 | OTA, bias, RC extracted |
-| pm_ota2 | at least 55 | deg | 79.51 | 90.6 | 65.52 | OTA, bias, RC extracted |
-| cm_ota1 | at least 45 | deg | 82.13 | 79.47 | 83.88 | OTA, bias, RC extracted |
-| cm_ota2 | at least 45 | deg | 70.87 | 68.97 | 72.07 | OTA, bias, RC extracted |
-| hd3 | at most -60 | dBc | -86.53 | -78.17 | -108 | OTA, bias, RC extracted |
-| noise | at most 70 | uVrms | 61.26 | 64.37 | 57.54 | OTA, bias, RC extracted |
+| function_typical | -0.5 to 0.5 | dB | 0.0003255 | - | - | OTA, bias, RC extracted |
+| function | -0.5 to 0.5 | dB | 0.0003255 | 0.02144 | -0.02869 | OTA, bias, RC extracted |
+| bandwidth | 1.9 to 2.1 | MHz | 1.928 | 2.091 | 2.084 | OTA, bias, RC extracted |
+| pm_ota1 | at least 55 | deg | 83.76 | 97.35 | 67.38 | OTA, bias, RC extracted |
+| pm_ota2 | at least 55 | deg | 79.54 | 90.58 | 65.58 | OTA, bias, RC extracted |
+| cm_ota1 | at least 45 | deg | 82.13 | 79.47 | 83.87 | OTA, bias, RC extracted |
+| cm_ota2 | at least 45 | deg | 70.87 | 68.98 | 72.06 | OTA, bias, RC extracted |
+| hd3 | at most -60 | dBc | -86.56 | -78.21 | -108 | OTA, bias, RC extracted |
+| noise | at most 70 | uVrms | 61.25 | 64.36 | 57.53 | OTA, bias, RC extracted |
 | offset | at most 15 | mV | 2.805 | 3.005 | 2.69 | OTA, bias, RC extracted |
-| startup | at most 10 | us | 0.2708 | 2.515 | 0.0253 | OTA, bias, RC extracted |
+| startup | at most 10 | us | 0.2708 | 2.514 | 0.0253 | OTA, bias, RC extracted |
 | power | at most 6 | mW | 5.033 | - | - | OTA, bias, RC extracted |
 | model_hd3 | at most 4 | dB | 2.763 | 1.618 | 5.277 | model against OTA extracted |
 | dynamic_range stretch | at least 74 | dB | 81.53 | 76.91 | 85.85 | model against OTA extracted |
@@ -66,7 +66,7 @@ not drawn as a cell of its own.
 | ota_noise_model | -10 to 10 | % | 1.728 | - | - | OTA extracted |
 
 Run: `make signoff` (`signoff run` on every configuration) in the working
-tree, 2026-12-25 18:10 to 18:15 UTC, commit edbb8ae. The table is written by
+tree, 2026-12-25 21:42 to 21:47 UTC, commit 38694dd. The table is written by
 `python3 -m gauvra.results signoff/gauvra.toml
 build/signoff/gauvra/spec/values.csv` from that run. "model against OTA
 extracted" marks the two rows of the model bench, which compares the fitted
@@ -79,6 +79,13 @@ common mode under mismatch), and `model_hd3` reads 5.28 dB at ff_hot, where the
 transistors' HD3 sits at -108 dBc (design failures note). Both stretch rows are
 met. No log of the run holds an operating point from ngspice's transient
 fallback.
+
+The notes in `doc/` quote the whole run of 18:10 to 18:15 UTC on commit
+edbb8ae, the last before each MIM unit of the RC network got its own bottom
+plate (design failures note, Magic crashed in the DRC of the blocks with the
+RC network). Against that run the bandwidth in this table rose by 0.19 to
+0.24 %, the phase margins moved by 0.07 deg at most and the other rows by
+less, and no row changed its verdict.
 
 The drawn blocks' own configurations in the same run give SIGNOFF PASS:
 `signoff/gauvra_ota.toml` (the OTA's loop alone in the drawn second integrator
