@@ -67,11 +67,17 @@ build/model/gauvra_ota.osdi: model/gauvra_ota.va
 	openvaf $< -o $@
 
 # BENCHES AT THE TYPICAL CORNER
+# Every bench runs and prints its table, and make fails at the end if any did
+# not pass. The noise bench judges cm_error_mismatch on its samples at tt too,
+# so make fails while that row stands in signoff/pending
 typical: extracted
-	@for bench in $(TYPICAL_BENCHES); do \
-		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
-		cat build/signoff/gauvra.sim.$$bench/spec/table.md; \
-	done
+	@failed=""; for bench in $(TYPICAL_BENCHES); do \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt || failed="$$failed $$bench"; \
+		cat build/signoff/gauvra.sim.$$bench/spec/table.md || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then \
+		echo "typical: not passed at tt:$$failed; the open rows of signoff/pending:"; cat signoff/pending; exit 1; \
+	fi
 
 sim: extracted model
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)

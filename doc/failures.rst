@@ -717,9 +717,61 @@ within 1.9 dB at ff_hot (-94.4 against -92.5 dBc). The transistors' biquad
 HD3 at ff_hot lies 14 dB under the OTA's own, so the two OTAs' cubic terms
 nearly cancel there, and the model's residue decides the figure. The row has
 moved with every resize of the day: 3.18 dB on commit ea38466 (whose DDA
-fingers broke latch-up), 3.58 dB on b2bd297 and 4.02 dB on c24d3cb. It is
-open in ``signoff/pending`` until the model's fit of the sense pairs and the
-second stage is taken up again.
+fingers broke latch-up), 3.58 dB on b2bd297 and 4.02 dB on c24d3cb.
+
+What was read and tried (2026-12-25 22:04 to 22:24 UTC, the model bench's
+ff_hot decks of the whole run of 21:42 UTC on commit 38694dd, run again with
+ngspice by hand on edited model cards and Verilog-A copies; the committed
+model was not changed):
+
+* The one-OTA loop of the bench (lossy integrator) at other tone
+  frequencies: the model's HD3 lies above the transistors' by 0.46, 0.79,
+  1.21, 1.91 and 2.44 dB at 100, 200, 300, 500 and 700 kHz (transistors
+  -105.28, -99.89, -97.18, -94.44 and -93.12 dBc), with the phase 1 to 6 deg
+  apart. The static fit holds at low frequency, and the error grows about in
+  proportion to the frequency: a nonlinearity with a time constant that the
+  model lacks, for example the folding nodes, which it leaves out.
+* In that loop at 500 kHz the first-stage nodes agree: the differential
+  third harmonic 0.322 against 0.323 mV, the common mode at 2 f 1.335
+  against 1.332 mV. The outputs' common mode at 2 f does not: 0.92 mV at
+  104 deg on the transistors, 0.33 mV at -135 deg on the model (phases
+  against the fundamental's). In the biquad it is 1.74 mV at 98 deg against
+  0.27 mV. An AC current into both outputs of the biquad sees the same
+  common-mode impedance on both, 23.5 and 22.7 Ohm at 1 MHz, so the
+  difference is a common-mode source at 2 f that the model lacks, about
+  90 deg from the fundamental's square.
+* Setting each model term to zero in turn, the second stage's square term
+  makes the HD3 (without it -111.4 dBc in the loop, -111.8 dBc in the
+  biquad), then the rise of gm2 with the pin's swing.
+
+Attempts, each on the biquad and the loop at ff_hot (transistors -107.98 and
+-94.44 dBc):
+
+1. A pole in the common-mode loop's sense path at 200, 50, 20 and 5 MHz:
+   -102.70 to -102.71 dBc, the output common mode at 2 f unchanged.
+2. A charge on each output that grows with the square of its swing, 0.1 to
+   1 pF/V either sign: -102.57 to -102.84 dBc; the common-mode impedance at
+   the outputs is too low for it to matter.
+3. A sensed common-mode error that follows the rate of the squared swing,
+   the quadrature source the transistors show: at -1e-8 s/V the biquad's
+   common mode at 2 f came to 1.03 mV at 88 deg and its HD3 phase to
+   -63.5 deg (transistors -60.1 deg), but the HD3 stayed at -101.59 dBc and
+   the loop's at -92.84 dBc, both still above the transistors'.
+4. The open-loop fixture of the bench run on the model: its gain agrees
+   with the transistors' within 0.1 % up to 1.5 MHz, but the transistors'
+   phase leads the model's by 1.7 deg at 1.5 MHz and 10.6 deg at 10 MHz,
+   the left-half-plane zero of the drawn lead resistor, which the model puts
+   at infinity. A lead resistance of 300 Ohm above 1/gm2 matched the phase
+   to 10 MHz within 1.3 deg and moved the HD3 by 0.01 dB (the third
+   harmonic's phase by 1.3 deg).
+
+Scaling the second stage's square term by 0.92 would bring the loop to the
+transistors' -94.4 dBc and the biquad to about -104.3 dBc, but it is a fitted
+static term that the 100 kHz loop confirms, so it was not taken. The row
+stays open in ``signoff/pending`` at 5.28 dB. What is left to find is the
+source of the quadrature common mode at the outputs and the frequency
+dependence of the second stage's square term, each needing a fixture of its
+own in the model bench.
 
 Magic crashed in the DRC of the blocks with the RC network
 -----------------------------------------------------------

@@ -109,7 +109,7 @@ The crossings, the mismatch record and the trim array's figures are in
 
 | Command | What it does |
 |---|---|
-| `make` | sizes the OTA again into `build/size_check`, compares with the committed result, then runs the typical-corner benches, printing each results table; it rewrites no tracked file |
+| `make` | sizes the OTA again into `build/size_check`, compares with the committed result, then runs the typical-corner benches, printing each results table; it rewrites no tracked file, and exits non-zero when a bench does not pass, as the noise bench does while `cm_error_mismatch` stands in `signoff/pending` |
 | `make resize` | the only target that rewrites `sizing/ota_result.toml` and the sizes and junctions in `circuits/ota.spice`, `circuits/cmfb.spice` and the bias bench's copies |
 | `make wiring` | rewrites the sizer's wiring estimates `sizing/ota_wiring.toml` and `sizing/rc_wiring.toml` from the drawn OTA and RC network; run it before `make resize` when a drawing has changed |
 | `make test` | runs the Python tests and `signoff run` on every configuration in `signoff/` |
