@@ -816,6 +816,12 @@ the list, and DRC, LVS and extraction pass. ``tests/test_layout_rc.py``
 checks that no wide met3 plate holds two capacitors. What is left is Magic's
 own: 11 places still use uninitialised entries of the list, as under any
 single MIM capacitor of this kit, the OTA's among them; Magic is not ours
-to mend, so whether the crash is gone for good is known only from runs. The
+to mend, so whether the crash is gone for good is known only from runs.
+Since the fix, 18 runs of ``signoff run signoff/gauvra_rc.toml --only drc``,
+six side by side at a time (22:30 to 22:49 UTC), and ``.ci/run`` on clean
+clones of fc2e255 (22:04 to 22:12 UTC) and 67120bd (22:32 to 22:40 UTC)
+passed without a crash. Before it the same command had passed six runs of
+six that evening as well, so these runs show only that the crash has not
+come back, not that it cannot. The
 plates of the redraw took about 3.3 fF of coupling off each unit (layout
 note, Extraction in simulation).
