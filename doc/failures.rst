@@ -740,6 +740,11 @@ model was not changed):
   common-mode impedance on both, 23.5 and 22.7 Ohm at 1 MHz, so the
   difference is a common-mode source at 2 f that the model lacks, about
   90 deg from the fundamental's square.
+* The transistors' one-OTA loop at 500 kHz with parts of the netlist
+  changed (22:50 UTC): without Magic's wiring capacitors -94.74 dBc, without
+  those on the folding nodes -94.48 dBc, with each lead resistor an ideal
+  197 Ohm (1/gm2, as in the model) -94.46 dBc, against -94.44 dBc as
+  drawn. None of them is the missing mechanism.
 * Setting each model term to zero in turn, the second stage's square term
   makes the HD3 (without it -111.4 dBc in the loop, -111.8 dBc in the
   biquad), then the rise of gm2 with the pin's swing.
