@@ -453,8 +453,9 @@ itself (the coupling between a part's two nets over its number of units;
 72 fF on the single unit of each x1 trim), which adds about 4.5 % to a unit
 of 1.43 pF at tt. It counts the met4 plate over met3 across the capm area,
 and the plate's edges add to it. A plate for each unit took 3.3 fF off each
-unit (5 fF off an x1 unit) against one plate for a whole column
-(``make extracted`` on the layouts before and after the redraw, 21:25 UTC). We kept it, because signoff
+unit (5 fF off an x1 unit) against one plate for a whole column (``make
+extracted`` on the redrawn layout at 21:25 UTC, and on the layout of commit
+77bec59 in a worktree soon after). We kept the coupling, because signoff
 simulates that netlist, and the unit was sized on it.
 
 Figures

@@ -95,9 +95,9 @@ def test_every_mim_is_drawn_at_its_netlist_size(drawn):
 
 def test_no_wide_met3_plate_holds_two_capacitors(drawn):
     # Magic's capm.11 check reads one rectangle of its wide-metal3 list for every
-    # capacitor tile that it finds on a wide plate, where the list holds only the
-    # plate's own rectangles
-    # (design failures note, Magic crashed in the DRC of the blocks with the RC network)
+    # capacitor tile that it finds on a wide plate, though the list holds only the
+    # plate's own rectangles (design failures note, Magic crashed in the DRC of
+    # the blocks with the RC network)
     import klayout.db as db
 
     _, canvas, _ = drawn
