@@ -55,8 +55,10 @@ Pins
      - differential output, held at vcm by the second OTA's CMFB
    * - vcm
      - analog input
-     - common-mode reference, 1.1 V, supplied by the receiver; it drives
-       only MOS gates (the CMFB pairs and the OTAs' start-up helpers)
+     - common-mode reference, 1.1 V, supplied by the receiver through at
+       most 1 kOhm. Inside the filter it drives only MOS gates (the CMFB
+       pairs and the OTAs' start-up helpers), but the next stage's load
+       returns to it.
    * - trim2, trim1, trim0
      - static digital input
      - trim code (trim2 is the most significant bit), CMOS levels; a set
@@ -79,8 +81,8 @@ Operating conditions
      - -40 to 85
      - C
    * - Common mode (vcm)
-     - 1.1
-     - V
+     - 1.1 V, source resistance at most 1 kOhm
+     -
    * - Full-scale input
      - 0.8
      - Vpp differential
@@ -93,6 +95,9 @@ Operating conditions
    * - Trim code
      - chosen once per wafer at 27 C, held over supply and temperature
      -
+
+With a vcm reference of higher source resistance and the load returned to it,
+the filter can start with both outputs held near ground.
 
 Every figure below is taken with the extracted layouts of the OTA in both
 positions, the bias block and the resistor and capacitor network, unless it is

@@ -358,3 +358,9 @@ from the whole run of 2026-12-25 18:10 to 18:15 UTC (commit edbb8ae).
      - none
      - None needed.
      - The whole run of 2026-12-25 18:10 to 18:15 UTC (commit edbb8ae).
+   * - F6
+     - The datasheet gave no vcm source resistance, yet the load returns to
+       vcm; through a higher one both outputs can start held near ground.
+     - major
+     - The datasheet sets it at most 1 kOhm.
+     - Every bench's 1 kOhm.
