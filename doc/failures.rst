@@ -830,3 +830,45 @@ six that evening as well, so these runs show only that the crash has not
 come back, not that it cannot. The
 plates of the redraw took about 3.3 fF of coupling off each unit (layout
 note, Extraction in simulation).
+
+The size check hung on the host's vector units
+----------------------------------------------
+
+``.ci/run`` on a clean clone of commit 565c35b, with an empty HOME, failed at
+the size check (2026-12-26, 06:51 to 06:55 UTC): the rerun put XMN7 and XMN8
+at W = 12.80 um against the committed 12.78 um, and a second rerun on the same
+clone gave the same. The host was an Intel Xeon with AVX-512; the runs that
+landed the committed result passed the same check. numpy 2.4 chooses its
+loops by the CPU (its X86_V4 and AVX512_ICL paths on this host), and OpenBLAS
+chooses its kernels the same way. Reruns of ``python3 -m gauvra.sizer`` on
+the same clone, the first two by the size check (06:53 to 06:59 UTC):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Held back
+     - XMN7 and XMN8 W (um)
+   * - nothing (two runs)
+     - 12.80
+   * - OpenBLAS to its Haswell kernels
+     - 12.81
+   * - OpenBLAS to Haswell, numpy's X86_V4 and AVX-512 loops off
+     - 12.78, all 39 instances as committed
+
+Cause: the end game stops on a fixed point of snapped sizes, and for the
+sink devices, whose width is bound only by their drain-source headroom with a
+small dual, more than one fixed point lies within three grid steps. The last
+digits of numpy's and OpenBLAS's arithmetic choose between them, so an exact
+check hung on the host's floating point.
+
+Fix: importing ``gauvra.sizer`` sets ``NPY_DISABLE_CPU_FEATURES`` and
+``OPENBLAS_CORETYPE`` before numpy loads, which holds both to their AVX2 and
+FMA paths on any host, and the sizer and its effects runs fail when numpy was
+loaded first or when the CPU lacks AVX2 or FMA. With it, ``python3 -m
+gauvra.sizer.check`` on the same host agreed on all 39 instances (07:03 to
+07:04 UTC).
+``tests/test_size_check.py`` checks that a sizer process runs numpy on those
+paths and that both failures are raised. Not pinned: the C library's own
+choice of FMA variants of exp, log and pow, which ngspice and Python's math
+module use; every host with AVX2 and FMA takes the same ones. Not changed: the
+sizer's several fixed points near XMN7's width.

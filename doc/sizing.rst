@@ -22,7 +22,10 @@ blocks that ``circuits/biquad.spice`` holds.
 CI sizes the OTA again (``make size-check``, about 90 s) and fails when any
 W, L, nf, Rz or Cc that it writes differs from the committed result or from
 the netlists. The Python packages are pinned in ``requirements.txt`` for this
-reason. ``make`` sizes into ``build/`` as well, and only ``make resize``
+reason, and the sizer holds numpy and OpenBLAS to their AVX2 and FMA paths on
+every host, because their AVX-512 paths led the rerun to other snapped sizes
+(design failures note, section The size check hung on the host's vector
+units). ``make`` sizes into ``build/`` as well, and only ``make resize``
 rewrites the result and the netlists.
 
 End game

@@ -130,3 +130,42 @@ def test_resize_sets_sizes_and_keeps_the_reason(tmp_path):
     assert " L=0.53 ad=3.1378 " in path.read_text()
     with pytest.raises(SizerError):
         junctions("wrote x.gds\n")
+
+
+# FLOATING-POINT PATHS
+# The sizer holds numpy and OpenBLAS to their AVX2 and FMA paths, whatever the host offers.
+def python(code):
+    import subprocess
+    import sys
+
+    return subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+def test_a_sizer_process_runs_numpy_on_the_pinned_paths():
+    run = python("import gauvra.sizer as s; import numpy; s.check_arithmetic(); "
+                 "from numpy._core._multiarray_umath import __cpu_features__ as f; "
+                 "import os; print(f['X86_V4'], f['AVX512_ICL'], os.environ['OPENBLAS_CORETYPE'])")
+    assert run.returncode == 0, run.stderr[-2000:]
+    assert run.stdout.split() == ["False", "False", "Haswell"]
+
+
+def test_numpy_loaded_before_the_sizer_fails():
+    run = python("import numpy; import gauvra.sizer as s; s.check_arithmetic()")
+    assert run.returncode != 0 and "numpy was loaded before gauvra.sizer" in run.stderr
+
+
+def test_a_cpu_without_the_pinned_paths_fails(tmp_path, monkeypatch):
+    import gauvra.sizer as sizer
+
+    monkeypatch.setattr(sizer, "ARITHMETIC_PINNED", True)
+    cpuinfo = tmp_path / "cpuinfo"
+    cpuinfo.write_text("processor\t: 0\nflags\t\t: fpu sse sse2 avx fma avx512f\n")
+    with pytest.raises(SizerError, match="lacks avx2"):
+        sizer.check_arithmetic(cpuinfo)
+    cpuinfo.write_text("processor\t: 0\n")
+    with pytest.raises(SizerError, match="cannot read"):
+        sizer.check_arithmetic(cpuinfo)
+    with pytest.raises(SizerError, match="cannot read"):
+        sizer.check_arithmetic(tmp_path / "missing")
+    cpuinfo.write_text("flags\t\t: fpu sse2 avx avx2 fma\n")
+    sizer.check_arithmetic(cpuinfo)

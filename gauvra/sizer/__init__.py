@@ -1,2 +1,38 @@
+import os
+import sys
+from pathlib import Path
+
+
 class SizerError(Exception):
     """A sizing step whose input or result cannot be trusted."""
+
+
+# FLOATING-POINT PATHS
+# The end game stops on a fixed point of snapped sizes, and more than one such
+# point lies within a few grid steps, so the last digits of numpy's and
+# OpenBLAS's arithmetic can choose between them. Both pick their loops by the
+# host's CPU. On an AVX-512 host the rerun put XMN7 at 12.80 um (12.81 um with
+# only OpenBLAS held to Haswell) against the committed 12.78 um, and it gave
+# the committed sizes back with both held to their AVX2 and FMA paths (design
+# failures note, section The size check hung on the host's vector units). The
+# pins take effect only when they are set before numpy loads, which importing
+# this package first does for python3 -m gauvra.sizer and its modules.
+ARITHMETIC = {"NPY_DISABLE_CPU_FEATURES": "X86_V4 AVX512_ICL AVX512_SPR", "OPENBLAS_CORETYPE": "Haswell"}
+ARITHMETIC_FLAGS = ("avx2", "fma")  # what the pinned paths need of the CPU
+ARITHMETIC_PINNED = "numpy" not in sys.modules
+if ARITHMETIC_PINNED:
+    os.environ.update(ARITHMETIC)
+
+
+def check_arithmetic(cpuinfo=Path("/proc/cpuinfo")):
+    """Fail unless the pins took effect in this process and the CPU has the paths that they name."""
+    if not ARITHMETIC_PINNED:
+        raise SizerError("numpy was loaded before gauvra.sizer, so its CPU paths are not pinned; "
+                         "run the sizer as python3 -m gauvra.sizer")
+    try:
+        flags = next(line for line in cpuinfo.read_text().splitlines() if line.startswith("flags")).split(":", 1)[1]
+    except (OSError, StopIteration, IndexError):
+        raise SizerError(f"cannot read the CPU's flags from {cpuinfo}") from None
+    missing = [flag for flag in ARITHMETIC_FLAGS if flag not in flags.split()]
+    if missing:
+        raise SizerError(f"the CPU lacks {', '.join(missing)}, which the sizer's pinned arithmetic needs")

@@ -3,7 +3,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from gauvra.sizer import SizerError
+from gauvra.sizer import SizerError, check_arithmetic
 from gauvra.sizer.netlist import ROOT
 from gauvra.sizer.result import GENERATOR, write, write_history
 from gauvra.sizer.sequence import WORK, size, whole_finger_free, write_case
@@ -26,6 +26,7 @@ def main(argv=None):
     command = GENERATOR + (f" --iterations {args.iterations}" if args.iterations != 40 else "")
     log = lambda line: print(line, flush=True)
     try:
+        check_arithmetic()
         if args.end_game:
             try:
                 result = tomllib.loads(args.end_game.read_text())

@@ -2,7 +2,7 @@ import argparse
 import json
 import sys
 
-from gauvra.sizer import SizerError, sequence
+from gauvra.sizer import SizerError, check_arithmetic, sequence
 from gauvra.sizer.devices import GROUPS, L_EDGES, W_EDGES, geometry
 from gauvra.sizer.netlist import ROOT
 from gauvra.sizer.result import GENERATOR, write
@@ -75,6 +75,11 @@ def main(argv=None):
         (folder / old).unlink(missing_ok=True)
     points = []
     sequence.fit_all = _traced(sequence.fit_all, points)
+    try:
+        check_arithmetic()
+    except SizerError as error:
+        print(f"effects: {error}", file=sys.stderr)
+        return 1
     try:
         leave_out(args.effect)
         outcome = sequence.size(args.iterations, folder=folder, log=lambda line: print(line, flush=True))
