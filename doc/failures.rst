@@ -870,5 +870,5 @@ gauvra.sizer.check`` on the same host agreed on all 39 instances (07:03 to
 ``tests/test_size_check.py`` checks that a sizer process runs numpy on those
 paths and that both failures are raised. Not pinned: the C library's own
 choice of FMA variants of exp, log and pow, which ngspice and Python's math
-module use; every host with AVX2 and FMA takes the same ones. Not changed: the
-sizer's several fixed points near XMN7's width.
+module use; whether all hosts with AVX2 and FMA take the same ones was not
+checked. Not changed: the sizer's several fixed points near XMN7's width.

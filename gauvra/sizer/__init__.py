@@ -10,13 +10,11 @@ class SizerError(Exception):
 # FLOATING-POINT PATHS
 # The end game stops on a fixed point of snapped sizes, and more than one such
 # point lies within a few grid steps, so the last digits of numpy's and
-# OpenBLAS's arithmetic can choose between them. Both pick their loops by the
-# host's CPU. On an AVX-512 host the rerun put XMN7 at 12.80 um (12.81 um with
-# only OpenBLAS held to Haswell) against the committed 12.78 um, and it gave
-# the committed sizes back with both held to their AVX2 and FMA paths (design
-# failures note, section The size check hung on the host's vector units). The
-# pins take effect only when they are set before numpy loads, which importing
-# this package first does for python3 -m gauvra.sizer and its modules.
+# OpenBLAS's arithmetic, whose loops each picks by the host's CPU, can choose
+# between them (design failures note, section The size check hung on the
+# host's vector units). Both are held to their AVX2 and FMA paths. The pins
+# take effect only when set before numpy loads, which importing this package
+# first does for python3 -m gauvra.sizer and its modules.
 ARITHMETIC = {"NPY_DISABLE_CPU_FEATURES": "X86_V4 AVX512_ICL AVX512_SPR", "OPENBLAS_CORETYPE": "Haswell"}
 ARITHMETIC_FLAGS = ("avx2", "fma")  # what the pinned paths need of the CPU
 ARITHMETIC_PINNED = "numpy" not in sys.modules

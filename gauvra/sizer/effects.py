@@ -70,16 +70,16 @@ def main(argv=None):
     parser.add_argument("effect", choices=sorted(EFFECTS))
     parser.add_argument("--iterations", type=int, default=40)
     args = parser.parse_args(argv)
-    folder = WORK / args.effect
-    for old in ("ota_result.toml", "stopped.json"):
-        (folder / old).unlink(missing_ok=True)
-    points = []
-    sequence.fit_all = _traced(sequence.fit_all, points)
     try:
         check_arithmetic()
     except SizerError as error:
         print(f"effects: {error}", file=sys.stderr)
         return 1
+    folder = WORK / args.effect
+    for old in ("ota_result.toml", "stopped.json"):
+        (folder / old).unlink(missing_ok=True)
+    points = []
+    sequence.fit_all = _traced(sequence.fit_all, points)
     try:
         leave_out(args.effect)
         outcome = sequence.size(args.iterations, folder=folder, log=lambda line: print(line, flush=True))
