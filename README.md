@@ -78,7 +78,9 @@ costs more than the 6 mW power row on the drawn network (sizing report, Output
 common mode under mismatch), and `model_hd3` reads 5.28 dB at ff_hot, where the
 transistors' HD3 sits at -108 dBc (design failures note). Both stretch rows are
 met. No log of the run holds an operating point from ngspice's transient
-fallback.
+fallback. The last whole run, `.ci/run` on a clean clone of commit d988f3c
+with an empty HOME (whole run stamped 2026-12-26 07:21 UTC), wrote this table
+again row for row from its own `values.csv`.
 
 The notes in `doc/` quote the whole run of 18:10 to 18:15 UTC on commit
 edbb8ae, the last before each MIM unit of the RC network got its own bottom
